@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from opvar.kits import load_kit
-from opvar.nldm import TABLES, Arc, CellModel, PinCapacitance, Table
+from opvar.model import TABLES, Arc, CellModel, PinCapacitance, Table
 from opvar.writers import liberty
 from opvar.writers.liberty import LibertyError
 

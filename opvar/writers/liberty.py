@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from opvar.nldm import TABLES, CellModel, Table
+from opvar.model import TABLES, CellModel, Table
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 COMMAND = "make lib"
