@@ -1,6 +1,11 @@
 # Mapping check
 
+import os
 import re
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -194,3 +199,98 @@ def test_library_with_placeholder_name_fails(tmp_path):
     clash.write_text(text)
     with pytest.raises(MappingError, match=PLACEHOLDER):
         mapping.check(clash, tmp_path / "work")
+
+
+# Terminal and time limits
+
+def run_detached(command: list[str], environment: dict, limit: float) -> subprocess.CompletedProcess:
+    """Run a command in its own session and end the whole group if it overruns."""
+    process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=limit)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
+        pytest.fail(f"{' '.join(command)} was still running after {limit} s:\n{output[-2000:]}")
+    return subprocess.CompletedProcess(command, process.returncode, output)
+
+
+@pytest.mark.parametrize("terminal", [{}, {"TERM": "dumb"}])
+def test_mapping_finishes_without_a_terminal_type(tmp_path, terminal):
+    # A bare environment as in a cron job, with a work folder long enough
+    # that ABC's echo of its script path passes 80 columns
+    work = tmp_path / "a_work_folder_with_a_name_long_enough_to_pass_eighty_columns"
+    environment = {"PATH": os.environ["PATH"], "HOME": str(tmp_path / "home"),
+                   "PDK_ROOT": os.environ.get("PDK_ROOT", ""), **terminal}
+    (tmp_path / "home").mkdir()
+    command = [sys.executable, "-m", "opvar.checks.mapping", "--work", str(work)]
+    for kit in sorted(LIBRARIES):
+        command += ["--lib", str(LIBRARIES[kit])]
+    print(f"mapping with {terminal or 'no TERM'} in {work}", flush=True)
+    done = run_detached(command, environment, 120)
+    print(done.stdout)
+    assert done.returncode == 0
+    assert len([line for line in done.stdout.splitlines() if line.endswith(", pass")]) == 2
+    assert len(str(work / "x" / "tmp" / "yosys-abc-XXXXXX" / "abc.script")) > 80
+
+
+def test_abc_terminal_is_dumb_and_wide(tmp_path):
+    assert mapping.abc_terminal(tmp_path) == {"TERM": "dumb", "COLUMNS": str(mapping.ABC_COLUMNS)}
+
+
+def test_temporary_path_just_past_the_echo_width_fails(tmp_path):
+    # Pad the folder name so that the echo is one column short of the width, then exactly at it
+    base = len(mapping.ABC_ECHO.format(folder=(tmp_path / "tmp").resolve()))
+    short = "/".join(["d" * 200] * ((mapping.ABC_COLUMNS - base) // 201))
+    fill = mapping.ABC_COLUMNS - 1 - base - len(short) - 2
+    fitting = tmp_path / short / ("e" * fill)
+    echo = mapping.ABC_ECHO.format(folder=(fitting / "tmp").resolve())
+    assert len(echo) == mapping.ABC_COLUMNS - 1
+    mapping.abc_terminal(fitting)
+    with pytest.raises(MappingError, match="too long"):
+        mapping.abc_terminal(tmp_path / short / ("e" * (fill + 1)))
+
+
+def hanging_tool(folder: Path, name: str) -> Path:
+    """A stand-in tool that starts a child and then waits far longer than any limit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text("#!/bin/sh\nsleep 600 &\necho $! > child.pid\necho started\nwait\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_hung_tool_is_stopped_with_its_children(tmp_path, monkeypatch):
+    tool = hanging_tool(tmp_path / "bin", "yosys")
+    monkeypatch.setattr(mapping, "TIME_LIMIT", 2)
+    work = tmp_path / "work"
+    work.mkdir()
+    with pytest.raises(MappingError, match="did not finish within 2 s") as caught:
+        mapping.run([str(tool)], work, work / "hang.log", "Yosys (hang)")
+    print(caught.value)
+    assert "started" in (work / "hang.log").read_text()
+
+    # The child of the stopped tool must be gone too
+    child = int((work / "child.pid").read_text())
+    for _ in range(50):
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.1)
+    else:
+        pytest.fail(f"child process {child} of the stopped tool is still running")
+
+
+def test_hung_yosys_fails_the_command(tmp_path, monkeypatch, capsys):
+    hanging_tool(tmp_path / "bin", "yosys")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(mapping, "TIME_LIMIT", 1)
+    assert mapping.main(["--lib", str(LIBRARIES["sky130"]), "--work", str(tmp_path / "work")]) == 2
+    assert "did not finish within 1 s" in capsys.readouterr().err
+
+
+def test_tool_that_cannot_start_fails(tmp_path):
+    with pytest.raises(MappingError, match="cannot be started"):
+        mapping.run([str(tmp_path / "missing")], tmp_path, tmp_path / "missing.log", "missing tool")

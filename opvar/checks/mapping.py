@@ -7,6 +7,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -48,6 +49,18 @@ PLACEHOLDER_CELL = f"""
     }}
   }}
 """
+
+# A good run of any tool here takes a few seconds
+TIME_LIMIT = 300
+
+# Yosys 0.69 drives one reused ABC process through a pipe and accepts its end
+# marker only after ABC has echoed "abc NN> source PATH". Where TERM is unset or
+# dumb, ABC's line editor scrolls any echo wider than 80 columns and cuts that
+# prefix, so Yosys waits for ever once the temporary path passes about 45
+# characters. Yosys therefore runs with a dumb terminal of this width, and a
+# longer temporary path fails before the run.
+ABC_COLUMNS = 4096
+ABC_ECHO = "abc 999> source {folder}/yosys-abc-XXXXXX/abc.script"
 
 # ABC's scorr prints this for every combinational network
 BENIGN = ('ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',)
@@ -100,18 +113,35 @@ def tool(name: str) -> str:
     return path
 
 
-def run(command: list[str], folder: Path, log: Path, label: str) -> str:
-    """Run one tool in `folder` with a private TMPDIR, keep its log and return its output."""
+def run(command: list[str], folder: Path, log: Path, label: str, environment: dict | None = None) -> str:
+    """Run one tool in `folder` with a private TMPDIR and a time limit, keep its log and return its output."""
     temporary = folder / "tmp"
     temporary.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, TMPDIR=str(temporary))
-    result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    environment = dict(os.environ, TMPDIR=str(temporary.resolve()), **(environment or {}))
+
+    # Start the tool in its own session, so a time-out also ends the children it spawned
+    try:
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   errors="replace", start_new_session=True)
+    except OSError as error:
+        raise MappingError(f"{label} cannot be started: {error}") from None
+    try:
+        output, _ = process.communicate(timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
+        log.write_text(output)
+        raise MappingError(f"{label} did not finish within {TIME_LIMIT} s and was stopped (log {log})") from None
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+
     log.write_text(output)
-    if result.returncode != 0:
+    if process.returncode != 0:
         tail = "\n".join(output.splitlines()[-12:])
-        raise MappingError(f"{label} exited with code {result.returncode} (log {log}):\n{tail}")
+        raise MappingError(f"{label} exited with code {process.returncode} (log {log}):\n{tail}")
     return output
 
 
@@ -125,10 +155,20 @@ def log_problems(text: str) -> list[str]:
     return problems
 
 
+def abc_terminal(folder: Path) -> dict:
+    """Terminal settings under which ABC echoes its source command whole."""
+    echo = ABC_ECHO.format(folder=(folder / "tmp").resolve())
+    if len(echo) >= ABC_COLUMNS:
+        raise MappingError(f"the temporary folder under {folder} is too long for ABC's "
+                           f"{ABC_COLUMNS}-column echo; use a shorter work folder")
+    return {"TERM": "dumb", "COLUMNS": str(ABC_COLUMNS)}
+
+
 def yosys(script: str, folder: Path, name: str) -> str:
     path = folder / f"{name}.ys"
     path.write_text(script)
-    output = run([tool("yosys"), "-s", path.name], folder, folder / f"{name}.log", f"Yosys ({name})")
+    output = run([tool("yosys"), "-s", path.name], folder, folder / f"{name}.log", f"Yosys ({name})",
+                 abc_terminal(folder))
     problems = log_problems(output)
     if problems:
         shown = "\n".join(problems[:10])
