@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 REQUIRED = ("title", "plotname", "flags", "no. variables", "no. points")
+HANDLED_FLAGS = {"real", "padded"}
 
 
 class RawError(Exception):
@@ -95,11 +96,14 @@ def _read_plot(path: Path, data: bytes, offset: int, index: int) -> tuple[Raw, i
     if missing:
         raise RawError(f"{where}: header lacks {', '.join(missing)}")
 
+    # Padded real data is the only layout read here
     flags = header["flags"].lower().split()
     if "complex" in flags:
         raise RawError(f"{where}: complex plot ({header['plotname']}) is not supported")
-    if "real" not in flags:
-        raise RawError(f"{where}: unknown flags {header['flags']!r}")
+    if "real" not in flags or not set(flags) <= HANDLED_FLAGS:
+        raise RawError(f"{where}: flags {header['flags']!r} are not handled (only real, padded data)")
+    if index == 0 and header["plotname"].lower() != "transient analysis":
+        raise RawError(f"{where}: first plot is {header['plotname']!r}, not a transient analysis")
     try:
         count = int(header["no. variables"])
         points = int(header["no. points"])

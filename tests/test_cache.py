@@ -67,6 +67,36 @@ def test_key_follows_settings_version_and_text(deck, kit):
     assert spice_cache.key(other, kit, SETTINGS, VERSION) != before
 
 
+def test_key_follows_ngspice_version(deck, kit, monkeypatch):
+    before = spice_cache.key(deck, kit, SETTINGS, VERSION)
+    print(f"ngspice on PATH: {spice_cache.ngspice_version()}")
+    monkeypatch.setattr(spice_cache, "ngspice_version", lambda: "ngspice-46 : Circuit level simulation program")
+    assert spice_cache.key(deck, kit, SETTINGS, VERSION) != before
+
+
+@pytest.mark.parametrize("change", [
+    {"t_enable": 2.5e-10},
+    {"nodes": ["n0", "n2", "n1"]},
+    {"arcs": [{"from": "n0", "to": "n2"}]},
+    {"copies": 8},
+    {"added": None},
+])
+def test_key_follows_deck_metadata(deck, kit, change):
+    meta = {"t_enable": 2e-10, "nodes": ["n0", "n1", "n2"], "arcs": [{"from": "n0", "to": "n1"}], "copies": 7}
+    before = spice_cache.key(dataclasses.replace(deck, meta=meta), kit, SETTINGS, VERSION)
+    reordered = dict(reversed(meta.items()))
+    assert spice_cache.key(dataclasses.replace(deck, meta=reordered), kit, SETTINGS, VERSION) == before
+    changed = {**meta, **change}
+    print(f"metadata change {change}")
+    assert spice_cache.key(dataclasses.replace(deck, meta=changed), kit, SETTINGS, VERSION) != before
+
+
+def test_key_refuses_metadata_that_is_not_plain(deck, kit, tmp_path):
+    for meta in ({"include": tmp_path}, {"t_enable": float("inf")}, None):
+        with pytest.raises(CacheError, match="metadata"):
+            spice_cache.key(dataclasses.replace(deck, meta=meta), kit, SETTINGS, VERSION)
+
+
 def test_key_ignores_checkout_location(deck, kit, monkeypatch):
     here = dataclasses.replace(deck, text=f".include {spice_cache.ROOT}/build/models/x.spice\n")
     before = spice_cache.key(here, kit, SETTINGS, VERSION)

@@ -1,13 +1,16 @@
 # ngspice worker pool
 
 import dataclasses
+import json
+import os
+import time
 
 import pytest
 
 from opvar import raw
 from opvar.kits import load_kit
 from opvar.spice import pool, render
-from opvar.spice.cache import Cache
+from opvar.spice.cache import Cache, CacheError
 from opvar.spice.pool import RunError
 
 
@@ -151,3 +154,83 @@ def test_bad_arguments(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("OPVAR_WORKERS", "2")
     assert pool.default_workers() == 2
     assert pool.run([], Points(), workers=1, root=tmp_path / "run") == []
+
+
+# Cache entries met inside the pool
+
+def test_garbled_cache_entry_fails_the_pool(kit, tmp_path, capsys):
+    decks = [short_ring(kit, 3), short_ring(kit, 5)]
+    store = Cache(tmp_path / "cache")
+    pool.run(decks, Points(), workers=2, cache=store, root=tmp_path / "run")
+    capsys.readouterr()
+
+    # Cut the second entry short, as a full disk would
+    path = store.path(pool.deck_key(decks[1], kit, Points()))
+    path.write_text(path.read_text()[:20])
+    with pytest.raises(CacheError, match="garbled") as caught:
+        pool.run(decks, Points(), workers=2, cache=store, root=tmp_path / "run")
+    print(caught.value)
+    assert str(path) in str(caught.value)
+
+    # An entry without its measurement fails too
+    path.write_text(json.dumps({"log": []}))
+    with pytest.raises(CacheError, match=f"{decks[1].name} has no measurement"):
+        pool.run(decks, Points(), workers=2, cache=store, root=tmp_path / "run")
+
+
+class PointsElsewhere(Points):
+    """The same measurement, defined again in another module."""
+
+
+PointsElsewhere.__module__ = "opvar.raw"
+
+
+def test_key_follows_the_measurement_module(kit):
+    deck = short_ring(kit, 3)
+    here = pool.deck_key(deck, kit, Points())
+    elsewhere = pool.deck_key(deck, kit, PointsElsewhere())
+    settings, version = pool.measure_identity(Points())
+    print(f"code version {version}")
+    assert here != elsewhere
+    assert version.startswith("points-1+") and __name__ in version
+
+
+def test_measurement_without_a_module_fails(kit):
+    class Loose(Points):
+        pass
+
+    Loose.__module__ = "no_such_module_here"
+    with pytest.raises(ValueError, match="cannot be read"):
+        pool.measure_identity(Loose())
+
+
+# Hung runs
+
+def test_hung_run_is_stopped(kit, tmp_path, monkeypatch):
+    # The deck starts a script that outlives the limit and leaves its process id
+    folder = tmp_path / "run" / "ihp" / "w00"
+    folder.mkdir(parents=True)
+    (folder / "hang.sh").write_text("echo $$ > sleep.pid\nexec sleep 600\n")
+    deck = short_ring(kit, 3)
+    deck = dataclasses.replace(deck, text=deck.text.replace("write out.raw\n", "shell sh hang.sh\nwrite out.raw\n"))
+    monkeypatch.setattr(pool, "TIME_LIMIT", 3)
+    start = time.perf_counter()
+    with pytest.raises(RunError, match="did not finish within 3 s and was stopped") as caught:
+        pool.run([deck], Points(), workers=1, root=tmp_path / "run")
+    print(f"stopped after {time.perf_counter() - start:.1f} s: {caught.value.reason}")
+    assert caught.value.deck == deck.name
+    assert time.perf_counter() - start < 30
+
+    sleeper = int((folder / "sleep.pid").read_text())
+    for _ in range(50):
+        try:
+            os.kill(sleeper, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.1)
+    else:
+        pytest.fail(f"process {sleeper} started by the hung deck is still running")
+
+
+def test_time_limit_is_generous():
+    assert pool.TIME_LIMIT >= 600

@@ -14,10 +14,11 @@ from opvar.raw import Raw, RawError, read_raw
 CASES = Path(__file__).parent / "cases" / "raw"
 
 
-def write_binary(path: Path, names, table, flags="real", points=None, kind="Binary:"):
+def write_binary(path: Path, names, table, flags="real", points=None, kind="Binary:",
+                 plotname="Transient Analysis"):
     # Write a raw file the way ngspice lays it out
     table = np.asarray(table, dtype="<f8")
-    lines = ["Title: made by test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+    lines = ["Title: made by test", "Date: none", f"Plotname: {plotname}", f"Flags: {flags}",
              f"No. Variables: {len(names)}", f"No. Points: {points or len(table)}", "Variables:"]
     lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
     lines.append(kind)
@@ -25,7 +26,7 @@ def write_binary(path: Path, names, table, flags="real", points=None, kind="Bina
     return path
 
 
-DECKS = {"edges.sp": ["edges.raw", "edges_ascii.raw", "edges_two.raw", "edges_ac.raw"],
+DECKS = {"edges.sp": ["edges.raw", "edges_ascii.raw", "edges_two.raw", "edges_ac.raw", "edges_op.raw"],
          "arc.sp": ["arc.raw"]}
 WRITTEN = {}
 
@@ -194,10 +195,11 @@ def test_missing_variable_line_fails(tmp_path):
     ("edges_ascii.raw", "Transient Analysis", ["time", "v(a)", "v(b)", "i(va)"], [172]),
     ("edges_two.raw", "Transient Analysis", ["time", "v(a)", "v(b)", "i(va)"], [172, 103]),
     ("edges_ac.raw", "AC Analysis", ["frequency", "v(a)"], [3]),
+    ("edges_op.raw", "Operating Point", ["v(a)", "v(a)", "v(b)"], [1, 172]),
     ("arc.raw", "Transient Analysis", ["time", "v(a)", "v(y0)", "v(y1)", "i(vin)"], [241]),
 ])
 def test_cases_written(raw_cases, name, plotname, names, points):
-    # Read the headers directly, because the reader refuses the AC plot
+    # Read the headers directly, because the reader refuses the AC and operating point plots
     data = (raw_cases / name).read_bytes()
     headers = re.findall(rb"Plotname: (.*)\n(?:.*\n)*?No\. Variables: (\d+)\nNo\. Points: (\d+)\n"
                          rb"Variables:\n((?:\t.*\n)+)", data)
@@ -206,6 +208,43 @@ def test_cases_written(raw_cases, name, plotname, names, points):
     assert title.decode() == plotname
     assert [line.split("\t")[2].lower() for line in lines.decode().splitlines()] == names
     assert int(variables) == len(names)
-    if name != "edges_ac.raw":
+    if name not in ("edges_ac.raw", "edges_op.raw"):
         raw = read_raw(raw_cases / name)
         assert raw.names == names and len(raw.time) == points[0]
+
+
+# Flags and plot kinds
+
+@pytest.mark.parametrize("flags", ["real unpadded", "real log", "real forward", "unpadded", "",
+                                   "real complex"])
+def test_unhandled_flags_fail(tmp_path, flags):
+    table = [[0.0, 0.0], [1e-12, 1.0]]
+    print(f"flags {flags!r}")
+    with pytest.raises(RawError, match="not handled|complex|header lacks"):
+        read_raw(write_binary(tmp_path / "flags.raw", ["time", "v(a)"], table, flags=flags))
+
+
+def test_unpadded_flag_fails_on_a_real_file(tmp_path, raw_cases):
+    data = (raw_cases / "edges.raw").read_bytes()
+    (tmp_path / "unpadded.raw").write_bytes(data.replace(b"Flags: real\n", b"Flags: real unpadded\n", 1))
+    with pytest.raises(RawError, match="'real unpadded' are not handled"):
+        read_raw(tmp_path / "unpadded.raw")
+
+
+@pytest.mark.parametrize("flags", ["real", "real padded", "Real"])
+def test_handled_flags_pass(tmp_path, flags):
+    table = [[0.0, 0.0], [1e-12, 1.0]]
+    raw = read_raw(write_binary(tmp_path / "flags.raw", ["time", "v(a)"], table, flags=flags))
+    assert list(raw["a"]) == [0.0, 1.0]
+
+
+def test_operating_point_ahead_of_the_transient_fails(raw_cases):
+    with pytest.raises(RawError, match="first plot is 'Operating Point', not a transient"):
+        read_raw(raw_cases / "edges_op.raw")
+
+
+def test_first_plot_of_another_kind_fails(tmp_path):
+    table = [[0.0, 0.0], [0.1, 1.0]]
+    path = write_binary(tmp_path / "dc.raw", ["time", "v(a)"], table, plotname="DC transfer characteristic")
+    with pytest.raises(RawError, match="not a transient"):
+        read_raw(path)

@@ -1,5 +1,6 @@
 # sky130 model subset
 
+import hashlib
 import time
 from pathlib import Path
 
@@ -116,6 +117,20 @@ def test_subset_is_rebuilt_when_a_source_changes(library, tmp_path):
     second = subset.build(path, "tt", cells, ["cell_a"], tmp_path / "out")
     assert second != first and second.parent.parent == first.parent.parent
     assert "level=14" in second.read_text()
+
+
+def test_subset_is_rebuilt_when_its_code_changes(library, tmp_path, monkeypatch):
+    path, cells = library
+    first = subset.build(path, "tt", cells, ["cell_a"], tmp_path / "out")
+    monkeypatch.setattr(subset, "code_digest", lambda: "0" * 64)
+    second = subset.build(path, "tt", cells, ["cell_a"], tmp_path / "out")
+    print(f"subset before {first.parent.name}, after a code change {second.parent.name}")
+    assert second != first and second.is_file() and first.is_file()
+
+
+def test_code_digest_follows_the_module_source():
+    source = Path(subset.__file__).read_bytes()
+    assert subset.code_digest() == hashlib.sha256(source).hexdigest()
 
 
 def test_subset_fails_on_missing_parts(library, tmp_path):

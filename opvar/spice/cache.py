@@ -13,6 +13,9 @@ from opvar.spice import BUILD
 
 ROOT = BUILD.parent
 
+# Entries of another key layout are never read
+FORMAT = "cache-2"
+
 
 class CacheError(Exception):
     pass
@@ -50,20 +53,29 @@ def _text_hash(text: str) -> str:
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def _plain(value, what: str, deck) -> str:
+    try:
+        return json.dumps(value, sort_keys=True, allow_nan=False)
+    except (TypeError, ValueError) as error:
+        raise CacheError(f"{what} of {deck.name} are not plain JSON: {error}") from error
+
+
 def key(deck, kit, settings: dict, code_version: str) -> str:
     """SHA-256 over everything that decides a measurement."""
     if not isinstance(code_version, str) or not code_version:
         raise CacheError("a cache key needs a code version string")
     if deck.kit != kit.name:
         raise CacheError(f"deck {deck.name} is for kit {deck.kit}, not {kit.name}")
-    try:
-        settings_text = json.dumps(settings, sort_keys=True, allow_nan=False)
-    except (TypeError, ValueError) as error:
-        raise CacheError(f"measurement settings of {deck.name} are not plain JSON: {error}") from error
+    if not isinstance(deck.meta, dict):
+        raise CacheError(f"deck {deck.name} has no metadata dict")
+    settings_text = _plain(settings, "measurement settings", deck)
+    meta_text = _plain(deck.meta, "deck metadata", deck)
 
     # Hash paths in portable form, so a checkout elsewhere gives the same keys
     record = {
+        "format": FORMAT,
         "deck": _text_hash(portable(deck.text)),
+        "meta": _text_hash(portable(meta_text)),
         "ngspice": ngspice_version(),
         "includes": [[portable(str(path)), file_hash(path)] for path in deck.includes],
         "spiceinit": _text_hash(portable(kit.spiceinit_text())),

@@ -6,6 +6,7 @@ import inspect
 import os
 import queue
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -16,6 +17,10 @@ from opvar.spice import BUILD
 from opvar.spice import cache as spice_cache
 
 LOG_TAIL = 20
+
+# A bound for a hung run only. The longest good runs (59-stage rings) take
+# minutes, and CI must still end well inside its hour.
+TIME_LIMIT = 900
 
 # Lines that mark a failed run. Notes, warnings and gmin or source stepping
 # messages are left alone, because ngspice prints them on good runs too.
@@ -56,7 +61,19 @@ def measure_identity(measure) -> tuple[dict, str]:
     if not isinstance(settings, dict) or not isinstance(version, str) or not version:
         raise ValueError(
             f"{measure!r} has no 'settings' dict and 'version' string, so its results cannot be cached")
-    return settings, version
+
+    # Add the source of the module that defines the measurement, so a change there misses the cache
+    module = getattr(type(measure), "__module__", None)
+    if module == "__main__":
+        spec = getattr(sys.modules["__main__"], "__spec__", None)
+        module = spec.name if spec else None
+    if not module or module == "builtins":
+        raise ValueError(f"{measure!r} is defined in no importable module, so its code cannot be keyed")
+    try:
+        own = code_version(module)
+    except (ImportError, OSError, TypeError) as error:
+        raise ValueError(f"the source of {module}, which defines {measure!r}, cannot be read: {error}") from None
+    return settings, f"{version}+{module}:{own}"
 
 
 def deck_key(deck, kit, measure) -> str:
@@ -138,15 +155,28 @@ class Worker:
         raw_path.unlink(missing_ok=True)
         deck_path.write_text(deck.text)
 
+        # Run in a session of its own, so a time-out also ends any shell that the deck started
         environment = dict(os.environ, OMP_NUM_THREADS="1")
+        limit = TIME_LIMIT
         try:
             with open(log_path, "w") as log:
-                code = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                      stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT).returncode
+                process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                           stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                                           start_new_session=True)
+                try:
+                    code = process.wait(timeout=limit)
+                except subprocess.TimeoutExpired:
+                    code = None
+                finally:
+                    if process.poll() is None:
+                        os.killpg(process.pid, signal.SIGKILL)
+                        process.wait()
         except OSError as error:
             raise RunError(deck.name, "", f"cannot start ngspice: {error}") from error
         text = log_path.read_text(errors="replace")
 
+        if code is None:
+            raise RunError(deck.name, tail(text), f"ngspice did not finish within {limit} s and was stopped")
         if code != 0:
             raise RunError(deck.name, tail(text), f"ngspice exited with code {code}")
         line = failure(text)

@@ -314,6 +314,11 @@ def _digest(groups: list[tuple[Path, list[Path]]], extra: list[str]) -> str:
     return digest.hexdigest()
 
 
+def code_digest() -> str:
+    """Hash of this module's source, so a change to the selection builds a new subset."""
+    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
+
+
 _built: dict[tuple, tuple[tuple, Path]] = {}
 
 
@@ -322,7 +327,8 @@ def build(library: Path, section: str, netlist: Path, cells: list[str], folder: 
     library = Path(library).resolve()
     netlist = Path(netlist).resolve()
     cells = sorted(set(cells))
-    request = (str(library), section, str(netlist), tuple(cells), str(folder))
+    code = code_digest()
+    request = (str(library), section, str(netlist), tuple(cells), str(folder), code)
 
     # Reuse the last build while no source file has changed
     if request in _built:
@@ -335,7 +341,7 @@ def build(library: Path, section: str, netlist: Path, cells: list[str], folder: 
     netlist_files: list[Path] = []
     devices = cell_devices(netlist, cells, netlist_files)
     sources = files + [file for file in netlist_files if file not in files]
-    key = _digest([(library.parent, files), (netlist.parent, netlist_files)], [FORMAT, section, *cells])
+    key = _digest([(library.parent, files), (netlist.parent, netlist_files)], [FORMAT, code, section, *cells])
     target = Path(folder) / section / key[:16] / "models.spice"
 
     if not target.is_file():
