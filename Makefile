@@ -14,11 +14,12 @@ export PDK_ROOT ?= /opt/pdk
 
 all: venv lib mc timed-paths mapping pending
 
-# Python environment
-$(VENV)/.done: pyproject.toml
+# Python environment, remade whenever a pinned version changes
+$(VENV)/.done: pyproject.toml constraints.txt
+	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e .
+	$(PY) -m pip install --quiet --constraint constraints.txt pip
+	$(PY) -m pip install --quiet --constraint constraints.txt -e .
 	touch $@
 
 venv: $(VENV)/.done
