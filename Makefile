@@ -24,10 +24,11 @@ $(VENV)/.done: pyproject.toml constraints.txt
 
 venv: $(VENV)/.done
 
-# NLDM libraries
+# NLDM libraries, with the build's presence and refinement rows merged into the unmet list
 lib: venv
 	for kit in $(KITS); do \
 	  $(PY) -m opvar.nldm --kit $$kit --cells $(LIB_CELLS) --workers $(WORKERS) || exit 1; \
+	  $(PY) -m opvar.checks.pending --merge build/lib/$$kit/unmet.rows signoff/pending || exit 1; \
 	done
 
 # Copy the merged libraries into liberty/ for commit

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from opvar.checks import pending
+from opvar.checks import pending, registry
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -115,18 +115,20 @@ def test_keys_differing_in_item_pass(tmp_path, capsys):
     assert code == 0, err
 
 
-# Accuracy gates
+# Accuracy gates and built parts
 @pytest.mark.parametrize("key", [
     "sky130:arcs",
     "sky130:arcs:sky130_fd_sc_hd__inv_2/A/rise",
     "ihp:reference:tt",
     "*:reference",
+    "SKY130:ARCS:x",
+    "Ihp:Reference",
+    "opvar:timed_paths",
     "opvar:timed_paths:nor3_1",
-    "opvar:sta:timed_paths",
-    "opvar:sta:sky130/timed_paths_7",
-    "opvar:ring:kit_median",
-    "opvar:nldm:unseen_points",
-    "opvar:nldm:UNSEEN",
+    "OPVAR:Timed_Paths:ihp/inv_2",
+    "opvar:midpoints:sky130/inv_2",
+    "opvar:midpoints:*",
+    "opvar:midpoints:*/inv_2",
 ])
 def test_gate_row_fails(tmp_path, capsys, key):
     print(f"gate {key}")
@@ -137,15 +139,233 @@ def test_gate_row_fails(tmp_path, capsys, key):
 
 
 @pytest.mark.parametrize("key", [
+    "opvar:nldm:sky130/inv_2",
+    "OPVAR:NLDM:IHP/NAND2_1",
+    "opvar:nldm",
+    "opvar:nldm:*/inv_2",
+    "opvar:mc:ihp/inv",
+    "opvar:ring:sky130/inv/direct_7",
+    "opvar:ring:ihp/inv/nominal_7",
+    "opvar:ring:ihp/inv/*",
+    "opvar:mapping",
+    "opvar:mapping:sky130",
+    "opvar:pin_capacitance:nand2_1",
+    "opvar:steps",
+    "opvar:bench:ihp",
+])
+def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
+    print(f"built part {key}")
+    code, _, err = run(tmp_path, VALID + f"{key}  not built yet\n", capsys)
+    assert code == 1
+    assert "names a built part" in err and "whatever its reason says" in err
+
+
+@pytest.mark.parametrize("key", [
     "sky130:liberty:sky130_fd_sc_hd__inv_2/tt/present",
     "sky130:arc:x",
     "opvar:sta:sdf_reading",
     "opvar:derate:lvf",
     "other:sta:timed_paths",
+    "opvar:nldm:sky130/nor3_1",
+    "opvar:nldm:ihp/inv_22",
+    "opvar:ring:sky130/inv/nominal",
+    "opvar:ring:sky130/inv/direct_19",
+    "opvar:mc:sky130/nand",
+    "opvar:refine:ihp/inv_2",
+    "opvar:consistency:sky130/inv",
+    "opvar:stat_timed_paths:sky130",
+    "opvar:lvf_unseen:midpoint",
 ])
 def test_near_gate_row_passes(tmp_path, capsys, key):
     code, _, err = run(tmp_path, f"{key}  not built yet\n", capsys)
     assert code == 0, err
+
+
+def test_consistency_row_fails_once_the_check_is_built():
+    row = "opvar:consistency:sky130/inv  not built yet\n"
+    assert pending.parse(row)[1] == []
+    entries = registry.BUILT + (registry.Entry("opvar:consistency", "stage consistency", gate=True),)
+    rows, problems = pending.parse(row, entries)
+    print(problems)
+    assert len(rows) == 1 and len(problems) == 1
+    assert "accuracy gate (opvar:consistency: stage consistency)" in problems[0]
+
+
+def test_reason_text_does_not_matter():
+    for reason in ("not built yet", "left out of the library", "NOT BUILT YET; waits on the merge"):
+        _, problems = pending.parse(f"opvar:nldm:ihp/inv_2  {reason}\n")
+        assert len(problems) == 1, reason
+
+
+def test_repeated_key_in_other_case_fails(tmp_path, capsys):
+    code, _, err = run(tmp_path, VALID + "OPVAR:MC:IHP/NAND  again\n", capsys)
+    assert code == 1
+    assert "repeats line 3" in err
+
+
+# Registry
+@pytest.mark.parametrize("first, second, expected", [
+    ("a*", "*b", True),
+    ("abc", "abd", False),
+    ("a*c", "ab", False),
+    ("sky130/inv_2", "SKY130/INV_2", True),
+    ("*", "", True),
+    ("a*b*c", "a*c", True),
+    ("abc", "abc*d", False),
+])
+def test_overlap_in_both_orders(first, second, expected):
+    assert registry.overlap(first, second) is expected
+    assert registry.overlap(second, first) is expected
+
+
+def test_gate_is_named_before_a_built_part_in_either_order():
+    part = registry.Entry("opvar:nldm:sky130/inv_2", "tables")
+    gate = registry.Entry("opvar:*:sky130/inv_2", "a gate", gate=True)
+    for entries in ((part, gate), (gate, part)):
+        assert registry.find("opvar:nldm:sky130/inv_2", entries) is gate
+    assert registry.find("opvar:nldm:sky130/nor3_1", (part, gate)) is None
+
+
+def test_registry_keys_are_valid_and_unique():
+    keys = [entry.key.lower() for entry in registry.BUILT]
+    assert len(keys) == len(set(keys))
+    for entry in registry.BUILT:
+        assert pending.key_problem(entry.key) is None, entry.key
+    gates = sorted(entry.key for entry in registry.BUILT if entry.gate)
+    print("gates:", ", ".join(gates))
+    assert "*:arcs" in gates and "*:reference" in gates and "opvar:timed_paths" in gates
+
+
+def test_cells_belong_to_their_kits():
+    assert registry.kit_of("sky130_fd_sc_hd__nand2_1") == ("sky130", "nand2_1")
+    assert registry.kit_of("sg13g2_inv_2") == ("ihp", "inv_2")
+    for cell in ("nokit_inv_2", "sg13g2_", "inv_2"):
+        with pytest.raises(ValueError, match="not one"):
+            registry.kit_of(cell)
+
+
+# Merging the build's rows
+LIST = """\
+# Unmet list
+opvar:nldm:sky130/nor3_1  not built yet
+sky130:liberty:sky130_fd_sc_hd__nand2_1/tt/present  old presence row
+OPVAR:REFINE:sky130/inv_2  old refinement row
+opvar:refine:ihp/inv_2  IHP refinement row
+opvar:mc:ihp/nand  not built yet
+"""
+
+SKY130_ROWS = """\
+# cells sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1
+opvar:refine:sky130/nand2_1  centre target missed in B cell_fall (-1.2 ps at a 1.0 ps bound)
+sky130:liberty:sky130_fd_sc_hd__inv_2/tt/present  cell_rise midpoint 5.4% off, over the specification's 5%
+"""
+
+IHP_ROWS = "# cells sg13g2_inv_2 sg13g2_nand2_1\n"
+
+
+def merge_files(tmp_path, text=LIST, **build):
+    pending_path = tmp_path / "pending"
+    pending_path.write_text(text)
+    paths = []
+    for kit, rows in build.items():
+        path = tmp_path / kit / "unmet.rows"
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(rows)
+        paths.append(path)
+    return pending_path, paths
+
+
+def test_merge_replaces_the_rows_of_the_listed_cells(tmp_path):
+    pending_path, (rows,) = merge_files(tmp_path, sky130=SKY130_ROWS)
+    cells, dropped, added, changed = pending.merge(rows, pending_path)
+    text = pending_path.read_text()
+    print(text)
+    assert (len(cells), dropped, added, changed) == (2, 2, 2, True)
+    assert text.splitlines() == [
+        "# Unmet list",
+        "opvar:refine:ihp/inv_2    IHP refinement row",
+        "opvar:refine:sky130/nand2_1  centre target missed in B cell_fall (-1.2 ps at a 1.0 ps bound)",
+        "sky130:liberty:sky130_fd_sc_hd__inv_2/tt/present  cell_rise midpoint 5.4% off, over the specification's 5%",
+        "opvar:nldm:sky130/nor3_1  not built yet",
+        "opvar:mc:ihp/nand         not built yet",
+    ]
+
+
+def test_merge_twice_and_in_either_kit_order_gives_one_list(tmp_path):
+    pending_path, (sky130, ihp) = merge_files(tmp_path, sky130=SKY130_ROWS, ihp=IHP_ROWS)
+    pending.merge(sky130, pending_path)
+    pending.merge(ihp, pending_path)
+    first = pending_path.read_text()
+    assert "opvar:refine:ihp/inv_2" not in first
+    for order in ((sky130, ihp), (ihp, sky130)):
+        for path in order:
+            print(f"merging {path.parent.name}")
+            assert pending.merge(path, pending_path)[3] is False
+        assert pending_path.read_text() == first
+
+    # Start again from the old list in the other order
+    pending_path.write_text(LIST)
+    pending.merge(ihp, pending_path)
+    pending.merge(sky130, pending_path)
+    assert pending_path.read_text() == first
+
+
+def test_merge_leaves_the_committed_list_unchanged():
+    # The committed list holds no rows of the CI cells, so merging empty builds must not touch its bytes
+    path = ROOT / "signoff" / "pending"
+    text = path.read_text()
+    rows, _ = pending.parse(text)
+    assert pending.render(text.splitlines()[0], rows) == text
+
+
+@pytest.mark.parametrize("rows, words", [
+    ("", "first line"),
+    ("# cell sg13g2_inv_2\n", "first line"),
+    ("# cells\n", "first line"),
+    ("# cells sg13g2_inv_2 SG13G2_INV_2\n", "repeats a cell"),
+    ("# cells nokit_inv_2\n", "kits, not one"),
+    ("# cells sg13g2_inv_2\nopvar:refine:ihp/nand2_1  not one of the listed cells\n", "neither a presence"),
+    ("# cells sg13g2_inv_2\nopvar:nldm:ihp/nor3_1  not built yet\n", "neither a presence"),
+    ("# cells sg13g2_inv_2\nopvar:refine:ihp/inv_2\n", "no reason"),
+    ("# cells sg13g2_inv_2\nopvar:refine:ihp/inv_2  a\nopvar:refine:ihp/inv_2  b\n", "repeats"),
+    ("# cells sg13g2_inv_2\n# note\nopvar:refine:ihp/inv_2  a\n", "comment"),
+    ("# cells sg13g2_inv_2\nihp:liberty:sg13g2_inv_2/tt/present:x  a\n", "not NAME:CHECK"),
+])
+def test_garbled_build_rows_fail_and_leave_the_list(tmp_path, rows, words):
+    pending_path, (path,) = merge_files(tmp_path, ihp=rows)
+    print(f"build rows {rows!r}")
+    with pytest.raises(pending.PendingError, match=words):
+        pending.merge(path, pending_path)
+    assert pending_path.read_text() == LIST
+
+
+def test_merge_fails_on_missing_files(tmp_path):
+    pending_path, (path,) = merge_files(tmp_path, ihp=IHP_ROWS)
+    with pytest.raises(pending.PendingError, match="no such file"):
+        pending.merge(tmp_path / "none.rows", pending_path)
+    with pytest.raises(pending.PendingError, match="no such file"):
+        pending.merge(path, tmp_path / "none")
+
+
+def test_merge_into_a_list_with_a_gate_row_fails(tmp_path):
+    text = LIST + "sky130:arcs  not met yet\n"
+    pending_path, (path,) = merge_files(tmp_path, text=text, ihp=IHP_ROWS)
+    with pytest.raises(pending.PendingError, match="accuracy gate"):
+        pending.merge(path, pending_path)
+    assert pending_path.read_text() == text
+
+
+def test_merge_command(tmp_path):
+    pending_path, (good,) = merge_files(tmp_path, sky130=SKY130_ROWS)
+    bad = tmp_path / "bad.rows"
+    bad.write_text("opvar:refine:sky130/inv_2  no header\n")
+    for path, expected, words in ((good, 0, "2 cells"), (good, 0, "unchanged"), (bad, 1, "first line")):
+        print(f"merging {path.name}")
+        result = subprocess.run([sys.executable, "-m", "opvar.checks.pending", "--merge", str(path),
+                                 str(pending_path)], cwd=ROOT, capture_output=True, text=True)
+        print(result.stdout, result.stderr)
+        assert result.returncode == expected
+        assert words in result.stdout + result.stderr
 
 
 # Missing and garbled files

@@ -1,0 +1,101 @@
+# Built checks and committed cells
+
+import tomllib
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+CONFIG = Path(__file__).resolve().parents[2] / "config"
+KITS = ("sky130", "ihp")
+COMMITTED_CELLS = ("inv_2", "nand2_1")
+
+
+@dataclass(frozen=True)
+class Entry:
+    key: str
+    what: str
+    gate: bool = False
+
+
+def _per_kit(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
+    return tuple(Entry(key.format(kit=kit), what.format(kit=kit), gate) for kit in KITS)
+
+
+def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
+    return tuple(Entry(key.format(kit=kit, cell=cell), what.format(kit=kit, cell=cell), gate)
+                 for kit in KITS for cell in COMMITTED_CELLS)
+
+
+# A key of two parts covers every item of its check, and * stands for any text.
+# Rows of the unmet list may not name anything here.
+BUILT = (
+    Entry("*:arcs", "signoff's delays and slews against ngspice, on and between grid points", gate=True),
+    Entry("*:reference", "signoff's median error against the kit's own tables", gate=True),
+    *_per_cell("opvar:nldm:{kit}/{cell}", "NLDM tables and pin capacitance of {cell} on {kit}"),
+    *_per_cell("opvar:midpoints:{kit}/{cell}", "midpoints of every {cell} table on {kit} at the specification's bound",
+               gate=True),
+    *_per_kit("opvar:mc:{kit}/inv", "13-stage pool and direct 7-stage ring of inv_2 on {kit}"),
+    *_per_kit("opvar:ring:{kit}/inv/direct_7", "direct 7-stage inv_2 ring on {kit}, 100 samples"),
+    *_per_kit("opvar:ring:{kit}/inv/nominal_7", "nominal period of the 7-stage inv_2 ring on {kit}"),
+    Entry("opvar:timed_paths", "OpenSTA arrival through open chains against ngspice", gate=True),
+    Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
+    Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
+    Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
+    Entry("opvar:bench", "run bench of every stage on both kits"),
+)
+
+
+def overlap(first: str, second: str) -> bool:
+    """Whether two glob patterns with * can match one text, ignoring case."""
+    first, second = first.lower(), second.lower()
+
+    @cache
+    def match(i: int, j: int) -> bool:
+        if i == len(first) and j == len(second):
+            return True
+        if i < len(first) and first[i] == "*":
+            return match(i + 1, j) or (j < len(second) and match(i, j + 1))
+        if j < len(second) and second[j] == "*":
+            return match(i, j + 1) or (i < len(first) and match(i + 1, j))
+        return i < len(first) and j < len(second) and first[i] == second[j] and match(i + 1, j + 1)
+
+    return match(0, 0)
+
+
+def _parts(key: str) -> list[str]:
+    parts = key.split(":")
+    return parts + ["*"] if len(parts) == 2 else parts
+
+
+def covers(entry_key: str, row_key: str) -> bool:
+    """Whether a row key names something that an entry key names."""
+    return all(overlap(a, b) for a, b in zip(_parts(entry_key), _parts(row_key), strict=True))
+
+
+def find(row_key: str, entries=BUILT) -> Entry | None:
+    """First entry that a row key names, gates first."""
+    found = [entry for entry in entries if covers(entry.key, row_key)]
+    found.sort(key=lambda entry: not entry.gate)
+    return found[0] if found else None
+
+
+@cache
+def cell_prefixes() -> dict[str, str]:
+    """Cell name prefix of every configured kit."""
+    prefixes = {}
+    for kit in KITS:
+        path = CONFIG / f"{kit}.toml"
+        try:
+            prefixes[kit] = tomllib.loads(path.read_text())["kit"]["cell_prefix"]
+        except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            raise ValueError(f"{path}: no [kit] cell_prefix ({error!r})") from None
+    return prefixes
+
+
+def kit_of(cell: str) -> tuple[str, str]:
+    """Kit and short name of a full cell name."""
+    found = [(kit, cell[len(prefix):]) for kit, prefix in cell_prefixes().items()
+             if cell.lower().startswith(prefix.lower()) and len(cell) > len(prefix)]
+    if len(found) != 1:
+        raise ValueError(f"cell {cell} belongs to {len(found)} kits, not one")
+    return found[0]
