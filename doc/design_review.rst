@@ -11,6 +11,14 @@ plan and the requirements. Nothing was simulated for them, and both hold for the
 plan as it stands. Findings 1 and 2 were confirmed before the plan was changed,
 by a 40-sample mismatch run of the sky130 inv_2 13-stage ring.
 
+Findings 15 to 19 came from a review of the plan as it was changed after the
+first landing. A reviewer who had only the requirements and the plan worked
+concrete cases and short ngspice probes through the changed parts. Three cases
+held and are not findings: two laps of a 13-stage ring under trapezoidal
+integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
+9.1 CPU hours, and signoff's run on the two committed libraries takes under
+6 s on two cores.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -160,6 +168,72 @@ by a 40-sample mismatch run of the sky130 inv_2 13-stage ring.
        mismatch samples of one open nor3_1 chain, rise and fall separately,
        tightly enough to catch a swap.
      - opvar:derate:rise_fall_check (not built yet)
+   * - 15
+     - After B falls on sky130 nand2_1, an internal node of the stack is still
+       at 1.27 V 49 ns later, where the rail band starts at 1.782 V, and the
+       stack nodes of nor3_1 sit at 0.65 V. Charge integration that waits for
+       every node to reach its rail never ends, and the nand2_1 B deck of the
+       CI sample failed on every landing.
+     - high
+     - Charge is integrated until the input and output are within 1% of their
+       rails and one more output edge time adds under 0.1% of it. Internal
+       nodes are not tested.
+     - tests/test_pincap.py and tests/test_pin_capacitance.py (a window that
+       closes while an output still moves, a stacked cell whose internal node
+       never reaches its rail)
+   * - 16
+     - Every deck holds every load, so its largest load is always the grid's.
+       A window sized from the deck's own slew comes to about 1.2 ns, while
+       the heaviest output edges take 1.2 to 3.7 ns (IHP inv_2 and nor3_1), and
+       the settle check failed the build. Keeping the load term instead left
+       the 1.6 CPU-hour NLDM budget without a basis.
+     - high
+     - The heaviest output edge of each arc is measured once, and every deck
+       of the arc is sized as its own ramp plus a multiple of that edge. A deck
+       that has not settled runs once more with its window doubled and fails
+       if it still has not. The bench measures the NLDM budget after the
+       change.
+     - tests/test_settle.py (a deck that has not settled, one that settles
+       only on its rerun) and the bench ``make bench``
+   * - 17
+     - With NLDM midpoints as a gate and gate rows allowed only as "not built
+       yet", the committed IHP refinement row (a miss of the own 2.5% or 1 ps
+       target inside the specification) failed CI on every landing, and the
+       row of a left-out table did too. The words "not built yet" are free
+       text and could hide a built cell.
+     - high
+     - Gates judge what is written. A left-out part stands on the list as a
+       presence row with its measured error, and a miss of the own target is
+       an unmet figure under opvar:refine, which is no gate. The build writes
+       both kinds of row into the list. The reader keeps one registry of the
+       built checks and committed cells and fails on any row whose key names
+       one of them, compared without regard to case.
+     - tests/test_pending.py (gate and built-part keys in any case, a "not
+       built yet" row of a built part, the build's rows merged twice) and
+       tests/test_nldm.py (a table 4.9% and 5.1% off after the last pass)
+   * - 18
+     - CI rebuilds only inv_2 and nand2_1, so after a change to pin
+       capacitance, solver and windows the committed nor3_1, xor2_1, mux and
+       buf_8 files keep their old figures. Signoff tests one grid point and
+       one point between per table, and pin capacitance only within a factor
+       of 1.35.
+     - high
+     - Each committed cell file carries the cache keys of its decks, its
+       measurements and its midpoint errors. CI renders the decks and fails on
+       a changed key, rewrites the file with the current writer and compares
+       it, and holds the midpoint errors to the gate.
+     - opvar:review:finding_18
+   * - 19
+     - Read as half a period, a lap makes the lap test compare an arc's rise
+       with its fall (the enable arc alone is 84 ps), which fails. Read as a
+       period, the telescoping sum comes to two periods and the 0.1 ps
+       assertion fails, so every sample failed one of the two.
+     - medium
+     - A lap is one period. Each arc and edge is compared between the two
+       measured laps, and each lap's sum of rise and fall delays must equal
+       its period.
+     - tests/test_measure.py (two laps compared arc by arc, each lap's
+       telescoping sum)
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the
