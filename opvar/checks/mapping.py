@@ -53,12 +53,12 @@ PLACEHOLDER_CELL = f"""
 # A good run of any tool here takes a few seconds
 TIME_LIMIT = 300
 
-# Yosys 0.69 drives one reused ABC process through a pipe and accepts its end
-# marker only after ABC has echoed "abc NN> source PATH". Where TERM is unset or
-# dumb, ABC's line editor scrolls any echo wider than 80 columns and cuts that
-# prefix, so Yosys waits for ever once the temporary path passes about 45
-# characters. Yosys therefore runs with a dumb terminal of this width, and a
-# longer temporary path fails before the run.
+# Yosys runs under a dumb terminal of this width, and a longer temporary path
+# fails before the run. Yosys 0.69 drives one reused ABC process through a pipe
+# and accepts its end marker only after ABC has echoed "abc NN> source PATH".
+# Where TERM is unset or dumb, ABC's line editor scrolls an echo wider than 80
+# columns and cuts that prefix, which left Yosys and ABC waiting on each other
+# once the temporary path passed about 45 characters.
 ABC_COLUMNS = 4096
 ABC_ECHO = "abc 999> source {folder}/yosys-abc-XXXXXX/abc.script"
 
@@ -119,7 +119,7 @@ def run(command: list[str], folder: Path, log: Path, label: str, environment: di
     temporary.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, TMPDIR=str(temporary.resolve()), **(environment or {}))
 
-    # Start the tool in its own session, so a time-out also ends the children it spawned
+    # Start a session of its own, to end the tool's children on a time-out too
     try:
         process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,

@@ -13,7 +13,7 @@ from opvar.spice import BUILD
 
 ROOT = BUILD.parent
 
-# Entries of another key layout are never read
+# Key layout version
 FORMAT = "cache-2"
 
 

@@ -62,7 +62,7 @@ def measure_identity(measure) -> tuple[dict, str]:
         raise ValueError(
             f"{measure!r} has no 'settings' dict and 'version' string, so its results cannot be cached")
 
-    # Add the source of the module that defines the measurement, so a change there misses the cache
+    # Key the source of the measurement's own module
     module = getattr(type(measure), "__module__", None)
     if module == "__main__":
         spec = getattr(sys.modules["__main__"], "__spec__", None)
@@ -155,7 +155,7 @@ class Worker:
         raw_path.unlink(missing_ok=True)
         deck_path.write_text(deck.text)
 
-        # Run in a session of its own, so a time-out also ends any shell that the deck started
+        # Start a session of its own, to end any shell that the deck started on a time-out too
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         limit = TIME_LIMIT
         try:
