@@ -224,11 +224,11 @@ def test_mapping_finishes_without_a_terminal_type(tmp_path, terminal):
     environment = {"PATH": os.environ["PATH"], "HOME": str(tmp_path / "home"),
                    "PDK_ROOT": os.environ.get("PDK_ROOT", ""), **terminal}
     (tmp_path / "home").mkdir()
-    command = [sys.executable, "-m", "opvar.checks.mapping", "--work", str(work)]
+    command = [sys.executable, "-m", "opvar.checks.mapping", "--work", str(work), "--time-limit", "60"]
     for kit in sorted(LIBRARIES):
         command += ["--lib", str(LIBRARIES[kit])]
     print(f"mapping with {terminal or 'no TERM'} in {work}", flush=True)
-    done = run_detached(command, environment, 120)
+    done = run_detached(command, environment, 300)
     print(done.stdout)
     assert done.returncode == 0
     assert len([line for line in done.stdout.splitlines() if line.endswith(", pass")]) == 2
@@ -286,9 +286,16 @@ def test_hung_tool_is_stopped_with_its_children(tmp_path, monkeypatch):
 def test_hung_yosys_fails_the_command(tmp_path, monkeypatch, capsys):
     hanging_tool(tmp_path / "bin", "yosys")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setattr(mapping, "TIME_LIMIT", 1)
-    assert mapping.main(["--lib", str(LIBRARIES["sky130"]), "--work", str(tmp_path / "work")]) == 2
-    assert "did not finish within 1 s" in capsys.readouterr().err
+    monkeypatch.setattr(mapping, "TIME_LIMIT", mapping.TIME_LIMIT)
+    arguments = ["--lib", str(LIBRARIES["sky130"]), "--work", str(tmp_path / "work"), "--time-limit", "1"]
+    assert mapping.main(arguments) == 2
+    assert "did not finish within 1.0 s" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("limit", ["0", "-5", "nan"])
+def test_bad_time_limit_fails(tmp_path, limit):
+    with pytest.raises(SystemExit):
+        mapping.main(["--lib", str(LIBRARIES["sky130"]), "--work", str(tmp_path), "--time-limit", limit])
 
 
 def test_tool_that_cannot_start_fails(tmp_path):

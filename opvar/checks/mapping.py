@@ -113,6 +113,11 @@ def tool(name: str) -> str:
     return path
 
 
+def set_time_limit(seconds: float) -> None:
+    global TIME_LIMIT
+    TIME_LIMIT = seconds
+
+
 def run(command: list[str], folder: Path, log: Path, label: str, environment: dict | None = None) -> str:
     """Run one tool in `folder` with a private TMPDIR and a time limit, keep its log and return its output."""
     temporary = folder / "tmp"
@@ -411,7 +416,12 @@ def main(argv=None) -> int:
                     "mapped netlist with the RTL on every input vector in Icarus Verilog.")
     parser.add_argument("--lib", required=True, type=Path, action="append", help="written Liberty library")
     parser.add_argument("--work", type=Path, default=BUILD / "mapping", help="folder for the run folders")
+    parser.add_argument("--time-limit", type=float, default=TIME_LIMIT,
+                        help=f"seconds after which a hung tool is stopped (default {TIME_LIMIT})")
     args = parser.parse_args(argv)
+    if not args.time_limit > 0:
+        parser.error(f"--time-limit must be positive, not {args.time_limit}")
+    set_time_limit(args.time_limit)
 
     failed = 0
     for liberty in args.lib:
