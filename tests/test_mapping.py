@@ -301,3 +301,17 @@ def test_bad_time_limit_fails(tmp_path, limit):
 def test_tool_that_cannot_start_fails(tmp_path):
     with pytest.raises(MappingError, match="cannot be started"):
         mapping.run([str(tmp_path / "missing")], tmp_path, tmp_path / "missing.log", "missing tool")
+
+
+@pytest.mark.parametrize("limit, finishes", [(3, True), (0.5, False)])
+def test_slow_tool_on_either_side_of_the_limit(tmp_path, monkeypatch, limit, finishes):
+    tool = tmp_path / "slow"
+    tool.write_text("#!/bin/sh\nsleep 1\necho finished\n")
+    tool.chmod(0o755)
+    monkeypatch.setattr(mapping, "TIME_LIMIT", limit)
+    print(f"a 1 s tool under a {limit} s limit")
+    if finishes:
+        assert mapping.run([str(tool)], tmp_path, tmp_path / "slow.log", "slow tool").strip() == "finished"
+    else:
+        with pytest.raises(MappingError, match=f"within {limit} s"):
+            mapping.run([str(tool)], tmp_path, tmp_path / "slow.log", "slow tool")

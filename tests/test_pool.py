@@ -232,5 +232,14 @@ def test_hung_run_is_stopped(kit, tmp_path, monkeypatch):
         pytest.fail(f"process {sleeper} started by the hung deck is still running")
 
 
+def test_slow_run_inside_the_limit_passes(kit, tmp_path, monkeypatch):
+    deck = short_ring(kit, 3)
+    deck = dataclasses.replace(deck, text=deck.text.replace("write out.raw\n", "shell sleep 2\nwrite out.raw\n"))
+    monkeypatch.setattr(pool, "TIME_LIMIT", 20)
+    result = pool.run([deck], Points(), workers=1, root=tmp_path / "run")
+    print(f"a run with a 2 s pause under a 20 s limit gave {result[0]['points']} points")
+    assert result[0]["end"] == pytest.approx(1.5e-9)
+
+
 def test_time_limit_is_generous():
     assert pool.TIME_LIMIT >= 600
