@@ -10,11 +10,6 @@ from opvar.raw import Raw
 
 TELESCOPE_TOLERANCE = 0.1e-12
 
-# Pin-capacitance charge is summed from the ramp start to its end plus this
-# fraction of the ramp time, so Miller charge drawn while the outputs finish
-# switching is counted.
-SETTLE_FRACTION = 1.0
-
 
 class MeasureError(Exception):
     pass
@@ -243,24 +238,14 @@ def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = 2, periods: int =
     return {"period": float(np.mean(lengths)), "periods": lengths, "arcs": results}
 
 
-def _integral(t: np.ndarray, y: np.ndarray, start: float, stop: float) -> float:
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return float(np.trapezoid(values, times))
-
-
 def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
-    """Delays, output slews and pin capacitance of an NLDM deck."""
+    """Delays and output slews of an NLDM deck."""
     deck = meta.get("name")
-    _need(meta, ("loads", "inputs", "outputs", "t_rise_start", "t_fall_start", "source", "copies"), deck)
+    _need(meta, ("loads", "inputs", "outputs", "t_rise_start", "t_fall_start"), deck)
     loads = list(meta["loads"])
     outputs = list(meta["outputs"])
     if len(outputs) != len(loads):
         raise MeasureError(f"{deck}: {len(outputs)} outputs for {len(loads)} loads")
-    copies = int(meta["copies"])
-    if copies < 1:
-        raise MeasureError(f"{deck}: copies is {copies}")
     rise_start, fall_start = _time(meta, "t_rise_start", deck), _time(meta, "t_fall_start", deck)
     end = float(raw.time[-1])
     if not rise_start < fall_start < end:
@@ -302,31 +287,4 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
     if len(senses) != 1:
         raise MeasureError(f"{deck}: load copies disagree on the arc sense")
     result["sense"] = senses.pop()
-
-    # Integrate the ramp source charge for each input edge
-    name = str(meta["source"]).lower()
-    current = vector(raw, name if name.startswith("i(") else f"i({name})", deck)
-    voltage = vector(raw, node, deck)
-    thresholds = {"rise": (found.lower_rise, found.upper_rise, vdd),
-                  "fall": (found.upper_fall, found.lower_fall, 0.0)}
-    for edge, (start, stop) in windows.items():
-        first_level, last_level, rail = thresholds[edge]
-        first = crossings(raw.time, voltage, first_level, edge)
-        last = crossings(raw.time, voltage, last_level, edge)
-        first, last = first[(first >= start) & (first < stop)], last[(last >= start) & (last < stop)]
-        if len(first) != 1 or len(last) != 1:
-            raise MeasureError(f"{deck}: input {node} {edge} does not pass both slew thresholds once")
-
-        # Extend the straight ramp to the rail, then add the settling time
-        ramp = (last[0] - first[0]) * vdd / abs(last_level - first_level)
-        ramp_end = last[0] + abs(rail - last_level) / vdd * ramp
-        settle = min(ramp_end + SETTLE_FRACTION * ramp, stop)
-        swing = float(np.interp(settle, raw.time, voltage) - np.interp(start, raw.time, voltage))
-        charge = -_integral(raw.time, current, start, settle)
-        capacitance = charge / swing / copies
-        if not capacitance > 0:
-            raise MeasureError(
-                f"{deck}: input {edge} draws {charge:.4g} C over {swing:.4g} V from {name}, "
-                f"its positive node must be the input")
-        result[f"cap_{edge}"] = capacitance
     return result

@@ -13,9 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from opvar import measure
-from opvar.model import (SOURCE, TABLES, Arc, CellModel, Check, NldmError, PinCapacitance, Table,
-                         bilinear)
+from opvar import measure, pincap
+from opvar.model import SOURCE, TABLES, Arc, CellModel, Check, NldmError, Table, bilinear
 from opvar.raw import read_raw
 from opvar.spice import pool, render
 
@@ -262,7 +261,6 @@ class _Sweep:
     slews: list[float]
     loads: list[float]
     points: dict = field(default_factory=dict)        # (slew, load) -> {"rise": {...}, "fall": {...}}
-    capacitance: dict = field(default_factory=dict)   # (slew, loads) -> (input rise, input fall)
     checks: dict = field(default_factory=lambda: {kind: [] for kind in TABLES})
     done: bool = False
 
@@ -327,7 +325,6 @@ def _simulate(kit, cell, requests, step, workers, cache, label, log) -> None:
             sweep.points[(slew, load)] = {
                 edge: {"delay": float(result[edge]["delay"][k]), "slew": float(result[edge]["slew"][k])}
                 for edge in ("rise", "fall")}
-        sweep.capacitance[(slew, tuple(loads))] = (float(result["cap_rise"]), float(result["cap_fall"]))
 
 
 def _requests(sweep: _Sweep, points) -> list:
@@ -442,15 +439,7 @@ def characterise(kit, cell, workers=None, cache=None, step=None, log=print) -> C
             sweeps.append(_Sweep(pin, side, sense, list(slews), list(loads)))
     _refine(kit, cell, sweeps, step, workers, cache, log)
 
-    # Take pin capacitance from the middle slew of the kit grid
-    middle = slews[len(slews) // 2]
-    capacitance = {}
-    for pin in inputs:
-        sweep = next(s for s in sweeps if s.pin == pin)
-        key = (middle, tuple(loads))
-        if key not in sweep.capacitance:
-            raise NldmError(f"{cell}: no capacitance measured for {pin} at {middle:g} s")
-        capacitance[pin] = PinCapacitance(*sweep.capacitance[key])
+    capacitance = pincap.capacitances(kit, cell, workers=workers, cache=cache, log=log)
 
     arcs = []
     for pin in inputs:

@@ -352,8 +352,7 @@ def test_ring_through_ngspice(tmp_path):
 # Arc measurement
 
 ARC_META = {"name": "ideal-arc", "loads": [1e-15, 2e-15], "slew": 30e-12, "inputs": "a",
-            "outputs": ["y0", "y1"], "t_rise_start": 100e-12, "t_fall_start": 600e-12,
-            "source": "vin", "copies": 2}
+            "outputs": ["y0", "y1"], "t_rise_start": 100e-12, "t_fall_start": 600e-12}
 
 
 def test_arc_ideal_deck(raw_cases):
@@ -365,17 +364,6 @@ def test_arc_ideal_deck(raw_cases):
     assert result["rise"]["delay"] == pytest.approx([55e-12, 90e-12], abs=EXACT)
     assert result["rise"]["slew"] == pytest.approx([36e-12, 60e-12], abs=EXACT)
 
-    # Charge 2 fF per copy, within the trapezoid error at the ramp corners
-    assert result["cap_rise"] == pytest.approx(2e-15, rel=2e-3, abs=0)
-    assert result["cap_fall"] == pytest.approx(2e-15, rel=2e-3, abs=0)
-
-
-def test_arc_copies_divide_charge(raw_cases):
-    meta = dict(ARC_META, copies=1, source="i(vin)")
-    result = arc(read_raw(raw_cases / "arc.raw"), meta, VDD, header())
-    assert result["cap_rise"] == pytest.approx(4e-15, rel=2e-3, abs=0)
-    assert result["cap_fall"] == pytest.approx(4e-15, rel=2e-3, abs=0)
-
 
 def test_arc_slew_derate(raw_cases):
     result = arc(read_raw(raw_cases / "arc.raw"), ARC_META, VDD, header(lower=30.0, upper=70.0, derate=0.5))
@@ -383,14 +371,12 @@ def test_arc_slew_derate(raw_cases):
     assert result["rise"]["slew"] == pytest.approx([48e-12, 80e-12], abs=EXACT)
 
 
-def synthetic_arc(output_points, cap=3e-15):
-    # Input ramp of 50 ps each way, with the charging current of cap
+def synthetic_arc(output_points):
+    # Input ramp of 50 ps each way
     grid = np.arange(0.0, 1000e-12 + 0.5e-12, 0.5e-12)
     ramp = [(0.0, 0.0), (100e-12, 0.0), (150e-12, VDD), (600e-12, VDD), (650e-12, 0.0), (1000e-12, 0.0)]
     times, values = zip(*ramp)
-    vin = np.interp(grid, times, values)
-    current = -cap * np.gradient(vin, grid)
-    vectors = {"time": grid, "v(a)": vin, "i(vin)": current}
+    vectors = {"time": grid, "v(a)": np.interp(grid, times, values)}
     for name, points in output_points.items():
         times, values = zip(*points)
         vectors[f"v({name})"] = np.interp(grid, times, values)
@@ -400,24 +386,20 @@ def synthetic_arc(output_points, cap=3e-15):
 def test_arc_positive_unate():
     raw = synthetic_arc({"y0": [(0.0, 0.0), (140e-12, 0.0), (170e-12, VDD), (660e-12, VDD), (700e-12, 0.0),
                                 (1000e-12, 0.0)]})
-    meta = dict(ARC_META, outputs=["y0"], loads=[1e-15], copies=1)
+    meta = dict(ARC_META, outputs=["y0"], loads=[1e-15])
     result = arc(raw, meta, VDD, header())
     assert result["sense"] == "positive_unate"
     assert result["rise"]["delay"] == pytest.approx([30e-12], abs=1e-17)
     assert result["fall"]["delay"] == pytest.approx([55e-12], abs=1e-17)
     assert result["rise"]["slew"] == pytest.approx([18e-12], abs=1e-17)
     assert result["fall"]["slew"] == pytest.approx([24e-12], abs=1e-17)
-    assert result["cap_rise"] == pytest.approx(3e-15, rel=0.02, abs=0)
-    assert result["cap_fall"] == pytest.approx(3e-15, rel=0.02, abs=0)
 
 
 def test_arc_failures(raw_cases):
     raw = read_raw(raw_cases / "arc.raw")
 
-    # Missing current vector and deck facts
-    with pytest.raises(MeasureError, match=r"ideal-arc: .*'i\(vdrive\)'"):
-        arc(raw, dict(ARC_META, source="vdrive"), VDD, header())
-    for key in ("copies", "source", "t_rise_start"):
+    # Missing deck facts
+    for key in ("loads", "outputs", "t_rise_start"):
         meta = dict(ARC_META)
         del meta[key]
         with pytest.raises(MeasureError, match=f"ideal-arc: .*{key}"):
@@ -433,11 +415,6 @@ def test_arc_failures(raw_cases):
     flat = synthetic_arc({"y0": [(0.0, VDD), (1000e-12, VDD)]})
     with pytest.raises(MeasureError, match="y0 crosses 0 times"):
         arc(flat, dict(ARC_META, outputs=["y0"], loads=[1e-15]), VDD, header())
-
-    # A source wired the other way round gives negative charge
-    raw.vectors["i(vin)"] = -raw.vectors["i(vin)"]
-    with pytest.raises(MeasureError, match="positive node"):
-        arc(raw, ARC_META, VDD, header())
 
 
 # IHP ring period against ngspice's own measurement

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from opvar import nldm
+from opvar.model import PinCapacitance
 from opvar.nldm import Check, NldmError, Table
 
 PS = 1e-12
@@ -271,7 +272,6 @@ def _fake_simulate(bend, calls):
         for sweep, slew, loads in requests:
             for load in loads:
                 sweep.points[(slew, load)] = _fake_values(slew, load, bend)
-            sweep.capacitance[(slew, tuple(loads))] = (1 * FF, 1.1 * FF)
     return simulate
 
 
@@ -335,9 +335,12 @@ def test_characterise_binate_cell_takes_the_slowest_state(monkeypatch):
                 values = _fake_values(slew, load, 0.0)
                 sweep.points[(slew, load)] = {edge: {q: v * scale for q, v in values[edge].items()}
                                               for edge in values}
-            sweep.capacitance[(slew, tuple(loads))] = (1 * FF * scale, 1.1 * FF)
+
+    def capacitances(kit, cell, workers=None, cache=None, log=print):
+        return {pin: PinCapacitance(1 * FF, 1.1 * FF) for pin in kit.inputs(cell)}
 
     monkeypatch.setattr(nldm, "_simulate", simulate)
+    monkeypatch.setattr(nldm.pincap, "capacitances", capacitances)
     model = nldm.characterise(XorKit(), "fake_xor", log=lambda line: None)
     assert [(a.pin, a.sense, a.when) for a in model.arcs] == [
         ("A", "non_unate", None), ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
