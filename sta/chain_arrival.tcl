@@ -39,6 +39,21 @@ foreach edge {rise fall} {
       exit 1
     }
   }
-  set points [llength [get_property $end points]]
-  puts [format "arrival %s_in %.6f ps out_%s points %d" $edge [expr {[$path arrival] * 1e12}] $out_edge $points]
+
+  # List every pin on the path with its arrival
+  set points [get_property $end points]
+  foreach point $points {
+    switch -- [$point edge] {
+      "^" { set point_edge rise }
+      "v" { set point_edge fall }
+      default {
+        puts "error: unknown edge [$point edge] at [get_full_name [$point pin]]"
+        exit 1
+      }
+    }
+    puts [format "point %s_in %s %.6f ps %s" $edge [get_full_name [$point pin]] \
+      [expr {[$point arrival] * 1e12}] $point_edge]
+  }
+  puts [format "arrival %s_in %.6f ps out_%s points %d" $edge [expr {[$path arrival] * 1e12}] $out_edge \
+    [llength $points]]
 }

@@ -44,7 +44,12 @@ SETTLE_GUESSES = 2
 SETTLE_MARGIN = 200e-12
 SETTLE_TOLERANCE = 0.01
 
+# A chain of 19 stages takes OpenSTA well under a second. The bound only ends a
+# hung run, which then fails the check instead of stalling CI.
+STA_TIMEOUT = 120
+
 ARRIVAL = re.compile(r"arrival (rise|fall)_in (-?\d+(?:\.\d+)?) ps out_(rise|fall) points (\d+)")
+POINT = re.compile(r"point (rise|fall)_in (\S+) (-?\d+(?:\.\d+)?) ps (rise|fall)")
 
 
 class TimedPathError(Exception):
@@ -54,12 +59,15 @@ class TimedPathError(Exception):
 @dataclass(frozen=True)
 class Row:
     kit: str
-    cell: str
+    chain: str
     length: int
     edge: str
     out_edge: str
     sta: float
     spice: float
+    sta_stages: tuple[float, ...] = ()
+    spice_stages: tuple[float, ...] = ()
+    cells: tuple[str, ...] = ()
 
     @property
     def error(self) -> float:
@@ -68,6 +76,18 @@ class Row:
     @property
     def passed(self) -> bool:
         return within_limit(self.error)
+
+    def stage_errors(self) -> list[float]:
+        if len(self.sta_stages) != self.length or len(self.spice_stages) != self.length:
+            raise TimedPathError(f"{self.kit} {self.chain}: {len(self.sta_stages)} OpenSTA and "
+                                 f"{len(self.spice_stages)} ngspice stage delays for {self.length} stages")
+        return [relative_error(sta, spice) for sta, spice in zip(self.sta_stages, self.spice_stages)]
+
+    def worst_stage(self) -> tuple[int, float]:
+        """Stage number (from 1) and error of the stage that OpenSTA times worst."""
+        errors = self.stage_errors()
+        index = max(range(len(errors)), key=lambda k: abs(errors[k]))
+        return index + 1, errors[index]
 
 
 def relative_error(sta: float, spice: float) -> float:
@@ -87,9 +107,73 @@ def worst(rows: list[Row]) -> Row:
     return max(rows, key=lambda row: abs(row.error))
 
 
-# Chain wiring
+def worst_stage(rows: list[Row]) -> tuple[Row, int, float]:
+    if not rows:
+        raise TimedPathError("no timed paths to judge")
+    found = [(row, *row.worst_stage()) for row in rows]
+    return max(found, key=lambda item: abs(item[2]))
 
-def wiring(kit, cell: str) -> tuple[str, dict[str, str]]:
+
+# Chains
+
+@dataclass(frozen=True)
+class Input:
+    cell: str                                   # short name
+    pin: str
+    ties: tuple[tuple[str, int], ...] = ()
+
+
+@dataclass(frozen=True)
+class Link:
+    input: Input
+    fanout: tuple[Input, ...] = ()              # further pins on the output, their outputs open
+
+
+@dataclass(frozen=True)
+class Chain:
+    name: str
+    links: tuple[Link, ...]
+    load: Input                                 # copy on the chain output
+
+    @property
+    def length(self) -> int:
+        return len(self.links)
+
+
+INV = Input("inv_2", "A")
+NAND_A = Input("nand2_1", "A", (("B", 1),))
+NAND_B = Input("nand2_1", "B", (("A", 1),))
+
+
+def _mixed(name: str, pattern: str, fanouts: dict[int, tuple[Input, ...]]) -> Chain:
+    pins = {"i": INV, "a": NAND_A, "b": NAND_B}
+    links = tuple(Link(pins[key], fanouts.get(k, ())) for k, key in enumerate(pattern, start=1))
+    return Chain(name, links, INV)
+
+
+# Mixed chains of inv_2 and nand2_1, keyed by stage number for the added fanout
+MIXED = (
+    _mixed("mixed_alternate_7", "iaibiai", {2: (INV,), 4: (NAND_A, INV), 5: (NAND_B, INV, NAND_A)}),
+    _mixed("mixed_fanout_7", "ibiaiba", {1: (NAND_A, NAND_B, INV), 2: (INV, NAND_A), 3: (NAND_B,),
+                                         4: (INV, INV, NAND_B), 5: (NAND_A, NAND_B), 6: (INV,),
+                                         7: (NAND_B, NAND_A, INV)}),
+    _mixed("mixed_interleave_19", "iiabiabaibiibaibbia", {2: (NAND_A, NAND_B), 5: (INV, NAND_A, NAND_B),
+                                                          8: (INV,), 11: (NAND_B, NAND_B, INV),
+                                                          14: (NAND_A, INV), 17: (NAND_B,)}),
+)
+
+
+def mixed(names=None) -> list[Chain]:
+    if names is None:
+        return list(MIXED)
+    known = {chain.name: chain for chain in MIXED}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise TimedPathError(f"no mixed chain {', '.join(unknown)}; known: {', '.join(known)}")
+    return [known[name] for name in names]
+
+
+def wiring(kit, cell: str) -> Input:
     """Chain input pin of a cell and the levels of its side pins, from the stage it heads."""
     for stage in kit.stages:
         if stage.cells[0] == cell:
@@ -101,12 +185,19 @@ def wiring(kit, cell: str) -> tuple[str, dict[str, str]]:
     if stage.input not in inputs or sorted(stage.tied) != sides:
         raise TimedPathError(f"{kit.name}: stage {stage.name} wires {cell} through {stage.input} "
                              f"with {sorted(stage.tied)} tied, but its inputs are {inputs}")
-    levels = {}
-    for pin, value in stage.tied.items():
-        if value not in (0, 1) or isinstance(value, bool):
-            raise TimedPathError(f"{kit.name}: pin {pin} of {cell} must be tied to 0 or 1, not {value!r}")
-        levels[pin] = "1" if value else "0"
-    return stage.input, levels
+    return Input(cell.removeprefix(kit.prefix), stage.input, tuple(sorted(stage.tied.items())))
+
+
+def chain_name(kit, cell: str, length: int) -> str:
+    return f"chain_{cell.removeprefix(kit.prefix)}_{length}"
+
+
+def uniform(kit, cell: str, length: int) -> Chain:
+    """`length` copies of one cell in series, wired as in its ring stage, and one load copy."""
+    if not isinstance(length, int) or isinstance(length, bool) or length < 1:
+        raise TimedPathError(f"chain length must be a positive integer, not {length!r}")
+    entry = wiring(kit, kit.cell_name(cell))
+    return Chain(chain_name(kit, cell, length), (Link(entry),) * length, entry)
 
 
 def chain_nodes(length: int) -> list[str]:
@@ -115,57 +206,92 @@ def chain_nodes(length: int) -> list[str]:
     return ["in"] + [f"n{k}" for k in range(1, length)] + ["out"]
 
 
-def chain_name(kit, cell: str, length: int) -> str:
-    return f"chain_{cell.removeprefix(kit.prefix)}_{length}"
+def _pins(kit, entry: Input, net: str) -> dict[str, str]:
+    """Input nets of one placed cell: the entry pin on net, the others tied."""
+    cell = kit.cell_name(entry.cell)
+    inputs = kit.inputs(cell)
+    ties = dict(entry.ties)
+    if entry.pin not in inputs or sorted(ties) != sorted(set(inputs) - {entry.pin}):
+        raise TimedPathError(f"{kit.name}: {cell} has inputs {inputs}, entered on {entry.pin} "
+                             f"with {sorted(ties)} tied")
+    for pin, level in ties.items():
+        if level not in (0, 1) or isinstance(level, bool):
+            raise TimedPathError(f"{kit.name}: pin {pin} of {cell} must be tied to 0 or 1, not {level!r}")
+    return {entry.pin: net, **{pin: str(level) for pin, level in ties.items()}}
 
 
-def chain_verilog(kit, cell: str, length: int) -> str:
-    """Verilog of `length` cells in series from port in to port out, and one load copy."""
-    pin, tied = wiring(kit, cell)
-    output = kit.output(cell)
-    nodes = chain_nodes(length)
-    ties = "".join(f", .{name}(1'b{level})" for name, level in sorted(tied.items()))
+def placements(kit, chain: Chain) -> list[tuple[str, str, dict[str, str], str | None]]:
+    """Every cell of a chain as (instance, cell, input nets, output net or None when open)."""
+    if not chain.links:
+        raise TimedPathError(f"chain {chain.name} has no stages")
+    nodes = chain_nodes(chain.length)
+    placed = []
+    for k, link in enumerate(chain.links, start=1):
+        placed.append((f"x{k}", kit.cell_name(link.input.cell), _pins(kit, link.input, nodes[k - 1]), nodes[k]))
+        for j, entry in enumerate(link.fanout, start=1):
+            placed.append((f"xf{k}_{j}", kit.cell_name(entry.cell), _pins(kit, entry, nodes[k]), None))
+    placed.append(("xload", kit.cell_name(chain.load.cell), _pins(kit, chain.load, "out"), None))
+    return placed
 
-    lines = [f"module {chain_name(kit, cell, length)} (in, out);", "  input in;", "  output out;"]
-    if length > 1:
+
+def path_pins(kit, chain: Chain) -> list[str]:
+    """Pins that the OpenSTA path from in to out passes, in order."""
+    pins = ["in"]
+    for k, link in enumerate(chain.links, start=1):
+        pins += [f"x{k}/{link.input.pin}", f"x{k}/{kit.output(kit.cell_name(link.input.cell))}"]
+    return pins + ["out"]
+
+
+def _verilog_net(net: str) -> str:
+    return f"1'b{net}" if net in ("0", "1") else net
+
+
+def chain_verilog(kit, chain: Chain) -> str:
+    """Verilog of a chain from port in to port out, with its fanout and load copies."""
+    nodes = chain_nodes(chain.length)
+    lines = [f"module {chain.name} (in, out);", "  input in;", "  output out;"]
+    if chain.length > 1:
         lines.append(f"  wire {', '.join(nodes[1:-1])};")
-    for k in range(1, length + 1):
-        lines.append(f"  {cell} x{k} (.{pin}({nodes[k - 1]}){ties}, .{output}({nodes[k]}));")
-    lines.append(f"  {cell} xload (.{pin}(out){ties}, .{output}());")
+    for name, cell, nets, output in placements(kit, chain):
+        pins = "".join(f".{pin}({_verilog_net(net)}), " for pin, net in nets.items())
+        lines.append(f"  {cell} {name} ({pins}.{kit.output(cell)}({output or ''}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def chain_deck(kit, cell: str, length: int, slew: float = INPUT_SLEW, step: float = STEP) -> Deck:
+def delay_guess(kit, cell: str) -> float:
+    for stage in kit.stages:
+        if cell in stage.cells:
+            return stage.delay_guess_ps * 1e-12
+    raise TimedPathError(f"{kit.name}: {cell} is in no ring stage, so its delay guess is unknown")
+
+
+def chain_deck(kit, chain: Chain, slew: float = INPUT_SLEW, step: float = STEP) -> Deck:
     """ngspice deck of the same chain as chain_verilog, driven by one rising and one falling ramp."""
-    pin, tied = wiring(kit, cell)
-    output = kit.output(cell)
-    nodes = chain_nodes(length)
+    nodes = chain_nodes(chain.length)
     if not slew > 0 or not step > 0:
         raise TimedPathError(f"slew and step must be positive, not {slew!r} and {step!r}")
-    stage = next(stage for stage in kit.stages if stage.cells[0] == cell)
     model_lines = list(kit.model_lines("nominal"))
 
-    # Place the chain and the load copy
-    sides = {name: "vdd" if level == "1" else "0" for name, level in tied.items()}
+    # Place the chain, its fanout and the load copy
     instances = []
-    for k in range(1, length + 1):
-        nets = {pin: nodes[k - 1], output: nodes[k], **sides}
-        instances.append(Instance(f"x{k}", connect(kit, cell, nets), cell))
-    instances.append(Instance("xload", connect(kit, cell, {pin: "out", output: "open", **sides}), cell))
+    for name, cell, nets, output in placements(kit, chain):
+        levels = {pin: {"0": "0", "1": "vdd"}.get(net, net) for pin, net in nets.items()}
+        instances.append(Instance(name, connect(kit, cell, {**levels, kit.output(cell): output or f"open_{name}"}),
+                                  cell))
 
     # Time both edges
+    guess = sum(delay_guess(kit, kit.cell_name(link.input.cell)) * (1 + len(link.fanout)) for link in chain.links)
     ramp = exact(ramp_time(kit, slew))
-    window = ramp + SETTLE_GUESSES * length * stage.delay_guess_ps * 1e-12 + SETTLE_MARGIN
+    window = ramp + SETTLE_GUESSES * guess + SETTLE_MARGIN
     rise_start = exact(START)
     fall_start = exact(rise_start + window)
     tstop = exact(fall_start + window)
     step = exact(step)
 
-    short = cell.removeprefix(kit.prefix)
-    name = f"{kit.name}-chain-{short}-{length}-s{file_safe(slew, 1e-12)}p"
+    name = f"{kit.name}-{chain.name.replace('_', '-')}-s{file_safe(slew, 1e-12)}p"
     text = render_template("chain.sp.j2",
-        title=f"{kit.name} chain of {length} {short}, input slew {slew * 1e12:.6g} ps",
+        title=f"{kit.name} {chain.name.replace('_', ' ')}, input slew {slew * 1e12:.6g} ps",
         model_lines=model_lines,
         netlist=Path(kit.netlist).resolve(),
         options=kit.options,
@@ -187,9 +313,8 @@ def chain_deck(kit, cell: str, length: int, slew: float = INPUT_SLEW, step: floa
     meta = {
         "name": name,
         "kit": kit.name,
-        "cell": cell,
-        "pin": pin,
-        "length": length,
+        "chain": chain.name,
+        "length": chain.length,
         "slew": slew,
         "ramp": ramp,
         "step": step,
@@ -257,33 +382,59 @@ def spice_arrivals(kit, decks: list[Deck], workers=None, root=None) -> list[dict
 
 # OpenSTA side
 
-def parse_sta(text: str, length: int) -> dict[str, tuple[float, str]]:
-    """Arrival (s) and output edge per input edge from the output of the chain Tcl."""
+@dataclass(frozen=True)
+class Timing:
+    arrival: float                              # s, at out
+    out_edge: str
+    stages: tuple[float, ...]                   # s, arrival at the output of every stage
+
+
+def parse_sta(text: str, pins: list[str]) -> dict[str, Timing]:
+    """Arrival, output edge and stage arrivals per input edge from the output of the chain Tcl."""
+    length = (len(pins) - 2) // 2
+    if length < 1 or len(pins) != 2 * length + 2:
+        raise TimedPathError(f"a chain path passes 2n + 2 pins, not {len(pins)}")
     found = {}
+    points: dict[str, list[tuple[str, float]]] = {edge: [] for edge in EDGES}
     for line in text.splitlines():
         line = line.strip()
         if not line:
             continue
+        point = POINT.fullmatch(line)
+        if point:
+            edge = point.group(1)
+            if edge in found:
+                raise TimedPathError(f"OpenSTA printed a point of the {edge} input after its arrival")
+            points[edge].append((point.group(2), float(point.group(3)) * 1e-12))
+            continue
         match = ARRIVAL.fullmatch(line)
         if not match:
             raise TimedPathError(f"OpenSTA printed a line that does not parse: {line!r}")
-        edge, value, out_edge, points = match.group(1), float(match.group(2)), match.group(3), int(match.group(4))
+        edge, value, out_edge, count = match.group(1), float(match.group(2)), match.group(3), int(match.group(4))
         if edge in found:
             raise TimedPathError(f"OpenSTA reported the {edge} input twice")
-        if points != 2 * length + 2:
-            raise TimedPathError(f"OpenSTA path from the {edge} input has {points} points, "
-                                 f"expected {2 * length + 2} for {length} cells")
-        found[edge] = (value * 1e-12, out_edge)
+        if count != len(pins):
+            raise TimedPathError(f"OpenSTA path from the {edge} input has {count} points, "
+                                 f"expected {len(pins)} for {length} cells")
+
+        # Check the path against the wiring
+        names = [name for name, _ in points[edge]]
+        if names != pins:
+            raise TimedPathError(f"OpenSTA path from the {edge} input passes {' '.join(names) or 'no pins'}, "
+                                 f"expected {' '.join(pins)}")
+        stages = tuple(arrival for _, arrival in points[edge][2::2])
+        found[edge] = Timing(value * 1e-12, out_edge, stages)
     missing = [edge for edge in EDGES if edge not in found]
     if missing:
         raise TimedPathError(f"OpenSTA reported no arrival for the {' and '.join(missing)} input")
     return found
 
 
-def sta_arrivals(liberty: Path, netlist: Path, top: str, length: int, slew: float = INPUT_SLEW,
-                 folder: Path | None = None) -> dict[str, tuple[float, str]]:
+def sta_arrivals(liberty: Path, netlist: Path, top: str, pins: list[str], slew: float = INPUT_SLEW,
+                 folder: Path | None = None, timeout: float | None = None) -> dict[str, Timing]:
     """Run the chain Tcl in OpenSTA on one netlist and return its arrivals."""
     liberty, netlist = Path(liberty), Path(netlist)
+    timeout = STA_TIMEOUT if timeout is None else timeout
     executable = shutil.which("sta")
     if executable is None:
         raise TimedPathError("OpenSTA (sta) is not on PATH")
@@ -293,59 +444,82 @@ def sta_arrivals(liberty: Path, netlist: Path, top: str, length: int, slew: floa
 
     environment = dict(os.environ, OPVAR_LIBERTY=str(liberty.resolve()), OPVAR_NETLIST=str(netlist.resolve()),
                        OPVAR_TOP=top, OPVAR_INPUT_SLEW=repr(float(slew)))
-    result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(TCL)], cwd=folder or netlist.parent,
-                            env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(TCL)],
+                                cwd=folder or netlist.parent, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise TimedPathError(f"OpenSTA did not finish {netlist.name} within {timeout:g} s and was stopped, "
+                             f"so the check fails") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:
         tail = "\n".join(output.splitlines()[-10:])
         raise TimedPathError(f"OpenSTA exited with code {result.returncode} on {netlist.name}:\n{tail}")
-    return parse_sta(output, length)
+    return parse_sta(output, pins)
 
 
 # Check
 
-def check(kit, liberty, cells, lengths, slew: float = INPUT_SLEW, workers=None, folder=None,
+def chains(kit, cells=(), lengths=(), mixed_names=None, with_mixed: bool = False) -> list[Chain]:
+    found = [uniform(kit, cell, int(length)) for cell in cells for length in lengths]
+    if with_mixed or mixed_names:
+        found += mixed(mixed_names)
+    if not found:
+        raise TimedPathError("no chains to time")
+    return found
+
+
+def check(kit, liberty, selected: list[Chain], slew: float = INPUT_SLEW, workers=None, folder=None,
           root=None) -> list[Row]:
     """Compare OpenSTA and ngspice arrivals through every chain and return one row per input edge."""
     kit = load_kit(kit) if isinstance(kit, str) else kit
     liberty = Path(liberty)
     if not liberty.is_file():
         raise TimedPathError(f"Liberty file {liberty} does not exist")
+    if not selected:
+        raise TimedPathError("no chains to time")
     folder = Path(folder) if folder else BUILD / "timed_paths" / kit.name
     folder.mkdir(parents=True, exist_ok=True)
-    chains = [(kit.cell_name(cell), int(length)) for cell in cells for length in lengths]
 
     # Time every chain in OpenSTA
     timed = []
-    for cell, length in chains:
-        top = chain_name(kit, cell, length)
-        netlist = folder / f"{top}.v"
-        netlist.write_text(chain_verilog(kit, cell, length))
-        timed.append(sta_arrivals(liberty, netlist, top, length, slew, folder))
-        print(f"timed paths: OpenSTA timed {top}", flush=True)
+    for chain in selected:
+        netlist = folder / f"{chain.name}.v"
+        netlist.write_text(chain_verilog(kit, chain))
+        timed.append(sta_arrivals(liberty, netlist, chain.name, path_pins(kit, chain), slew, folder))
+        print(f"timed paths: OpenSTA timed {chain.name}", flush=True)
 
     # Simulate the same chains
-    decks = [chain_deck(kit, cell, length, slew) for cell, length in chains]
+    decks = [chain_deck(kit, chain, slew) for chain in selected]
     simulated = spice_arrivals(kit, decks, workers=workers, root=root)
 
     rows = []
-    for (cell, length), sta, spice in zip(chains, timed, simulated):
+    for chain, sta, spice in zip(selected, timed, simulated):
+        cells = tuple(f"{link.input.cell}/{link.input.pin}" for link in chain.links)
         for edge in EDGES:
-            arrival, out_edge = sta[edge]
-            if out_edge != spice[edge]["out_edge"]:
-                raise TimedPathError(f"{kit.name} {cell} x{length}: the {edge} input gives a {out_edge} output "
-                                     f"in OpenSTA but a {spice[edge]['out_edge']} output in ngspice")
-            rows.append(Row(kit.name, cell.removeprefix(kit.prefix), length, edge, out_edge, arrival,
-                            spice[edge]["arrival"]))
+            if sta[edge].out_edge != spice[edge]["out_edge"]:
+                raise TimedPathError(f"{kit.name} {chain.name}: the {edge} input gives a {sta[edge].out_edge} "
+                                     f"output in OpenSTA but a {spice[edge]['out_edge']} output in ngspice")
+            times = spice[edge]["times"]
+            spice_stages = tuple(float(b - a) for a, b in zip(times, times[1:]))
+            arrivals = (0.0,) + sta[edge].stages
+            sta_stages = tuple(b - a for a, b in zip(arrivals, arrivals[1:]))
+            rows.append(Row(kit.name, chain.name, chain.length, edge, sta[edge].out_edge, sta[edge].arrival,
+                            spice[edge]["arrival"], sta_stages, spice_stages, cells))
     return rows
 
 
 def table(rows: list[Row]) -> str:
-    lines = [f"{'kit':<8} {'cell':<10} {'stages':>6} {'input':<5} {'output':<6} "
-             f"{'OpenSTA ps':>11} {'ngspice ps':>11} {'error %':>8}  result"]
+    lines = [f"{'kit':<8} {'chain':<20} {'stages':>6} {'input':<5} {'output':<6} "
+             f"{'OpenSTA ps':>11} {'ngspice ps':>11} {'error %':>8}  {'worst stage':<18} {'error %':>8} "
+             f"{'ps':>7}  result"]
     for row in rows:
-        lines.append(f"{row.kit:<8} {row.cell:<10} {row.length:>6} {row.edge:<5} {row.out_edge:<6} "
+        stage, error = row.worst_stage()
+        label = f"{stage} {row.cells[stage - 1]}" if row.cells else str(stage)
+        difference = row.sta_stages[stage - 1] - row.spice_stages[stage - 1]
+        lines.append(f"{row.kit:<8} {row.chain:<20} {row.length:>6} {row.edge:<5} {row.out_edge:<6} "
                      f"{row.sta * 1e12:>11.3f} {row.spice * 1e12:>11.3f} {row.error * 100:>8.3f}  "
+                     f"{label:<18} {error * 100:>8.3f} {difference * 1e12:>7.3f}  "
                      f"{'pass' if row.passed else 'MISS'}")
     return "\n".join(lines)
 
@@ -356,8 +530,11 @@ def main(argv=None) -> int:
         description="Compare OpenSTA arrivals through open cell chains with ngspice on the same chains.")
     parser.add_argument("--kit", required=True, help="kit name or configuration file")
     parser.add_argument("--lib", required=True, type=Path, help="written Liberty library")
-    parser.add_argument("--cells", nargs="+", required=True, help="short cell names, e.g. inv_2 nand2_1")
+    parser.add_argument("--cells", nargs="*", default=[], help="short cell names, e.g. inv_2 nand2_1")
     parser.add_argument("--lengths", nargs="+", type=int, default=[7, 19], help="cells per chain")
+    parser.add_argument("--mixed", nargs="*", default=None, metavar="CHAIN",
+                        help="add mixed inv_2 and nand2_1 chains, every one when no name is given "
+                             f"({', '.join(chain.name for chain in MIXED)})")
     parser.add_argument("--slew-ps", type=float, default=INPUT_SLEW * 1e12, help="input slew, 20-80 %% in ps")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
     parser.add_argument("--work", type=Path, default=BUILD, help="folder for netlists and run folders")
@@ -365,17 +542,21 @@ def main(argv=None) -> int:
 
     try:
         kit = load_kit(args.kit)
-        rows = check(kit, args.lib, args.cells, args.lengths, args.slew_ps * 1e-12, workers=args.workers,
+        selected = chains(kit, args.cells, args.lengths, args.mixed or None, args.mixed is not None)
+        rows = check(kit, args.lib, selected, args.slew_ps * 1e-12, workers=args.workers,
                      folder=args.work / "timed_paths" / kit.name, root=args.work / "run")
+        print(table(rows))
+        bad = worst(rows)
+        stage_row, stage, stage_error = worst_stage(rows)
     except (TimedPathError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError, OSError) as error:
         print(f"timed paths: FAILED to run: {error}", file=sys.stderr)
         return 2
 
-    print(table(rows))
-    bad = worst(rows)
     misses = [row for row in rows if not row.passed]
-    print(f"timed paths: worst {bad.kit} {bad.cell} {bad.length} stages, {bad.edge} input, "
+    print(f"timed paths: worst {bad.kit} {bad.chain}, {bad.edge} input, "
           f"error {bad.error * 100:+.3f} % (limit {LIMIT:.0%})")
+    print(f"timed paths: worst stage {stage_row.kit} {stage_row.chain} stage {stage}, {stage_row.edge} input, "
+          f"error {stage_error * 100:+.3f} % (reported only, the limit applies to whole paths)")
     if misses:
         print(f"timed paths: {len(misses)} of {len(rows)} arrivals miss the {LIMIT:.0%} limit")
         return 1

@@ -10,7 +10,7 @@
 vdd vdd 0 {{ vdd }}
 vin in 0 pwl(0 0 {{ rise_start }} 0 {{ rise_stop }} {{ vdd }} {{ fall_start }} {{ vdd }} {{ fall_stop }} 0)
 
-* chain, then one load copy with its output open
+* chain, then the fanout and load copies with their outputs open
 {% for instance in instances %}
 {{ instance.name }} {{ instance.nets | join(" ") }} {{ instance.cell }}
 {% endfor %}
