@@ -5,12 +5,13 @@ import dataclasses
 import numpy as np
 import pytest
 
-from opvar import measure
+from opvar import pincap
 from opvar.checks import pin_capacitance
 from opvar.checks.pin_capacitance import DISTINCT, LIMIT, WRITTEN_LIMIT, PinCapacitanceError, Result
 from opvar.kits import load_kit
 from opvar.measure import MeasureError
 from opvar.raw import Raw
+from opvar.spice import render
 from opvar.spice.pool import RunError
 
 FF = 1e-15
@@ -35,7 +36,7 @@ def result(first=(5 * FF, 4 * FF), second=None, written=None) -> Result:
     second = dict(first) if second is None else dict(zip(("rise", "fall"), second))
     if written is None:
         written = {**first, "mean": 0.5 * (first["rise"] + first["fall"])}
-    return Result("ihp", "sg13g2_inv_2", "A", 300e-12, [1 * FF], {}, first, second, written)
+    return Result("ihp", "sg13g2_inv_2", "A", 300e-12, 1 * FF, pincap.HOLD_EDGES, {}, first, second, written)
 
 
 # Limits
@@ -107,9 +108,9 @@ GOOD_LOG = "pcap_rise = -5.473602000e-14\npcap_fall = 5.3747880000e-14\n"
 def test_charges_parse_and_give_capacitance():
     found = pin_capacitance.charges("pcap_rise   =  -5.47360e-14 from=  1e-10 to=  1.2e-09\n" + GOOD_LOG)
     assert found == {"rise": -5.473602e-14, "fall": 5.374788e-14}
-    caps = pin_capacitance.second(found, 10, 1.2)
-    assert caps["rise"] == pytest.approx(5.473602e-15 / 1.2)
-    assert caps["fall"] == pytest.approx(5.374788e-15 / 1.2)
+    caps = pin_capacitance.second(found, 1.2)
+    assert caps["rise"] == pytest.approx(5.473602e-14 / 1.2)
+    assert caps["fall"] == pytest.approx(5.374788e-14 / 1.2)
 
 
 @pytest.mark.parametrize("log", [
@@ -139,31 +140,31 @@ def decks(kits):
 @pytest.mark.parametrize("name", list(PINS))
 def test_deck_is_the_capacitance_deck(kits, decks, name):
     kit, found = kits[name], decks[name]
-    slews, loads = kit.grid(found.meta["cell"])
-    assert found.meta["slew"] == slews[len(slews) // 2]
-    assert found.meta["loads"] == loads
-    assert pin_capacitance.copies(found.text) == len(loads) == found.meta["copies"]
+    reference = pincap.deck(kit, PINS[name], "A")
+    assert found.meta == reference.meta
     lines = found.text.splitlines()
     tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[:tran + 1] + lines[tran + 4:] == reference.text.splitlines()
     assert lines[tran + 1].startswith("meas tran pcap_rise integ i(vin) from=")
     assert lines[tran + 2].startswith("meas tran pcap_fall integ i(vin) from=")
 
 
-def test_windows_follow_measure(decks):
+def test_windows_span_the_whole_hold(decks):
     meta = decks["ihp"].meta
     found = pin_capacitance.windows(meta)
-    span = (1 + measure.SETTLE_FRACTION) * meta["ramp"]
-    assert found["rise"] == (pytest.approx(meta["t_rise_start"]), pytest.approx(meta["t_rise_start"] + span))
-    assert found["fall"] == (pytest.approx(meta["t_fall_start"]), pytest.approx(meta["t_fall_start"] + span))
+    assert found["rise"] == (pytest.approx(meta["t_rise_start"]), pytest.approx(meta["t_fall_start"]))
+    assert found["fall"] == (pytest.approx(meta["t_fall_start"]), pytest.approx(meta["tstop"]))
 
 
-def test_window_is_cut_at_the_next_edge(decks):
+@pytest.mark.parametrize("key, fraction", [("t_fall_start", 0.999), ("tstop", 0.999)])
+def test_hold_shorter_than_the_ramp_fails(decks, key, fraction):
     meta = dict(decks["ihp"].meta)
-    meta["t_fall_start"] = meta["t_rise_start"] + 1.5 * meta["ramp"]
-    meta["tstop"] = meta["t_fall_start"] + 1.2 * meta["ramp"]
-    found = pin_capacitance.windows(meta)
-    assert found["rise"][1] == pytest.approx(meta["t_fall_start"])
-    assert found["fall"][1] == pytest.approx(meta["tstop"])
+    start = meta["t_rise_start"] if key == "t_fall_start" else meta["t_fall_start"]
+    meta[key] = start + fraction * meta["ramp"]
+    if key == "t_fall_start":
+        meta["tstop"] = meta[key] + 2 * meta["ramp"]
+    with pytest.raises(PinCapacitanceError, match="do not fit"):
+        pin_capacitance.windows(meta)
 
 
 @pytest.mark.parametrize("key, value", [("ramp", None), ("ramp", 0.0), ("t_fall_start", "late"), ("tstop", 0.0)])
@@ -230,9 +231,7 @@ def test_missing_library_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def small_deck(kits):
-    kit = kits["ihp"]
-    smallest = kit.grid(kit.cell_name(PINS["ihp"]))[1][0]
-    return pin_capacitance.deck(kit, PINS["ihp"], "A", loads=[smallest])
+    return pin_capacitance.deck(kits["ihp"], PINS["ihp"], "A")
 
 
 @pytest.mark.parametrize("broken, old, new, error", [
@@ -243,7 +242,7 @@ def small_deck(kits):
     ("a garbled tran line", "\ntran ", "\ntrann ", RunError),
 ])
 def test_failed_run_or_missing_vector_fails(kits, small_deck, tmp_path, broken, old, new, error):
-    print(f"ihp one-load deck with {broken}, must fail", flush=True)
+    print(f"ihp pin-capacitance deck with {broken}, must fail", flush=True)
     deck = dataclasses.replace(small_deck)
     assert deck.text.count(old) == 1
     deck.text = deck.text.replace(old, new)
@@ -252,10 +251,34 @@ def test_failed_run_or_missing_vector_fails(kits, small_deck, tmp_path, broken, 
 
 
 def test_small_deck_runs(kits, small_deck, tmp_path):
-    print("ihp one-load deck as rendered", flush=True)
+    print("ihp pin-capacitance deck as rendered", flush=True)
     found = pin_capacitance.simulate(kits["ihp"], small_deck, tmp_path)
+    assert found["settled"]
     for edge in ("rise", "fall"):
         assert abs(pin_capacitance.relative(found["second"][edge], found["first"][edge])) <= LIMIT
+
+
+def test_second_calculation_catches_a_window_that_closes_early(kits, tmp_path):
+    # The first issue's window, ramp end plus one ramp, on the heaviest sky130 inv_2 load
+    kit = kits["sky130"]
+    heaviest = max(kit.grid(kit.cell_name("inv_2"))[1])
+    deck = pin_capacitance.deck(kit, "inv_2", "A", hold_edges=80, load=heaviest)
+    print(f"sky130 inv_2 A with {heaviest * 1e15:.4g} fF, window cut at ramp end plus one ramp", flush=True)
+    found = pin_capacitance.simulate(kit, deck, tmp_path)
+    assert found["settled"]
+
+    # Integrate the same run again over the early window
+    spans = {edge: (start, render.exact(start + 2 * deck.meta["ramp"]))
+             for edge, (start, _) in pin_capacitance.windows(deck.meta).items()}
+    plain = pincap.deck(kit, "inv_2", "A", hold_edges=80, load_value=heaviest)
+    early = dataclasses.replace(plain, text=pin_capacitance.with_measures(plain.text, "vin", spans))
+    cut = pin_capacitance.simulate(kit, early, tmp_path)["second"]
+    for edge in ("rise", "fall"):
+        print(f"{edge}: settled {found['first'][edge] / FF:.4f} fF, whole hold {found['second'][edge] / FF:.4f} fF, "
+              f"early window {cut[edge] / FF:.4f} fF", flush=True)
+    assert abs(pin_capacitance.relative(found["second"]["rise"], found["first"]["rise"])) <= LIMIT
+    broken = result((cut["rise"], cut["fall"]), (found["second"]["rise"], found["second"]["fall"]))
+    assert pin_capacitance.failures(broken)
 
 
 @pytest.mark.parametrize("name", list(PINS))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from opvar import measure, nldm
+from opvar import pincap
 from opvar.measure import crossings, levels, vector
 from opvar.raw import read_raw
 from opvar.spice import pool, render
@@ -40,10 +40,11 @@ class Result:
     cell: str
     pin: str
     slew: float
-    loads: list[float]
+    load: float
+    hold_edges: int
     windows: dict[str, tuple[float, float]]
-    first: dict[str, float]      # measure.arc, F
-    second: dict[str, float]     # ngspice integ of i(vin), F
+    first: dict[str, float]      # pincap.measure, F
+    second: dict[str, float]     # ngspice integ of i(vin) over the whole hold, F
     written: dict[str, float]    # committed Liberty, F; "mean" is its capacitance attribute
 
 
@@ -93,22 +94,18 @@ def failures(result: Result) -> list[str]:
 # Deck
 
 def windows(meta: dict) -> dict[str, tuple[float, float]]:
-    """Charge windows of measure.arc: ramp start to ramp end plus SETTLE_FRACTION ramps."""
+    """Charge windows of the second calculation: each ramp start to the end of its hold."""
     try:
         ramp = float(meta["ramp"])
         starts = {"rise": float(meta["t_rise_start"]), "fall": float(meta["t_fall_start"])}
         stops = {"rise": starts["fall"], "fall": float(meta["tstop"])}
     except (KeyError, TypeError, ValueError) as error:
         raise PinCapacitanceError(f"{meta.get('name')}: deck facts unusable ({error!r})") from None
-    if not (ramp > 0 and starts["rise"] < starts["fall"] < stops["fall"]):
+    if not (ramp > 0 and starts["rise"] + ramp < starts["fall"] and starts["fall"] + ramp < stops["fall"]):
         raise PinCapacitanceError(f"{meta.get('name')}: ramp {ramp} s and edges {starts} do not fit")
 
     # Both limits go into the deck, so they are rounded as the deck writes them
-    found = {}
-    for edge in EDGES:
-        end = min(starts[edge] + (1 + measure.SETTLE_FRACTION) * ramp, stops[edge])
-        found[edge] = (render.exact(starts[edge]), render.exact(end))
-    return found
+    return {edge: (render.exact(starts[edge]), render.exact(stops[edge])) for edge in EDGES}
 
 
 def with_measures(text: str, source: str, found: dict[str, tuple[float, float]]) -> str:
@@ -123,20 +120,9 @@ def with_measures(text: str, source: str, found: dict[str, tuple[float, float]])
     return "\n".join(lines[:index[0] + 1] + added + lines[index[0] + 1:]) + "\n"
 
 
-def deck(kit, cell: str, pin: str, loads=None):
-    """Arc deck that nldm.characterise takes pin capacitance from, with the two integrals added.
-
-    The written capacitance is the mean over one copy per grid load, and the
-    charge of each copy depends on its own load, so only the full grid
-    reproduces the written value. A shorter load list gives a quicker deck.
-    """
-    cell = kit.cell_name(cell)
-    side, sense = nldm.side_states(kit.function(cell), kit.inputs(cell), pin)[0]
-    slews, grid_loads = kit.grid(cell)
-    loads = grid_loads if loads is None else loads
-    middle = slews[len(slews) // 2]
-    found = render.arc_deck(kit, cell, pin, render.edge_pairs(sense), side, middle, loads,
-                            step=nldm.nldm_step(kit))
+def deck(kit, cell: str, pin: str, hold_edges: int = pincap.HOLD_EDGES, load=None):
+    """Pin-capacitance deck of pincap.capacitances, with the two integrals added."""
+    found = pincap.deck(kit, cell, pin, hold_edges, load_value=load)
     found.text = with_measures(found.text, found.meta["source"], windows(found.meta))
     return found
 
@@ -162,23 +148,18 @@ def charges(log: str) -> dict[str, float]:
     return result
 
 
-def copies(text: str) -> int:
-    """Cell copies on the ramp source, counted in the deck text."""
-    return sum(1 for line in text.splitlines() if re.match(r"xl\d+\s", line))
-
-
-def second(found: dict[str, float], count: int, vdd: float) -> dict[str, float]:
+def second(found: dict[str, float], vdd: float) -> dict[str, float]:
     """Capacitance from the printed charges: rail to rail swing, charge drawn from the source."""
-    if count < 1 or not vdd > 0:
-        raise PinCapacitanceError(f"{count} copies at {vdd} V")
+    if not vdd > 0:
+        raise PinCapacitanceError(f"supply is {vdd} V")
     swings = {"rise": vdd, "fall": -vdd}
-    return {edge: -found[edge] / swings[edge] / count for edge in EDGES}
+    return {edge: -found[edge] / swings[edge] for edge in EDGES}
 
 
 def check_windows(raw, meta: dict, header, vdd: float, found: dict[str, tuple[float, float]]) -> None:
     """Check that the simulated input ramp ends where the deck windows assume it does."""
     thresholds = levels(header, vdd, meta.get("name"))
-    node = vector(raw, meta["inputs"], meta.get("name"))
+    node = vector(raw, meta["input"], meta.get("name"))
     spans = {"rise": (thresholds.lower_rise, thresholds.upper_rise),
              "fall": (thresholds.upper_fall, thresholds.lower_fall)}
     step = float(meta["step"])
@@ -239,7 +220,7 @@ def library_path(kit) -> Path:
 # Check
 
 class _Measure:
-    """Both calculations from one run: measure.arc on the raw file, integrals from the log."""
+    """Both calculations from one run: pincap.measure on the raw file, integrals from the log."""
 
     def __init__(self, kit, found: dict[str, tuple[float, float]]):
         self.kit = kit
@@ -247,14 +228,17 @@ class _Measure:
 
     def __call__(self, raw_path: Path, deck) -> dict:
         raw = read_raw(raw_path)
-        first = measure.arc(raw, deck.meta, self.kit.vdd, self.kit.header)
+        first = pincap.measure(raw, deck.meta, self.kit.vdd, self.kit.header)
         check_windows(raw, deck.meta, self.kit.header, self.kit.vdd, self.windows)
         log = Path(raw_path).parent / "deck.log"
         if not log.is_file():
             raise PinCapacitanceError(f"{deck.name}: no ngspice log next to {raw_path}")
         found = charges(log.read_text(errors="replace"))
-        return {"first": {edge: float(first[f"cap_{edge}"]) for edge in EDGES},
-                "second": second(found, copies(deck.text), self.kit.vdd)}
+        if not first["settled"]:
+            return {"settled": False, "reason": pincap.reasons(first)}
+        return {"settled": True,
+                "first": {edge: float(first[edge]["capacitance"]) for edge in EDGES},
+                "second": second(found, self.kit.vdd)}
 
 
 def simulate(kit, deck, root) -> dict:
@@ -265,15 +249,27 @@ def simulate(kit, deck, root) -> dict:
 
 
 def check(kit, cell: str, pin: str, root, library=None, log=print) -> Result:
-    """Simulate one pin once and gather both calculations and the written value."""
+    """Simulate one pin and gather both calculations and the written value.
+
+    The hold grows as in pincap.capacitances, so the first calculation is the
+    value that the characterisation writes.
+    """
     cell = kit.cell_name(cell)
     library = library_path(kit) if library is None else Path(library)
-    found = deck(kit, cell, pin)
-    spans = windows(found.meta)
-    log(f"{kit.name} {cell} {pin}: slew {found.meta['slew'] * 1e12:.4g} ps, "
-        f"{len(found.meta['loads'])} loads, step {found.meta['step'] * 1e12:g} ps")
-    value = simulate(kit, found, root)
-    return Result(kit.name, cell, pin, found.meta["slew"], list(found.meta["loads"]), spans,
+    hold = pincap.HOLD_EDGES
+    for _ in range(pincap.MAX_GROWTHS + 1):
+        found = deck(kit, cell, pin, hold)
+        log(f"{kit.name} {cell} {pin}: slew {found.meta['slew'] * 1e12:.4g} ps, "
+            f"load {found.meta['load'] * 1e15:.4g} fF, hold of {hold} edges, step {found.meta['step'] * 1e12:g} ps")
+        value = simulate(kit, found, root)
+        if value["settled"]:
+            break
+        log(f"{kit.name} {cell} {pin}: not settled ({value['reason']})")
+        hold *= 2
+    else:
+        raise PinCapacitanceError(f"{kit.name} {cell} {pin}: not settled after {pincap.MAX_GROWTHS} growths "
+                                  f"({value['reason']})")
+    return Result(kit.name, cell, pin, found.meta["slew"], found.meta["load"], hold, windows(found.meta),
                   value["first"], value["second"], written(library, cell, pin))
 
 
@@ -281,8 +277,8 @@ def describe(result: Result) -> list[str]:
     lines = []
     for edge in EDGES:
         first, second, value = result.first[edge], result.second[edge], result.written[edge]
-        lines.append(f"{result.kit} {result.cell} {result.pin} input {edge}: measure.arc "
-                     f"{first * 1e15:.5f} fF, ngspice integ {second * 1e15:.5f} fF "
+        lines.append(f"{result.kit} {result.cell} {result.pin} input {edge}: pincap "
+                     f"{first * 1e15:.5f} fF, ngspice integ over the hold {second * 1e15:.5f} fF "
                      f"({relative(second, first):+.4%}), written {value * 1e15:.5f} fF "
                      f"({relative(value, first):+.4%})")
     return lines
