@@ -22,9 +22,11 @@ EDGES = ("rise", "fall")
 RAIL_BAND = 0.01
 CHARGE_STEP = 1e-3
 
-# Deck timing. The input edge is held for HOLD_EDGES guessed output edges, and
-# a deck that has not settled is run again with the hold doubled, at most
-# MAX_GROWTHS times.
+# Deck timing. Each input edge is held for HOLD_EDGES guessed output edges,
+# and a deck that has not settled is run again with the hold doubled, at most
+# MAX_GROWTHS times. At the smallest grid load the output edges of inv_2 and
+# nand2_1 took 30 to 118 ps from rail to rail on both kits, and every pin
+# settled within 900 ps of its ramp start.
 START = 100e-12
 EDGE_GUESS = 200e-12
 HOLD_EDGES = 5
@@ -40,9 +42,10 @@ class PinCapacitanceError(NldmError):
 def load(kit, cell: str) -> float:
     """Output load of the pin-capacitance deck: the smallest load of the cell's grid.
 
-    The charge drawn between two settled states depends only on the node
-    voltages at either end, not on the load, so the lightest load gives the
-    shortest deck with the same result.
+    The charge drawn between two settled states depends on the node voltages
+    at either end, not on the load, so the lightest load gives the shortest
+    deck. On inv_2 and nand2_1 of both kits, the middle grid load moved the
+    result by at most 0.4 % (IHP nand2_1 B falling, whose stack node creeps).
     """
     return min(kit.grid(cell)[1])
 
@@ -173,25 +176,19 @@ def _edge(raw, meta, vdd, found, edge, start, stop, source, vin, vout, current) 
         raise MeasureError(f"{deck}: input should {edge} once after {start * 1e12:.3f} ps, "
                            f"crossed {len(edges)} times")
 
-    # Find the one output edge and its full-swing time
-    output = Wave(meta["output"], raw.time, vout, found, found.output_rise, found.output_fall, deck)
-    crossed = output.between(start, stop)
-    if len(crossed) != 1:
-        raise MeasureError(f"{deck}: output crosses {len(crossed)} times after the input {edge}, expected once")
-    out_time, out_edge = crossed[0]
-    expected = edge if meta["sense"] == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
-    if out_edge != expected:
-        raise MeasureError(f"{deck}: output switches {out_edge} after the input {edge}, "
-                           f"but the arc is {meta['sense']}")
-    lower, upper = ((found.lower_rise, found.upper_rise) if out_edge == "rise"
-                    else (found.lower_fall, found.upper_fall))
-    edge_time = output.slew(out_time, out_edge, start, stop) * found.derate * vdd / (upper - lower)
-
     # Wait for the input and output rails
+    out_edge = edge if meta["sense"] == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
     band = RAIL_BAND * vdd
     in_rail = vdd if edge == "rise" else 0.0
     out_rail = vdd if out_edge == "rise" else 0.0
-    record = {"output_edge": out_edge, "edge_time": edge_time, "settled": False}
+    record = {"output_edge": out_edge, "settled": False}
+    output = Wave(meta["output"], raw.time, vout, found, found.output_rise, found.output_fall, deck)
+    crossed = output.between(start, stop)
+    if len(crossed) > 1:
+        raise MeasureError(f"{deck}: output crosses {len(crossed)} times after the input {edge}, expected once")
+    if crossed and crossed[0][1] != out_edge:
+        raise MeasureError(f"{deck}: output switches {crossed[0][1]} after the input {edge}, "
+                           f"but the arc is {meta['sense']}")
     input_settled = settled_from(raw.time, vin, in_rail, band, start, stop)
     output_settled = settled_from(raw.time, vout, out_rail, band, start, stop)
     for name, when, v in (("input", input_settled, vin), ("output", output_settled, vout)):
@@ -200,6 +197,15 @@ def _edge(raw, meta, vdd, found, edge, start, stop, source, vin, vout, current) 
             record["reason"] = (f"{name} is at {level:.4f} V when the input {edge} window closes "
                                 f"at {stop * 1e12:.1f} ps")
             return record
+
+    # Take the full-swing time of the one output edge
+    if not crossed:
+        raise MeasureError(f"{deck}: output rests at its {out_edge} rail but never crosses after the input {edge}")
+    out_time = crossed[0][0]
+    lower, upper = ((found.lower_rise, found.upper_rise) if out_edge == "rise"
+                    else (found.lower_fall, found.upper_fall))
+    edge_time = output.slew(out_time, out_edge, start, stop) * found.derate * vdd / (upper - lower)
+    record["edge_time"] = edge_time
     end = max(input_settled, output_settled, out_time)
 
     # Step on by output edges until one adds less than CHARGE_STEP

@@ -154,10 +154,19 @@ def test_source_wired_backwards_fails():
         pincap.measure(raw, META, VDD, header())
 
 
-def test_output_that_never_switches_fails():
+@pytest.mark.parametrize("level", [VDD, 0.0])
+def test_output_that_never_switches_fails(level):
     raw = synthetic()
-    raw.vectors["v(y)"] = np.full_like(raw.time, VDD)
-    with pytest.raises(MeasureError, match="crosses 0 times"):
+    raw.vectors["v(y)"] = np.full_like(raw.time, level)
+    with pytest.raises(MeasureError, match="never crosses"):
+        pincap.measure(raw, META, VDD, header())
+
+
+def test_output_that_switches_twice_fails():
+    raw = synthetic()
+    glitch = (raw.time > 600 * PS) & (raw.time < 700 * PS)
+    raw.vectors["v(y)"] = np.where(glitch, VDD, raw.vectors["v(y)"])
+    with pytest.raises(MeasureError, match="crosses 3 times"):
         pincap.measure(raw, META, VDD, header())
 
 

@@ -36,8 +36,10 @@ EDGES = ("rise", "fall")
 INPUT_SLEW = 50e-12
 
 # Deck timing. Each input edge is followed by twice the guessed chain delay
-# and a margin, and every node must then be within 1 % of a rail. Halving the
-# 1 ps step moved no arrival of the 7- and 19-stage chains by more than 0.04 %.
+# (each stage's guess times its fanout) and a margin, and every node must then
+# be within 1 % of a rail. Halving the 1 ps step moved no arrival of the 7- and
+# 19-stage chains by more than 0.04 %, and no stage of the mixed chains by more
+# than 0.06 ps.
 STEP = 1e-12
 START = 100e-12
 SETTLE_GUESSES = 2
@@ -151,7 +153,8 @@ def _mixed(name: str, pattern: str, fanouts: dict[int, tuple[Input, ...]]) -> Ch
     return Chain(name, links, INV)
 
 
-# Mixed chains of inv_2 and nand2_1, keyed by stage number for the added fanout
+# Mixed chains of inv_2 (i) and nand2_1 entered on A (a) or B (b), with the
+# added fanout pins of some stages by stage number
 MIXED = (
     _mixed("mixed_alternate_7", "iaibiai", {2: (INV,), 4: (NAND_A, INV), 5: (NAND_B, INV, NAND_A)}),
     _mixed("mixed_fanout_7", "ibiaiba", {1: (NAND_A, NAND_B, INV), 2: (INV, NAND_A), 3: (NAND_B,),
