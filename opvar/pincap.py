@@ -287,7 +287,7 @@ def capacitances(kit, cell, workers=None, cache=None, log=print) -> dict[str, Pi
     found: dict[str, PinCapacitance] = {}
     last: dict[str, str] = {}
 
-    for growth in range(MAX_GROWTHS + 1):
+    for _ in range(MAX_GROWTHS + 1):
         waiting = [pin for pin in pins if pin not in found]
         if not waiting:
             break
