@@ -129,6 +129,10 @@ def test_keys_differing_in_item_pass(tmp_path, capsys):
     "opvar:midpoints:sky130/inv_2",
     "opvar:midpoints:*",
     "opvar:midpoints:*/inv_2",
+    "opvar:sta:timed_paths",
+    "opvar:sta:sky130/timed_paths_7",
+    "opvar:ring:kit_median",
+    "opvar:nldm:sky130/nand2_1_midpoints",
 ])
 def test_gate_row_fails(tmp_path, capsys, key):
     print(f"gate {key}")
@@ -173,7 +177,7 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "opvar:mc:sky130/nand",
     "opvar:refine:ihp/inv_2",
     "opvar:consistency:sky130/inv",
-    "opvar:stat_timed_paths:sky130",
+    "opvar:statistical_paths:sky130",
     "opvar:lvf_unseen:midpoint",
 ])
 def test_near_gate_row_passes(tmp_path, capsys, key):

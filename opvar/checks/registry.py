@@ -15,6 +15,7 @@ class Entry:
     key: str
     what: str
     gate: bool = False
+    words: tuple[str, ...] = ()
 
 
 def _per_kit(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
@@ -30,14 +31,18 @@ def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
 # Rows of the unmet list may not name anything here.
 BUILT = (
     Entry("*:arcs", "signoff's delays and slews against ngspice, on and between grid points", gate=True),
-    Entry("*:reference", "signoff's median error against the kit's own tables", gate=True),
+    Entry("*:reference", "signoff's median error against the kit's own tables", gate=True,
+          words=("kit_median",)),
     *_per_cell("opvar:nldm:{kit}/{cell}", "NLDM tables and pin capacitance of {cell} on {kit}"),
     *_per_cell("opvar:midpoints:{kit}/{cell}", "midpoints of every {cell} table on {kit} at the specification's bound",
                gate=True),
+    Entry("opvar:midpoints", "midpoints of every written table at the specification's bound", gate=True,
+          words=("midpoints",)),
     *_per_kit("opvar:mc:{kit}/inv", "13-stage pool and direct 7-stage ring of inv_2 on {kit}"),
     *_per_kit("opvar:ring:{kit}/inv/direct_7", "direct 7-stage inv_2 ring on {kit}, 100 samples"),
     *_per_kit("opvar:ring:{kit}/inv/nominal_7", "nominal period of the 7-stage inv_2 ring on {kit}"),
-    Entry("opvar:timed_paths", "OpenSTA arrival through open chains against ngspice", gate=True),
+    Entry("opvar:timed_paths", "OpenSTA arrival through open chains against ngspice", gate=True,
+          words=("timed_paths",)),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
     Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
     Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
@@ -74,7 +79,13 @@ def covers(entry_key: str, row_key: str) -> bool:
 
 def find(row_key: str, entries=BUILT) -> Entry | None:
     """First entry that a row key names, gates first."""
-    found = [entry for entry in entries if covers(entry.key, row_key)]
+    folded = row_key.lower()
+
+    # A built gate is also named by its words anywhere in a project key, so
+    # that a row under another check name (opvar:sta:timed_paths) cannot waive it
+    own = folded.startswith("opvar:")
+    found = [entry for entry in entries
+             if covers(entry.key, row_key) or (own and any(word in folded for word in entry.words))]
     found.sort(key=lambda entry: not entry.gate)
     return found[0] if found else None
 
