@@ -12,6 +12,7 @@ from liberty.types import EscapedString
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config"
 MODES = ("nominal", "mismatch", "global")
+METHODS = ("gear", "trap")
 
 TIME_PREFIX = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 CAP_PREFIX = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6}
@@ -96,6 +97,7 @@ class Kit:
     header: Header
     cell_table: dict[str, dict]
     steps: dict[str, float] = field(default_factory=dict)
+    method: str = ""
     _files: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def stage(self, name: str) -> Stage:
@@ -254,6 +256,10 @@ def load_kit(name_or_path) -> Kit:
             _told.add(message)
             print(message)
 
+    # Put the integration method on the options line
+    steps, method = _steps(data.get("steps", {}), config)
+    options, method = _options(_key(spice, "options", config), method, config)
+
     # Read the Liberty header
     header = read_header(paths["liberty"])
     vdd = float(_key(kit, "vdd", config))
@@ -278,25 +284,49 @@ def load_kit(name_or_path) -> Kit:
         supplies=dict(_table(data, "supplies", config)),
         spice_init=list(_key(spice, "init", config)),
         osdi=osdi,
-        options=_key(spice, "options", config),
+        options=options,
         sections=sections,
         synthetic=synthetic,
         stages=stages,
         header=header,
         cell_table=cell_table,
-        steps=_steps(data.get("steps", {}), config),
+        steps=steps,
+        method=method,
     )
 
 
-def _steps(table: dict, config: Path) -> dict[str, float]:
+def _steps(table: dict, config: Path) -> tuple[dict[str, float], str | None]:
+    if not isinstance(table, dict):
+        raise KitError(f"{config}: [steps] must be a table")
     steps = {}
+    method = None
     for key, value in table.items():
+        if key == "method":
+            if value not in METHODS:
+                raise KitError(f"{config}: [steps] method must be one of {', '.join(METHODS)}, not {value!r}")
+            method = value
+            continue
         if key not in ("mc_ps", "nldm_ps"):
             raise KitError(f"{config}: unknown key '{key}' in [steps]")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise KitError(f"{config}: [steps] {key} must be a positive number of ps, not {value!r}")
         steps[key] = float(value)
-    return steps
+    return steps, method
+
+
+def _options(line, method: str | None, config: Path) -> tuple[str, str]:
+    """The .option line with exactly one integration method, and that method."""
+    if not isinstance(line, str):
+        raise KitError(f"{config}: [spice] options must be a string")
+    named = re.findall(r"(?i)\bmethod=(\S+)", line)
+    if method is not None and named:
+        raise KitError(f"{config}: the integration method is set in both [spice] options and [steps]; "
+                       "keep it in [steps]")
+    if method is None:
+        if len(named) != 1 or named[0].lower() not in METHODS:
+            raise KitError(f"{config}: no integration method; set [steps] method to one of {', '.join(METHODS)}")
+        return line, named[0].lower()
+    return f"{line} method={method}", method
 
 
 def find_sections(models: Path, corner: str) -> Sections:

@@ -8,6 +8,10 @@ import numpy as np
 
 from opvar.raw import Raw
 
+# Ring laps
+SETTLE_PERIODS = 1
+MEASURED_LAPS = 2
+LAP_TOLERANCE = 0.05e-12
 TELESCOPE_TOLERANCE = 0.1e-12
 
 # Pin-capacitance charge is summed from the ramp start to its end plus this
@@ -65,8 +69,10 @@ def levels(header, vdd: float, deck=None) -> Levels:
     except (AttributeError, TypeError, ValueError) as error:
         raise MeasureError(f"{deck}: header incomplete ({error})") from None
     found = Levels(*values, derate)
-    if not derate > 0:
+    if not (derate > 0 and np.isfinite(derate)):
         raise MeasureError(f"{deck}: slew_derate_from_library is {derate}, must be positive")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{deck}: header thresholds are not all finite ({values})")
     if not (found.lower_rise < found.upper_rise and found.lower_fall < found.upper_fall):
         raise MeasureError(f"{deck}: slew lower threshold is not below the upper one")
     return found
@@ -147,19 +153,52 @@ def _time(meta: dict, key: str, deck) -> float:
         raise MeasureError(f"{deck}: {key} is {meta[key]!r}, not a time") from None
 
 
-def telescope(deck, periods, arcs, tolerance: float = TELESCOPE_TOLERANCE) -> None:
-    """Check that the arc delays of each period add up to that period."""
+def telescope(deck, periods, arcs, tolerance: float = TELESCOPE_TOLERANCE) -> float:
+    """Check that the arc delays of each lap add up to that lap's period; return the worst error."""
+    if not periods:
+        raise MeasureError(f"{deck}: no laps to check")
+    worst = 0.0
     for k, period in enumerate(periods):
         total = sum(arc["rise"][k] + arc["fall"][k] for arc in arcs)
-        if not abs(total - period) <= tolerance:
+        error = abs(total - period)
+        if not error <= tolerance:
             raise MeasureError(
                 f"{deck}: period {k + 1} is {period * 1e12:.4f} ps but its arc delays sum to "
                 f"{total * 1e12:.4f} ps (limit {tolerance * 1e12:.2f} ps)")
+        worst = max(worst, error)
+    return worst
 
 
-def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = 2, periods: int = 4) -> dict:
-    """Period and every arc delay and slew of a ring run."""
+def laps(deck, arcs, tolerance: float = LAP_TOLERANCE) -> float:
+    """Check that every arc delay agrees between the measured laps; return the widest spread."""
+    worst = 0.0
+    for j, arc in enumerate(arcs):
+        name = f"{arc.get('from', j - 1)} to {arc.get('to', j)}"
+        for edge in ("rise", "fall"):
+            try:
+                values = np.asarray(arc.get(edge, []), dtype=float)
+            except (TypeError, ValueError):
+                raise MeasureError(f"{deck}: arc {name} {edge} delays are not numbers") from None
+            if values.ndim != 1 or len(values) < 2:
+                raise MeasureError(f"{deck}: arc {name} has {values.size} {edge} laps, at least 2 are needed")
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"{deck}: arc {name} has a non-finite {edge} delay")
+            spread = float(values.max() - values.min())
+            if not spread <= tolerance:
+                raise MeasureError(
+                    f"{deck}: {edge} delay of arc {name} differs by {spread * 1e12:.4f} ps between laps "
+                    f"(limit {tolerance * 1e12:.2f} ps), so the ring has not settled")
+            worst = max(worst, spread)
+    return worst
+
+
+def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = SETTLE_PERIODS,
+         periods: int = MEASURED_LAPS) -> dict:
+    """Period and every arc delay and slew of each measured lap of a ring run."""
     deck = meta.get("name")
+    for name, value, least in (("skip", skip, 0), ("periods", periods, 2)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise MeasureError(f"{deck}: {name} is {value!r}, must be an integer of at least {least}")
     _need(meta, ("nodes", "arcs", "t_enable"), deck)
     nodes = list(meta["nodes"])
     arcs = meta["arcs"]
@@ -239,8 +278,10 @@ def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = 2, periods: int =
         entry["sense"] = senses[j].pop()
         entry.update(records[j])
         results.append(entry)
-    telescope(deck, lengths, results)
-    return {"period": float(np.mean(lengths)), "periods": lengths, "arcs": results}
+    telescope_error = telescope(deck, lengths, results)
+    spread = laps(deck, results)
+    return {"period": float(np.mean(lengths)), "periods": lengths, "arcs": results,
+            "lap_spread": spread, "telescope_error": telescope_error, "points": int(len(raw.time))}
 
 
 def _integral(t: np.ndarray, y: np.ndarray, start: float, stop: float) -> float:

@@ -129,6 +129,8 @@ class DirectResult:
             raise MonteCarloError(f"direct {self.stage} {self.length}: {len(self.periods)} samples, need at least 2")
         if not np.all(np.isfinite(self.periods)):
             raise MonteCarloError(f"direct {self.stage} {self.length}: non-finite period")
+        if not np.all(self.periods > 0) or not self.nominal_period > 0:
+            raise MonteCarloError(f"direct {self.stage} {self.length}: a period is not positive")
         self.mean = float(self.periods.mean())
         self.sigma = float(self.periods.std(ddof=1))
 
@@ -459,7 +461,7 @@ def read_direct(path, summary_path):
 class RingMeasure:
     """Every arc of one ring run, keyed apart from the step study's period-only records."""
 
-    def __init__(self, kit, skip=2, periods=4):
+    def __init__(self, kit, skip=measure.SETTLE_PERIODS, periods=measure.MEASURED_LAPS):
         self.vdd = kit.vdd
         self.header = kit.header
         self.skip = skip

@@ -27,7 +27,9 @@ MC_LENGTH = 7
 MC_SEEDS = range(2001, 2101)
 NLDM_CELL = "inv_2"
 
-CSV_HEADER = ("rule", "step_ps", "half_step_ps", "figure", "value", "limit", "passed")
+METHODS = ("gear", "trap")
+
+CSV_HEADER = ("rule", "method", "step_ps", "half_step_ps", "figure", "value", "limit", "passed")
 
 
 class StepError(Exception):
@@ -129,27 +131,29 @@ def recorded_steps(kit) -> dict[str, float]:
 # Measurements for the comparisons
 
 class RingPeriod:
-    """Period of one ring run, cached apart from the Monte Carlo records."""
+    """Period and timepoints of one ring run, cached apart from the Monte Carlo records."""
 
     def __init__(self, kit):
         from dataclasses import asdict
+
+        from opvar import measure
         from opvar.spice.pool import code_version
 
         self.kit = kit
-        self.settings = {"use": "steps", "measure": "ring period", "skip": 2, "periods": 4,
-                         "header": asdict(kit.header)}
+        self.settings = {"use": "steps", "measure": "ring period", "skip": measure.SETTLE_PERIODS,
+                         "periods": measure.MEASURED_LAPS, "header": asdict(kit.header)}
         self.version = code_version("opvar.raw", "opvar.measure")
 
     def __call__(self, raw_path: Path, deck) -> dict:
         from opvar import measure
         from opvar.raw import read_raw
 
-        result = measure.ring(read_raw(raw_path), deck.meta, self.kit.vdd, self.kit.header, skip=2, periods=4)
-        return {"period": result["period"]}
+        result = measure.ring(read_raw(raw_path), deck.meta, self.kit.vdd, self.kit.header)
+        return {key: result[key] for key in ("period", "points", "lap_spread")}
 
 
 class ArcValues:
-    """Delays and slews of one arc deck."""
+    """Delays, slews and timepoints of one arc deck."""
 
     def __init__(self, kit):
         from dataclasses import asdict
@@ -163,30 +167,52 @@ class ArcValues:
         from opvar import measure
         from opvar.raw import read_raw
 
-        result = measure.arc(read_raw(raw_path), deck.meta, self.kit.vdd, self.kit.header)
-        return {edge: result[edge] for edge in ("loads", "rise", "fall")}
+        raw = read_raw(raw_path)
+        result = measure.arc(raw, deck.meta, self.kit.vdd, self.kit.header)
+        values = {edge: result[edge] for edge in ("loads", "rise", "fall")}
+        values["points"] = int(len(raw.time))
+        return values
 
 
 def ps(seconds: float) -> float:
     return seconds * 1e12
 
 
-def mc_set(kit, step: float, workers: int, cache) -> tuple[float, float]:
-    """Period sigma over mean and mean period of the direct 7-stage inv ring at one step."""
+def points_of(records, what: str) -> int:
+    """Total timepoints of a set of runs; a record without a count fails."""
+    total = 0
+    for record in records:
+        value = record.get("points") if isinstance(record, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or value < 2:
+            raise StepError(f"{what}: a run has no timepoint count ({value!r})")
+        total += value
+    return total
+
+
+@dataclass(frozen=True)
+class RingSet:
+    sigma_over_mean: float
+    mean: float
+    points: int
+
+
+def mc_set(kit, step: float, method: str, workers: int, cache) -> RingSet:
+    """Period sigma over mean, mean period and timepoints of the direct 7-stage inv ring."""
     from opvar.spice import pool, render
 
-    decks = [render.ring_deck(kit, MC_STAGE, MC_LENGTH, "mismatch", seed=seed, step=step) for seed in MC_SEEDS]
-    records = pool.run(decks, RingPeriod(kit), workers=workers, cache=cache,
-                       label=f"{kit.name} mc {ps(step):g} ps", kit=kit)
+    decks = [render.ring_deck(kit, MC_STAGE, MC_LENGTH, "mismatch", seed=seed, step=step, method=method)
+             for seed in MC_SEEDS]
+    label = f"{kit.name} mc {method} {ps(step):g} ps"
+    records = pool.run(decks, RingPeriod(kit), workers=workers, cache=cache, label=label, kit=kit)
     periods = np.array([record["period"] for record in records], dtype=float)
     if len(periods) != len(MC_SEEDS) or not np.all(np.isfinite(periods)):
-        raise StepError(f"{kit.name}: {len(periods)} periods at {ps(step):g} ps, some not finite")
+        raise StepError(f"{label}: {len(periods)} periods, some not finite")
     mean = float(periods.mean())
-    return float(periods.std(ddof=1)) / mean, mean
+    return RingSet(float(periods.std(ddof=1)) / mean, mean, points_of(records, label))
 
 
-def nldm_set(kit, step: float, workers: int, cache) -> dict[str, float]:
-    """Every delay and slew of the inv_2 arc at every grid slew and load, keyed by point."""
+def nldm_set(kit, step: float, method: str, workers: int, cache) -> tuple[dict[str, float], int]:
+    """Every delay and slew of the inv_2 arc at every grid slew and load, keyed by point, and the timepoints."""
     from opvar.nldm import side_states
     from opvar.spice import pool, render
 
@@ -197,10 +223,10 @@ def nldm_set(kit, step: float, workers: int, cache) -> dict[str, float]:
         raise StepError(f"{cell} pin {pin} has {len(states)} side states, expected one")
     side, sense = states[0]
     slews, loads = kit.grid(cell)
-    decks = [render.arc_deck(kit, cell, pin, render.edge_pairs(sense), side, slew, loads, step=step)
+    decks = [render.arc_deck(kit, cell, pin, render.edge_pairs(sense), side, slew, loads, step=step, method=method)
              for slew in slews]
-    records = pool.run(decks, ArcValues(kit), workers=workers, cache=cache,
-                       label=f"{kit.name} nldm {ps(step):g} ps", kit=kit)
+    label = f"{kit.name} nldm {method} {ps(step):g} ps"
+    records = pool.run(decks, ArcValues(kit), workers=workers, cache=cache, label=label, kit=kit)
 
     # Label every point
     values = {}
@@ -211,82 +237,111 @@ def nldm_set(kit, step: float, workers: int, cache) -> dict[str, float]:
             for kind in ("delay", "slew"):
                 for load, value in zip(loads, record[edge][kind], strict=True):
                     values[f"{edge} {kind} at {ps(slew):.4g} ps, {load * 1e15:.4g} fF"] = float(value)
-    return values
+    return values, points_of(records, label)
 
 
 # Step choice
 
-def choose_mc(kit, workers: int, cache) -> tuple[float, bool, list[tuple]]:
+@dataclass(frozen=True)
+class Choice:
+    step: float
+    passed: bool
+    points: int
+    rows: list
+
+
+def choose_mc(kit, method: str, workers: int, cache) -> Choice:
     rows = []
     sets = {}
 
     def measured(step):
         if step not in sets:
-            sets[step] = mc_set(kit, step * 1e-12, workers, cache)
+            sets[step] = mc_set(kit, step * 1e-12, method, workers, cache)
         return sets[step]
 
     for step in MC_CANDIDATES_PS:
         half = step / 2
-        sigma_h, mean_h = measured(step)
-        sigma_half, mean_half = measured(half)
-        passed, figures = mc_rule(sigma_h, sigma_half, mean_h, mean_half)
+        at_step, at_half = measured(step), measured(half)
+        passed, figures = mc_rule(at_step.sigma_over_mean, at_half.sigma_over_mean, at_step.mean, at_half.mean)
         sigma_figure, mean_figure = figures["sigma_over_mean"], figures["mean_period"]
         rows += [
-            ("mc", step, half, "sigma_over_mean_pct_at_step", 100 * sigma_h, "", ""),
-            ("mc", step, half, "sigma_over_mean_pct_at_half_step", 100 * sigma_half, "", ""),
-            ("mc", step, half, "mean_period_ps_at_step", ps(mean_h), "", ""),
-            ("mc", step, half, "mean_period_ps_at_half_step", ps(mean_half), "", ""),
-            ("mc", step, half, "sigma_over_mean_change_pct", 100 * sigma_figure.value,
+            ("mc", method, step, half, "sigma_over_mean_pct_at_step", 100 * at_step.sigma_over_mean, "", ""),
+            ("mc", method, step, half, "sigma_over_mean_pct_at_half_step", 100 * at_half.sigma_over_mean, "", ""),
+            ("mc", method, step, half, "mean_period_ps_at_step", ps(at_step.mean), "", ""),
+            ("mc", method, step, half, "mean_period_ps_at_half_step", ps(at_half.mean), "", ""),
+            ("mc", method, step, half, "timepoints_at_step", at_step.points, "", ""),
+            ("mc", method, step, half, "timepoints_at_half_step", at_half.points, "", ""),
+            ("mc", method, step, half, "sigma_over_mean_change_pct", 100 * sigma_figure.value,
              100 * sigma_figure.limit, sigma_figure.passed),
-            ("mc", step, half, "mean_period_change_pct", 100 * mean_figure.value,
+            ("mc", method, step, half, "mean_period_change_pct", 100 * mean_figure.value,
              100 * mean_figure.limit, mean_figure.passed),
         ]
-        print(f"{kit.name} mc {step:g} ps against {half:g} ps: sigma/mean {100 * sigma_h:.4f} % and "
-              f"{100 * sigma_half:.4f} %, change {100 * sigma_figure.value:.3f} % (limit 1 %); mean period "
-              f"{ps(mean_h):.3f} ps and {ps(mean_half):.3f} ps, change {100 * mean_figure.value:.4f} % "
-              f"(limit 0.3 %): {'pass' if passed else 'fail'}", flush=True)
+        print(f"{kit.name} mc {method} {step:g} ps against {half:g} ps: sigma/mean "
+              f"{100 * at_step.sigma_over_mean:.4f} % and {100 * at_half.sigma_over_mean:.4f} %, change "
+              f"{100 * sigma_figure.value:.3f} % (limit 1 %); mean period {ps(at_step.mean):.3f} ps and "
+              f"{ps(at_half.mean):.3f} ps, change {100 * mean_figure.value:.4f} % (limit 0.3 %); "
+              f"{at_step.points} timepoints: {'pass' if passed else 'fail'}", flush=True)
         if passed:
-            rows.append(("mc", step, half, "chosen_step_ps", step, "", True))
-            return step, True, rows
+            rows.append(("mc", method, step, half, "chosen_step_ps", step, "", True))
+            return Choice(step, True, at_step.points, rows)
 
     # Keep the finest when none passes
     step = MC_CANDIDATES_PS[-1]
-    rows.append(("mc", step, step / 2, "chosen_step_ps (finest candidate; fails the rule)", step, "", False))
-    return step, False, rows
+    rows.append(("mc", method, step, step / 2, "chosen_step_ps (finest candidate; fails the rule)", step, "", False))
+    return Choice(step, False, measured(step).points, rows)
 
 
-def choose_nldm(kit, workers: int, cache) -> tuple[float, bool, list[tuple]]:
+def choose_nldm(kit, method: str, workers: int, cache) -> Choice:
     rows = []
     sets = {}
 
     def measured(step):
         if step not in sets:
-            sets[step] = nldm_set(kit, step * 1e-12, workers, cache)
+            sets[step] = nldm_set(kit, step * 1e-12, method, workers, cache)
         return sets[step]
 
     for step in NLDM_CANDIDATES_PS:
         half = step / 2
-        passed, worst = nldm_rule(measured(step), measured(half))
-        failing = sum(not nldm_rule({key: value}, {key: measured(half)[key]})[0]
-                      for key, value in measured(step).items())
+        (values_h, points), (values_half, _) = measured(step), measured(half)
+        passed, worst = nldm_rule(values_h, values_half)
+        failing = sum(not nldm_rule({key: value}, {key: values_half[key]})[0] for key, value in values_h.items())
         rows += [
-            ("nldm", step, half, "points", len(measured(step)), "", ""),
-            ("nldm", step, half, "points_over_limit", failing, 0, failing == 0),
-            ("nldm", step, half, f"worst_change_ps ({worst.name})", ps(worst.change), ps(worst.limit),
+            ("nldm", method, step, half, "points", len(values_h), "", ""),
+            ("nldm", method, step, half, "points_over_limit", failing, 0, failing == 0),
+            ("nldm", method, step, half, f"worst_change_ps ({worst.name})", ps(worst.change), ps(worst.limit),
              worst.passed),
-            ("nldm", step, half, "worst_change_over_limit", worst.ratio, 1, worst.passed),
+            ("nldm", method, step, half, "worst_change_over_limit", worst.ratio, 1, worst.passed),
+            ("nldm", method, step, half, "timepoints_at_step", points, "", ""),
         ]
-        print(f"{kit.name} nldm {step:g} ps against {half:g} ps: worst {worst.name} moved "
+        print(f"{kit.name} nldm {method} {step:g} ps against {half:g} ps: worst {worst.name} moved "
               f"{ps(worst.change):.4f} ps (limit {ps(worst.limit):.4f} ps), {failing} of "
-              f"{len(measured(step))} points over the limit: {'pass' if passed else 'fail'}", flush=True)
+              f"{len(values_h)} points over the limit; {points} timepoints: {'pass' if passed else 'fail'}",
+              flush=True)
         if passed:
-            rows.append(("nldm", step, half, "chosen_step_ps", step, "", True))
-            return step, True, rows
+            rows.append(("nldm", method, step, half, "chosen_step_ps", step, "", True))
+            return Choice(step, True, points, rows)
 
     # Keep the finest when none passes
     step = NLDM_CANDIDATES_PS[-1]
-    rows.append(("nldm", step, step / 2, "chosen_step_ps (finest candidate; fails the rule)", step, "", False))
-    return step, False, rows
+    rows.append(("nldm", method, step, step / 2, "chosen_step_ps (finest candidate; fails the rule)", step, "",
+                 False))
+    return Choice(step, False, measured(step)[1], rows)
+
+
+def choose_method(choices: Mapping[str, tuple[Choice, Choice]]) -> str:
+    """Method whose steps pass both rules, then the one with the fewest timepoints at its steps.
+
+    A tie keeps the earlier method in METHODS. When no method passes both rules, none is chosen.
+    """
+    if not choices:
+        raise StepError("no method was measured")
+    unknown = sorted(set(choices) - set(METHODS))
+    if unknown:
+        raise StepError(f"unknown integration methods {', '.join(unknown)}")
+    passing = [method for method in METHODS if method in choices and all(c.passed for c in choices[method])]
+    if not passing:
+        raise StepError(f"no method passes both step rules ({', '.join(choices)} measured)")
+    return min(passing, key=lambda method: sum(choice.points for choice in choices[method]))
 
 
 def cell(value) -> str:
@@ -309,7 +364,8 @@ def write_csv(path: Path, kit_name: str, rows: list[tuple]) -> None:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m opvar.steps",
-                                     description="Measure the step rules and choose the transient steps of a kit.")
+                                     description="Measure the step rules with each integration method and choose "
+                                                 "the method and transient steps of a kit.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--no-cache", action="store_true", help="simulate every deck again")
@@ -320,20 +376,42 @@ def main(argv=None) -> int:
 
     kit = load_kit(arguments.kit)
     cache = None if arguments.no_cache else Cache()
-    print(f"{kit.name}: Monte Carlo rule on the {MC_LENGTH}-stage {MC_STAGE} ring, seeds "
-          f"{MC_SEEDS[0]} to {MC_SEEDS[-1]}", flush=True)
-    mc_step, mc_passed, mc_rows = choose_mc(kit, arguments.workers, cache)
-    print(f"{kit.name}: NLDM rule on {kit.cell_name(NLDM_CELL)} at every grid slew and load", flush=True)
-    nldm_step, nldm_passed, nldm_rows = choose_nldm(kit, arguments.workers, cache)
+
+    # Measure both rules with each method
+    choices = {}
+    rows = []
+    for method in METHODS:
+        print(f"{kit.name} {method}: Monte Carlo rule on the {MC_LENGTH}-stage {MC_STAGE} ring, seeds "
+              f"{MC_SEEDS[0]} to {MC_SEEDS[-1]}", flush=True)
+        mc = choose_mc(kit, method, arguments.workers, cache)
+        print(f"{kit.name} {method}: NLDM rule on {kit.cell_name(NLDM_CELL)} at every grid slew and load",
+              flush=True)
+        nldm = choose_nldm(kit, method, arguments.workers, cache)
+        choices[method] = (mc, nldm)
+        rows += mc.rows + nldm.rows
+        rows.append(("cost", method, "", "", "timepoints_at_chosen_steps", mc.points + nldm.points, "", ""))
+        print(f"{kit.name} {method}: mc_ps {mc.step:g} ({'pass' if mc.passed else 'FAIL'}), nldm_ps "
+              f"{nldm.step:g} ({'pass' if nldm.passed else 'FAIL'}), {mc.points} + {nldm.points} timepoints",
+              flush=True)
+
+    # Choose the method by the rules, then by cost
+    try:
+        method = choose_method(choices)
+    except StepError as error:
+        method = None
+        print(f"{kit.name}: {error}", flush=True)
+    if method is not None:
+        rows.append(("method", method, "", "", "chosen_method", method, "", True))
 
     # Write the figures
     path = RESULTS / kit.name / "steps.csv"
-    write_csv(path, kit.name, mc_rows + nldm_rows)
+    write_csv(path, kit.name, rows)
     print(f"wrote {path}")
-    for rule, step, passed in (("mc_ps", mc_step, mc_passed), ("nldm_ps", nldm_step, nldm_passed)):
-        verdict = "passes its rule" if passed else "is the finest candidate and FAILS its rule"
-        print(f"{kit.name}: {rule} = {step:g} ({verdict})")
-    return 0 if mc_passed and nldm_passed else 1
+    if method is None:
+        return 1
+    mc, nldm = choices[method]
+    print(f"{kit.name}: record in [steps] method = \"{method}\", mc_ps = {mc.step:g}, nldm_ps = {nldm.step:g}")
+    return 0
 
 
 if __name__ == "__main__":

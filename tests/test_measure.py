@@ -10,7 +10,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opvar.measure import MeasureError, arc, crossings, ring, telescope
+from opvar.kits import load_kit
+from opvar.measure import MeasureError, arc, crossings, laps, levels, ring, telescope
 from opvar.raw import Raw, read_raw
 from test_raw import raw_cases  # noqa: F401
 
@@ -43,10 +44,12 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def make_ring(inverting, periods, seed=5, t_enable=200e-12, override=None):
-    """Piecewise-linear ring waveforms with a random delay and ramp on every edge.
+def make_ring(inverting, periods, seed=5, t_enable=200e-12, override=None, shift=None):
+    """Piecewise-linear ring waveforms with a random delay and ramp on every arc and edge.
 
-    inverting[j] gives the sense of arc j (nodes[j-1] to nodes[j]). Times are
+    inverting[j] gives the sense of arc j (nodes[j-1] to nodes[j]). Every lap
+    repeats the same delays and ramps, except that override (step, delay)
+    replaces and shift (step, delta) adds to the delay of one visit. Times are
     whole multiples of 0.01 ps, so pwl corners stay apart in ngspice too.
     """
     count = len(inverting)
@@ -54,6 +57,14 @@ def make_ring(inverting, periods, seed=5, t_enable=200e-12, override=None):
     nodes = ["n0"] + [f"n{j}" for j in range(1, count)]
     rng = np.random.default_rng(seed)
     grid = 1e-14
+
+    # Draw one delay and ramp per arc and output edge
+    drawn = {}
+    for j in range(count):
+        for edge in ("rise", "fall"):
+            delay = round(rng.uniform(20e-12, 60e-12) / grid) * grid
+            ramp = round(rng.uniform(20e-12, 50e-12) / (2 * grid)) * 2 * grid
+            drawn[(j, edge)] = (delay, ramp)
 
     # Propagate the edge around the ring
     events = {j: [] for j in range(count)}
@@ -63,10 +74,11 @@ def make_ring(inverting, periods, seed=5, t_enable=200e-12, override=None):
     for step in range(2 * count * periods):
         j = (step + 1) % count
         out = other(edge) if inverting[j] else edge
-        delay = round(rng.uniform(20e-12, 60e-12) / grid) * grid
-        ramp = round(rng.uniform(20e-12, 50e-12) / (2 * grid)) * 2 * grid
+        delay, ramp = drawn[(j, out)]
         if override and override[0] == step:
             delay = override[1]
+        if shift and shift[0] == step:
+            delay = round((delay + shift[1]) / grid) * grid
         visits.append({"arc": j, "edge": out, "delay": delay, "ramp_in": events[(j - 1) % count][-1][2],
                        "ramp_out": ramp})
         time += delay
@@ -121,7 +133,7 @@ def expected(case, skip, periods, lower=20.0, upper=80.0, derate=1.0):
     return lengths, arcs
 
 
-def check_ring(result, case, skip=2, periods=4, tolerance=EXACT, **levels):
+def check_ring(result, case, skip=1, periods=2, tolerance=EXACT, **levels):
     lengths, arcs = expected(case, skip, periods, **levels)
     assert result["periods"] == pytest.approx(lengths, abs=tolerance)
     assert result["period"] == pytest.approx(np.mean(lengths), abs=tolerance)
@@ -214,16 +226,16 @@ def test_ring_slew_derate():
 
 def test_ring_other_skip_and_count():
     case = make_ring([True] * 7, periods=5, seed=11)
-    result = ring(ring_raw(case), case.meta, VDD, header(), skip=1, periods=3)
-    check_ring(result, case, skip=1, periods=3)
+    result = ring(ring_raw(case), case.meta, VDD, header(), skip=2, periods=3)
+    check_ring(result, case, skip=2, periods=3)
 
 
 def test_ring_too_few_periods():
-    print("ring with 6 whole periods, then 5")
-    case = make_ring([True] * 5, periods=6)
+    print("ring with 3 whole periods, then 2")
+    case = make_ring([True] * 5, periods=3)
     ring(ring_raw(case), case.meta, VDD, header())
-    case = make_ring([True] * 5, periods=5)
-    with pytest.raises(MeasureError, match=r"synthetic-ring-5: 5 whole periods .* 6 needed"):
+    case = make_ring([True] * 5, periods=2)
+    with pytest.raises(MeasureError, match=r"synthetic-ring-5: 2 whole periods .* 3 needed"):
         ring(ring_raw(case), case.meta, VDD, header())
 
     # A ring that never starts
@@ -237,23 +249,24 @@ def test_ring_too_few_periods():
 
 def test_ring_ignores_edges_before_enable():
     # With the enable moved past the first rise of n0, one period is lost
-    case = make_ring([True] * 5, periods=6)
+    case = make_ring([True] * 5, periods=3)
     case.meta["t_enable"] = case.visits[0]["delay"] + 230e-12
-    with pytest.raises(MeasureError, match="5 whole periods"):
+    with pytest.raises(MeasureError, match="2 whole periods"):
         ring(ring_raw(case), case.meta, VDD, header())
 
 
 def test_ring_stopped_node():
     case = make_ring([True] * 5, periods=6)
     raw = ring_raw(case)
-    raw.vectors["v(n3)"] = np.where(raw.time > 1.5e-9, VDD, raw.vectors["v(n3)"])
+    rises = [t for t, edge, _ in case.events[0] if edge == "rise"]
+    raw.vectors["v(n3)"] = np.where(raw.time > (rises[1] + rises[3]) / 2, VDD, raw.vectors["v(n3)"])
     with pytest.raises(MeasureError, match="n3"):
         ring(raw, case.meta, VDD, header())
 
 
 def test_ring_output_before_input_fails():
     # An arc whose output switches before its input loses the edge
-    case = make_ring([True] * 5, periods=6, override=(2 * 5 * 3 + 2, -5e-12))
+    case = make_ring([True] * 5, periods=6, override=(2 * 5 * 2 + 2, -5e-12))
     with pytest.raises(MeasureError, match="switched .* twice in period 2, so an edge was lost"):
         ring(ring_raw(case), case.meta, VDD, header())
 
@@ -275,7 +288,7 @@ def test_ring_glitch_fails():
     case = make_ring([True] * 5, periods=6)
     raw = ring_raw(case)
     rises = [t for t, edge, _ in case.events[0] if edge == "rise"]
-    start, stop = rises[3], rises[4]
+    start, stop = rises[2], rises[3]
     for j, node in enumerate(case.meta["nodes"]):
         print(f"pulse on {node}")
         inside = [t for t, _, _ in case.events[j] if start < t <= stop]
@@ -468,6 +481,7 @@ def ihp_ring_deck(pdk: Path, options: str) -> str:
 def test_ihp_ring_period_hand_check(tmp_path):
     pdk = Path(os.environ["PDK_ROOT"])
     config = tomllib.loads((ROOT / "config" / "ihp.toml").read_text())
+    options = load_kit("ihp").options
     osdi = [path.replace("$PDK_ROOT", str(pdk)) for path in config["spice"]["osdi"]]
     assert len(osdi) == 4 and all(Path(path).is_file() for path in osdi)
 
@@ -475,7 +489,7 @@ def test_ihp_ring_period_hand_check(tmp_path):
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {path}" for path in osdi]
     (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
-    (tmp_path / "ring.sp").write_text(ihp_ring_deck(pdk, config["spice"]["options"]))
+    (tmp_path / "ring.sp").write_text(ihp_ring_deck(pdk, options))
 
     print("running the IHP 7-stage inv_2 ring")
     log = run_ngspice(tmp_path, "ring.sp")
@@ -487,9 +501,125 @@ def test_ihp_ring_period_hand_check(tmp_path):
     arcs = [{"cell": "sg13g2_nand2_1" if k == 0 else "sg13g2_inv_2", "pin": "A", "from": nodes[k - 1],
              "to": nodes[k], "position": k} for k in range(7)]
     meta = {"name": "ihp-ring-inv-7-hand", "nodes": nodes, "arcs": arcs, "t_enable": 105e-12}
-    result = ring(read_raw(tmp_path / "out.raw"), meta, VDD, header())
+    result = ring(read_raw(tmp_path / "out.raw"), meta, VDD, header(), skip=2, periods=4)
     for k, period in enumerate(result["periods"], start=1):
         print(f"period {k}: opvar {period * 1e12:.4f} ps, ngspice meas {spice[k] * 1e12:.4f} ps, "
               f"difference {(period - spice[k]) * 1e15:.3f} fs")
         assert abs(period - spice[k]) < 0.1e-12
     assert 100e-12 < result["period"] < 1e-9
+
+
+# Lap agreement and telescoping sums
+
+def lap_step(count, lap, offset=3):
+    # Visit `offset` of measured lap `lap` (1 or 2), after one settling period
+    return 2 * count * lap + offset
+
+
+@pytest.mark.parametrize("lap", [1, 2])
+def test_laps_just_inside_and_past_the_limit(lap):
+    print(f"one arc 0.04 ps, then 0.06 ps slower in lap {lap}")
+    step = lap_step(5, lap)
+    arc_index = (step + 1) % 5
+    case = make_ring([True] * 5, periods=4, shift=(step, 0.04e-12))
+    result = ring(ring_raw(case), case.meta, VDD, header())
+    check_ring(result, case)
+    assert result["lap_spread"] == pytest.approx(0.04e-12, abs=1e-18)
+
+    case = make_ring([True] * 5, periods=4, shift=(step, 0.06e-12))
+    message = rf"delay of arc n{arc_index - 1} to n{arc_index} differs by 0.0600 ps between laps"
+    with pytest.raises(MeasureError, match=message):
+        ring(ring_raw(case), case.meta, VDD, header())
+
+
+@pytest.mark.parametrize("delta", [0.04e-12, -0.04e-12, 0.06e-12, -0.06e-12])
+def test_laps_compare_in_both_orders(delta):
+    arcs = [{"from": "n4", "to": "n0", "rise": [40e-12, 40e-12], "fall": [50e-12, 50e-12]},
+            {"from": "n0", "to": "n1", "rise": [30e-12, 30e-12 + delta], "fall": [35e-12, 35e-12]}]
+    swapped = [dict(arcs[0]), dict(arcs[1], rise=arcs[1]["rise"][::-1])]
+    for case in (arcs, swapped):
+        if abs(delta) < 0.05e-12:
+            assert laps("deck", case) == pytest.approx(abs(delta), abs=1e-18)
+        else:
+            with pytest.raises(MeasureError, match="n0 to n1 differs by 0.0600 ps"):
+                laps("deck", case)
+
+
+def test_laps_report_the_widest_spread_in_both_orders():
+    narrow = {"from": "a", "to": "b", "rise": [30e-12, 30.02e-12], "fall": [31e-12, 31e-12]}
+    wide = {"from": "b", "to": "c", "rise": [40e-12, 40e-12], "fall": [41.04e-12, 41e-12]}
+    assert laps("deck", [narrow, wide]) == pytest.approx(0.04e-12, abs=1e-18)
+    assert laps("deck", [wide, narrow]) == pytest.approx(0.04e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("fault", ["one lap", "no fall", "nan", "text"])
+def test_laps_missing_or_garbled_fail(fault):
+    arc_entry = {"from": "a", "to": "b", "rise": [30e-12, 30e-12], "fall": [31e-12, 31e-12]}
+    if fault == "one lap":
+        arc_entry["rise"] = [30e-12]
+    elif fault == "no fall":
+        del arc_entry["fall"]
+    elif fault == "nan":
+        arc_entry["fall"] = [31e-12, float("nan")]
+    else:
+        arc_entry["rise"] = ["30p", "30p"]
+    with pytest.raises(MeasureError, match="deck: arc a to b"):
+        laps("deck", [arc_entry])
+
+
+def test_ring_needs_two_measured_laps():
+    case = make_ring([True] * 5, periods=4)
+    raw = ring_raw(case)
+    for skip, periods in ((1, 1), (-1, 2), (1, 2.0), (True, 2)):
+        with pytest.raises(MeasureError, match="must be an integer"):
+            ring(raw, case.meta, VDD, header(), skip=skip, periods=periods)
+
+
+def test_telescope_checks_each_lap():
+    arcs = [{"rise": [30e-12, 31e-12], "fall": [40e-12, 41e-12]},
+            {"rise": [25e-12, 26e-12], "fall": [35e-12, 36e-12]}]
+    assert telescope("deck", [130e-12, 134e-12], arcs) == 0.0
+    for lap, offset in ((0, 0.1001e-12), (1, 0.1001e-12), (0, -0.1001e-12), (1, -0.1001e-12)):
+        periods = [130e-12, 134e-12]
+        periods[lap] += offset
+        with pytest.raises(MeasureError, match=f"deck: period {lap + 1} is"):
+            telescope("deck", periods, arcs)
+        periods[lap] -= offset - 0.0999e-12 * np.sign(offset)
+        assert telescope("deck", periods, arcs) == pytest.approx(0.0999e-12, abs=1e-18)
+    with pytest.raises(MeasureError, match="no laps"):
+        telescope("deck", [], arcs)
+
+
+def test_ring_telescopes_both_laps(monkeypatch):
+    from opvar import measure
+
+    seen = []
+    original = measure.telescope
+
+    def spy(deck, periods, arcs, *args, **kwargs):
+        seen.append((list(periods), [len(arc["rise"]) for arc in arcs]))
+        return original(deck, periods, arcs, *args, **kwargs)
+
+    monkeypatch.setattr(measure, "telescope", spy)
+    case = make_ring([True] * 5, periods=4)
+    result = ring(ring_raw(case), case.meta, VDD, header())
+    assert seen == [(result["periods"], [2] * 5)]
+    assert result["telescope_error"] < 1e-18
+
+
+# Thresholds
+
+@pytest.mark.parametrize("derate", [0.0, -0.5, "fast", None, float("nan")])
+def test_levels_bad_derate_fails(derate):
+    bad = header(derate=derate)
+    with pytest.raises(MeasureError, match="deck"):
+        levels(bad, VDD, "deck")
+
+
+def test_levels_equal_slew_thresholds_fail():
+    with pytest.raises(MeasureError, match="not below"):
+        levels(header(lower=50.0, upper=50.0), VDD, "deck")
+    with pytest.raises(MeasureError, match="not below"):
+        levels(header(lower=80.0, upper=20.0), VDD, "deck")
+    found = levels(header(lower=30.0, upper=70.0, derate=0.5), VDD, "deck")
+    assert (found.lower_rise, found.upper_fall, found.derate) == pytest.approx((0.36, 0.84, 0.5))

@@ -103,9 +103,9 @@ def test_ring_timing(sky130):
     assert meta["t_enable"] == pytest.approx(210e-12)
     assert "ven en 0 pwl(0 0 2e-10 0 2.2e-10 1.8)" in deck.text
 
-    # tstop covers the enable, two skipped, four measured and three spare guessed periods
+    # tstop covers the first half period, one settling period, two laps and half a spare period
     guess = sky130.stage("inv").delay_guess_ps * 1e-12
-    assert meta["tstop"] == pytest.approx(210e-12 + 9 * 2 * 7 * guess)
+    assert meta["tstop"] == pytest.approx(210e-12 + 4 * 2 * 7 * guess)
 
     # step comes from the recorded Monte Carlo step
     assert meta["step"] == pytest.approx(sky130.steps["mc_ps"] * 1e-12)

@@ -7,21 +7,24 @@ from pathlib import Path
 
 import jinja2
 
+from opvar.measure import MEASURED_LAPS, SETTLE_PERIODS
 from opvar.spice.subset import deck_files
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 MODES = {"nominal": "nom", "mismatch": "mm", "global": "gl"}
 EDGES = ("rise", "fall")
+METHODS = ("gear", "trap")
 
 DEFAULT_STEP = 1e-12
 
-# Ring timing
+# Ring timing. The first rise of n0 comes half a period after the enable, and
+# the measurement needs the settling period and the laps after it.
 ENABLE_START = 200e-12
 ENABLE_RISE = 20e-12
-SKIP_PERIODS = 2
-MEASURED_PERIODS = 4
-SPARE_PERIODS = 3
+FIRST_RISE_PERIODS = 0.5
+SPARE_PERIODS = 0.5
+RING_PERIODS = FIRST_RISE_PERIODS + SETTLE_PERIODS + MEASURED_LAPS + SPARE_PERIODS
 
 # Arc deck timing. An output edge is sized as 200 ps plus twice the cell's
 # largest index slew, scaled by the load over its largest index load. At the
@@ -103,6 +106,16 @@ def _step(kit, step, key: str) -> float:
     return step
 
 
+def options(kit, method=None) -> str:
+    """The kit's .option line, with the integration method replaced when one is given."""
+    if method is None:
+        return kit.options
+    if method not in METHODS:
+        raise RenderError(f"unknown integration method {method!r}; methods are {', '.join(METHODS)}")
+    words = [word for word in kit.options.split() if not word.lower().startswith("method=")]
+    return " ".join(words + [f"method={method}"])
+
+
 def connect(kit, cell: str, nets: dict[str, str]) -> list[str]:
     """Nets in port order, with the supplies of the kit."""
     ports = kit.pins(cell)
@@ -139,7 +152,7 @@ def _includes(kit, model_lines: list[str]) -> list[Path]:
     return files + ([netlist] if netlist not in files else [])
 
 
-def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None) -> Deck:
+def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method=None) -> Deck:
     """Deck of one ring of `length` stages: the enable and length - 1 copies of the stage."""
     stage = kit.stage(stage) if isinstance(stage, str) else stage
     if mode not in MODES:
@@ -155,6 +168,7 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None) -> Dec
     model_lines = _models(kit, mode)
     given_step = step
     step = _step(kit, step, "mc_ps")
+    option_line = options(kit, method)
 
     # Wire the enable stage
     last = f"n{length - 1}"
@@ -204,7 +218,7 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None) -> Dec
     t_enable = exact(ENABLE_START + ENABLE_RISE / 2)
     if tstop is None:
         period = 2 * len(arcs) * stage.delay_guess_ps * 1e-12
-        tstop = t_enable + (SKIP_PERIODS + MEASURED_PERIODS + SPARE_PERIODS) * period
+        tstop = t_enable + RING_PERIODS * period
     tstop = exact(tstop)
     if not tstop > ENABLE_START + ENABLE_RISE:
         raise RenderError(f"tstop {tstop} s ends before the enable has risen")
@@ -216,6 +230,8 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None) -> Dec
         name += f"-{seed}"
     if given_step is not None:
         name += f"-step{file_safe(step, 1e-12)}p"
+    if method is not None:
+        name += f"-{method}"
     title = f"{kit.name} ring of {stage.name}, {length} stages, {mode}"
     if seed is not None:
         title += f", seed {seed}"
@@ -224,7 +240,7 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None) -> Dec
         title=title,
         model_lines=model_lines,
         netlist=Path(kit.netlist).resolve(),
-        options=kit.options,
+        options=option_line,
         seed=seed,
         temp=number(kit.temp),
         vdd=number(kit.vdd),
@@ -244,6 +260,7 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None) -> Dec
         "seed": seed,
         "vdd": kit.vdd,
         "step": step,
+        "method": method,
         "tstop": tstop,
         "t_enable": t_enable,
         "nodes": nodes,
@@ -259,10 +276,13 @@ def ramp_time(kit, slew: float) -> float:
     fall = (header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / 100
     if rise != fall or not 0 < rise < 1:
         raise RenderError(f"{kit.name}: slew thresholds give {rise} rising and {fall} falling")
-    return slew * header.slew_derate_from_library / rise
+    derate = header.slew_derate_from_library
+    if isinstance(derate, bool) or not isinstance(derate, (int, float)) or not 0 < derate < float("inf"):
+        raise RenderError(f"{kit.name}: slew_derate_from_library is {derate!r}, must be a positive number")
+    return slew * derate / rise
 
 
-def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
+def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, method=None) -> Deck:
     """Deck of one arc at one input slew, with one cell copy per load."""
     cell = kit.cell_name(cell)
     inputs = kit.inputs(cell)
@@ -290,6 +310,7 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
         raise RenderError(f"loads must be a non-empty list of positive values, not {loads}")
     given_step = step
     step = _step(kit, step, "nldm_ps")
+    option_line = options(kit, method)
     model_lines = _models(kit, "nominal")
 
     # Time the ramp
@@ -316,13 +337,15 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
     identity = json.dumps([loads, pairs, step if given_step is not None else None])
     name = (f"{kit.name}-arc-{short}-{pin}-{when}-s{file_safe(slew, 1e-12)}p-"
             f"c{len(loads)}-{hashlib.sha256(identity.encode()).hexdigest()[:8]}")
+    if method is not None:
+        name += f"-{method}"
     title = f"{kit.name} arc {short} {pin} with {when}, slew {slew * 1e12:.6g} ps, {len(loads)} loads"
 
     text = render_template("arc.sp.j2",
         title=title,
         model_lines=model_lines,
         netlist=Path(kit.netlist).resolve(),
-        options=kit.options,
+        options=option_line,
         temp=number(kit.temp),
         vdd=number(kit.vdd),
         source="vin",
