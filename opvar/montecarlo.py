@@ -129,7 +129,7 @@ class DirectResult:
             raise MonteCarloError(f"direct {self.stage} {self.length}: {len(self.periods)} samples, need at least 2")
         if not np.all(np.isfinite(self.periods)):
             raise MonteCarloError(f"direct {self.stage} {self.length}: non-finite period")
-        if not np.all(self.periods > 0) or not self.nominal_period > 0:
+        if not np.all(self.periods > 0) or not 0 < self.nominal_period < math.inf:
             raise MonteCarloError(f"direct {self.stage} {self.length}: a period is not positive")
         self.mean = float(self.periods.mean())
         self.sigma = float(self.periods.std(ddof=1))

@@ -352,3 +352,42 @@ def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT is not set"):
         load_kit("ihp")
+
+
+# Integration method
+
+def test_kit_options_carry_the_recorded_method(sky130, ihp):
+    for kit in (sky130, ihp):
+        print(f"{kit.name}: {kit.options}")
+        assert kit.method in ("gear", "trap")
+        assert kit.options.split().count(f"method={kit.method}") == 1
+        assert kit.options.count("method=") == 1
+
+
+def test_method_in_steps_is_appended(tmp_path):
+    folder = copy_case(tmp_path, {"nokit.toml": ('options = "method=gear"', 'options = "reltol=1e-3"')})
+    config = folder / "nokit.toml"
+    config.write_text(config.read_text() + '\n[steps]\nmethod = "trap"\nmc_ps = 5\n')
+    kit = load_kit(config)
+    assert (kit.options, kit.method, kit.steps) == ("reltol=1e-3 method=trap", "trap", {"mc_ps": 5.0})
+
+
+def test_method_in_options_is_kept(nokit):
+    assert (nokit.options, nokit.method) == ("method=gear", "gear")
+
+
+@pytest.mark.parametrize("options, steps, message", [
+    ('options = "method=gear"', 'method = "trap"', "both"),
+    ('options = "reltol=1e-3"', "", "no integration method"),
+    ('options = "reltol=1e-3"', 'method = "euler"', "method must be one of"),
+    ('options = "reltol=1e-3"', 'method = "Trap"', "method must be one of"),
+    ('options = "reltol=1e-3"', "method = 1", "method must be one of"),
+    ('options = "method=euler"', "", "no integration method"),
+    ('options = "method=gear method=trap"', "", "no integration method"),
+])
+def test_bad_method_fails(tmp_path, options, steps, message):
+    folder = copy_case(tmp_path, {"nokit.toml": ('options = "method=gear"', options)})
+    config = folder / "nokit.toml"
+    config.write_text(config.read_text() + f"\n[steps]\n{steps}\n")
+    with pytest.raises(KitError, match=message):
+        load_kit(config)

@@ -412,3 +412,79 @@ def test_committed_direct_sigma_by_hand(kit):
     assert len(periods) == 100
     assert summary_value(summary, "period_mean") == pytest.approx(mean, abs=1e-4)
     assert summary_value(summary, "sigma_over_mean") == pytest.approx(100 * sigma / mean, abs=1e-3)
+
+
+# Faulty inputs
+
+def test_pooled_sigma_with_a_nan_column_fails():
+    values = np.array([[1.0, 2.0, np.nan], [2.0, 4.0, 9.0], [3.0, 6.0, 9.0]])
+    assert montecarlo.pooled_sigma(values, [0, 1])[1] == pytest.approx(np.sqrt(2.5))
+    for columns in ([2], [0, 2], [2, 0]):
+        with pytest.raises(MonteCarloError, match="non-finite"):
+            montecarlo.pooled_sigma(values, columns)
+
+
+@pytest.mark.parametrize("period", [0.0, -400e-12, float("nan"), float("inf"), "400p", None])
+def test_bad_period_fails(period):
+    deck = SimpleNamespace(name="ring-2001")
+    with pytest.raises(MonteCarloError, match="ring-2001: no valid period"):
+        montecarlo._period(deck, {"period": period})
+    if isinstance(period, float):
+        periods = np.array([400e-12, period, 401e-12])
+        with pytest.raises(MonteCarloError, match="direct inv 7"):
+            montecarlo.DirectResult("ihp", "inv", 7, [2001, 2002, 2003], [KEY] * 3, periods, 401e-12, KEY)
+        with pytest.raises(MonteCarloError, match="direct inv 7"):
+            montecarlo.DirectResult("ihp", "inv", 7, [2001, 2002], [KEY] * 2, periods[[0, 2]], period, KEY)
+
+
+def test_pool_decks_with_other_arc_layouts_fail():
+    decks = fake_decks(3)
+    records = [fake_record(deck) for deck in decks]
+    assert montecarlo.pool_data("sky130", "inv", decks, records, [KEY] * 3).values["rise"].shape == (3, LENGTH)
+
+    # Change one arc of the second deck, or give it other cells
+    for change in ("cell", "position", "length"):
+        decks = fake_decks(3)
+        arcs = [dict(arc) for arc in decks[1].meta["arcs"]]
+        if change == "cell":
+            arcs[5]["cell"] = "inv_4"
+        elif change == "position":
+            arcs[5]["position"] = 6
+        else:
+            arcs = arcs[:-1]
+        decks[1].meta = dict(decks[1].meta, arcs=arcs)
+        records = [fake_record(deck) for deck in decks]
+        with pytest.raises(MonteCarloError, match="ring-1002: arc layout differs from ring-1001"):
+            montecarlo.pool_data("sky130", "inv", decks, records, [KEY] * 3)
+
+    # The first deck may be the odd one
+    decks = fake_decks(3) + fake_decks(1, cells=("buf_8", "inv_2"))
+    decks = decks[-1:] + decks[:-1]
+    decks[0].name = "ring-buf"
+    with pytest.raises(MonteCarloError, match="ring-1001: arc layout differs from ring-buf"):
+        montecarlo.pool_data("sky130", "inv", decks, [fake_record(deck) for deck in decks], [KEY] * 4)
+
+
+def test_pool_averages_both_laps():
+    decks = fake_decks(2)
+    records = [fake_record(deck) for deck in decks]
+    records[0]["arcs"][7]["fall"] = [50.04e-12, 49.96e-12]
+    data = montecarlo.pool_data("sky130", "inv", decks, records, [KEY] * 2)
+    assert data.values["fall"][0, 7] == pytest.approx(50e-12, abs=1e-20)
+
+
+def test_direct_file_with_a_repeated_seed_fails(tmp_path):
+    periods = np.array([400e-12, 404e-12, 396e-12])
+    result = montecarlo.DirectResult("ihp", "inv", 7, [2001, 2002, 2003], [KEY] * 3, periods, 401e-12, KEY)
+    path, summary = tmp_path / "ihp" / "direct_inv_7.csv", tmp_path / "ihp" / "direct_inv_7_summary.csv"
+    montecarlo.write_direct(result, path, summary, montecarlo.banner("ihp", "inv"))
+    assert montecarlo.read_direct(path, summary).seeds == [2001, 2002, 2003]
+
+    # Repeat a seed with another period, then the same row
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines + [lines[2].replace("2001,", "2003,", 1)]))
+    with pytest.raises(MonteCarloError, match="seed 2003 repeated"):
+        montecarlo.read_direct(path, summary)
+    path.write_text("".join(lines + [lines[3]]))
+    with pytest.raises(MonteCarloError, match="seed 2002 repeated"):
+        montecarlo.read_direct(path, summary)

@@ -1,6 +1,7 @@
 # Ring and arc deck rendering
 
 import re
+from types import SimpleNamespace
 
 import pytest
 
@@ -207,3 +208,84 @@ def test_arc_deck_refuses_bad_parameters(ihp):
     with pytest.raises(RenderError, match="unknown timing sense"):
         render.edge_pairs("non_unate")
     assert render.edge_pairs("positive_unate") == (("rise", "rise"), ("fall", "fall"))
+
+
+# Integration method and ring length
+
+def option_line(deck):
+    return [line for line in deck.text.splitlines() if line.startswith(".option ") and "seed=" not in line]
+
+
+def test_decks_take_the_kit_method(sky130, ihp):
+    for kit in (sky130, ihp):
+        print(f"{kit.name}: method {kit.method}")
+        deck = render.ring_deck(kit, "inv", 7, "nominal")
+        assert option_line(deck) == [f".option {kit.options}"]
+        assert option_line(deck)[0].count("method=") == 1
+        assert f"method={kit.method}" in option_line(deck)[0]
+        assert deck.meta["method"] is None and not deck.name.endswith(kit.method)
+
+
+@pytest.mark.parametrize("method", ["gear", "trap"])
+def test_ring_and_arc_method_override(sky130, method):
+    ring = render.ring_deck(sky130, "inv", 7, "mismatch", seed=2001, step=2e-12, method=method)
+    assert ring.name == f"sky130-ring-inv-7-mm-2001-step2p-{method}"
+    assert ring.meta["method"] == method
+    lines = option_line(ring)
+    assert len(lines) == 1 and lines[0].count("method=") == 1 and lines[0].endswith(f" method={method}")
+    assert lines[0].replace(f" method={method}", "") == ".option " + sky130.options.replace(
+        f" method={sky130.method}", "")
+
+    cell = "sky130_fd_sc_hd__inv_2"
+    slews, loads = sky130.grid(cell)
+    pairs = render.edge_pairs("negative_unate")
+    arc = render.arc_deck(sky130, cell, "A", pairs, {}, slews[0], loads, step=1e-12, method=method)
+    plain = render.arc_deck(sky130, cell, "A", pairs, {}, slews[0], loads, step=1e-12)
+    assert arc.name == f"{plain.name}-{method}"
+    assert option_line(arc)[0].endswith(f" method={method}") and option_line(arc)[0].count("method=") == 1
+
+
+def test_unknown_method_fails(sky130):
+    for bad in ("trapezoidal", "Gear", "", "euler"):
+        with pytest.raises(RenderError, match="unknown integration method"):
+            render.ring_deck(sky130, "inv", 7, "nominal", method=bad)
+        with pytest.raises(RenderError, match="unknown integration method"):
+            render.arc_deck(sky130, "sky130_fd_sc_hd__inv_2", "A", render.edge_pairs("negative_unate"), {},
+                            1e-10, [1e-15], method=bad)
+
+
+def test_ring_length_of_every_stage(sky130, ihp):
+    for kit in (sky130, ihp):
+        for stage in kit.stages:
+            for length in (7, 13, 19):
+                deck = render.ring_deck(kit, stage.name, length, "nominal")
+                period = 2 * len(deck.meta["arcs"]) * stage.delay_guess_ps * 1e-12
+                runs = (deck.meta["tstop"] - deck.meta["t_enable"]) / period
+                assert runs == pytest.approx(4.0, rel=1e-9), (kit.name, stage.name, length)
+
+
+# Input ramp
+
+def ramp_kit(lower_rise=20.0, upper_rise=80.0, lower_fall=20.0, upper_fall=80.0, derate=1.0):
+    header = SimpleNamespace(slew_lower_threshold_pct_rise=lower_rise, slew_upper_threshold_pct_rise=upper_rise,
+                             slew_lower_threshold_pct_fall=lower_fall, slew_upper_threshold_pct_fall=upper_fall,
+                             slew_derate_from_library=derate)
+    return SimpleNamespace(name="nokit", header=header)
+
+
+def test_ramp_time_with_a_derate():
+    assert render.ramp_time(ramp_kit(), 60e-12) == pytest.approx(100e-12)
+    assert render.ramp_time(ramp_kit(30.0, 70.0, 30.0, 70.0, derate=0.5), 40e-12) == pytest.approx(50e-12)
+    assert render.ramp_time(ramp_kit(10.0, 90.0, 10.0, 90.0, derate=0.8), 100e-12) == pytest.approx(100e-12)
+
+
+@pytest.mark.parametrize("spans", [(20.0, 80.0, 10.0, 90.0), (10.0, 90.0, 20.0, 80.0), (30.0, 70.0, 20.0, 80.0)])
+def test_ramp_time_unequal_spans_fail(spans):
+    with pytest.raises(RenderError, match="nokit: slew thresholds"):
+        render.ramp_time(ramp_kit(*spans, derate=0.5), 50e-12)
+
+
+@pytest.mark.parametrize("derate", [0.0, -1.0, float("nan"), float("inf"), "0.6", None, True])
+def test_ramp_time_bad_derate_fails(derate):
+    with pytest.raises(RenderError, match="nokit: slew_derate_from_library"):
+        render.ramp_time(ramp_kit(derate=derate), 50e-12)

@@ -123,3 +123,63 @@ def test_recorded_steps_in_seconds():
 def test_missing_recorded_step_fails(steps):
     with pytest.raises(StepError, match="run make steps"):
         recorded_steps(SimpleNamespace(name="nokit", steps=steps))
+
+
+# Method choice
+
+def choice(passed=True, points=1000):
+    from opvar.steps import Choice
+    return Choice(5.0, passed, points, [])
+
+
+@pytest.mark.parametrize("gear_points, trap_points, expected", [(1000, 700, "trap"), (700, 1000, "gear"),
+                                                                (1000, 1000, "gear")])
+def test_method_by_cost_in_both_orders(gear_points, trap_points, expected):
+    from opvar.steps import choose_method
+
+    choices = {"gear": (choice(points=gear_points), choice(points=100)),
+               "trap": (choice(points=trap_points), choice(points=100))}
+    assert choose_method(choices) == expected
+    assert choose_method(dict(reversed(list(choices.items())))) == expected
+
+
+@pytest.mark.parametrize("failing", ["mc", "nldm"])
+def test_method_failing_a_rule_loses_despite_its_cost(failing):
+    from opvar.steps import choose_method
+
+    cheap = (choice(passed=failing != "mc", points=10), choice(passed=failing != "nldm", points=10))
+    dear = (choice(points=1000), choice(points=1000))
+    assert choose_method({"trap": cheap, "gear": dear}) == "gear"
+    assert choose_method({"gear": cheap, "trap": dear}) == "trap"
+
+
+def test_no_passing_or_unknown_method_fails():
+    from opvar.steps import choose_method
+
+    with pytest.raises(StepError, match="no method passes"):
+        choose_method({"gear": (choice(False), choice()), "trap": (choice(), choice(False))})
+    with pytest.raises(StepError, match="unknown integration methods euler"):
+        choose_method({"euler": (choice(), choice())})
+    with pytest.raises(StepError, match="no method"):
+        choose_method({})
+
+
+@pytest.mark.parametrize("record", [{}, {"points": None}, {"points": "1200"}, {"points": 1}, {"points": True},
+                                    None])
+def test_missing_timepoints_fail(record):
+    from opvar.steps import points_of
+
+    assert points_of([{"points": 1200}, {"points": 800}], "set") == 2000
+    with pytest.raises(StepError, match="set: a run has no timepoint count"):
+        points_of([{"points": 1200}, record], "set")
+
+
+def test_steps_csv_names_the_method(tmp_path):
+    from opvar.steps import write_csv
+
+    path = tmp_path / "steps.csv"
+    write_csv(path, "nokit", [("mc", "trap", 5.0, 2.5, "chosen_step_ps", 5.0, "", True),
+                              ("method", "trap", "", "", "chosen_method", "trap", "", True)])
+    lines = path.read_text().splitlines()
+    assert lines[1] == "rule,method,step_ps,half_step_ps,figure,value,limit,passed"
+    assert lines[2:] == ["mc,trap,5,2.5,chosen_step_ps,5,,yes", "method,trap,,,chosen_method,trap,,yes"]
