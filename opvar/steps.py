@@ -194,6 +194,7 @@ class RingSet:
     sigma_over_mean: float
     mean: float
     points: int
+    lap_spread: float
 
 
 def mc_set(kit, step: float, method: str, workers: int, cache) -> RingSet:
@@ -208,7 +209,8 @@ def mc_set(kit, step: float, method: str, workers: int, cache) -> RingSet:
     if len(periods) != len(MC_SEEDS) or not np.all(np.isfinite(periods)):
         raise StepError(f"{label}: {len(periods)} periods, some not finite")
     mean = float(periods.mean())
-    return RingSet(float(periods.std(ddof=1)) / mean, mean, points_of(records, label))
+    spread = max(float(record["lap_spread"]) for record in records)
+    return RingSet(float(periods.std(ddof=1)) / mean, mean, points_of(records, label), spread)
 
 
 def nldm_set(kit, step: float, method: str, workers: int, cache) -> tuple[dict[str, float], int]:
@@ -271,6 +273,8 @@ def choose_mc(kit, method: str, workers: int, cache) -> Choice:
             ("mc", method, step, half, "mean_period_ps_at_half_step", ps(at_half.mean), "", ""),
             ("mc", method, step, half, "timepoints_at_step", at_step.points, "", ""),
             ("mc", method, step, half, "timepoints_at_half_step", at_half.points, "", ""),
+            ("mc", method, step, half, "worst_lap_spread_ps_at_step", ps(at_step.lap_spread), "", ""),
+            ("mc", method, step, half, "worst_lap_spread_ps_at_half_step", ps(at_half.lap_spread), "", ""),
             ("mc", method, step, half, "sigma_over_mean_change_pct", 100 * sigma_figure.value,
              100 * sigma_figure.limit, sigma_figure.passed),
             ("mc", method, step, half, "mean_period_change_pct", 100 * mean_figure.value,
