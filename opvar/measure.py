@@ -10,6 +10,9 @@ from opvar.raw import Raw
 
 TELESCOPE_TOLERANCE = 0.1e-12
 
+# Settle band of an arc deck, as a fraction of the supply
+SETTLE_BAND = 0.01
+
 # Pin-capacitance charge is summed from the ramp start to its end plus this
 # fraction of the ramp time, so Miller charge drawn while the outputs finish
 # switching is counted.
@@ -250,8 +253,40 @@ def _integral(t: np.ndarray, y: np.ndarray, start: float, stop: float) -> float:
     return float(np.trapezoid(values, times))
 
 
+def rail_misses(raw: Raw, nodes, times: dict[str, float], vdd: float, band: float = SETTLE_BAND,
+                deck=None) -> tuple[list[str], float]:
+    """Nodes that are off their nearest rail by more than band times vdd at the given times.
+
+    Returns one line per miss and the largest distance from a rail, as a fraction of vdd.
+    """
+    if not (vdd > 0 and 0 < band < 0.5):
+        raise MeasureError(f"{deck}: settle check needs a positive supply and a band below half of it")
+    end = float(raw.time[-1])
+    misses = []
+    worst = 0.0
+    for node in nodes:
+        values = vector(raw, node, deck)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{deck}: {node} holds a value that is not finite")
+        for label, moment in times.items():
+            if not raw.time[0] <= moment <= end:
+                raise MeasureError(f"{deck}: settle time {label} at {moment:g} s lies outside the run")
+            level = float(np.interp(moment, raw.time, values))
+            rail = vdd if level > vdd / 2 else 0.0
+            off = abs(level - rail) / vdd
+            worst = max(worst, off)
+            if off > band:
+                misses.append(f"{node} is at {level:.4g} V {label} ({moment * 1e12:.1f} ps), "
+                              f"{100 * off:.2f} % of the supply from its rail")
+    return misses, worst
+
+
 def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
-    """Delays, output slews and pin capacitance of an NLDM deck."""
+    """Delays, output slews and pin capacitance of an NLDM deck.
+
+    A deck whose input or outputs are not within SETTLE_BAND of their rails before
+    each input edge and at the end returns settled False and its misses, unmeasured.
+    """
     deck = meta.get("name")
     _need(meta, ("loads", "inputs", "outputs", "t_rise_start", "t_fall_start", "source", "copies"), deck)
     loads = list(meta["loads"])
@@ -267,6 +302,12 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
         raise MeasureError(f"{deck}: input rise at {rise_start}, fall at {fall_start}, run ends at {end}")
     found = levels(header, vdd, deck)
 
+    # Check that every node rests on a rail before each input edge and at the end
+    moments = {"before the rise": rise_start, "before the fall": fall_start, "at the end": end}
+    misses, worst = rail_misses(raw, [meta["inputs"]] + outputs, moments, vdd, deck=deck)
+    if misses:
+        return {"loads": loads, "settled": False, "unsettled": misses, "rail_error": worst}
+
     # Find the input edges
     node = meta["inputs"]
     source = Wave(node, raw.time, vector(raw, node, deck), found, found.input_rise, found.input_fall, deck)
@@ -281,7 +322,8 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
         input_times[edge] = edges[0][0]
 
     # Measure every load copy for both input edges
-    result = {"loads": loads, "rise": {"delay": [], "slew": []}, "fall": {"delay": [], "slew": []}}
+    result = {"loads": loads, "settled": True, "rail_error": worst,
+              "rise": {"delay": [], "slew": []}, "fall": {"delay": [], "slew": []}}
     senses = set()
     for output in outputs:
         wave = Wave(output, raw.time, vector(raw, output, deck), found, found.output_rise,

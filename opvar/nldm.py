@@ -28,6 +28,13 @@ MAX_PASSES = 3
 DEFAULT_STEP = 1e-12
 DIGITS = 6
 
+# Specification's midpoint bound, 5 % or 2 ps, so exactly twice the own target
+SPEC_FACTOR = 2.0
+
+# Counts of window doublings: one rerun for an arc deck, more for the edge probe
+RERUNS = 1
+PROBE_DOUBLINGS = 3
+
 
 # Liberty functions
 
@@ -182,6 +189,10 @@ def miss_limit(value: float) -> float:
     return max(MISS_PCT / 100 * abs(value), MISS_FLOOR)
 
 
+def spec_limit(value: float) -> float:
+    return SPEC_FACTOR * miss_limit(value)
+
+
 def centre_misses(table: Table, simulated: np.ndarray, slew_centres, load_centres):
     """Interpolated minus simulated value at every cell centre, and the bound there."""
     simulated = np.asarray(simulated, dtype=float)
@@ -265,6 +276,7 @@ class _Sweep:
     capacitance: dict = field(default_factory=dict)   # (slew, loads) -> (input rise, input fall)
     checks: dict = field(default_factory=lambda: {kind: [] for kind in TABLES})
     done: bool = False
+    edge: float | None = None                         # heaviest output edge, s
 
     def label(self) -> str:
         side = " ".join(f"{name}={level}" for name, level in self.side.items())
@@ -302,18 +314,57 @@ class ArcMeasure:
         return measure.arc(read_raw(raw_path), deck.meta, self.vdd, self.header)
 
 
-def _simulate(kit, cell, requests, step, workers, cache, label, log) -> None:
-    """Run one deck per (sweep, slew, loads) request and store the measured points."""
-    if not requests:
-        return
-    decks = []
-    for sweep, slew, loads in requests:
-        decks.append(render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side,
-                                     slew, loads, step=step))
+def _unsettled(result) -> bool:
+    settled = result.get("settled")
+    if settled not in (True, False):
+        raise NldmError(f"measurement has settled {settled!r}, not True or False")
+    return not settled
+
+
+def run_settled(kit, cell, requests, step, workers, cache, label, log, reruns: int = RERUNS) -> tuple[list, list]:
+    """Decks and settled results of (sweep, slew, loads) requests.
+
+    A deck that has not settled is run again with its window doubled, up to `reruns`
+    times, and fails when it still has not.
+    """
+    decks = [render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side, slew, loads,
+                             step=step, edge=sweep.edge) for sweep, slew, loads in requests]
     log(f"{label}: {len(decks)} decks")
     results = pool.run(decks, ArcMeasure(kit), workers=workers, cache=cache, label=label, kit=kit)
     if len(results) != len(decks):
         raise NldmError(f"{label}: {len(results)} results for {len(decks)} decks")
+
+    # Rerun unsettled decks with the window doubled
+    for rerun in range(1, reruns + 1):
+        late = [k for k, result in enumerate(results) if _unsettled(result)]
+        if not late:
+            break
+        for k in late:
+            log(f"{decks[k].name} has not settled: {'; '.join(results[k]['unsettled'])}")
+            sweep, slew, loads = requests[k]
+            decks[k] = render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side, slew,
+                                       loads, step=step, edge=sweep.edge, stretch=2 ** rerun)
+        again = pool.run([decks[k] for k in late], ArcMeasure(kit), workers=workers, cache=cache,
+                         label=f"{label} rerun {rerun}", kit=kit)
+        if len(again) != len(late):
+            raise NldmError(f"{label}: {len(again)} results for {len(late)} reruns")
+        for k, result in zip(late, again):
+            results[k] = result
+
+    # Fail on any deck that is still moving
+    late = [k for k, result in enumerate(results) if _unsettled(result)]
+    if late:
+        lines = [f"{decks[k].name}: {'; '.join(results[k]['unsettled'])}" for k in late]
+        raise NldmError(f"{label}: {len(late)} decks have not settled after {reruns} reruns at a doubled "
+                        f"window\n" + "\n".join(lines))
+    return decks, results
+
+
+def _simulate(kit, cell, requests, step, workers, cache, label, log) -> None:
+    """Run one deck per (sweep, slew, loads) request and store the measured points."""
+    if not requests:
+        return
+    decks, results = run_settled(kit, cell, requests, step, workers, cache, label, log)
 
     # Store every load copy under its own grid point
     for (sweep, slew, loads), deck, result in zip(requests, decks, results):
@@ -328,6 +379,65 @@ def _simulate(kit, cell, requests, step, workers, cache, label, log) -> None:
                 edge: {"delay": float(result[edge]["delay"][k]), "slew": float(result[edge]["slew"][k])}
                 for edge in ("rise", "fall")}
         sweep.capacitance[(slew, tuple(loads))] = (float(result["cap_rise"]), float(result["cap_fall"]))
+
+
+def heaviest(kit, result) -> float:
+    """Full-swing ramp time of the slower output edge of one measured copy."""
+    slews = []
+    for edge in ("rise", "fall"):
+        try:
+            values = [float(value) for value in result[edge]["slew"]]
+        except (KeyError, TypeError, ValueError):
+            raise NldmError(f"probe result has no usable {edge} slew") from None
+        if len(values) != 1 or not np.isfinite(values[0]) or not values[0] > 0:
+            raise NldmError(f"probe {edge} slew is {values}, expected one positive value")
+        slews += values
+    return render.ramp_time(kit, max(slews))
+
+
+def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=print) -> list[float]:
+    """Heaviest output edge of each (pin, side, sense) arc of a cell.
+
+    One deck per arc holds the grid's largest load at its largest slew, in the probe
+    window, which is doubled up to PROBE_DOUBLINGS times until the deck settles.
+    """
+    step = nldm_step(kit) if step is None else step
+    slews, loads = kit.grid(cell)
+    arcs = list(arcs)
+    results: list = [None] * len(arcs)
+    pending = list(range(len(arcs)))
+    for doubling in range(PROBE_DOUBLINGS + 1):
+        decks = [render.arc_deck(kit, cell, arcs[k][0], render.edge_pairs(arcs[k][2]), arcs[k][1], max(slews),
+                                 [max(loads)], step=step, stretch=2 ** doubling) for k in pending]
+        label = f"{cell} edge probe" + (f" doubled {doubling} times" if doubling else "")
+        found = pool.run(decks, ArcMeasure(kit), workers=workers, cache=cache, label=label, kit=kit)
+        if len(found) != len(decks):
+            raise NldmError(f"{label}: {len(found)} results for {len(decks)} decks")
+        for k, deck, result in zip(pending, decks, found):
+            if _unsettled(result):
+                log(f"{deck.name} has not settled: {'; '.join(result['unsettled'])}")
+                continue
+            if result.get("sense") != arcs[k][2]:
+                raise NldmError(f"{deck.name}: output switches {result.get('sense')}, expected {arcs[k][2]}")
+            results[k] = result
+        pending = [k for k in pending if results[k] is None]
+        if not pending:
+            break
+    if pending:
+        names = ", ".join(arcs[k][0] for k in pending)
+        raise NldmError(f"{cell}: edge probe of {names} has not settled after {PROBE_DOUBLINGS} doublings")
+
+    # Take the slower edge of every probe
+    edges = [heaviest(kit, result) for result in results]
+    for (pin, side, _), edge in zip(arcs, edges):
+        state = " ".join(f"{name}={level}" for name, level in side.items())
+        log(f"{cell} {pin}{f' ({state})' if state else ''}: heaviest output edge {edge * 1e12:.1f} ps")
+    return edges
+
+
+def heaviest_edge(kit, cell, pin, side, sense, step=None, workers=None, cache=None, log=print) -> float:
+    """Heaviest output edge of one arc, as heaviest_edges gives it."""
+    return heaviest_edges(kit, cell, [(pin, side, sense)], step, workers, cache, log)[0]
 
 
 def _requests(sweep: _Sweep, points) -> list:
@@ -440,6 +550,11 @@ def characterise(kit, cell, workers=None, cache=None, step=None, log=print) -> C
     for pin in inputs:
         for side, sense in side_states(function, inputs, pin):
             sweeps.append(_Sweep(pin, side, sense, list(slews), list(loads)))
+
+    # Size every deck of a sweep from its heaviest output edge
+    edges = heaviest_edges(kit, cell, [(s.pin, s.side, s.sense) for s in sweeps], step, workers, cache, log)
+    for sweep, edge in zip(sweeps, edges):
+        sweep.edge = edge
     _refine(kit, cell, sweeps, step, workers, cache, log)
 
     # Take pin capacitance from the middle slew of the kit grid
@@ -457,6 +572,101 @@ def characterise(kit, cell, workers=None, cache=None, step=None, log=print) -> C
         arcs += _combine(kit, cell, pin, [s for s in sweeps if s.pin == pin], step, workers, cache, log)
     log(f"{kit.name} {cell}: done in {time.monotonic() - started:.0f} s")
     return CellModel(kit.name, cell, function, output, inputs, kit.area(cell), capacitance, arcs, step)
+
+
+# Verdicts and unmet rows
+
+@dataclass
+class Verdict:
+    arc: str
+    kind: str
+    check: Check
+    passes: int
+
+    @property
+    def bound(self) -> float:
+        return SPEC_FACTOR * self.check.worst_limit
+
+    @property
+    def meets_spec(self) -> bool:
+        return abs(self.check.worst_miss) <= self.bound
+
+    @property
+    def meets_target(self) -> bool:
+        return abs(self.check.worst_miss) <= self.check.worst_limit
+
+    def text(self, bound: float) -> str:
+        slew, load = self.check.worst_point
+        return (f"{self.arc} {self.kind} {self.check.worst_miss * 1e12:+.3f} ps at a {bound * 1e12:.3f} ps bound "
+                f"({slew * 1e12:.4g} ps, {load * 1e15:.4g} fF)")
+
+
+def arc_label(arc) -> str:
+    if arc.when:
+        return f"{arc.pin} when {arc.when}"
+    return arc.pin + (" slowest state" if arc.side is None else "")
+
+
+def verdicts(model: CellModel) -> list[Verdict]:
+    """Worst midpoint of every table after its last pass, judged on both bounds."""
+    found = []
+    for arc in model.arcs:
+        for kind in TABLES:
+            checks = arc.checks.get(kind) or []
+            if not checks:
+                raise NldmError(f"{model.cell} {arc_label(arc)} {kind}: no midpoint check")
+            check = checks[-1]
+            if not (np.isfinite(check.worst_miss) and np.isfinite(check.worst_limit) and check.worst_limit > 0):
+                raise NldmError(f"{model.cell} {arc_label(arc)} {kind}: midpoint check holds "
+                                f"{check.worst_miss!r} against {check.worst_limit!r}")
+            found.append(Verdict(arc_label(arc), kind, check, len(checks) - 1))
+    if not found:
+        raise NldmError(f"{model.cell}: no tables to judge")
+    return found
+
+
+def unmet_rows(kit, model: CellModel) -> tuple[bool, list[tuple[str, str]]]:
+    """Whether the cell may be written, and its rows for the unmet list."""
+    judged = verdicts(model)
+    short = model.cell.removeprefix(kit.prefix)
+
+    # Leave the cell out when any table misses the specification
+    over = [v for v in judged if not v.meets_spec]
+    if over:
+        figures = ", ".join(v.text(v.bound) for v in over)
+        reason = (f"left out of the library, worst midpoint over the specification's {SPEC_FACTOR * MISS_PCT:g} % or "
+                  f"{SPEC_FACTOR * MISS_FLOOR * 1e12:g} ps after the last pass in {len(over)} of {len(judged)} tables: "
+                  f"{figures}")
+        return False, [(f"{kit.name}:liberty:{model.cell}/{kit.corner}/present", reason)]
+
+    # List misses of the own target
+    missed = [v for v in judged if not v.meets_target]
+    if missed:
+        figures = ", ".join(v.text(v.check.worst_limit) for v in missed)
+        reason = (f"midpoint target of {MISS_PCT:g} % or {MISS_FLOOR * 1e12:g} ps missed after the last pass, "
+                  f"inside the specification, in {len(missed)} of {len(judged)} tables: {figures}")
+        return True, [(f"opvar:refine:{kit.name}/{short}", reason)]
+    return True, []
+
+
+def write_rows(path, cells: list[str], rows: list[tuple[str, str]]) -> Path:
+    """Rows file for the unmet list, headed by every cell characterised in the run."""
+    if not cells:
+        raise NldmError("a rows file needs at least one characterised cell")
+    for key, reason in rows:
+        if not key or any(c.isspace() for c in key) or not reason or "\n" in reason:
+            raise NldmError(f"row {key!r} cannot be written on one line")
+    lines = ["# cells " + " ".join(cells)] + [f"{key}  {reason}" for key, reason in rows]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+    return path
+
+
+def rows_path(kit, root: Path) -> Path:
+    return Path(root) / "lib" / kit.name / "unmet.rows"
 
 
 def summary(model: CellModel) -> list[str]:
@@ -499,23 +709,44 @@ def main(argv=None) -> int:
         return 2
     cache = None if args.no_cache else Cache(args.build / "cache")
 
-    # Characterise and write each cell
+    # Characterise each cell and write those that meet the specification
     files = []
     lines = []
+    cells = []
+    rows = []
+    left_out = []
     for short in args.cells:
         cell = kit.cell_name(short)
         model = characterise(kit, cell, workers=args.workers, cache=cache)
-        path = liberty.write_cell(kit, model, liberty.cell_path(kit, cell, args.build))
+        cells.append(cell)
+        lines += summary(model)
+        written, found = unmet_rows(kit, model)
+        rows += found
+        path = liberty.cell_path(kit, cell, args.build)
+        if not written:
+            path.unlink(missing_ok=True)
+            left_out.append(cell)
+            print(f"left out {cell}: {found[0][1]}")
+            continue
+        liberty.write_cell(kit, model, path)
         print(f"wrote {path}")
         files.append(path)
-        lines += summary(model)
 
-    # Merge the library
-    path = liberty.merge(kit, files, liberty.library_path(kit, args.build))
-    print(f"wrote {path}")
+    # Write the unmet rows, then merge what was written
+    path = write_rows(rows_path(kit, args.build), cells, rows)
+    print(f"wrote {path} with {len(rows)} rows")
     print("refinement per table:")
     for line in lines:
         print(f"  {line}")
+    for key, reason in rows:
+        print(f"unmet {key}  {reason}")
+    library = liberty.library_path(kit, args.build)
+    if not files:
+        library.unlink(missing_ok=True)
+        print(f"error: every cell was left out, so no library was written for {kit.name}", file=sys.stderr)
+        return 1
+    path = liberty.merge(kit, files, library)
+    print(f"wrote {path}" + (f", without {' '.join(left_out)}" if left_out else ""))
     return 0
 
 

@@ -338,6 +338,7 @@ def test_characterise_binate_cell_takes_the_slowest_state(monkeypatch):
             sweep.capacitance[(slew, tuple(loads))] = (1 * FF * scale, 1.1 * FF)
 
     monkeypatch.setattr(nldm, "_simulate", simulate)
+    monkeypatch.setattr(nldm, "heaviest_edges", lambda kit, cell, arcs, *rest: [100 * PS] * len(arcs))
     model = nldm.characterise(XorKit(), "fake_xor", log=lambda line: None)
     assert [(a.pin, a.sense, a.when) for a in model.arcs] == [
         ("A", "non_unate", None), ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),

@@ -23,12 +23,13 @@ SKIP_PERIODS = 2
 MEASURED_PERIODS = 4
 SPARE_PERIODS = 3
 
-# Arc deck timing. An output edge is sized as 200 ps plus twice the cell's
-# largest index slew, scaled by the load over its largest index load. At the
-# largest and smallest grid points of every stage cell on both kits, the
-# simulated output edge stayed below 1.5 times that slew, and after five such
-# edges every output was within 0.02 % of its rail when the input turned back.
+# Arc deck timing
 ARC_START = 100e-12
+EDGE_MULTIPLE = 4.0
+
+# Probe window, used when no heaviest edge is given. An output edge is guessed
+# as 200 ps plus twice the cell's largest index slew, scaled by the load over
+# its largest index load, and five such edges follow each input ramp.
 EDGE_BASE = 200e-12
 EDGE_GAIN = 2.0
 SETTLE_EDGES = 5
@@ -262,8 +263,13 @@ def ramp_time(kit, slew: float) -> float:
     return slew * header.slew_derate_from_library / rise
 
 
-def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
-    """Deck of one arc at one input slew, with one cell copy per load."""
+def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None, stretch=1) -> Deck:
+    """Deck of one arc at one input slew, with one cell copy per load.
+
+    Each input edge has its ramp plus EDGE_MULTIPLE times `edge`, the arc's heaviest
+    output edge, before the next one, and the whole window is multiplied by `stretch`.
+    Without `edge` the window is the generous probe window.
+    """
     cell = kit.cell_name(cell)
     inputs = kit.inputs(cell)
     output = kit.output(cell)
@@ -292,11 +298,23 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
     step = _step(kit, step, "nldm_ps")
     model_lines = _models(kit, "nominal")
 
-    # Time the ramp
+    # Check the window
+    if edge is not None:
+        edge = float(edge)
+        if not (edge > 0 and edge < 1):
+            raise RenderError(f"heaviest edge must be a positive time in seconds, not {edge}")
+    if not isinstance(stretch, int) or isinstance(stretch, bool) or stretch < 1:
+        raise RenderError(f"stretch must be a whole number of at least 1, not {stretch!r}")
+
+    # Time the ramp and its settle window
     ramp = ramp_time(kit, slew)
-    grid_slews, grid_loads = kit.grid(cell)
-    edge = EDGE_BASE + EDGE_GAIN * max(grid_slews) * max(loads) / max(grid_loads)
-    settle = ramp + SETTLE_EDGES * edge
+    if edge is None:
+        grid_slews, grid_loads = kit.grid(cell)
+        guess = EDGE_BASE + EDGE_GAIN * max(grid_slews) * max(loads) / max(grid_loads)
+        window = SETTLE_EDGES * guess
+    else:
+        window = EDGE_MULTIPLE * edge
+    settle = stretch * (ramp + window)
     rise_start = exact(ARC_START)
     fall_start = exact(rise_start + settle)
     tstop = exact(fall_start + settle)
@@ -313,9 +331,11 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
     # Name the deck
     short = cell.removeprefix(kit.prefix)
     when = "".join(f"{name}{value}" for name, value in sorted(side.items())) or "none"
-    identity = json.dumps([loads, pairs, step if given_step is not None else None])
+    identity = json.dumps([loads, pairs, step if given_step is not None else None, edge])
     name = (f"{kit.name}-arc-{short}-{pin}-{when}-s{file_safe(slew, 1e-12)}p-"
             f"c{len(loads)}-{hashlib.sha256(identity.encode()).hexdigest()[:8]}")
+    if stretch > 1:
+        name += f"-x{stretch}"
     title = f"{kit.name} arc {short} {pin} with {when}, slew {slew * 1e12:.6g} ps, {len(loads)} loads"
 
     text = render_template("arc.sp.j2",
@@ -350,6 +370,9 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None) -> Deck:
         "vdd": kit.vdd,
         "step": step,
         "tstop": tstop,
+        "edge": edge,
+        "stretch": stretch,
+        "window": fall_start - rise_start,
         "t_rise_start": rise_start,
         "t_fall_start": fall_start,
         "source": "vin",
