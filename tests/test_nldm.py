@@ -421,3 +421,139 @@ def test_characterise_small_grid(tmp_path):
     for kind in nldm.TABLES:
         values = timing.get_group(kind).get_array("values") * kit.header.time_scale
         assert np.allclose(values, arc.tables[kind].values, rtol=5e-6, atol=0)
+
+
+# Verdicts after the last pass and rows for the unmet list
+
+ROW_KIT = type("RowKit", (), {"name": "ihp", "prefix": "sg13g2_", "corner": "tt"})()
+
+
+def _last_check(fraction=None, miss=None):
+    """Last-pass check of a plane table with one centre off by a fraction of its value or by `miss`."""
+    if miss is None:
+        table = _plane()
+        point = (1, 0)
+    else:
+        slews = np.array([10, 20, 40]) * PS
+        loads = np.array([1, 2, 4]) * FF
+        table = Table(slews, loads, 5 * PS + 0.1 * slews[:, None] + 1e3 * loads[None, :])
+        point = (0, 1)
+    slew_centres = nldm.centres(table.slews, NS)
+    load_centres = nldm.centres(table.loads, 1e-12)
+    simulated = np.array([[table.at(s, c) for c in load_centres] for s in slew_centres])
+    if miss is None:
+        simulated[point] = simulated[point] / (1 + fraction)
+    else:
+        simulated[point] -= miss
+    return table, nldm.judge(table, simulated, NS, 1e-12, nldm.MAX_PASSES)
+
+
+def _model(cell, tested):
+    """Model of one or more arcs; `tested` maps a pin to the last check of its cell_rise table."""
+    arcs = []
+    for pin, (table, check) in tested.items():
+        _, clean = _last_check(0.0)
+        checks = {kind: [clean] for kind in nldm.TABLES}
+        checks["cell_rise"] = [clean, check]
+        arcs.append(nldm.Arc(pin, "negative_unate", None, {}, {kind: table for kind in nldm.TABLES}, checks))
+    return nldm.CellModel("ihp", cell, "!A", "Y", list(tested), 1.0, {}, arcs, 1 * PS)
+
+
+@pytest.mark.parametrize("fraction, written, key", [
+    (0.024, True, None),
+    (0.049, True, "opvar:refine:ihp/inv_2"),
+    (0.051, False, "ihp:liberty:sg13g2_inv_2/tt/present"),
+])
+def test_last_pass_just_inside_and_past_the_specification(fraction, written, key):
+    table, check = _last_check(fraction)
+    assert table.values.min() > 40 * PS
+    assert abs(check.worst_miss) / abs(check.worst_miss / fraction) == pytest.approx(fraction, rel=1e-9)
+    found, rows = nldm.unmet_rows(ROW_KIT, _model("sg13g2_inv_2", {"A": (table, check)}))
+    print(f"{fraction:.1%}: written {found}, rows {rows}")
+    assert found is written
+    assert [row[0] for row in rows] == ([key] if key else [])
+    if key:
+        assert f"{check.worst_miss * 1e12:+.3f} ps" in rows[0][1]
+        assert "A cell_rise" in rows[0][1] and "1 of 4 tables" in rows[0][1]
+
+
+@pytest.mark.parametrize("miss, written", [(1.9 * PS, True), (2.1 * PS, False), (-2.1 * PS, False)])
+def test_last_pass_on_the_2_ps_floor(miss, written):
+    table, check = _last_check(miss=miss)
+    assert check.worst_limit == pytest.approx(1 * PS)
+    found, rows = nldm.unmet_rows(ROW_KIT, _model("sg13g2_inv_2", {"A": (table, check)}))
+    assert found is written
+    assert len(rows) == 1 and rows[0][0].endswith("present" if not written else "ihp/inv_2")
+    assert f"at a {1 if written else 2}.000 ps bound" in rows[0][1]
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_one_table_over_leaves_the_cell_out_in_both_orders(order):
+    tested = {"A": _last_check(0.051), "B": _last_check(0.049)}
+    model = _model("sg13g2_nand2_1", {pin: tested[pin] for pin in order})
+    found, rows = nldm.unmet_rows(ROW_KIT, model)
+    assert found is False
+    assert rows[0][0] == "ihp:liberty:sg13g2_nand2_1/tt/present"
+    assert "A cell_rise" in rows[0][1] and "B cell_rise" not in rows[0][1]
+
+
+def test_verdicts_of_a_table_without_checks_or_with_a_garbled_one_fail():
+    table, check = _last_check(0.01)
+    model = _model("sg13g2_inv_2", {"A": (table, check)})
+    model.arcs[0].checks["fall_transition"] = []
+    with pytest.raises(NldmError, match="no midpoint check"):
+        nldm.verdicts(model)
+    model.arcs[0].checks["fall_transition"] = [Check(3, float("nan"), 1 * PS, (0.0, 0.0), 0)]
+    with pytest.raises(NldmError, match="midpoint check holds"):
+        nldm.verdicts(model)
+    with pytest.raises(NldmError, match="no tables"):
+        nldm.verdicts(nldm.CellModel("ihp", "sg13g2_inv_2", "!A", "Y", ["A"], 1.0, {}, [], 1 * PS))
+
+
+def test_rows_file(tmp_path):
+    path = nldm.write_rows(tmp_path / "unmet.rows", ["sg13g2_inv_2", "sg13g2_nand2_1"],
+                           [("opvar:refine:ihp/inv_2", "midpoint target missed")])
+    assert path.read_text() == "# cells sg13g2_inv_2 sg13g2_nand2_1\nopvar:refine:ihp/inv_2  midpoint target missed\n"
+    nldm.write_rows(path, ["sg13g2_inv_2"], [])
+    assert path.read_text() == "# cells sg13g2_inv_2\n"
+    for cells, rows in ((["sg13g2_inv_2"], [("two words", "x")]), (["sg13g2_inv_2"], [("key", "a\nb")]),
+                        (["sg13g2_inv_2"], [("key", "")]), ([], [])):
+        with pytest.raises(NldmError):
+            nldm.write_rows(tmp_path / "bad.rows", cells, rows)
+
+
+@pytest.mark.parametrize("fractions, code", [((0.051, 0.049), 0), ((0.051, 0.06), 1)])
+def test_build_leaves_out_a_cell_that_misses(monkeypatch, tmp_path, fractions, code):
+    from test_liberty_writer import kit_of, made_up_model
+
+    from opvar.writers import liberty
+
+    kit = kit_of("ihp")
+    models = {}
+    for short, fraction in zip(("inv_2", "nand2_1"), fractions):
+        model = made_up_model(kit, short)
+        _, check = _last_check(fraction)
+        for arc in model.arcs:
+            arc.checks = {kind: [check] for kind in nldm.TABLES}
+        models[kit.cell_name(short)] = model
+    monkeypatch.setattr(nldm, "characterise", lambda kit, cell, **options: models[cell])
+
+    # Leave a stale file where the left-out cell would go
+    stale = liberty.cell_path(kit, "sg13g2_inv_2", tmp_path)
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale")
+    assert nldm.main(["--kit", "ihp", "--cells", "inv_2", "nand2_1", "--build", str(tmp_path), "--no-cache"]) == code
+
+    lines = nldm.rows_path(kit, tmp_path).read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "# cells sg13g2_inv_2 sg13g2_nand2_1"
+    assert lines[1].startswith("ihp:liberty:sg13g2_inv_2/tt/present  left out")
+    assert not stale.exists()
+    library = liberty.library_path(kit, tmp_path)
+    if code == 0:
+        assert lines[2].startswith("opvar:refine:ihp/nand2_1  ") and len(lines) == 3
+        text = library.read_text()
+        assert "sg13g2_nand2_1" in text and "sg13g2_inv_2" not in text
+    else:
+        assert lines[2].startswith("ihp:liberty:sg13g2_nand2_1/tt/present  ") and len(lines) == 3
+        assert not library.exists()
