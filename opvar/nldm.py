@@ -24,7 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Refinement bound, half the specification's 5 % or 2 ps
 MISS_PCT = 2.5
 MISS_FLOOR = 1e-12
-MAX_PASSES = 3
+
+# Refinement passes. Four were needed to meet the bound in the first IHP load
+# interval (1 to 46.8 fF) of inv_2 and nand2_1 and in sky130 nand2_1 B cell_fall,
+# and the fifth only runs for tables that still miss.
+MAX_PASSES = 5
 DEFAULT_STEP = 1e-12
 DIGITS = 6
 

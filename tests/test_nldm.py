@@ -296,17 +296,18 @@ def test_refine_adds_slews_where_the_knee_is(monkeypatch, bend, passes):
         assert sweep.slews == slews and calls == [12 + 6]
 
 
-def test_refine_stops_after_three_passes(monkeypatch):
+def test_refine_stops_after_the_last_pass(monkeypatch):
     calls = []
     monkeypatch.setattr(nldm, "_simulate", _fake_simulate(40.0, calls))
     sweep = nldm._Sweep("A", {}, "negative_unate", [10 * PS, 1000 * PS], [1 * FF, 10 * FF])
     nldm._refine(FakeKit(), "fake_inv", [sweep], 1 * PS, 1, None, lambda line: None)
     checks = sweep.checks["cell_rise"]
     assert len(checks) == nldm.MAX_PASSES + 1
-    assert [c.index for c in checks] == [0, 1, 2, 3]
+    assert [c.index for c in checks] == list(range(nldm.MAX_PASSES + 1))
     assert not checks[-1].passed and not checks[-1].added_slews
-    assert all(c.added_slews for c in checks[:-1])
+    assert all(c.added_slews or c.added_loads for c in checks[:-1])
     assert len(sweep.slews) == 2 + sum(len(c.added_slews) for c in checks)
+    assert len(sweep.loads) == 2 + sum(len(c.added_loads) for c in checks)
 
 
 class XorKit(FakeKit):

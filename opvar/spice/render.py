@@ -23,9 +23,16 @@ SKIP_PERIODS = 2
 MEASURED_PERIODS = 4
 SPARE_PERIODS = 3
 
-# Arc deck timing
+# Arc deck timing. Each input edge gets its ramp plus EDGE_MULTIPLE times the
+# arc's heaviest output edge (the full-swing time of its slower output slew at
+# the grid's largest load and slew). On both kits every output of the six stage
+# cells was within 1 % of its rail 1.62 edges after the ramp at most. At three
+# edges the delays and slews of inv_2, nand2_1, nor3_1 and buf_8 moved by at most
+# 0.05 % against the probe window, and those of xor2_1 and the mux cells by up to
+# 0.18 % (IHP mux2_1 rise delay), because an internal node of theirs still drifts
+# after the output has settled. Four edges cost a third more and left 0.15 %.
 ARC_START = 100e-12
-EDGE_MULTIPLE = 4.0
+EDGE_MULTIPLE = 3.0
 
 # Probe window, used when no heaviest edge is given. An output edge is guessed
 # as 200 ps plus twice the cell's largest index slew, scaled by the load over
