@@ -193,10 +193,6 @@ def miss_limit(value: float) -> float:
     return max(MISS_PCT / 100 * abs(value), MISS_FLOOR)
 
 
-def spec_limit(value: float) -> float:
-    return SPEC_FACTOR * miss_limit(value)
-
-
 def centre_misses(table: Table, simulated: np.ndarray, slew_centres, load_centres):
     """Interpolated minus simulated value at every cell centre, and the bound there."""
     simulated = np.asarray(simulated, dtype=float)
