@@ -1,9 +1,10 @@
-# Benchmark rusage parsing tests
+# Benchmark tests
 
 from pathlib import Path
 
 import pytest
 
+from opvar import bench
 from opvar.bench import BenchError, parse_rusage, with_rusage
 
 CASE = Path(__file__).parent / "cases" / "rusage_ihp_ring_inv_7.txt"
@@ -73,3 +74,53 @@ def test_rusage_goes_after_the_transient():
         with_rusage("* title\n.control\nwrite out.raw\n.endc\n.end\n")
     with pytest.raises(BenchError):
         with_rusage("* title\ntran 1e-12 1e-09\n.end\n")
+
+
+# NLDM budget and arc timing
+
+
+def ring_rows(kit="ihp", stage="inv"):
+    rows = [{"kit": kit, "stage": stage, "mode": "mismatch", "N": str(n), "cpu_s": "1.0"} for n in (7, 13, 19)]
+    return rows + [{"kit": kit, "stage": stage, "mode": "global", "N": "13", "cpu_s": "2.0"}]
+
+
+def test_budget_counts_the_probe_once_per_sweep():
+    arc = {"kit": "ihp", "cell": "sg13g2_nand2_1", "sweeps": "2", "cpu_s_probe": "3.0", "cpu_s_grid_pass": "7.0"}
+    rows = bench.budget(ring_rows(), [arc])
+    nldm = [row for row in rows if row["part"] == "nldm sg13g2_nand2_1"]
+    assert len(nldm) == 1
+    assert nldm[0]["nldm"] == pytest.approx(2 * (3.0 + 7.0 * 13 / 7))
+
+
+def test_old_or_garbled_nldm_table_fails(tmp_path):
+    path = tmp_path / "bench_nldm.csv"
+    old = ("kit", "cell", "pin", "sweeps", "slews", "step_ps", "cpu_s_grid_pass", "transient_s_grid_pass",
+           "outside_pct")
+    bench.write_csv(path, old, [("ihp", "sg13g2_inv_2", "A", 1, 7, 1, 1.0, 1.0, 1.0)])
+    with pytest.raises(BenchError, match="expected columns"):
+        bench.read_csv(path, bench.NLDM_COLUMNS)
+    path.write_text("kit,cell\nihp,sg13g2_inv_2\n")
+    with pytest.raises(BenchError, match="generator comment"):
+        bench.read_csv(path, bench.NLDM_COLUMNS)
+    bench.write_csv(path, bench.NLDM_COLUMNS, [("ihp", "sg13g2_inv_2", "A", 1, 7, 1, 100.0, 1.0, 1.0, 1.0, 1.0)],
+                    "python -m opvar.bench --kits ihp --nldm-only")
+    assert bench.read_csv(path, bench.NLDM_COLUMNS)[0]["edge_ps"] == "100.0"
+
+
+def test_unsettled_arc_deck_fails_the_bench(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from opvar import measure
+
+    usage = bench.Rusage(1.0, 0.9, 1000)
+    raw_path = tmp_path / "out.raw"
+    raw_path.write_text("")
+    monkeypatch.setattr(bench, "simulate", lambda deck, kit, folder: (bench.Timing(deck.name, 1.0, usage), raw_path))
+    monkeypatch.setattr("opvar.raw.read_raw", lambda path: None)
+    monkeypatch.setattr(measure, "arc", lambda raw, meta, vdd, header: {
+        "settled": False, "unsettled": ["y0 is at 0.6 V at the end"]})
+    deck = SimpleNamespace(name="ihp-arc-inv_2", meta={})
+    kit = SimpleNamespace(name="ihp", vdd=1.2, header=None)
+    with pytest.raises(BenchError, match="ihp-arc-inv_2 has not settled: y0 is at 0.6 V"):
+        bench.timed_arc(kit, deck)
+    assert not raw_path.exists()
