@@ -504,28 +504,42 @@ def _combine(kit, cell, pin, sweeps, step, workers, cache, log) -> list[Arc]:
         return [Arc(pin, sweep.sense, None, dict(sweep.side),
                     {kind: sweep.table(kind) for kind in TABLES}, sweep.checks)]
 
-    # Bring every state onto the union grid with its centres
+    # Refine the slowest-state tables on the union grid, because the pointwise
+    # greatest bends where the states cross even when each state interpolates well
     time_scale, cap_scale = kit.header.time_scale, kit.header.cap_scale
     slews = sorted(set().union(*(s.slews for s in sweeps)))
     loads = sorted(set().union(*(s.loads for s in sweeps)))
-    slew_centres, load_centres = centres(slews, time_scale), centres(loads, cap_scale)
-    requests = []
-    for sweep in sweeps:
-        requests += _requests(sweep, sweep.missing(slews, loads))
-        requests += _requests(sweep, sweep.missing(slew_centres, load_centres))
-    _simulate(kit, cell, requests, step, workers, cache, f"{cell} {pin} states", log)
-
-    # Judge the slowest-state tables once on the union grid
     senses = {s.sense for s in sweeps}
     sense = senses.pop() if len(senses) == 1 else "non_unate"
-    tables, checks = {}, {}
-    for kind in TABLES:
-        tables[kind] = slowest([s.table(kind, slews, loads) for s in sweeps])
-        centre = np.max([s.values(kind, slew_centres, load_centres) for s in sweeps], axis=0)
-        check = judge(tables[kind], centre, time_scale, cap_scale, 0)
-        check.added_slews, check.added_loads = [], []
-        checks[kind] = [check]
-        log(f"{cell} {pin} slowest state {kind}: {_describe(check)}")
+    checks = {kind: [] for kind in TABLES}
+    for index in range(MAX_PASSES + 1):
+
+        # Bring every state onto the grid and its centres
+        slew_centres, load_centres = centres(slews, time_scale), centres(loads, cap_scale)
+        requests = []
+        for sweep in sweeps:
+            requests += _requests(sweep, sweep.missing(slews, loads))
+            requests += _requests(sweep, sweep.missing(slew_centres, load_centres))
+        _simulate(kit, cell, requests, step, workers, cache, f"{cell} {pin} states pass {index}", log)
+
+        # Judge the slowest state at the centres
+        tables = {}
+        added_slews, added_loads = set(), set()
+        for kind in TABLES:
+            tables[kind] = slowest([s.table(kind, slews, loads) for s in sweeps])
+            centre = np.max([s.values(kind, slew_centres, load_centres) for s in sweeps], axis=0)
+            check = judge(tables[kind], centre, time_scale, cap_scale, index)
+            if index == MAX_PASSES:
+                check.added_slews, check.added_loads = [], []
+            added_slews.update(check.added_slews)
+            added_loads.update(check.added_loads)
+            checks[kind].append(check)
+            log(f"{cell} {pin} slowest state {kind} pass {index}: {_describe(check)}")
+        if not added_slews and not added_loads:
+            break
+        slews = sorted(set(slews) | added_slews)
+        loads = sorted(set(loads) | added_loads)
+        log(f"{cell} {pin} slowest state: grid now {len(slews)} slews by {len(loads)} loads")
     arcs = [Arc(pin, sense, None, None, tables, checks)]
     if sense == "non_unate":
         for sweep in sweeps:

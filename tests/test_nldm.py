@@ -558,3 +558,31 @@ def test_build_leaves_out_a_cell_that_misses(monkeypatch, tmp_path, fractions, c
     else:
         assert lines[2].startswith("ihp:liberty:sg13g2_nand2_1/tt/present  ") and len(lines) == 3
         assert not library.exists()
+
+
+def test_slowest_state_is_refined_where_the_states_cross(monkeypatch):
+    # The two states are linear and cross at 100 ps, so each meets the target alone
+    def simulate(kit, cell, requests, step, workers, cache, label, log):
+        for sweep, slew, loads in requests:
+            high = sum(sweep.side.values()) == 1
+            for load in loads:
+                delay = 50 * PS + 4e3 * load + (0.6 * slew if high else 60 * PS)
+                sweep.points[(slew, load)] = {edge: {"delay": delay, "slew": delay} for edge in ("rise", "fall")}
+            sweep.capacitance[(slew, tuple(loads))] = (1 * FF, 1 * FF)
+
+    class WideXor(XorKit):
+        def grid(self, cell):
+            return [10 * PS, 190 * PS], [1 * FF, 4 * FF]
+
+    monkeypatch.setattr(nldm, "_simulate", simulate)
+    monkeypatch.setattr(nldm, "heaviest_edges", lambda kit, cell, arcs, *rest: [100 * PS] * len(arcs))
+    lines = []
+    model = nldm.characterise(WideXor(), "fake_xor", log=lines.append)
+    slowest, low, high = model.arcs[:3]
+    checks = slowest.checks["cell_rise"]
+    print("\n".join(line for line in lines if "slowest" in line and "cell_rise" in line))
+    assert low.checks["cell_rise"][-1].passed and len(low.checks["cell_rise"]) == 1
+    assert not checks[0].passed and checks[0].added_slews
+    assert checks[-1].passed and len(checks) > 1
+    assert len(slowest.tables["cell_rise"].slews) > 2 and len(low.tables["cell_rise"].slews) == 2
+    assert nldm.unmet_rows(type("Kit", (), {"name": "ihp", "prefix": "", "corner": "tt"})(), model)[0]
