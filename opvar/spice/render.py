@@ -25,12 +25,13 @@ SPARE_PERIODS = 3
 
 # Arc deck timing. Each input edge gets its ramp plus EDGE_MULTIPLE times the
 # arc's heaviest output edge (the full-swing time of its slower output slew at
-# the grid's largest load and slew). On both kits every output of the six stage
-# cells was within 1 % of its rail 1.62 edges after the ramp at most. At three
-# edges the delays and slews of inv_2, nand2_1, nor3_1 and buf_8 moved by at most
-# 0.05 % against the probe window, and those of xor2_1 and the mux cells by up to
-# 0.18 % (IHP mux2_1 rise delay), because an internal node of theirs still drifts
-# after the output has settled. Four edges cost a third more and left 0.15 %.
+# the grid's largest load and slew). Over every arc of the six stage cells on
+# both kits, at four slews and the largest load, the outputs were within 1 % of
+# their rails at most 1.62 edges after the ramp. At three edges the delays and
+# slews of inv_2, nand2_1, nor3_1 and buf_8 moved by at most 0.05 % against the
+# probe window, and those of xor2_1 and the mux cells by up to 0.18 % (IHP mux2_1
+# rise delay), because an internal node of theirs still drifts after the output
+# has settled. Four edges cost a third more and still left 0.15 %.
 ARC_START = 100e-12
 EDGE_MULTIPLE = 3.0
 
