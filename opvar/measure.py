@@ -14,6 +14,9 @@ MEASURED_LAPS = 2
 LAP_TOLERANCE = 0.05e-12
 TELESCOPE_TOLERANCE = 0.1e-12
 
+# Settle band of an arc deck, as a fraction of the supply
+SETTLE_BAND = 0.01
+
 
 class MeasureError(Exception):
     pass
@@ -279,8 +282,40 @@ def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = SETTLE_PERIODS,
             "lap_spread": spread, "telescope_error": telescope_error, "points": int(len(raw.time))}
 
 
+def rail_misses(raw: Raw, nodes, times: dict[str, float], vdd: float, band: float = SETTLE_BAND,
+                deck=None) -> tuple[list[str], float]:
+    """Nodes that are off their nearest rail by more than band times vdd at the given times.
+
+    Returns one line per miss and the largest distance from a rail, as a fraction of vdd.
+    """
+    if not (vdd > 0 and 0 < band < 0.5):
+        raise MeasureError(f"{deck}: settle check needs a positive supply and a band below half of it")
+    end = float(raw.time[-1])
+    misses = []
+    worst = 0.0
+    for node in nodes:
+        values = vector(raw, node, deck)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{deck}: {node} holds a value that is not finite")
+        for label, moment in times.items():
+            if not raw.time[0] <= moment <= end:
+                raise MeasureError(f"{deck}: settle time {label} at {moment:g} s lies outside the run")
+            level = float(np.interp(moment, raw.time, values))
+            rail = vdd if level > vdd / 2 else 0.0
+            off = abs(level - rail) / vdd
+            worst = max(worst, off)
+            if off > band:
+                misses.append(f"{node} is at {level:.4g} V {label} ({moment * 1e12:.1f} ps), "
+                              f"{100 * off:.2f} % of the supply from its rail")
+    return misses, worst
+
+
 def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
-    """Delays and output slews of an NLDM deck."""
+    """Delays and output slews of an NLDM deck.
+
+    A deck whose input or outputs are not within SETTLE_BAND of their rails before
+    each input edge and at the end returns settled False and its misses, unmeasured.
+    """
     deck = meta.get("name")
     _need(meta, ("loads", "inputs", "outputs", "t_rise_start", "t_fall_start"), deck)
     loads = list(meta["loads"])
@@ -292,6 +327,12 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
     if not rise_start < fall_start < end:
         raise MeasureError(f"{deck}: input rise at {rise_start}, fall at {fall_start}, run ends at {end}")
     found = levels(header, vdd, deck)
+
+    # Check that every node rests on a rail before each input edge and at the end
+    moments = {"before the rise": rise_start, "before the fall": fall_start, "at the end": end}
+    misses, worst = rail_misses(raw, [meta["inputs"]] + outputs, moments, vdd, deck=deck)
+    if misses:
+        return {"loads": loads, "settled": False, "unsettled": misses, "rail_error": worst}
 
     # Find the input edges
     node = meta["inputs"]
@@ -307,7 +348,8 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
         input_times[edge] = edges[0][0]
 
     # Measure every load copy for both input edges
-    result = {"loads": loads, "rise": {"delay": [], "slew": []}, "fall": {"delay": [], "slew": []}}
+    result = {"loads": loads, "settled": True, "rail_error": worst,
+              "rise": {"delay": [], "slew": []}, "fall": {"delay": [], "slew": []}}
     senses = set()
     for output in outputs:
         wave = Wave(output, raw.time, vector(raw, output, deck), found, found.output_rise,

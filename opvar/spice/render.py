@@ -26,12 +26,21 @@ FIRST_RISE_PERIODS = 0.5
 SPARE_PERIODS = 0.5
 RING_PERIODS = FIRST_RISE_PERIODS + SETTLE_PERIODS + MEASURED_LAPS + SPARE_PERIODS
 
-# Arc deck timing. An output edge is sized as 200 ps plus twice the cell's
-# largest index slew, scaled by the load over its largest index load. At the
-# largest and smallest grid points of every stage cell on both kits, the
-# simulated output edge stayed below 1.5 times that slew, and after five such
-# edges every output was within 0.02 % of its rail when the input turned back.
+# Arc deck timing. Each input edge gets its ramp plus EDGE_MULTIPLE times the
+# arc's heaviest output edge (the full-swing time of its slower output slew at
+# the grid's largest load and slew). Over every arc of the six stage cells on
+# both kits, at four slews and the largest load, the outputs were within 1 % of
+# their rails at most 1.62 edges after the ramp. At three edges the delays and
+# slews of inv_2, nand2_1, nor3_1 and buf_8 moved by at most 0.05 % against the
+# probe window, and those of xor2_1 and the mux cells by up to 0.18 % (IHP mux2_1
+# rise delay), because an internal node of theirs still drifts after the output
+# has settled. Four edges cost a third more and still left 0.15 %.
 ARC_START = 100e-12
+EDGE_MULTIPLE = 3.0
+
+# Probe window, used when no heaviest edge is given. An output edge is guessed
+# as 200 ps plus twice the cell's largest index slew, scaled by the load over
+# its largest index load, and five such edges follow each input ramp.
 EDGE_BASE = 200e-12
 EDGE_GAIN = 2.0
 SETTLE_EDGES = 5
@@ -282,8 +291,14 @@ def ramp_time(kit, slew: float) -> float:
     return slew * derate / rise
 
 
-def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, method=None) -> Deck:
-    """Deck of one arc at one input slew, with one cell copy per load."""
+def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None, stretch=1,
+             method=None) -> Deck:
+    """Deck of one arc at one input slew, with one cell copy per load.
+
+    Each input edge has its ramp plus EDGE_MULTIPLE times `edge`, the arc's heaviest
+    output edge, before the next one, and the whole window is multiplied by `stretch`.
+    Without `edge` the window is the generous probe window.
+    """
     cell = kit.cell_name(cell)
     inputs = kit.inputs(cell)
     output = kit.output(cell)
@@ -313,11 +328,23 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, method=No
     option_line = options(kit, method)
     model_lines = _models(kit, "nominal")
 
-    # Time the ramp
+    # Check the window
+    if edge is not None:
+        edge = float(edge)
+        if not (edge > 0 and edge < 1):
+            raise RenderError(f"heaviest edge must be a positive time in seconds, not {edge}")
+    if not isinstance(stretch, int) or isinstance(stretch, bool) or stretch < 1:
+        raise RenderError(f"stretch must be a whole number of at least 1, not {stretch!r}")
+
+    # Time the ramp and its settle window
     ramp = ramp_time(kit, slew)
-    grid_slews, grid_loads = kit.grid(cell)
-    edge = EDGE_BASE + EDGE_GAIN * max(grid_slews) * max(loads) / max(grid_loads)
-    settle = ramp + SETTLE_EDGES * edge
+    if edge is None:
+        grid_slews, grid_loads = kit.grid(cell)
+        guess = EDGE_BASE + EDGE_GAIN * max(grid_slews) * max(loads) / max(grid_loads)
+        window = SETTLE_EDGES * guess
+    else:
+        window = EDGE_MULTIPLE * edge
+    settle = stretch * (ramp + window)
     rise_start = exact(ARC_START)
     fall_start = exact(rise_start + settle)
     tstop = exact(fall_start + settle)
@@ -334,9 +361,11 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, method=No
     # Name the deck
     short = cell.removeprefix(kit.prefix)
     when = "".join(f"{name}{value}" for name, value in sorted(side.items())) or "none"
-    identity = json.dumps([loads, pairs, step if given_step is not None else None])
+    identity = json.dumps([loads, pairs, step if given_step is not None else None, edge])
     name = (f"{kit.name}-arc-{short}-{pin}-{when}-s{file_safe(slew, 1e-12)}p-"
             f"c{len(loads)}-{hashlib.sha256(identity.encode()).hexdigest()[:8]}")
+    if stretch > 1:
+        name += f"-x{stretch}"
     if method is not None:
         name += f"-{method}"
     title = f"{kit.name} arc {short} {pin} with {when}, slew {slew * 1e12:.6g} ps, {len(loads)} loads"
@@ -355,7 +384,7 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, method=No
         fall_start=number(fall_start),
         fall_stop=number(fall_start + ramp),
         instances=instances,
-        saves=["v(in)", "i(vin)"] + [f"v({node})" for node in outputs],
+        saves=["v(in)"] + [f"v({node})" for node in outputs],
         step=number(step),
         tstop=number(tstop),
     )
@@ -373,6 +402,9 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, method=No
         "vdd": kit.vdd,
         "step": step,
         "tstop": tstop,
+        "edge": edge,
+        "stretch": stretch,
+        "window": fall_start - rise_start,
         "t_rise_start": rise_start,
         "t_fall_start": fall_start,
         "source": "vin",
