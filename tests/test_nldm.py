@@ -571,13 +571,16 @@ def test_slowest_state_is_refined_where_the_states_cross(monkeypatch):
             for load in loads:
                 delay = 50 * PS + 4e3 * load + (0.6 * slew if high else 60 * PS)
                 sweep.points[(slew, load)] = {edge: {"delay": delay, "slew": delay} for edge in ("rise", "fall")}
-            sweep.capacitance[(slew, tuple(loads))] = (1 * FF, 1 * FF)
+
+    def capacitances(kit, cell, workers=None, cache=None, log=print):
+        return {pin: PinCapacitance(1 * FF, 1 * FF) for pin in kit.inputs(cell)}
 
     class WideXor(XorKit):
         def grid(self, cell):
             return [10 * PS, 190 * PS], [1 * FF, 4 * FF]
 
     monkeypatch.setattr(nldm, "_simulate", simulate)
+    monkeypatch.setattr(nldm.pincap, "capacitances", capacitances)
     monkeypatch.setattr(nldm, "heaviest_edges", lambda kit, cell, arcs, *rest: [100 * PS] * len(arcs))
     lines = []
     model = nldm.characterise(WideXor(), "fake_xor", log=lines.append)

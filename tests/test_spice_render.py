@@ -168,7 +168,7 @@ def test_arc_deck(sky130):
     lines = instance_lines(deck.text)
     assert lines[1] == ["xl1", "vdd", "in", "0", "0", "vdd", "vdd", "y1", "sky130_fd_sc_hd__nand2_1"]
     assert re.search(rf"^cl2 y2 0 {loads[2]:.10g}$", deck.text, re.M)
-    assert "save v(in) i(vin) v(y0) v(y1) v(y2)" in deck.text
+    assert "save v(in) v(y0) v(y1) v(y2)" in deck.text
 
     # The ramp is straight with its 20-80 % time equal to the slew
     ramp = re.search(r"^vin in 0 pwl\((.*)\)$", deck.text, re.M).group(1).split()
