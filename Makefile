@@ -56,7 +56,7 @@ bench: venv
 timed-paths: venv
 	for kit in $(KITS); do \
 	  $(PY) -m opvar.checks.timed_paths --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
-	    --cells $(LIB_CELLS) --lengths 7 19 || exit 1; \
+	    --cells $(LIB_CELLS) --lengths 7 19 --mixed || exit 1; \
 	done
 
 mapping: venv

@@ -348,7 +348,7 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
         input_times[edge] = edges[0][0]
 
     # Measure every load copy for both input edges
-    result = {"loads": loads, "settled": True, "rail_error": worst,
+    result = {"loads": loads, "settled": True, "rail_error": worst, "points": int(len(raw.time)),
               "rise": {"delay": [], "slew": []}, "fall": {"delay": [], "slew": []}}
     senses = set()
     for output in outputs:

@@ -319,14 +319,15 @@ def _unsettled(result) -> bool:
     return not settled
 
 
-def run_settled(kit, cell, requests, step, workers, cache, label, log, reruns: int = RERUNS) -> tuple[list, list]:
+def run_settled(kit, cell, requests, step, workers, cache, label, log, reruns: int = RERUNS,
+                method=None) -> tuple[list, list]:
     """Decks and settled results of (sweep, slew, loads) requests.
 
     A deck that has not settled is run again with its window doubled, up to `reruns`
     times, and fails when it still has not.
     """
     decks = [render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side, slew, loads,
-                             step=step, edge=sweep.edge) for sweep, slew, loads in requests]
+                             step=step, edge=sweep.edge, method=method) for sweep, slew, loads in requests]
     log(f"{label}: {len(decks)} decks")
     results = pool.run(decks, ArcMeasure(kit), workers=workers, cache=cache, label=label, kit=kit)
     if len(results) != len(decks):
@@ -341,7 +342,7 @@ def run_settled(kit, cell, requests, step, workers, cache, label, log, reruns: i
             log(f"{decks[k].name} has not settled: {'; '.join(results[k]['unsettled'])}")
             sweep, slew, loads = requests[k]
             decks[k] = render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side, slew,
-                                       loads, step=step, edge=sweep.edge, stretch=2 ** rerun)
+                                       loads, step=step, edge=sweep.edge, stretch=2 ** rerun, method=method)
         again = pool.run([decks[k] for k in late], ArcMeasure(kit), workers=workers, cache=cache,
                          label=f"{label} rerun {rerun}", kit=kit)
         if len(again) != len(late):

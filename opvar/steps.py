@@ -152,28 +152,6 @@ class RingPeriod:
         return {key: result[key] for key in ("period", "points", "lap_spread")}
 
 
-class ArcValues:
-    """Delays, slews and timepoints of one arc deck."""
-
-    def __init__(self, kit):
-        from dataclasses import asdict
-        from opvar.spice.pool import code_version
-
-        self.kit = kit
-        self.settings = {"use": "steps", "measure": "arc", "header": asdict(kit.header)}
-        self.version = code_version("opvar.raw", "opvar.measure")
-
-    def __call__(self, raw_path: Path, deck) -> dict:
-        from opvar import measure
-        from opvar.raw import read_raw
-
-        raw = read_raw(raw_path)
-        result = measure.arc(raw, deck.meta, self.kit.vdd, self.kit.header)
-        values = {edge: result[edge] for edge in ("loads", "rise", "fall")}
-        values["points"] = int(len(raw.time))
-        return values
-
-
 def ps(seconds: float) -> float:
     return seconds * 1e12
 
@@ -214,9 +192,14 @@ def mc_set(kit, step: float, method: str, workers: int, cache) -> RingSet:
 
 
 def nldm_set(kit, step: float, method: str, workers: int, cache) -> tuple[dict[str, float], int]:
-    """Every delay and slew of the inv_2 arc at every grid slew and load, keyed by point, and the timepoints."""
-    from opvar.nldm import side_states
-    from opvar.spice import pool, render
+    """Every delay and slew of the inv_2 arc at every grid slew and load, keyed by point, and the timepoints.
+
+    The decks are the production ones, each sized from the arc's heaviest output
+    edge and run again at a doubled window where it has not settled.
+    """
+    from types import SimpleNamespace
+
+    from opvar.nldm import heaviest_edge, run_settled, side_states
 
     cell = kit.cell_name(NLDM_CELL)
     pin = kit.stage(MC_STAGE).input
@@ -225,10 +208,11 @@ def nldm_set(kit, step: float, method: str, workers: int, cache) -> tuple[dict[s
         raise StepError(f"{cell} pin {pin} has {len(states)} side states, expected one")
     side, sense = states[0]
     slews, loads = kit.grid(cell)
-    decks = [render.arc_deck(kit, cell, pin, render.edge_pairs(sense), side, slew, loads, step=step, method=method)
-             for slew in slews]
+    edge = heaviest_edge(kit, cell, pin, side, sense, step=step, workers=workers, cache=cache)
+    arc = SimpleNamespace(pin=pin, side=side, sense=sense, edge=edge)
     label = f"{kit.name} nldm {method} {ps(step):g} ps"
-    records = pool.run(decks, ArcValues(kit), workers=workers, cache=cache, label=label, kit=kit)
+    _, records = run_settled(kit, cell, [(arc, slew, loads) for slew in slews], step, workers, cache, label,
+                             print, method=method)
 
     # Label every point
     values = {}
