@@ -172,8 +172,8 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
      - After B falls on sky130 nand2_1, an internal node of the stack is still
        at 1.27 V 49 ns later, where the rail band starts at 1.782 V, and the
        stack nodes of nor3_1 sit at 0.65 V. Charge integration that waits for
-       every node to reach its rail never ends, and the nand2_1 B deck of the
-       CI sample failed on every landing.
+       every node to reach its rail never ends, so the nand2_1 B deck of the CI
+       sample would fail on every landing.
      - high
      - Charge is integrated until the input and output are within 1% of their
        rails and one more output edge time adds under 0.1% of it. Internal
@@ -184,8 +184,8 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
    * - 16
      - Every deck holds every load, so its largest load is always the grid's.
        A window sized from the deck's own slew comes to about 1.2 ns, while
-       the heaviest output edges take 1.2 to 3.7 ns (IHP inv_2 and nor3_1), and
-       the settle check failed the build. Keeping the load term instead left
+       the heaviest output edges take 1.2 to 3.7 ns (IHP inv_2 and nor3_1), so
+       the settle check would fail the build. Keeping the load term instead left
        the 1.6 CPU-hour NLDM budget without a basis.
      - high
      - The heaviest output edge of each arc is measured once, and every deck
@@ -198,8 +198,8 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
    * - 17
      - With NLDM midpoints as a gate and gate rows allowed only as "not built
        yet", the committed IHP refinement row (a miss of the own 2.5% or 1 ps
-       target inside the specification) failed CI on every landing, and the
-       row of a left-out table did too. The words "not built yet" are free
+       target inside the specification) would fail CI on every landing, and
+       so would the row of a left-out table. The words "not built yet" are free
        text and could hide a built cell.
      - high
      - Gates judge what is written. A left-out part stands on the list as a
@@ -227,7 +227,7 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
      - Read as half a period, a lap makes the lap test compare an arc's rise
        with its fall (the enable arc alone is 84 ps), which fails. Read as a
        period, the telescoping sum comes to two periods and the 0.1 ps
-       assertion fails, so every sample failed one of the two.
+       assertion fails, so every sample would fail one of the two.
      - medium
      - A lap is one period. Each arc and edge is compared between the two
        measured laps, and each lap's sum of rise and fall delays must equal

@@ -57,10 +57,21 @@ example opvar:nldm:sky130/nor3_1). You can print the list with this command:
 
    .venv/bin/python -m opvar.checks.pending signoff/pending
 
-It fails when a line cannot be read, when a key repeats, and when an accuracy
-gate stands on the list (signoff's arcs and reference checks, or the project's
-timed paths), because a missed accuracy gate must fail CI instead of waiting on
-the list.
+It fails when a line cannot be read, when a key repeats (keys are compared
+without regard to case), and when a row names a check that is built or a cell
+whose files are committed, whatever its reason says. The built checks and
+cells are listed once, with their keys, in opvar/checks/registry.py. The
+accuracy gates among them are signoff's arcs and reference checks, the
+project's timed paths and the NLDM midpoints at the specification's bound. A
+gate that runs and misses on a written part fails CI, and a part that misses is
+left out and stands on the list as its presence row. Gates that are not built
+yet (stage consistency, statistical timed paths, the LVF unseen points) stand
+on the list as parts until they are built.
+
+Some rows are written by the build. ``make lib`` merges the presence and
+refinement rows of the cells it characterised (see NLDM characterisation), and
+CI fails when the committed list differs from the one the build leaves, so the
+list can never fall behind the libraries.
 
 Kits
 ----
@@ -101,33 +112,91 @@ typical corner with nominal models. One deck covers one arc and one input slew,
 with one copy of the cell for every load point, so the models load once per
 slew. The input is a straight ramp whose 20 to 80% time equals the index slew,
 and side inputs sit at the values that let the arc's input control the output.
-Pin capacitance is the charge that the input source delivers over its ramp,
-divided by the swing, for a rising and a falling input.
+
+Every deck holds each input edge for its own ramp plus three times the arc's
+heaviest output edge. That edge is measured once per arc, on a probe deck at the
+grid's largest slew and load, as the rail-to-rail time of the slower output
+edge. The measurement then checks that the input and every output are within 1%
+of a rail before the second input edge and at the end of the run. A deck that
+has not settled is run once more with its window doubled, and the build fails
+if it still has not. Over every arc of the six stage cells on both kits the
+outputs settled within 1.62 edges after the ramp, and a window of three edges
+moved no delay or slew by more than 0.18% against a window sized from the
+largest slew and load of the grid.
 
 After the first pass every table is simulated at the centres of its grid
 cells. Where bilinear interpolation misses a centre by more than 2.5% or 1 ps,
 whichever is larger, the slew or load interval is split and the table is run
-again, up to three passes. The added points are written into the library's own
-``lu_table_template`` groups, so a refined table has more than 7 points on an
-axis. You build the libraries with ``make lib``. They are written to
-build/lib/KIT/, one file per cell under cells/ and the merged library beside
-it.
+again, up to five passes. The slowest-state table of a pin with several side
+states is refined the same way on the union grid of its states. The added
+points are written into the library's own ``lu_table_template`` groups, so a
+refined table has more than 7 points on an axis.
+
+A table whose worst centre still misses the specification's 5% or 2 ps after
+the last pass leaves its cell out of the written library. The build then writes
+the row KIT:liberty:CELL/tt/present with the arc, the table and the measured
+error into build/lib/KIT/unmet.rows. A table that meets the specification but
+misses the 2.5% or 1 ps target gives the row opvar:refine:KIT/CELL with its
+figures. ``make lib`` merges these rows into signoff/pending, where they replace
+the rows of an earlier build for the same cells. In the run behind the
+committed libraries every table of inv_2 and nand2_1 met the 2.5% or 1 ps target
+on both kits (four passes at most), so the build wrote no row.
+
+Pin capacitance is measured on a deck of its own for each input pin. It holds
+one copy of the cell with the smallest load of its grid, driven by the ramp at
+the middle grid slew. The charge that the ramp source delivers is integrated
+from the start of the ramp until the input and the output are within 1% of
+their rails and one more output edge time (200 ps) adds less than 0.1% of the
+charge. Internal nodes of series stacks are not waited for, because they stop
+short of a rail (a stack node of sky130 nand2_1 sits near 1.15 V after B falls).
+A pin that has not settled is run again with its hold doubled, up to three
+times. ``rise_capacitance`` and ``fall_capacitance`` are that charge over the
+swing for a rising and a falling input, and ``capacitance`` is their mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - sky130 rise, fall (fF)
+     - ihp rise, fall (fF)
+   * - inv_2 A
+     - 4.114, 4.112
+     - 6.719, 6.720
+   * - nand2_1 A
+     - 2.056, 2.056
+     - 3.749, 3.749
+   * - nand2_1 B
+     - 2.022, 1.991
+     - 3.693, 3.605
+
+The first landing integrated only until one ramp time after the ramp, which cut
+off the Miller charge of its heavy load copies, and gave 2.1% to 7.8% less
+(sky130 inv_2 A 3.999 and 3.891 fF). You build the libraries with ``make lib``.
+They are written to build/lib/KIT/, one file per cell under cells/ and the
+merged library beside it. The figures above come from ``make liberty`` with
+config/sky130.toml and config/ihp.toml.
 
 Monte Carlo
 -----------
 
 The stage-delay pool is a 13-stage ring of each stage cell with the nand2_1
 enable, run with the kit's mismatch section for 100 samples (seeds 1001 to
-1100). Every arc gives its rise and fall delay and its slews in every sample,
-averaged over four periods after two are skipped. Stages near the enable see
+1100). Every arc gives its rise and fall delay and its slews in every sample.
+A run holds the enable edge, one settling period and two measured laps, where a
+lap is one period in which every stage switches once each way. Each arc's rise
+and fall delay must agree between the two laps within 0.05 ps, or the sample
+fails, and each lap's rise and fall delays must add up to its period within
+0.1 ps. The value kept is the mean of the two laps. Stages near the enable see
 other slews, so each value is taken as a residual from the mean of its own
 position, and a cell's statistics come from the interior positions 3 to 11.
 The direct ring is a 7-stage ring with its own seeds (2001 to 2100), whose
 period sigma over mean is measured directly.
 
 The table below was made by ``make mc`` with config/sky130.toml and
-config/ihp.toml at the recorded Monte Carlo step. Sigma is over the interior
-mean of the same arc.
+config/ihp.toml at the recorded Monte Carlo step and integration method. Sigma
+is over the interior mean of the same arc. The widest lap difference of any arc
+was 0.033 ps in the sky130 pool and 0.036 ps in its direct ring, and 0.013 and
+0.017 ps on IHP.
 
 .. list-table::
    :header-rows: 1
@@ -136,23 +205,23 @@ mean of the same arc.
      - sky130 inv_2
      - ihp inv_2
    * - Interior rise delay, sigma, sigma over mean
-     - 31.23 ps, 0.473 ps, 1.52%
-     - 22.44 ps, 0.485 ps, 2.16%
+     - 31.23 ps, 0.473 ps, 1.51%
+     - 22.44 ps, 0.484 ps, 2.16%
    * - Interior fall delay, sigma, sigma over mean
-     - 21.73 ps, 0.809 ps, 3.72%
+     - 21.73 ps, 0.810 ps, 3.73%
      - 22.80 ps, 0.467 ps, 2.05%
    * - Stage (rise plus fall) sigma over mean
      - 1.81%
      - 1.63%
    * - Stage covariance at lag 0, 1 and 2
-     - 0.922, 0.090, -0.039 ps\ :sup:`2`
-     - 0.544, 0.189, 0.026 ps\ :sup:`2`
+     - 0.923, 0.090, -0.039 ps\ :sup:`2`
+     - 0.543, 0.189, 0.026 ps\ :sup:`2`
    * - Direct 7-stage sigma over mean
      - 0.869%
      - 0.794%
    * - Direct 7-stage mean period, nominal period
-     - 409.66 ps, 409.88 ps
-     - 367.81 ps, 368.02 ps
+     - 409.61 ps, 409.84 ps
+     - 367.76 ps, 367.97 ps
 
 The figures are in results/KIT/pool_inv_summary.csv and
 results/KIT/direct_inv_7_summary.csv, and every sample row there carries the
@@ -174,10 +243,19 @@ file or report line counts as a failure).
      - What it compares
      - Limit
    * - Timed paths
-     - OpenSTA arrival through an open chain of 7 and 19 cells (50 ps input
-       slew, one more cell as the load) against ngspice on the same chain,
-       each input edge
+     - OpenSTA arrival through an open chain of 7 and 19 cells of each cell
+       (50 ps input slew, one more cell as the load) and through three mixed
+       chains of inv_2 and nand2_1 (7, 7 and 19 stages, nand2_1 entered on A
+       and on B, some stages with a fanout of two to four), against ngspice on
+       the same chain, each input edge. The worst stage error is printed beside
+       each path and has no limit of its own.
      - 10%
+   * - Pin capacitance
+     - written ``rise_capacitance`` and ``fall_capacitance`` of inv_2 A against
+       the pin-capacitance deck run again, and that run against ngspice's own
+       integral of the source current over the whole hold, each input edge
+       (part of the test suite)
+     - 0.1% (written), 1% (integral)
    * - Mapping
      - Yosys maps a 4-bit adder with compare outputs onto each library, and
        Icarus Verilog simulates the mapped netlist against the RTL on all 512
@@ -188,8 +266,8 @@ file or report line counts as a failure).
        the files with results/
      - equal files
    * - Unmet list
-     - every row of signoff/pending can be read, no key repeats, and no
-       accuracy gate stands on it
+     - every row of signoff/pending can be read, no key repeats, and no row
+       names a built check or committed cell (opvar/checks/registry.py)
      - no fault
 
 The clean CI run (``.ci/run`` on 2 cores, 1765 s) gave these figures. The
@@ -221,12 +299,18 @@ Steps
 -----
 
 Every deck runs its transient with one step as both the print step and the
-maximum step (``tran STEP TSTOP 0 STEP``). Each kit sets two steps in the
-``[steps]`` table of its configuration: ``mc_ps`` for ring decks and
-``nldm_ps`` for arc decks, both in ps. A step is the coarsest candidate for
+maximum step (``tran STEP TSTOP 0 STEP``). Each kit sets three values in the
+``[steps]`` table of its configuration: ``method`` (``gear`` or ``trap``, the
+integration method of every deck), ``mc_ps`` for ring decks and ``nldm_ps`` for
+arc decks, both in ps. For each method, a step is the coarsest candidate for
 which halving it moves the results by less than the rule below. When no
 candidate passes, the finest is kept and results/KIT/steps.csv says so, and the
-rule is never loosened.
+rule is never loosened. Of the methods that pass both rules, the one with the
+fewest time points at its chosen steps (the 100 ring decks plus the arc decks)
+is chosen. ``abstol`` is left at the ngspice default of 1 pA. The 1.8 nA and
+1.2 nA of the first landing changed the time points of a 13-stage inv ring by
+at most 1.2% and its periods by at most 0.008 ps, and left the arc decks
+unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -244,106 +328,61 @@ rule is never loosened.
        mean period by less than 0.3 %.
    * - Arc (NLDM)
      - inv_2 arc decks at every slew of the kit grid, with every load, both
-       output edges
+       output edges, in the production window
      - 2, 1, 0.5, 0.25
      - Every delay and slew moves by less than 0.1 % or 0.1 ps, whichever is
        larger.
 
 You measure the rules with ``make steps``, which runs
-``python -m opvar.steps --kit KIT`` for each kit, prints every comparison and
-writes results/KIT/steps.csv. Its runs go through the cache like any other
-deck. You then enter the chosen steps in the kit configuration, so a change of
-step is always an edit of that file.
-
-These are the figures of the steps now in config/sky130.toml and
-config/ihp.toml.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 9 9 9 9 40 12 12
-
-   * - Kit
-     - Decks
-     - Step (ps)
-     - Against (ps)
-     - Figure
-     - Change
-     - Limit
-   * - sky130
-     - ring
-     - 5
-     - 2.5
-     - Period sigma over mean, 0.8694 % and 0.8693 %
-     - 0.006 %
-     - 1 %
-   * - sky130
-     - ring
-     - 5
-     - 2.5
-     - Mean period, 409.655 ps and 409.654 ps
-     - 0.0004 %
-     - 0.3 %
-   * - ihp
-     - ring
-     - 5
-     - 2.5
-     - Period sigma over mean, 0.7942 % and 0.7943 %
-     - 0.013 %
-     - 1 %
-   * - ihp
-     - ring
-     - 5
-     - 2.5
-     - Mean period, 367.805 ps and 367.804 ps
-     - 0.0001 %
-     - 0.3 %
-   * - sky130
-     - arc
-     - 2
-     - 1
-     - Worst of 196 points (rise slew at 282.3 ps input slew and 0.5 fF)
-     - 0.084 ps
-     - 0.1 ps
-   * - ihp
-     - arc
-     - 2
-     - 1
-     - Worst of 196 points (rise slew at 174 ps input slew and 1 fF), the
-       only point over its limit
-     - 0.1001 ps
-     - 0.1 ps
-   * - ihp
-     - arc
-     - 1
-     - 0.5
-     - Worst of 196 points (rise slew at 18.6 ps input slew and 1 fF)
-     - 0.039 ps
-     - 0.1 ps
-
-On IHP, 2 ps fails the arc rule at one point, so 1 ps is used. Every rule is
-met at the chosen steps.
+``python -m opvar.steps --kit KIT`` for each kit and both methods, prints every
+comparison and writes results/KIT/steps.csv. Its runs go through the cache like
+any other deck. You then enter the chosen method and steps in the kit
+configuration, so a change is always an edit of that file. The figures below
+come from ``make steps`` with config/sky130.toml and config/ihp.toml. Every
+candidate passed at the coarsest step, so each row compares that step with half
+of it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 8 8 30 30 24
 
    * - Kit
-     - ``mc_ps``
-     - ``nldm_ps``
+     - Method
+     - Ring at 5 ps: sigma over mean change, mean change
+     - Arc at 2 ps: worst change of 196 points
+     - Time points (ring, arc)
    * - sky130
-     - 5
-     - 2
+     - gear
+     - 0.020 %, 0.0003 %
+     - 0.077 ps
+     - 194190, 66638
+   * - sky130
+     - trap
+     - 0.019 %, 0.0011 %
+     - 0.061 ps
+     - 137330, 66392
    * - ihp
-     - 5
-     - 1
+     - gear
+     - 0.031 %, 0.0001 %
+     - 0.083 ps
+     - 150237, 59598
+   * - ihp
+     - trap
+     - 0.010 %, 0.0010 %
+     - 0.079 ps
+     - 107320, 59505
+
+Trapezoidal integration needs 0.71 times the ring time points of gear on both
+kits and the same arc time points, so both kits use ``method = "trap"``,
+``mc_ps = 5`` and ``nldm_ps = 2``. The worst difference between the two laps
+of any arc in the 100 rings at 5 ps was 0.036 ps on sky130 and 0.017 ps on IHP
+with trapezoidal integration, and 0.017 and 0.008 ps with gear.
 
 The ring decks pass at the coarsest candidate by a wide margin because
 ngspice's truncation-error control, not the maximum step, sets their time step.
-One 7-stage inv sample (seed 2001) took 8352, 8285 and 8102 time points on
-sky130 at 5, 2.5 and 1 ps, and 4847, 4779 and 4590 on IHP. An arc deck spends
-most of its run between input edges, where the maximum step does bind, so its
-cost is in proportion to 1/step. The IHP inv_2 arc deck at the fourth grid slew
-took 26720 time points at 2 ps and 53380 at 1 ps.
+An arc deck spends most of its window waiting for the outputs to settle, where
+the maximum step does bind, so its cost is in proportion to 1/step and hardly
+depends on the method.
 
 Run budget
 ----------

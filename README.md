@@ -15,4 +15,4 @@ Other targets are `make lib`, `make liberty` (copies the built libraries into li
 
 The project needs these tools on PATH: ngspice 45, Icarus Verilog, Yosys, OpenSTA (`sta`) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/sky130.toml` and `signoff run signoff/ihp.toml` judge the written libraries against fresh ngspice runs and the kits' own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the unmet list, signoff/pending, which CI prints.
 
-The kits are read from the folder that `$PDK_ROOT` names, and `make` sets it to the machine's kit folder when it is unset. Python 3.11 with numpy, scipy, pandas, matplotlib, jinja2, liberty-parser and pytest is installed into .venv from PyPI by `make`.
+The kits are read from the folder that `$PDK_ROOT` names, and `make` sets it to the machine's kit folder when it is unset. Python 3.11 with numpy, scipy, pandas, matplotlib, jinja2, liberty-parser and pytest is installed into .venv from PyPI by `make`, at the versions pinned in constraints.txt, because CI compares rebuilt libraries and Monte Carlo files with the committed ones. The environment is made again when that file changes.
