@@ -388,10 +388,10 @@ Run budget
 ----------
 
 The budget was measured with ``make bench`` (``python -m opvar.bench --kits
-sky130 ihp``) with config/sky130.toml and config/ihp.toml at the steps above.
-The bench renders the product's own decks, runs each one alone with
-``rusage all`` added, never from the cache, and writes results/bench.csv and
-results/bench_nldm.csv. CPU time is that of the ngspice process. Other jobs
+sky130 ihp``) with config/sky130.toml and config/ihp.toml at the method and
+steps above. The bench renders the product's own decks, runs each one alone
+with ``rusage all`` added, never from the cache, and writes results/bench.csv
+and results/bench_nldm.csv. CPU time is that of the ngspice process. Other jobs
 shared the machine while it ran, so a single sample can be somewhat slow.
 
 Each ring sample is one mismatch run at seed 1001, and the global column is
@@ -414,109 +414,113 @@ direct rings and 20 process samples.
      - Full run, CPU h
    * - sky130
      - inv
-     - 1.6
-     - 5.4
-     - 10.1
-     - 5.5
-     - 6.5%
-     - 0.51
+     - 0.4
+     - 1.2
+     - 2.3
+     - 1.2
+     - 19.1%
+     - 0.11
    * - sky130
      - nand
-     - 1.7
-     - 5.3
-     - 9.7
-     - 5.8
-     - 6.1%
-     - 0.50
+     - 0.4
+     - 1.1
+     - 2.0
+     - 1.1
+     - 19.2%
+     - 0.10
    * - sky130
      - nor
-     - 2.1
-     - 9.8
-     - 14.7
-     - 8.0
-     - 4.2%
-     - 0.78
+     - 0.6
+     - 1.8
+     - 3.9
+     - 1.9
+     - 14.0%
+     - 0.19
    * - sky130
      - xor
-     - 4.0
-     - 12.6
-     - 27.5
-     - 15.3
-     - 4.1%
-     - 1.31
+     - 1.1
+     - 3.5
+     - 7.2
+     - 3.4
+     - 11.0%
+     - 0.35
    * - sky130
      - mux
-     - 2.9
-     - 9.7
-     - 25.2
-     - 10.1
-     - 5.5%
-     - 1.11
+     - 0.9
+     - 2.5
+     - 5.5
+     - 2.6
+     - 13.4%
+     - 0.26
    * - sky130
      - buf
-     - 23.2
-     - 88.4
-     - 244.2
-     - 100.0
-     - 1.2%
-     - 10.44
+     - 4.6
+     - 17.5
+     - 42.7
+     - 17.8
+     - 2.6%
+     - 1.90
    * - ihp
      - inv
-     - 1.7
-     - 3.8
-     - 7.2
-     - 4.7
-     - 8.1%
-     - 0.38
+     - 0.5
+     - 1.1
+     - 2.1
+     - 1.1
+     - 16.2%
+     - 0.11
    * - ihp
      - nand
-     - 3.4
-     - 10.0
-     - 16.7
-     - 6.5
-     - 4.6%
-     - 0.87
+     - 0.6
+     - 1.8
+     - 3.5
+     - 1.8
+     - 13.7%
+     - 0.18
    * - ihp
      - nor
-     - 4.0
-     - 14.8
-     - 29.3
-     - 17.5
-     - 3.6%
-     - 1.44
+     - 1.1
+     - 3.5
+     - 6.9
+     - 3.4
+     - 8.5%
+     - 0.34
    * - ihp
      - xor
-     - 7.3
-     - 26.4
-     - 51.1
-     - 26.6
-     - 1.9%
-     - 2.50
+     - 1.9
+     - 6.3
+     - 13.0
+     - 6.2
+     - 7.3%
+     - 0.62
    * - ihp
      - mux
-     - 23.8
-     - 88.1
-     - 218.6
-     - 71.7
-     - 0.9%
-     - 9.58
+     - 5.3
+     - 16.7
+     - 39.2
+     - 17.3
+     - 3.9%
+     - 1.80
    * - ihp
      - buf
-     - 8.5
-     - 35.9
-     - 75.5
-     - 42.7
-     - 1.4%
-     - 3.57
+     - 2.4
+     - 8.8
+     - 17.6
+     - 9.3
+     - 3.8%
+     - 0.85
 
-The NLDM tables of all six cells cost 0.45 CPU hours on sky130 and 2.74 on
-IHP, before refinement passes. An IHP arc deck spends most of its run waiting
-for the outputs to settle at the 1 ps step, so its cost is in proportion to
-1/step. A full run of both kits is 36.2 CPU hours. The sky130 buf stage (10.4
-hours) and the IHP mux stage (9.6 hours) are the largest parts.
+Monte Carlo of every stage on both kits comes to 6.80 CPU hours (2.91 on
+sky130 and 3.89 on IHP), against 33.0 hours with the nine-period gear runs of
+the first landing and a budget of 13. The sky130 buf stage (1.90 hours) and the
+IHP mux stage (1.80 hours) are the largest parts.
 
-CI runs the inv Monte Carlo on both kits and the NLDM tables of the cells in
-the library. With every cell's NLDM it would need 4.07 CPU hours, about 122
-minutes on 2 cores, which does not fit the 60 minutes of CI, so CI
-characterises only inv_2 and nand2_1 for now. The clean CI run took 1765 s on 2
-cores.
+For NLDM the bench times, for the first sweep of every cell, the edge probe and
+one pass over the kit grid, and scales the pass by 13/7 for the centres and by
+the number of sweeps in the cell. By that count the tables of all six cells
+cost 0.19 CPU hours on sky130 and 0.39 on IHP, 0.58 in all, against 3.2 hours
+before the settle windows and a budget of 1.6. Refinement passes and the
+pin-capacitance decks come on top and are not in the bench. A full run of
+both kits is 7.39 CPU hours by the bench.
+
+CI runs the inv Monte Carlo on both kits and the NLDM tables of inv_2 and
+nand2_1.
