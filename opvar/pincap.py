@@ -11,10 +11,9 @@ from opvar import nldm
 from opvar.measure import MeasureError, Wave, levels, vector
 from opvar.model import NldmError, PinCapacitance
 from opvar.raw import read_raw
-from opvar.spice import pool
+from opvar.spice import pool, render
 from opvar.spice.render import (Deck, Instance, RenderError, connect, exact, file_safe, number, ramp_time,
                                 render_template)
-from opvar.spice.subset import deck_files
 
 EDGES = ("rise", "fall")
 
@@ -85,7 +84,7 @@ def deck(kit, cell: str, pin: str, hold_edges: int = HOLD_EDGES, load_value: flo
     when = "".join(f"{name}{level}" for name, level in sorted(side.items())) or "none"
     name = (f"{kit.name}-pincap-{short}-{pin}-{when}-s{file_safe(slew, 1e-12)}p-"
             f"c{file_safe(capacitance, 1e-15)}f-h{hold_edges}")
-    text = render_template("pincap.sp.j2",
+    text = render_template("arc.sp.j2",
         title=f"{kit.name} pin capacitance {short} {pin} with {when}, slew {slew * 1e12:.6g} ps, "
               f"load {capacitance * 1e15:.6g} fF",
         model_lines=model_lines,
@@ -99,15 +98,11 @@ def deck(kit, cell: str, pin: str, hold_edges: int = HOLD_EDGES, load_value: flo
         rise_stop=number(rise_start + ramp),
         fall_start=number(fall_start),
         fall_stop=number(fall_start + ramp),
-        instance=instance,
+        instances=[instance],
         saves=["v(in)", "i(vin)", "v(y)"],
         step=number(step),
         tstop=number(tstop),
     )
-    includes = deck_files(model_lines)
-    netlist = Path(kit.netlist).resolve()
-    if netlist not in includes:
-        includes.append(netlist)
     meta = {
         "name": name,
         "kit": kit.name,
@@ -128,7 +123,7 @@ def deck(kit, cell: str, pin: str, hold_edges: int = HOLD_EDGES, load_value: flo
         "input": "in",
         "output": "y",
     }
-    return Deck(name, kit.name, text, includes, meta)
+    return Deck(name, kit.name, text, render.deck_includes(kit, model_lines), meta)
 
 
 # Measurement

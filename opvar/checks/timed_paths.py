@@ -19,8 +19,9 @@ from opvar.measure import MeasureError, crossings, vector
 from opvar.raw import RawError, read_raw
 from opvar.spice import BUILD, pool
 from opvar.spice.pool import RunError
-from opvar.spice.render import Deck, Instance, RenderError, connect, exact, file_safe, number, ramp_time, render_template
-from opvar.spice.subset import SubsetError, deck_files
+from opvar.spice.render import (Deck, Instance, RenderError, connect, deck_includes, exact, file_safe, number,
+                                ramp_time, render_template)
+from opvar.spice.subset import SubsetError
 
 ROOT = Path(__file__).resolve().parents[2]
 TCL = ROOT / "sta" / "chain_arrival.tcl"
@@ -309,10 +310,6 @@ def chain_deck(kit, chain: Chain, slew: float = INPUT_SLEW, step: float = STEP) 
         step=number(step),
         tstop=number(tstop),
     )
-    netlist = Path(kit.netlist).resolve()
-    includes = deck_files(model_lines)
-    if netlist not in includes:
-        includes.append(netlist)
     meta = {
         "name": name,
         "kit": kit.name,
@@ -333,7 +330,7 @@ def chain_deck(kit, chain: Chain, slew: float = INPUT_SLEW, step: float = STEP) 
             "output_fall": kit.header.output_threshold_pct_fall,
         },
     }
-    return Deck(name, kit.name, text, includes, meta)
+    return Deck(name, kit.name, text, deck_includes(kit, model_lines), meta)
 
 
 # ngspice side

@@ -155,7 +155,7 @@ def _models(kit, mode: str) -> list[str]:
     return list(kit.model_lines(mode))
 
 
-def _includes(kit, model_lines: list[str]) -> list[Path]:
+def deck_includes(kit, model_lines: list[str]) -> list[Path]:
     files = deck_files(model_lines)
     netlist = Path(kit.netlist).resolve()
     return files + ([netlist] if netlist not in files else [])
@@ -275,7 +275,7 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method
         "nodes": nodes,
         "arcs": arcs,
     }
-    return Deck(name, kit.name, text, _includes(kit, model_lines), meta)
+    return Deck(name, kit.name, text, deck_includes(kit, model_lines), meta)
 
 
 def ramp_time(kit, slew: float) -> float:
@@ -411,4 +411,4 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         "inputs": "in",
         "outputs": outputs,
     }
-    return Deck(name, kit.name, text, _includes(kit, model_lines), meta)
+    return Deck(name, kit.name, text, deck_includes(kit, model_lines), meta)
