@@ -144,11 +144,16 @@ def _need(meta: dict, keys, deck) -> None:
         raise MeasureError(f"{deck}: deck facts lack {', '.join(missing)}")
 
 
-def _time(meta: dict, key: str, deck) -> float:
+def deck_time(meta: dict, key: str, deck) -> float:
     try:
-        return float(meta[key])
+        value = float(meta[key])
+    except KeyError:
+        raise MeasureError(f"{deck}: deck facts lack {key}") from None
     except (TypeError, ValueError):
         raise MeasureError(f"{deck}: {key} is {meta[key]!r}, not a time") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{deck}: {key} is {value}")
+    return value
 
 
 def telescope(deck, periods, arcs, tolerance: float = TELESCOPE_TOLERANCE) -> float:
@@ -220,7 +225,7 @@ def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = SETTLE_PERIODS,
 
     # Find whole periods of n0 after the enable edge
     starts = waves[nodes[0]].rise
-    starts = starts[starts > _time(meta, "t_enable", deck)]
+    starts = starts[starts > deck_time(meta, "t_enable", deck)]
     needed = skip + periods
     if len(starts) < needed + 1:
         raise MeasureError(
@@ -322,7 +327,7 @@ def arc(raw: Raw, meta: dict, vdd: float, header) -> dict:
     outputs = list(meta["outputs"])
     if len(outputs) != len(loads):
         raise MeasureError(f"{deck}: {len(outputs)} outputs for {len(loads)} loads")
-    rise_start, fall_start = _time(meta, "t_rise_start", deck), _time(meta, "t_fall_start", deck)
+    rise_start, fall_start = deck_time(meta, "t_rise_start", deck), deck_time(meta, "t_fall_start", deck)
     end = float(raw.time[-1])
     if not rise_start < fall_start < end:
         raise MeasureError(f"{deck}: input rise at {rise_start}, fall at {fall_start}, run ends at {end}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from opvar import nldm
-from opvar.measure import MeasureError, Wave, levels, vector
+from opvar.measure import MeasureError, Wave, deck_time, levels, vector
 from opvar.model import NldmError, PinCapacitance
 from opvar.raw import read_raw
 from opvar.spice import pool, render
@@ -151,18 +151,6 @@ def charge(t: np.ndarray, current: np.ndarray, start: float, stop: float) -> flo
     return -float(np.trapezoid(values, times))
 
 
-def _time(meta: dict, key: str, deck) -> float:
-    try:
-        value = float(meta[key])
-    except KeyError:
-        raise MeasureError(f"{deck}: deck facts lack {key}") from None
-    except (TypeError, ValueError):
-        raise MeasureError(f"{deck}: {key} is {meta[key]!r}, not a time") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{deck}: {key} is {value}")
-    return value
-
-
 def _edge(raw, meta, vdd, found, edge, start, stop, source, vin, vout, current) -> dict:
     """Charge of one input edge, or the reason why the window has not settled."""
     deck = meta.get("name")
@@ -236,7 +224,7 @@ def measure(raw, meta: dict, vdd: float, header) -> dict:
         raise MeasureError(f"{deck}: deck facts lack {', '.join(missing)}")
     if meta["sense"] not in ("positive_unate", "negative_unate"):
         raise MeasureError(f"{deck}: sense is {meta['sense']!r}")
-    rise_start, fall_start = _time(meta, "t_rise_start", deck), _time(meta, "t_fall_start", deck)
+    rise_start, fall_start = deck_time(meta, "t_rise_start", deck), deck_time(meta, "t_fall_start", deck)
     end = float(raw.time[-1])
     if not rise_start < fall_start < end:
         raise MeasureError(f"{deck}: input rise at {rise_start}, fall at {fall_start}, run ends at {end}")

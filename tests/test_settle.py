@@ -11,6 +11,7 @@ from opvar.model import NldmError
 from opvar.raw import Raw
 from opvar.spice import render
 from opvar.spice.render import RenderError
+from test_nldm import SmallGrid
 
 PS = 1e-12
 FF = 1e-15
@@ -233,17 +234,6 @@ def test_probe_doubles_up_to_its_count(monkeypatch, ihp, settles_at, passes):
 
 
 # A real deck that settles only on its rerun
-
-class SmallGrid:
-    def __init__(self, kit, slews, loads):
-        self._kit = kit
-        self._grid = (list(slews), list(loads))
-
-    def __getattr__(self, name):
-        return getattr(self._kit, name)
-
-    def grid(self, cell):
-        return self._grid
 
 
 @pytest.mark.parametrize("share, settles", [(0.9, True), (0.1, False)])
