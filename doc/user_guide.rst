@@ -270,8 +270,9 @@ file or report line counts as a failure).
        names a built check or committed cell (opvar/checks/registry.py)
      - no fault
 
-The clean CI run (``.ci/run`` on 2 cores, 1765 s) gave these figures. The
-sign-off columns come from build/signoff/KIT/report.json of the same run.
+A clean CI run (``.ci/run`` on a fresh clone, pinned to 2 cores, 794 s) gave
+these figures. The sign-off columns come from build/signoff/KIT/report.json of
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -283,14 +284,17 @@ sign-off columns come from build/signoff/KIT/report.json of the same run.
      - SIGNOFF PASS
      - SIGNOFF PASS
    * - Median error against the kit's own tables
-     - 6.38%
-     - 6.04%
+     - 6.30%
+     - 5.94%
    * - Worst arc at a point between grid points
-     - 1.98% (inv_2 fall slew, 0.27 ps)
-     - 1.83% (inv_2 fall slew, 2.93 ps)
+     - 1.99% (inv_2 fall slew, 0.28 ps)
+     - -1.96% (nand2_1 A rise delay, -2.32 ps)
    * - Worst timed path
-     - -4.79% (nand2_1, 19 stages, falling input)
-     - -1.77% (inv_2, 19 stages, rising input)
+     - +2.30% (inv_2, 7 stages, rising input)
+     - +5.45% (mixed chain of 7 stages, falling input)
+   * - Worst stage of a timed path (no limit)
+     - +15.7% (stage 2 of a mixed chain, nand2_1 A)
+     - +22.1% (stage 2 of a mixed chain, nand2_1 A)
    * - Mapping
      - 67 cells, 0 of 512 vectors differ
      - 67 cells, 0 of 512 vectors differ
@@ -520,7 +524,12 @@ the number of sweeps in the cell. By that count the tables of all six cells
 cost 0.19 CPU hours on sky130 and 0.39 on IHP, 0.58 in all, against 3.2 hours
 before the settle windows and a budget of 1.6. Refinement passes and the
 pin-capacitance decks come on top and are not in the bench. A full run of
-both kits is 7.39 CPU hours by the bench.
+``python -m opvar.nldm`` with all six cells, timed with ``time -v``, took 1.18
+CPU hours on sky130 and 1.27 on IHP, 2.45 in all, because refinement adds up
+to four passes on finer grids. That figure misses the budget of 1.6 and stands
+on the unmet list (opvar:budget:nldm_every_cell). Every cell of both kits met
+the 2.5% or 1 ps target in that run. A full run of both kits is 7.39 CPU hours
+by the bench.
 
 CI runs the inv Monte Carlo on both kits and the NLDM tables of inv_2 and
 nand2_1.
