@@ -99,12 +99,31 @@ def bilinear(slews, loads, values, slew: float, load: float) -> float:
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
     values = np.asarray(values, dtype=float)
-    i = _interval(slews, slew, "slew")
-    j = _interval(loads, load, "load")
+    return _blend(slews, loads, values, slew, load, _interval(slews, slew, "slew"), _interval(loads, load, "load"))
+
+
+def lookup(slews, loads, values, slew: float, load: float) -> float:
+    """Bilinear inside the grid, and linear from the edge interval of an axis beyond its ends."""
+    slews = np.asarray(slews, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (math.isfinite(slew) and math.isfinite(load)):
+        raise NldmError(f"lookup point ({slew:g}, {load:g}) is not finite")
+    return _blend(slews, loads, values, slew, load, _edge_interval(slews, slew, "slew"),
+                  _edge_interval(loads, load, "load"))
+
+
+def _blend(slews, loads, values, slew: float, load: float, i: int, j: int) -> float:
     u = (slew - slews[i]) / (slews[i + 1] - slews[i])
     w = (load - loads[j]) / (loads[j + 1] - loads[j])
     return float((1 - u) * (1 - w) * values[i, j] + u * (1 - w) * values[i + 1, j]
                  + (1 - u) * w * values[i, j + 1] + u * w * values[i + 1, j + 1])
+
+
+def _edge_interval(axis: np.ndarray, x: float, name: str) -> int:
+    if len(axis) < 2:
+        raise NldmError(f"{name} axis needs at least two points")
+    return int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2))
 
 
 def _interval(axis: np.ndarray, x: float, name: str) -> int:
