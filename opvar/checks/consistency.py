@@ -1,0 +1,574 @@
+# Stage consistency check
+
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from opvar import model
+from opvar.kits import CAP_PREFIX, TIME_PREFIX, KitError, load_kit
+from opvar.measure import MeasureError
+from opvar.montecarlo import RingMeasure
+from opvar.raw import RawError
+from opvar.spice import BUILD
+from opvar.spice import cache as spice_cache
+from opvar.spice import pool as spice_pool
+from opvar.spice import render
+from opvar.spice.cache import CacheError
+from opvar.spice.pool import RunError
+from opvar.spice.render import RenderError
+from opvar.spice.subset import SubsetError
+
+LIMIT = 0.05
+FLOOR = 2e-12
+LENGTHS = (7, 19)
+EDGES = ("rise", "fall")
+TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+               "output_threshold_pct_rise", "output_threshold_pct_fall",
+               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+MISS_WORDS = "outside both 5% and 2 ps"
+
+
+class ConsistencyError(Exception):
+    pass
+
+
+# Liberty text
+
+TOKEN = re.compile(r"""
+    (?P<space>\s+|\\\r?\n)
+  | (?P<comment>/\*.*?\*/)
+  | (?P<string>"(?:[^"\\]|\\.)*")
+  | (?P<punct>[(){}:;,])
+  | (?P<word>(?:[^\s(){}:;,"\\/]|/(?!\*))+)
+""", re.X | re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    line: int
+    attributes: dict[str, list[str]] = field(default_factory=dict)    # simple and complex, by name
+    groups: list[Group] = field(default_factory=list)
+
+    def simple(self, name: str, where: str) -> str | None:
+        values = self.attributes.get(name)
+        if values is None:
+            return None
+        if len(values) != 1:
+            raise ConsistencyError(f"{where}: {name} of {self.kind} ({', '.join(self.args)}) at line {self.line} "
+                                   f"has {len(values)} values, expected one")
+        return values[0]
+
+    def children(self, kind: str) -> list[Group]:
+        return [group for group in self.groups if group.kind == kind]
+
+
+def _tokens(text: str, where: str) -> list[tuple[str, str, int]]:
+    """(kind, text, line) of every token; strings become words without their quotes."""
+    tokens = []
+    position = 0
+    line = 1
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            rest = text[position:]
+            what = ("an unterminated comment" if rest.startswith("/*")
+                    else "an unterminated string" if rest.startswith('"') else repr(rest[:20]))
+            raise ConsistencyError(f"{where}:{line}: cannot read {what}")
+        kind = match.lastgroup
+        value = match.group()
+        if kind == "string":
+            tokens.append(("word", re.sub(r"\\\r?\n", "", value[1:-1]), line))
+        elif kind == "word":
+            tokens.append(("word", value, line))
+        elif kind == "punct":
+            tokens.append((value, value, line))
+        line += value.count("\n")
+        position = match.end()
+    return tokens
+
+
+def parse_liberty(text: str, where: str) -> Group:
+    """Group tree of a Liberty file with one library group; every statement must be well formed."""
+    tokens = _tokens(text, where)
+    position = 0
+
+    def peek() -> str | None:
+        return tokens[position][0] if position < len(tokens) else None
+
+    def expect(kind: str) -> tuple[str, str, int]:
+        nonlocal position
+        if position >= len(tokens):
+            raise ConsistencyError(f"{where}: the file ends where {kind!r} was expected")
+        token = tokens[position]
+        if token[0] != kind:
+            raise ConsistencyError(f"{where}:{token[2]}: found {token[1]!r} where {kind!r} was expected")
+        position += 1
+        return token
+
+    def statements(group: Group, closing: str | None) -> None:
+        while peek() != closing:
+            if peek() is None:
+                raise ConsistencyError(f"{where}: group {group.kind} from line {group.line} is not closed")
+            _, name, line = expect("word")
+
+            # Read a simple attribute
+            if peek() == ":":
+                expect(":")
+                group.attributes.setdefault(name, []).append(expect("word")[1])
+                expect(";")
+                continue
+
+            # Read a group or a complex attribute
+            expect("(")
+            args = []
+            while peek() != ")":
+                args.append(expect("word")[1])
+                if peek() != ")":
+                    expect(",")
+            expect(")")
+            if peek() == "{":
+                expect("{")
+                child = Group(name, args, line)
+                statements(child, "}")
+                expect("}")
+                group.groups.append(child)
+            else:
+                expect(";")
+                group.attributes.setdefault(name, []).extend(args)
+
+    root = Group("file", [], 1)
+    statements(root, None)
+    if root.attributes or len(root.groups) != 1 or root.groups[0].kind != "library":
+        found = [group.kind for group in root.groups] + list(root.attributes)
+        raise ConsistencyError(f"{where}: expected one library group, found {', '.join(found) or 'nothing'}")
+    return root.groups[0]
+
+
+def _number(text: str | None, what: str, where: str) -> float:
+    if text is None:
+        raise ConsistencyError(f"{where}: no {what}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ConsistencyError(f"{where}: {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ConsistencyError(f"{where}: {what} {text!r} is not finite")
+    return value
+
+
+def _numbers(text: str, what: str, where: str) -> list[float]:
+    return [_number(item.strip(), what, where) for item in text.split(",")]
+
+
+# Liberty model
+
+@dataclass(frozen=True)
+class Pin:
+    cell: str
+    name: str
+    capacitance: float | None          # F
+    rise_capacitance: float | None
+    fall_capacitance: float | None
+
+    def load(self, edge: str) -> float:
+        """Capacitance that the pin shows to a driver whose output makes this edge."""
+        value = self.rise_capacitance if edge == "rise" else self.fall_capacitance
+        value = self.capacitance if value is None else value
+        if value is None:
+            raise ConsistencyError(f"cell {self.cell} pin {self.name} has no capacitance")
+        return value
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str | None
+    when: str | None
+    tables: dict[str, model.Table]
+
+
+@dataclass
+class Cell:
+    name: str
+    pins: dict[str, Pin]
+    timings: list[Timing]
+
+    def pin(self, name: str) -> Pin:
+        if name not in self.pins:
+            raise ConsistencyError(f"cell {self.name} has no pin {name}")
+        return self.pins[name]
+
+    def timing(self, pin: str, side: dict[str, int]) -> Timing:
+        """Timing group of an input pin, the one for the side state where several are given."""
+        found = [timing for timing in self.timings if timing.related_pin == pin]
+        if not found:
+            raise ConsistencyError(f"cell {self.name} has no timing group for pin {pin}")
+        condition = "&".join(name if level else f"!{name}" for name, level in sorted(side.items()))
+        matching = [timing for timing in found if timing.when is not None
+                    and timing.when.replace(" ", "") == condition]
+        plain = [timing for timing in found if timing.when is None]
+        chosen = matching or plain
+        if len(chosen) != 1:
+            raise ConsistencyError(f"cell {self.name} has {len(chosen)} timing groups for pin {pin} "
+                                   f"with side state {condition or 'none'}")
+        return chosen[0]
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    time_scale: float                  # s per time unit
+    cap_scale: float                   # F per capacitance unit
+    derate: float
+    thresholds: dict[str, float]
+    cells: dict[str, Cell]
+
+    def cell(self, name: str) -> Cell:
+        if name not in self.cells:
+            raise ConsistencyError(f"{self.path}: no cell {name}")
+        return self.cells[name]
+
+
+def _time_scale(text: str | None, where: str) -> float:
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-zA-Z]+)\s*", text or "")
+    if not match or match.group(2).lower() not in TIME_PREFIX:
+        raise ConsistencyError(f"{where}: time_unit {text!r} is not a time")
+    return float(match.group(1)) * TIME_PREFIX[match.group(2).lower()]
+
+
+def _cap_scale(values: list[str] | None, where: str) -> float:
+    if not values or len(values) != 2 or values[1].strip().lower() not in CAP_PREFIX:
+        raise ConsistencyError(f"{where}: capacitive_load_unit {values!r} is not a capacitance")
+    return _number(values[0], "capacitive_load_unit", where) * CAP_PREFIX[values[1].strip().lower()]
+
+
+def _table(group: Group, time_scale: float, cap_scale: float, where: str) -> model.Table:
+    label = f"{where} {group.kind} at line {group.line}"
+    found = {}
+    for key in ("index_1", "index_2"):
+        values = group.attributes.get(key)
+        if not values or len(values) != 1:
+            raise ConsistencyError(f"{label}: no single {key}")
+        found[key] = _numbers(values[0], key, label)
+    rows = group.attributes.get("values")
+    if not rows:
+        raise ConsistencyError(f"{label}: no values")
+    values = [_numbers(row, "value", label) for row in rows]
+    if any(len(row) != len(found["index_2"]) for row in values) or len(values) != len(found["index_1"]):
+        raise ConsistencyError(f"{label}: values are not {len(found['index_1'])} rows of "
+                               f"{len(found['index_2'])}")
+    try:
+        return model.Table([x * time_scale for x in found["index_1"]], [x * cap_scale for x in found["index_2"]],
+                           np.array(values) * time_scale)
+    except model.NldmError as error:
+        raise ConsistencyError(f"{label}: {error}") from None
+
+
+def read_library(path) -> Library:
+    """Units, thresholds, pins and delay tables of a written Liberty library."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConsistencyError(f"Liberty file {path} does not exist")
+    where = str(path)
+    library = parse_liberty(path.read_text(errors="replace"), where)
+
+    # Read the header
+    time_scale = _time_scale(library.simple("time_unit", where), where)
+    cap_scale = _cap_scale(library.attributes.get("capacitive_load_unit"), where)
+    derate = _number(library.simple("slew_derate_from_library", where), "slew_derate_from_library", where)
+    if not derate > 0:
+        raise ConsistencyError(f"{where}: slew_derate_from_library is {derate}, must be positive")
+    thresholds = {key: _number(library.simple(key, where), key, where) for key in HEADER_KEYS}
+
+    # Read every cell
+    cells = {}
+    for group in library.children("cell"):
+        if len(group.args) != 1:
+            raise ConsistencyError(f"{where}:{group.line}: cell group without one name")
+        name = group.args[0]
+        label = f"{where} cell {name}"
+        pins = {}
+        timings = []
+        for pin_group in group.children("pin"):
+            if len(pin_group.args) != 1:
+                raise ConsistencyError(f"{label}: pin group at line {pin_group.line} without one name")
+            pin_name = pin_group.args[0]
+            pin_label = f"{label} pin {pin_name}"
+            caps = {}
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                text = pin_group.simple(key, pin_label)
+                caps[key] = None if text is None else _number(text, key, pin_label) * cap_scale
+            pins[pin_name] = Pin(name, pin_name, **caps)
+            for timing in pin_group.children("timing"):
+                related = timing.simple("related_pin", pin_label)
+                if related is None:
+                    raise ConsistencyError(f"{pin_label}: timing group at line {timing.line} has no related_pin")
+                tables = {}
+                for kind in TABLES.values():
+                    found = timing.children(kind)
+                    if len(found) > 1:
+                        raise ConsistencyError(f"{pin_label}: timing group at line {timing.line} has "
+                                               f"{len(found)} {kind} tables")
+                    if found:
+                        tables[kind] = _table(found[0], time_scale, cap_scale, pin_label)
+                timings.append(Timing(related, timing.simple("timing_sense", pin_label),
+                                      timing.simple("when", pin_label), tables))
+        if name in cells:
+            raise ConsistencyError(f"{where}: cell {name} is given twice")
+        cells[name] = Cell(name, pins, timings)
+    return Library(path, library.args[0] if library.args else "", time_scale, cap_scale, derate, thresholds, cells)
+
+
+# Comparison
+
+@dataclass(frozen=True)
+class StageRow:
+    kit: str
+    stage: str
+    length: int
+    position: int
+    cell: str
+    edge: str                          # output edge
+    slew: float                        # s, Liberty input transition
+    load: float                        # F
+    ring: float                        # s, mean over the measured laps
+    liberty: float                     # s
+
+    @property
+    def error(self) -> float:
+        return self.liberty - self.ring
+
+    @property
+    def relative(self) -> float:
+        return relative_error(self.liberty, self.ring)
+
+    @property
+    def passed(self) -> bool:
+        return within_limit(self.liberty, self.ring)
+
+    @property
+    def score(self) -> float:
+        return limit_ratio(self.liberty, self.ring)
+
+
+def relative_error(liberty: float, ring: float) -> float:
+    if not (math.isfinite(liberty) and math.isfinite(ring)) or not ring > 0:
+        raise ConsistencyError(f"delays must be finite with a positive ring delay, not {liberty!r} and {ring!r}")
+    return (liberty - ring) / ring
+
+
+def limit_ratio(liberty: float, ring: float) -> float:
+    """Error over the looser of the two bounds, so a stage passes at 1 or less."""
+    relative = relative_error(liberty, ring)
+    return min(abs(liberty - ring) / FLOOR, abs(relative) / LIMIT)
+
+
+def within_limit(liberty: float, ring: float) -> bool:
+    return limit_ratio(liberty, ring) <= 1
+
+
+def worst(rows: list[StageRow]) -> StageRow:
+    if not rows:
+        raise ConsistencyError("no stages to judge")
+    return max(rows, key=lambda row: row.score)
+
+
+def _mean(arc: dict, name: str, where: str) -> float:
+    values = arc.get(name)
+    if not isinstance(values, list) or not values:
+        raise ConsistencyError(f"{where}: the measurement has no {name} values")
+    try:
+        result = float(np.mean(np.asarray(values, dtype=float)))
+    except (TypeError, ValueError):
+        raise ConsistencyError(f"{where}: {name} values are not numbers") from None
+    if not math.isfinite(result):
+        raise ConsistencyError(f"{where}: {name} is not finite")
+    return result
+
+
+def side_state(kit, stage, arc: dict) -> dict[str, int]:
+    """Levels of the inputs of an arc's cell other than its ring pin."""
+    cell, pin = arc["cell"], arc["pin"]
+    others = sorted(set(kit.inputs(cell)) - {pin})
+    if arc["position"] == 0:
+        found = {name: 1 for name in others}
+    elif cell == stage.cells[0] and pin == stage.input:
+        found = dict(stage.tied)
+    else:
+        found = {}
+    if sorted(found) != others:
+        raise ConsistencyError(f"{kit.name}: {cell} at position {arc['position']} has side inputs {others}, "
+                               f"but the ring ties {sorted(found)}")
+    return found
+
+
+def compare(kit, library: Library, deck, record: dict) -> list[StageRow]:
+    """One row per stage arc and output edge of a measured nominal ring."""
+    stage = kit.stage(deck.meta["stage"])
+    layout = deck.meta["arcs"]
+    measured = record.get("arcs") if isinstance(record, dict) else None
+    period = record.get("period") if isinstance(record, dict) else None
+    if not isinstance(period, (int, float)) or not math.isfinite(period) or period <= 0:
+        raise ConsistencyError(f"{deck.name}: the measurement has no valid period")
+    if not isinstance(measured, list) or len(measured) != len(layout):
+        raise ConsistencyError(f"{deck.name}: measured {len(measured) if isinstance(measured, list) else 0} arcs, "
+                               f"the deck has {len(layout)}")
+
+    # Turn the measured slews back into 20 to 80 % times, then into the library's transition
+    slew_factor = kit.header.slew_derate_from_library / library.derate
+
+    rows = []
+    for index, (expected, arc) in enumerate(zip(layout, measured)):
+        where = f"{deck.name} arc {index}"
+        for name in ("cell", "pin", "from", "to", "position"):
+            if arc.get(name) != expected[name]:
+                raise ConsistencyError(f"{where}: {name} is {arc.get(name)!r}, the deck has {expected[name]!r}")
+        driven = layout[(index + 1) % len(layout)]
+        cell = library.cell(expected["cell"])
+        timing = cell.timing(expected["pin"], side_state(kit, stage, expected))
+        sense = arc.get("sense")
+        if timing.sense is not None and sense is not None and timing.sense != sense:
+            raise ConsistencyError(f"{where}: the ring measured {sense}, the Liberty says {timing.sense}")
+        pin = library.cell(driven["cell"]).pin(driven["pin"])
+        for edge in EDGES:
+            table = timing.tables.get(TABLES[edge])
+            if table is None:
+                raise ConsistencyError(f"{library.path}: cell {cell.name} pin {expected['pin']} has no "
+                                       f"{TABLES[edge]} table")
+            slew = _mean(arc, f"slew_in_{edge}", where) * slew_factor
+            load = pin.load(edge)
+            ring = _mean(arc, edge, where)
+            try:
+                liberty = model.lookup(table.slews, table.loads, table.values, slew, load)
+            except model.NldmError as error:
+                raise ConsistencyError(f"{where}: {error}") from None
+            rows.append(StageRow(kit.name, stage.name, int(deck.meta["length"]), int(expected["position"]),
+                                 cell.name, edge, slew, load, ring, liberty))
+    return rows
+
+
+def check_header(kit, library: Library) -> None:
+    """The ring was measured at the kit's thresholds, which the library must share."""
+    for key in HEADER_KEYS:
+        expected = float(getattr(kit.header, key))
+        if library.thresholds[key] != expected:
+            raise ConsistencyError(f"{library.path}: {key} is {library.thresholds[key]:g}, the ring is measured "
+                                   f"at the kit's {expected:g}")
+
+
+def ring_decks(kit, stages, lengths) -> list:
+    return [render.ring_deck(kit, stage, int(length), "nominal") for stage in stages for length in lengths]
+
+
+def run_rings(kit, decks, workers=None, cache=None, root=None) -> list[dict]:
+    """Nominal ring records, keyed as the Monte Carlo step keys them."""
+    return spice_pool.run(decks, RingMeasure(kit), workers=workers, cache=cache, label=f"{kit.name} consistency",
+                          kit=kit, root=root)
+
+
+# Report
+
+def table_header() -> str:
+    return (f"  {'stage':>5}  {'cell':<26} {'edge':<4} {'slew ps':>9} {'load fF':>8} {'ring ps':>9} "
+            f"{'Liberty ps':>10} {'error ps':>9} {'error %':>8}  result")
+
+
+def table_line(row: StageRow) -> str:
+    return (f"  {row.position:>5}  {row.cell:<26} {row.edge:<4} {row.slew * 1e12:>9.3f} {row.load * 1e15:>8.4f} "
+            f"{row.ring * 1e12:>9.3f} {row.liberty * 1e12:>10.3f} {row.error * 1e12:>+9.3f} "
+            f"{row.relative * 100:>+8.3f}  {'pass' if row.passed else 'MISS'}")
+
+
+def verdict(rows: list[StageRow]) -> str:
+    bad = worst(rows)
+    misses = sum(1 for row in rows if not row.passed)
+    state = "pass" if misses == 0 else f"MISS, {misses} of {len(rows)} stage edges {MISS_WORDS}"
+    return (f"consistency: {bad.kit} {bad.stage} {bad.length}-stage ring: worst stage {bad.position} "
+            f"({bad.cell} {bad.edge}) {bad.error * 1e12:+.3f} ps, {bad.relative * 100:+.3f} %: {state}")
+
+
+def check(kit, liberty, stages, lengths, positions=None, workers=None, cache=None, root=None,
+          out=print) -> list[StageRow]:
+    """Compare the stages of the nominal rings with the Liberty and print each ring as it is judged.
+
+    Every position is judged unless `positions` names some.
+    """
+    kit = load_kit(kit) if isinstance(kit, (str, Path)) else kit
+    library = read_library(liberty)
+    check_header(kit, library)
+    if not stages or not lengths:
+        raise ConsistencyError("no stages or ring lengths to check")
+    if positions is not None:
+        positions = sorted(set(positions))
+        outside = [p for p in positions if not 0 <= p < min(lengths)]
+        if not positions or outside:
+            raise ConsistencyError(f"positions {positions} must lie in every ring, 0 to {min(lengths) - 1}")
+    decks = ring_decks(kit, stages, lengths)
+    records = run_rings(kit, decks, workers=workers, cache=cache, root=root)
+    if len(records) != len(decks):
+        raise ConsistencyError(f"{len(records)} measurements for {len(decks)} rings")
+
+    rows = []
+    for deck, record in zip(decks, records):
+        found = compare(kit, library, deck, record)
+        if positions is not None:
+            found = [row for row in found if row.position in positions]
+        judged = "every stage" if positions is None else "stage " + ", ".join(map(str, positions))
+        out(f"consistency: {kit.name} {deck.meta['stage']} {deck.meta['length']}-stage nominal ring, "
+            f"period {record['period'] * 1e12:.3f} ps, {judged} against {library.path.name}")
+        out(table_header())
+        for row in found:
+            out(table_line(row))
+        out(verdict(found))
+        rows += found
+    return rows
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m opvar.checks.consistency",
+        description="Compare the nominal in-ring delay of every stage with the written Liberty.")
+    parser.add_argument("--kit", required=True, help="kit name or configuration file")
+    parser.add_argument("--lib", required=True, type=Path, help="written Liberty library")
+    parser.add_argument("--stages", nargs="+", required=True, help="ring stages, e.g. inv nand")
+    parser.add_argument("--lengths", nargs="+", type=int, default=list(LENGTHS), help="ring lengths")
+    parser.add_argument("--positions", nargs="+", type=int, default=None,
+                        help="judge only these stage positions (0 is the enable); every one by default")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
+    parser.add_argument("--no-cache", action="store_true")
+    args = parser.parse_args(argv)
+
+    try:
+        cache = None if args.no_cache else spice_cache.Cache()
+        rows = check(args.kit, args.lib, args.stages, args.lengths, args.positions, workers=args.workers,
+                     cache=cache, root=BUILD / "run", out=lambda line: print(line, flush=True))
+        bad = worst(rows)
+    except (ConsistencyError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError, CacheError,
+            OSError) as error:
+        print(f"consistency: FAILED to run: {error}", file=sys.stderr)
+        return 2
+
+    misses = [row for row in rows if not row.passed]
+    print(f"consistency: worst {bad.kit} {bad.stage} {bad.length}-stage ring stage {bad.position} "
+          f"({bad.cell} {bad.edge}), {bad.error * 1e12:+.3f} ps, {bad.relative * 100:+.3f} %")
+    if misses:
+        print(f"consistency: {len(misses)} of {len(rows)} stage edges {MISS_WORDS}")
+        return 1
+    print(f"consistency: all {len(rows)} stage edges within {LIMIT:.0%} or {FLOOR * 1e12:g} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

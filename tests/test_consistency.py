@@ -1,0 +1,428 @@
+# Stage consistency check
+
+import csv
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opvar import model, montecarlo
+from opvar.checks import consistency
+from opvar.checks.consistency import FLOOR, LIMIT, ConsistencyError, StageRow
+from opvar.kits import load_kit
+from opvar.spice import pool as spice_pool
+from opvar.spice import render
+from opvar.spice.pool import RunError
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = {"sky130": ROOT / "liberty" / "opvar_sky130_tt_025C_1v80.lib",
+             "ihp": ROOT / "liberty" / "opvar_ihp_tt_025C_1v20.lib"}
+
+# Linear tables in ps against slew in ps and load in fF, so that every lookup,
+# on or off the grid, can be written down by hand
+LINEAR = {
+    ("sg13g2_inv_2", "cell_rise"): (5.0, 0.2, 4.0),
+    ("sg13g2_inv_2", "cell_fall"): (3.0, 0.1, 3.0),
+    ("sg13g2_nand2_1", "cell_rise"): (8.0, 0.3, 5.0),
+    ("sg13g2_nand2_1", "cell_fall"): (6.0, 0.25, 6.0),
+}
+SLEWS_PS = (10.0, 30.0, 90.0)
+LOADS_FF = (1.0, 4.0, 16.0)
+PIN_CAPS_FF = {
+    ("sg13g2_inv_2", "A"): {"capacitance": 2.5, "rise_capacitance": 2.0, "fall_capacitance": 3.0},
+    ("sg13g2_nand2_1", "A"): {"capacitance": 2.0, "rise_capacitance": 1.5, "fall_capacitance": 2.5},
+    ("sg13g2_nand2_1", "B"): {"capacitance": 2.0},
+}
+
+
+def linear(cell, kind, slew_ps, load_ff):
+    base, per_slew, per_load = LINEAR[(cell, kind)]
+    return base + per_slew * slew_ps + per_load * load_ff
+
+
+def table_text(cell, kind, constant_ps=None):
+    def value(s, c):
+        return linear(cell, kind, s, c) if constant_ps is None else constant_ps
+
+    rows = ", \\\n".join('"' + ", ".join(f"{value(s, c) / 1000:g}" for c in LOADS_FF) + '"' for s in SLEWS_PS)
+    return (f"        {kind} (delay_template) {{\n"
+            f'          index_1 ("{", ".join(f"{s / 1000:g}" for s in SLEWS_PS)}");\n'
+            f'          index_2 ("{", ".join(f"{c / 1000:g}" for c in LOADS_FF)}");\n'
+            f"          values ( \\\n{rows} \\\n          );\n        }}\n")
+
+
+def pin_text(cell, pin):
+    caps = "".join(f"      {key} : {value / 1000:g};\n" for key, value in PIN_CAPS_FF[(cell, pin)].items())
+    return f"    pin ({pin}) {{\n      direction : input;\n{caps}    }}\n"
+
+
+def cell_text(cell, inputs, constant_ps=None):
+    timings = "".join(f'      timing () {{\n        related_pin : "{pin}";\n        timing_sense : negative_unate;\n'
+                      + table_text(cell, "cell_rise", constant_ps) + table_text(cell, "cell_fall", constant_ps)
+                      + "      }\n" for pin in inputs)
+    pins = "".join(pin_text(cell, pin) for pin in inputs)
+    return (f"  cell ({cell}) {{\n    area : 1;\n{pins}    pin (Y) {{\n      direction : output;\n"
+            f"{timings}    }}\n  }}\n")
+
+
+def library_text(derate=1.0, lower=20, constant_ps=None):
+    return ("/* small library for the stage consistency tests */\n"
+            "library (small) {\n"
+            '  time_unit : "1ns";\n'
+            "  capacitive_load_unit (1, pf);\n"
+            "  input_threshold_pct_rise : 50;\n  input_threshold_pct_fall : 50;\n"
+            "  output_threshold_pct_rise : 50;\n  output_threshold_pct_fall : 50;\n"
+            f"  slew_lower_threshold_pct_rise : {lower};\n  slew_lower_threshold_pct_fall : 20;\n"
+            "  slew_upper_threshold_pct_rise : 80;\n  slew_upper_threshold_pct_fall : 80;\n"
+            f"  slew_derate_from_library : {derate:g};\n"
+            + cell_text("sg13g2_inv_2", ["A"], constant_ps) + cell_text("sg13g2_nand2_1", ["A", "B"], constant_ps)
+            + "}\n")
+
+
+def write(tmp_path, text, name="small.lib"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("ihp")
+
+
+@pytest.fixture(scope="module")
+def deck(kit):
+    return render.ring_deck(kit, "inv", 3, "nominal")
+
+
+# Measured slews in ps per position: (input edge under an output rise, under an output fall)
+SLEWS = {0: (12.0, 18.0), 1: (25.0, 40.0), 2: (16.0, 20.0)}
+DELAYS = {0: (30.0, 45.0), 1: (35.0, 30.0), 2: (22.0, 23.0)}
+
+
+def record(deck, drop=None):
+    arcs = []
+    for arc in deck.meta["arcs"]:
+        position = arc["position"]
+        entry = {key: arc[key] for key in ("cell", "pin", "from", "to", "position")}
+        entry["sense"] = "negative_unate"
+        for index, edge in enumerate(("rise", "fall")):
+            delay, slew = DELAYS[position][index] * 1e-12, SLEWS[position][index] * 1e-12
+            entry[edge] = [delay - 0.01e-12, delay + 0.01e-12]
+            entry[f"slew_in_{edge}"] = [slew, slew]
+            entry[f"slew_out_{edge}"] = [slew, slew]
+        if drop and position == drop[0]:
+            del entry[drop[1]]
+        arcs.append(entry)
+    period = sum(sum(pair) for pair in DELAYS.values()) * 1e-12
+    return {"period": period, "periods": [period, period], "arcs": arcs}
+
+
+def stage(liberty, ring, position=3, edge="rise"):
+    return StageRow("ihp", "inv", 7, position, "sg13g2_inv_2", edge, 20e-12, 6e-15, ring, liberty)
+
+
+# Limit
+
+@pytest.mark.parametrize("ring_ps, liberty_ps, passed", [
+    (100.0, 105.01, False), (100.0, 104.99, True), (100.0, 94.99, False), (100.0, 95.01, True),
+    (20.0, 22.01, False), (20.0, 21.99, True), (20.0, 17.99, False), (20.0, 18.01, True),
+    (100.0, 104.0, True),                   # 4 ps but 4 %
+    (20.0, 21.5, True),                     # 7.5 % but 1.5 ps
+    (40.0, 42.01, False),                   # just past both at once
+    (40.0, 41.99, True),
+])
+def test_limit_is_five_percent_or_two_ps(ring_ps, liberty_ps, passed):
+    row = stage(liberty_ps * 1e-12, ring_ps * 1e-12)
+    print(f"ring {ring_ps} ps, Liberty {liberty_ps} ps: {row.error * 1e12:+.3f} ps, {row.relative:+.4%}")
+    assert row.passed is passed
+    assert consistency.within_limit(liberty_ps * 1e-12, ring_ps * 1e-12) is passed
+    assert (row.score <= 1) is passed
+    assert LIMIT == 0.05 and FLOOR == 2e-12
+
+
+def test_unusable_delays_fail():
+    for liberty, ring in ((30e-12, 0.0), (30e-12, -5e-12), (float("nan"), 30e-12), (30e-12, float("inf"))):
+        with pytest.raises(ConsistencyError):
+            consistency.within_limit(liberty, ring)
+
+
+def test_worst_stage_is_found_in_either_order():
+    # 6 ps at 200 ps is 3 %, 0.6 of its bound; 1.5 ps at 20 ps is 7.5 %, 0.75 of its bound
+    large_ps = stage(206e-12, 200e-12, position=2)
+    near_bound = stage(21.5e-12, 20e-12, position=5, edge="fall")
+    small = stage(50.5e-12, 50e-12, position=4)
+    for rows in ([large_ps, near_bound, small], [small, near_bound, large_ps], [near_bound, large_ps]):
+        assert consistency.worst(rows) is near_bound
+        assert "worst stage 5 (sg13g2_inv_2 fall)" in consistency.verdict(rows)
+    for rows in ([large_ps, small], [small, large_ps]):
+        assert consistency.worst(rows) is large_ps
+    with pytest.raises(ConsistencyError):
+        consistency.worst([])
+
+
+def test_verdict_counts_the_misses():
+    rows = [stage(31e-12, 30e-12), stage(34e-12, 30e-12, position=4)]
+    text = consistency.verdict(rows)
+    print(text)
+    assert "worst stage 4" in text and f"MISS, 1 of 2 stage edges {consistency.MISS_WORDS}" in text
+    assert consistency.verdict(rows[:1]).endswith(": pass")
+
+
+# Interpolation
+
+# Corners that all differ and a table that is not bilinear, in ps
+TABLE_SLEWS = (10.0, 20.0, 40.0)
+TABLE_LOADS = (1.0, 2.0, 4.0)
+TABLE = np.array([[10.0, 13.0, 18.0],
+                  [14.0, 19.0, 27.0],
+                  [22.0, 30.0, 45.0]])
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (20.0, 2.0, 19.0),                      # grid point
+    (15.0, 1.5, 14.0),                      # centre of the first cell: (10 + 14 + 13 + 19) / 4
+    (25.0, 1.25, 17.4375),                  # last slew interval, first load interval
+    (30.0, 3.0, 30.25),                     # centre of the last cell: (19 + 30 + 27 + 45) / 4
+    (40.0, 3.0, 37.5),                      # last slew point, between loads: (30 + 45) / 2
+    (50.0, 5.0, 63.25),                     # past both ends: 0.25 * 19 - 0.75 * 30 - 0.75 * 27 + 2.25 * 45
+    (5.0, 3.0, 11.75),                      # below the first slew: 0.75 * 13 - 0.25 * 19 + 0.75 * 18 - 0.25 * 27
+    (15.0, 6.0, 29.0),                      # past the last load: 16 + 2 * 6.5
+])
+def test_lookup_by_hand(slew, load, expected):
+    found = model.lookup(TABLE_SLEWS, TABLE_LOADS, TABLE, slew, load)
+    print(f"slew {slew}, load {load}: {found} (by hand {expected})")
+    assert found == pytest.approx(expected, abs=1e-12)
+    inside = TABLE_SLEWS[0] <= slew <= TABLE_SLEWS[-1] and TABLE_LOADS[0] <= load <= TABLE_LOADS[-1]
+    if inside:
+        assert model.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE, slew, load) == pytest.approx(expected, abs=1e-12)
+
+
+def test_lookup_of_a_point_that_is_not_finite_fails():
+    for slew, load in ((float("nan"), 2.0), (20.0, float("inf"))):
+        with pytest.raises(model.NldmError):
+            model.lookup(TABLE_SLEWS, TABLE_LOADS, TABLE, slew, load)
+
+
+# Liberty reader
+
+def test_committed_libraries_read():
+    for name, path in COMMITTED.items():
+        library = consistency.read_library(path)
+        kit = load_kit(name)
+        print(f"{name}: {sorted(library.cells)}")
+        assert (library.time_scale, library.cap_scale, library.derate) == (1e-9, 1e-12, 1.0)
+        for short in ("inv_2", "nand2_1"):
+            cell = library.cell(kit.cell_name(short))
+            timing = cell.timing("A", {"B": 1} if short == "nand2_1" else {})
+            assert sorted(timing.tables) == ["cell_fall", "cell_rise"]
+            assert timing.sense == "negative_unate"
+            table = timing.tables["cell_rise"]
+            assert table.values.shape == (len(table.slews), len(table.loads))
+            assert 1e-15 < cell.pin("A").load("rise") < 20e-15
+
+
+def test_small_library_reads_in_its_units(tmp_path):
+    library = consistency.read_library(write(tmp_path, library_text()))
+    timing = library.cell("sg13g2_inv_2").timing("A", {})
+    table = timing.tables["cell_rise"]
+    assert table.slews == pytest.approx([s * 1e-12 for s in SLEWS_PS])
+    assert table.loads == pytest.approx([c * 1e-15 for c in LOADS_FF])
+    assert table.values[1, 2] == pytest.approx(linear("sg13g2_inv_2", "cell_rise", 30.0, 16.0) * 1e-12)
+    nand = library.cell("sg13g2_nand2_1")
+    assert nand.pin("A").load("rise") == pytest.approx(1.5e-15)
+    assert nand.pin("A").load("fall") == pytest.approx(2.5e-15)
+    assert nand.pin("B").load("fall") == pytest.approx(2.0e-15)
+
+
+GOOD = library_text()
+
+
+@pytest.mark.parametrize("text, words", [
+    (GOOD[:len(GOOD) // 2], "not closed|ends where"),
+    (GOOD.replace("0.023", "0.0z3", 1), "not a number"),
+    (GOOD.replace("rise_capacitance : 0.002;", "rise_capacitance : two;", 1), "not a number"),
+    (GOOD.replace("/* small", "/* small never closed").replace("tests */", "tests"), "unterminated comment"),
+    (GOOD.replace('time_unit : "1ns";', 'time_unit : "1 fortnight";'), "time_unit"),
+    (GOOD.replace('  time_unit : "1ns";\n', ""), "time_unit"),
+    (GOOD.replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, pounds);"), "capacitive_load_unit"),
+    (GOOD + "}\n", "found '}'"),
+    (GOOD.replace("library (small) {", "library (small)"), "found 'time_unit' where ';' was expected"),
+    (GOOD.replace('related_pin : "A";', 'related_pin : "A"', 1), "where ';' was expected"),
+    (GOOD.replace("index_2", "index_3", 1), "no single index_2"),
+    (GOOD.replace('"0.011, ', '"', 1), "values are not 3 rows of 3"),
+    (GOOD.replace("0.01, 0.03, 0.09", "0.03, 0.01, 0.09", 1), "not strictly increasing"),
+    (GOOD.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0;"), "must be positive"),
+    ("", "expected one library group"),
+])
+def test_garbled_liberty_fails(tmp_path, text, words):
+    assert text != GOOD
+    with pytest.raises(ConsistencyError, match=words):
+        consistency.read_library(write(tmp_path, text))
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(ConsistencyError, match="does not exist"):
+        consistency.read_library(tmp_path / "none.lib")
+
+
+# Comparison with the ring
+
+def test_rows_take_the_load_of_the_driven_pin(kit, deck, tmp_path):
+    library = consistency.read_library(write(tmp_path, library_text()))
+    rows = consistency.compare(kit, library, deck, record(deck))
+    assert [(row.position, row.edge) for row in rows] == [(p, e) for p in range(3) for e in ("rise", "fall")]
+
+    # The enable drives inv_2 A, stage 1 drives inv_2 A and stage 2 drives the enable's A
+    driven = {0: ("sg13g2_inv_2", "A"), 1: ("sg13g2_inv_2", "A"), 2: ("sg13g2_nand2_1", "A")}
+    for row in rows:
+        caps = PIN_CAPS_FF[driven[row.position]]
+        load_ff = caps[f"{row.edge}_capacitance"]
+        slew_ps = SLEWS[row.position][0 if row.edge == "rise" else 1]
+        expected = linear(row.cell, f"cell_{row.edge}", slew_ps, load_ff)
+        print(f"stage {row.position} {row.edge}: load {row.load * 1e15:.3f} fF, Liberty {row.liberty * 1e12:.4f} ps "
+              f"(by hand {expected:.4f} ps)")
+        assert row.load == pytest.approx(load_ff * 1e-15)
+        assert row.slew == pytest.approx(slew_ps * 1e-12)
+        assert row.liberty == pytest.approx(expected * 1e-12)
+        assert row.ring == pytest.approx(DELAYS[row.position][0 if row.edge == "rise" else 1] * 1e-12)
+
+
+def test_library_slew_derate_scales_the_index(kit, deck, tmp_path):
+    library = consistency.read_library(write(tmp_path, library_text(derate=0.5)))
+    rows = consistency.compare(kit, library, deck, record(deck))
+    row = rows[2]
+    assert (row.position, row.edge) == (1, "rise")
+    assert row.slew == pytest.approx(2 * 25e-12)
+    assert row.liberty == pytest.approx(linear("sg13g2_inv_2", "cell_rise", 50.0, 2.0) * 1e-12)
+
+
+def test_pin_without_edge_capacitance_falls_back(kit, deck, tmp_path):
+    text = library_text().replace("      rise_capacitance : 0.002;\n      fall_capacitance : 0.003;\n", "", 1)
+    assert text != library_text()
+    rows = consistency.compare(kit, consistency.read_library(write(tmp_path, text)), deck, record(deck))
+    assert all(row.load == pytest.approx(2.5e-15) for row in rows if row.position in (0, 1))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("        cell_fall (delay_template)", "        other_table (delay_template)"),
+     "no cell_fall table"),
+    (lambda text: text.replace("cell (sg13g2_inv_2)", "cell (sg13g2_inv_4)"), "no cell sg13g2_inv_2"),
+    (lambda text: text.replace('related_pin : "A";', 'related_pin : "C";'), "no timing group for pin A"),
+    (lambda text: text.replace("      capacitance : 0.0025;\n      rise_capacitance : 0.002;\n"
+                               "      fall_capacitance : 0.003;\n", ""), "has no capacitance"),
+    (lambda text: text.replace("pin (A) {\n      direction : input;\n      capacitance : 0.002;",
+                               "pin (D) {\n      direction : input;\n      capacitance : 0.002;"), "has no pin A"),
+    (lambda text: text.replace("timing_sense : negative_unate;", "timing_sense : positive_unate;"),
+     "the Liberty says positive_unate"),
+])
+def test_missing_table_cell_or_pin_fails(kit, deck, tmp_path, change, words):
+    text = change(library_text())
+    assert text != library_text()
+    library = consistency.read_library(write(tmp_path, text))
+    with pytest.raises(ConsistencyError, match=words):
+        consistency.compare(kit, library, deck, record(deck))
+
+
+@pytest.mark.parametrize("drop", [(1, "slew_in_fall"), (0, "rise"), (2, "fall")])
+def test_missing_record_field_fails(kit, deck, tmp_path, drop):
+    library = consistency.read_library(write(tmp_path, library_text()))
+    with pytest.raises(ConsistencyError, match=f"no {drop[1]} values"):
+        consistency.compare(kit, library, deck, record(deck, drop))
+
+
+def test_record_of_another_ring_fails(kit, deck, tmp_path):
+    library = consistency.read_library(write(tmp_path, library_text()))
+    other = record(deck)
+    other["arcs"][1]["to"] = "n9"
+    with pytest.raises(ConsistencyError, match="the deck has 'n1'"):
+        consistency.compare(kit, library, deck, other)
+    short = record(deck)
+    short["arcs"].pop()
+    with pytest.raises(ConsistencyError, match="measured 2 arcs"):
+        consistency.compare(kit, library, deck, short)
+    for period in (None, 0.0, float("nan")):
+        broken = record(deck)
+        broken["period"] = period
+        with pytest.raises(ConsistencyError, match="no valid period"):
+            consistency.compare(kit, library, deck, broken)
+
+
+def test_library_at_other_thresholds_fails(kit, tmp_path):
+    library = consistency.read_library(write(tmp_path, library_text(lower=10)))
+    with pytest.raises(ConsistencyError, match="slew_lower_threshold_pct_rise is 10"):
+        consistency.check_header(kit, library)
+
+
+# ngspice runs
+
+def committed_nominal_key(name):
+    path = ROOT / "results" / name / "direct_inv_7_summary.csv"
+    with open(path, newline="") as handle:
+        handle.readline()
+        rows = [row for row in csv.DictReader(handle) if row["quantity"] == "nominal_period"]
+    assert len(rows) == 1, path
+    return rows[0]["key"]
+
+
+@pytest.mark.parametrize("name", ["sky130", "ihp"])
+def test_nominal_decks_share_the_monte_carlo_cache_keys(name):
+    kit = load_kit(name)
+    assert consistency.RingMeasure is montecarlo.RingMeasure
+    deck = consistency.ring_decks(kit, ["inv"], [7])[0]
+    key = spice_pool.deck_key(deck, kit, montecarlo.RingMeasure(kit))
+    print(f"{name}: {deck.name} {key}")
+    assert key == committed_nominal_key(name)
+
+
+def test_ring_in_ngspice(kit, tmp_path):
+    # A 3-stage ring ends before its third whole period, so the shortest run is of 5 stages
+    lines = []
+    rows = consistency.check(kit, COMMITTED["ihp"], ["inv"], [5], workers=1, root=tmp_path / "run", out=lines.append)
+    print("\n".join(lines))
+    assert [(row.position, row.edge) for row in rows] == [(p, e) for p in range(5) for e in ("rise", "fall")]
+    assert all(5e-12 < row.ring < 100e-12 and 5e-12 < row.liberty < 100e-12 for row in rows)
+    assert lines[0].startswith("consistency: ihp inv 5-stage nominal ring, period ")
+    assert len(lines) == 2 + len(rows) + 1 and lines[-1].startswith("consistency: ihp inv 5-stage ring: worst stage")
+
+    # Add up the arcs of one lap to the period
+    period = float(lines[0].split("period ")[1].split(" ps")[0]) * 1e-12
+    assert sum(row.ring for row in rows) == pytest.approx(period, abs=0.2e-12)
+
+    # Judge named positions only
+    picked = consistency.check(kit, COMMITTED["ihp"], ["inv"], [5], positions=[1, 3], workers=1,
+                               root=tmp_path / "run", out=lines.append)
+    assert picked == [row for row in rows if row.position in (1, 3)]
+    with pytest.raises(ConsistencyError, match="must lie in every ring"):
+        consistency.check(kit, COMMITTED["ihp"], ["inv"], [5], positions=[5], workers=1, root=tmp_path / "run")
+
+
+def test_failed_ngspice_run_fails(kit, deck, tmp_path):
+    broken = dataclasses.replace(deck, text=deck.text.replace("sg13g2_inv_2\n", "sg13g2_nocell\n", 1))
+    assert broken.text != deck.text
+    with pytest.raises(RunError):
+        consistency.run_rings(kit, [broken], workers=1, root=tmp_path / "run")
+
+
+def test_command_reports_a_miss(tmp_path, capsys, monkeypatch):
+    # Tables of 500 ps are far above the simulated IHP stage delays
+    path = write(tmp_path, library_text(constant_ps=500.0))
+    monkeypatch.setattr(consistency, "BUILD", tmp_path)
+    code = consistency.main(["--kit", "ihp", "--lib", str(path), "--stages", "inv", "--lengths", "5",
+                             "--workers", "1", "--no-cache"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 1
+    rows = [line.split() for line in out.splitlines() if line.startswith("  ") and line.split()[0].isdigit()]
+    assert len(rows) == 10 and all(row[-1] == "MISS" for row in rows)
+    assert all(float(row[6]) == pytest.approx(500.0) for row in rows)
+    assert f"10 of 10 stage edges {consistency.MISS_WORDS}" in out
+
+
+def test_command_without_liberty_fails(tmp_path, capsys):
+    code = consistency.main(["--kit", "ihp", "--lib", str(tmp_path / "none.lib"), "--stages", "inv",
+                             "--lengths", "3", "--workers", "1", "--no-cache"])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert "FAILED to run" in err and "does not exist" in err
