@@ -3,6 +3,8 @@
 KITS ?= sky130 ihp
 LIB_CELLS ?= inv_2 nand2_1
 MC_STAGES ?= inv
+CONSISTENCY_STAGES ?= inv nand
+CONSISTENCY_LENGTHS ?= 7 19
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -10,9 +12,9 @@ PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv lib liberty mc mc-check steps bench timed-paths mapping pending check test signoff clean
+.PHONY: all venv lib liberty mc mc-check steps bench timed-paths consistency mapping pending check test signoff clean
 
-all: venv lib mc timed-paths mapping pending
+all: venv lib mc timed-paths consistency mapping pending
 
 # Python environment, remade whenever a pinned version changes
 $(VENV)/.done: pyproject.toml constraints.txt
@@ -59,6 +61,13 @@ timed-paths: venv
 	    --cells $(LIB_CELLS) --lengths 7 19 --mixed || exit 1; \
 	done
 
+# Nominal ring stages against each written library. Every kit is run before the target fails.
+consistency: venv
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m opvar.checks.consistency --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
+	    --stages $(CONSISTENCY_STAGES) --lengths $(CONSISTENCY_LENGTHS) --workers $(WORKERS) || status=1; \
+	done; exit $$status
+
 mapping: venv
 	for kit in $(KITS); do \
 	  $(PY) -m opvar.checks.mapping --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" || exit 1; \
@@ -67,7 +76,7 @@ mapping: venv
 pending: venv
 	$(PY) -m opvar.checks.pending signoff/pending
 
-check: timed-paths mapping mc-check pending
+check: timed-paths consistency mapping mc-check pending
 
 test: venv lib
 	$(PY) -m pytest -q tests

@@ -62,11 +62,12 @@ without regard to case), and when a row names a check that is built or a cell
 whose files are committed, whatever its reason says. The built checks and
 cells are listed once, with their keys, in opvar/checks/registry.py. The
 accuracy gates among them are signoff's arcs and reference checks, the
-project's timed paths and the NLDM midpoints at the specification's bound. A
-gate that runs and misses on a written part fails CI, and a part that misses is
-left out and stands on the list as its presence row. Gates that are not built
-yet (stage consistency, statistical timed paths, the LVF unseen points) stand
-on the list as parts until they are built.
+project's timed paths, the stage consistency of the inv and nand rings and the
+NLDM midpoints at the specification's bound. A gate that runs and misses on a
+written part fails CI, and a part that misses is left out and stands on the
+list as its presence row. Gates that are not built yet (stage consistency of
+the other rings, statistical timed paths, the LVF unseen points) stand on the
+list as parts until they are built.
 
 Some rows are written by the build. ``make lib`` merges the presence and
 refinement rows of the cells it characterised (see NLDM characterisation), and
@@ -250,6 +251,12 @@ file or report line counts as a failure).
        the same chain, each input edge. The worst stage error is printed beside
        each path and has no limit of its own.
      - 10%
+   * - Stage consistency
+     - nominal in-ring delay of every stage of the 7- and 19-stage inv and
+       nand rings (the nand2_1 enable at position 0 included), each output
+       edge, against ``cell_rise`` or ``cell_fall`` of the ring input pin in
+       the written library (see Stage consistency)
+     - 5% or 2 ps
    * - Pin capacitance
      - written ``rise_capacitance`` and ``fall_capacitance`` of inv_2 A against
        the pin-capacitance deck run again, and that run against ngspice's own
@@ -298,6 +305,54 @@ the same run.
    * - Mapping
      - 67 cells, 0 of 512 vectors differ
      - 67 cells, 0 of 512 vectors differ
+
+Stage consistency
+-----------------
+
+The stage-consistency check (``make consistency``) runs the nominal 7- and
+19-stage rings of the inv and nand stages, with no seed, and takes the mean of each arc's
+rise and fall delay over the two measured laps. Each delay is compared with the
+written library at the operating point that the stage saw in the ring. The
+table is the ``cell_rise`` or ``cell_fall`` group of the ring input pin (A, with
+B high on nand2_1). Its first index is the measured 20 to 80% time of the input
+edge over the library's ``slew_derate_from_library``, and its second index is
+the ``rise_capacitance`` or ``fall_capacitance`` of the pin that the stage
+drives, for a rising or a falling output. Inside the grid the table is
+interpolated bilinearly, and outside it the edge interval of each axis is
+extended linearly. A stage passes when it is within 5% or within 2 ps, and the
+worst stage of a ring is the one nearest to failing, its error over the looser
+of the two bounds. The check reads the library with its own reader, so a
+missing cell, pin, table or number fails it. The ring decks are the ones of the
+Monte Carlo step and share its cache entries.
+
+A clean build gave these worst stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - sky130
+     - ihp
+   * - inv, 7 stages
+     - stage 1 (inv_2) rise, -3.04 ps, -7.03%, miss
+     - stage 0 (nand2_1) fall, +5.58 ps, +12.10%, miss
+   * - inv, 19 stages
+     - stage 1 (inv_2) rise, -3.05 ps, -7.05%, miss
+     - stage 0 (nand2_1) fall, +5.56 ps, +12.07%, miss
+   * - nand, 7 stages
+     - stage 2 rise, -1.85 ps, -4.63%
+     - stage 5 fall, +1.75 ps, +4.09%
+   * - nand, 19 stages
+     - stage 11 rise, -1.86 ps, -4.64%
+     - stage 15 fall, +1.74 ps, +4.08%
+
+Only the two stages next to the enable of the inv rings miss, so ``make check``
+fails on a clean build. The library itself agrees with straight-ramp arc decks
+at these operating points within 0.2 ps (sky130 inv_2 at 33.9 ps and 4.11 fF,
+IHP nand2_1 at 12.0 ps and 6.72 fF). The misses come from the ring, where the
+nand2_1 enable drives an inv_2 and is driven by one. The IHP enable switches as
+if its load were about 5.4 fF, against the 6.72 fF of charge over the full
+swing that the library gives for inv_2 A.
 
 Steps
 -----

@@ -133,6 +133,11 @@ def test_keys_differing_in_item_pass(tmp_path, capsys):
     "opvar:sta:sky130/timed_paths_7",
     "opvar:ring:kit_median",
     "opvar:nldm:sky130/nand2_1_midpoints",
+    "opvar:consistency:sky130/inv",
+    "OPVAR:Consistency:ihp/NAND",
+    "opvar:consistency:ihp/inv_2",
+    "opvar:consistency:*",
+    "opvar:consistency",
 ])
 def test_gate_row_fails(tmp_path, capsys, key):
     print(f"gate {key}")
@@ -176,7 +181,8 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "opvar:ring:sky130/inv/direct_19",
     "opvar:mc:sky130/nand",
     "opvar:refine:ihp/inv_2",
-    "opvar:consistency:sky130/inv",
+    "opvar:consistency:sky130/nor",
+    "opvar:consistency:ihp/buf",
     "opvar:statistical_paths:sky130",
     "opvar:lvf_unseen:midpoint",
 ])
@@ -185,14 +191,15 @@ def test_near_gate_row_passes(tmp_path, capsys, key):
     assert code == 0, err
 
 
-def test_consistency_row_fails_once_the_check_is_built():
-    row = "opvar:consistency:sky130/inv  not built yet\n"
-    assert pending.parse(row)[1] == []
-    entries = registry.BUILT + (registry.Entry("opvar:consistency", "stage consistency", gate=True),)
-    rows, problems = pending.parse(row, entries)
-    print(problems)
-    assert len(rows) == 1 and len(problems) == 1
-    assert "accuracy gate (opvar:consistency: stage consistency)" in problems[0]
+def test_consistency_rows_of_built_stages_fail_and_the_others_pass():
+    for stage, built in (("inv", True), ("nand", True), ("nor", False), ("xor", False), ("mux", False),
+                         ("buf", False)):
+        for kit in registry.KITS:
+            _, problems = pending.parse(f"opvar:consistency:{kit}/{stage}  not built yet\n")
+            print(kit, stage, problems)
+            assert len(problems) == (1 if built else 0)
+            if built:
+                assert "accuracy gate (opvar:consistency:" in problems[0]
 
 
 def test_reason_text_does_not_matter():

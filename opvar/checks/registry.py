@@ -8,6 +8,7 @@ from pathlib import Path
 CONFIG = Path(__file__).resolve().parents[2] / "config"
 KITS = ("sky130", "ihp")
 COMMITTED_CELLS = ("inv_2", "nand2_1")
+CONSISTENCY_STAGES = ("inv", "nand")
 
 
 @dataclass(frozen=True)
@@ -27,6 +28,11 @@ def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
                  for kit in KITS for cell in COMMITTED_CELLS)
 
 
+def _per_stage(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
+    return tuple(Entry(key.format(kit=kit, stage=stage), what.format(kit=kit, stage=stage), gate)
+                 for kit in KITS for stage in CONSISTENCY_STAGES)
+
+
 # A key of two parts covers every item of its check, and * stands for any text.
 # Rows of the unmet list may not name anything here.
 BUILT = (
@@ -43,6 +49,11 @@ BUILT = (
     *_per_kit("opvar:ring:{kit}/inv/nominal_7", "nominal period of the 7-stage inv_2 ring on {kit}"),
     Entry("opvar:timed_paths", "OpenSTA arrival through open chains against ngspice", gate=True,
           words=("timed_paths",)),
+
+    # Stage consistency is built for the inv and nand rings only, so it has no two-part key and no
+    # words. Either would also name the rows of the other stages, which wait on their cells.
+    *_per_stage("opvar:consistency:{kit}/{stage}*",
+                "nominal in-ring delay of every {stage} ring stage on {kit} against the Liberty", gate=True),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
     Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
     Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
