@@ -310,18 +310,18 @@ Stage consistency
 -----------------
 
 The stage-consistency check (``make consistency``) runs the nominal 7- and
-19-stage rings of the inv and nand stages, with no seed, and takes the mean of each arc's
-rise and fall delay over the two measured laps. Each delay is compared with the
-written library at the operating point that the stage saw in the ring. The
-table is the ``cell_rise`` or ``cell_fall`` group of the ring input pin (A, with
-B high on nand2_1). Its first index is the measured 20 to 80% time of the input
-edge over the library's ``slew_derate_from_library``, and its second index is
-the ``rise_capacitance`` or ``fall_capacitance`` of the pin that the stage
-drives, for a rising or a falling output. Inside the grid the table is
-interpolated bilinearly, and outside it the edge interval of each axis is
-extended linearly. A stage passes when it is within 5% or within 2 ps, and the
-worst stage of a ring is the one nearest to failing, its error over the looser
-of the two bounds. The check reads the library with its own reader, so a
+19-stage rings of the inv and nand stages, with no seed, and takes the mean of
+each arc's rise and fall delay over the two measured laps. Each delay is
+compared with the written library at the operating point that the stage saw in
+the ring. The table is the ``cell_rise`` or ``cell_fall`` group of the ring
+input pin (A, with B high on nand2_1). Its first index is the measured 20 to
+80% time of the input edge over the library's ``slew_derate_from_library``, and
+its second index is the ``rise_capacitance`` or ``fall_capacitance`` of the pin
+that the stage drives, for a rising or a falling output. Inside the grid the
+table is interpolated bilinearly, and outside it the edge interval of each axis
+is extended linearly. A stage passes when it is within 5% or within 2 ps, and
+the worst stage of a ring is the one nearest to failing, its error over the
+looser of the two bounds. The check reads the library with its own reader, so a
 missing cell, pin, table or number fails it. The ring decks are the ones of the
 Monte Carlo step and share its cache entries.
 
@@ -353,6 +353,30 @@ IHP nand2_1 at 12.0 ps and 6.72 fF). The misses come from the ring, where the
 nand2_1 enable drives an inv_2 and is driven by one. The IHP enable switches as
 if its load were about 5.4 fF, against the 6.72 fF of charge over the full
 swing that the library gives for inv_2 A.
+
+The planted fault tests/faults/nmos_length_doubled.patch places stage 3 of
+every inv and nand ring as a copy of its cell with twice the NMOS length
+(sky130 0.30 um, IHP 260 nm). The ``[[fault]]`` entries of both sign-off
+configurations judge only stages 2 to 4 of the 7-stage inv ring
+(``--positions 2 3 4``), because stages 0 and 1 miss on a clean build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault command
+     - sky130
+     - ihp
+   * - Clean copy, worst of stages 2 to 4
+     - stage 2 rise, +0.88 ps, +2.68%, pass
+     - stage 2 rise, +1.39 ps, +5.77%, pass
+   * - Patched copy, worst of stages 2 to 4
+     - stage 3 fall, -7.44 ps, -24.2%, miss
+     - stage 2 fall, -2.31 ps, -8.03%, miss
+
+On IHP the longer NMOS adds only 2.5 ps to the fall of stage 3, which stays
+within 2 ps of the library at its slower input edge. The miss is found at
+stage 2, whose load has grown while the library still gives the kit's pin
+capacitance of inv_2 A.
 
 Steps
 -----

@@ -2,6 +2,7 @@
 
 import csv
 import dataclasses
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -426,3 +427,20 @@ def test_command_without_liberty_fails(tmp_path, capsys):
     err = capsys.readouterr().err
     assert code == 2
     assert "FAILED to run" in err and "does not exist" in err
+
+
+# Planted fault
+
+def test_fault_patch_touches_the_ring_template_only(tmp_path):
+    patch = ROOT / "tests" / "faults" / "nmos_length_doubled.patch"
+    text = patch.read_text()
+    assert "deliberate test bug" in text.splitlines()[0]
+    assert [line.split()[1] for line in text.splitlines() if line.startswith(("--- ", "+++ "))] == \
+        ["a/opvar/spice/templates/ring.sp.j2", "b/opvar/spice/templates/ring.sp.j2"]
+    template = tmp_path / "opvar" / "spice" / "templates"
+    template.mkdir(parents=True)
+    (template / "ring.sp.j2").write_text((ROOT / "opvar" / "spice" / "templates" / "ring.sp.j2").read_text())
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
+                            text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0 and "FAILED" not in result.stdout

@@ -161,6 +161,7 @@ def test_gate_row_fails(tmp_path, capsys, key):
     "opvar:pin_capacitance:nand2_1",
     "opvar:steps",
     "opvar:bench:ihp",
+    "opvar:faults:nmos_length_doubled",
 ])
 def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     print(f"built part {key}")
@@ -183,6 +184,7 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "opvar:refine:ihp/inv_2",
     "opvar:consistency:sky130/nor",
     "opvar:consistency:ihp/buf",
+    "opvar:faults:eq1_bare_sum",
     "opvar:statistical_paths:sky130",
     "opvar:lvf_unseen:midpoint",
 ])

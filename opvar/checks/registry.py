@@ -54,6 +54,8 @@ BUILT = (
     # words. Either would also name the rows of the other stages, which wait on their cells.
     *_per_stage("opvar:consistency:{kit}/{stage}*",
                 "nominal in-ring delay of every {stage} ring stage on {kit} against the Liberty", gate=True),
+    Entry("opvar:faults:nmos_length_doubled", "planted fault of one ring stage with twice the NMOS length, "
+          "caught by stage consistency on both kits"),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
     Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
     Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
