@@ -354,11 +354,14 @@ nand2_1 enable drives an inv_2 and is driven by one. The IHP enable switches as
 if its load were about 5.4 fF, against the 6.72 fF of charge over the full
 swing that the library gives for inv_2 A.
 
-The planted fault tests/faults/nmos_length_doubled.patch places stage 3 of
-every inv and nand ring as a copy of its cell with twice the NMOS length
-(sky130 0.30 um, IHP 260 nm). The ``[[fault]]`` entries of both sign-off
-configurations judge only stages 2 to 4 of the 7-stage inv ring
-(``--positions 2 3 4``), because stages 0 and 1 miss on a clean build.
+The planted fault tests/faults/nmos_length_doubled.patch renders stage 3 of
+every ring as a copy of its cell, read from the kit netlist when the deck is
+rendered, in which every NMOS device has twice the drawn length (sky130 0.30 um,
+IHP 260 nm). ngspice's ``alter`` cannot stand in for the copy on sky130, because
+it keeps the 0.15 um model bin and the run ends with a model error. The
+``[[fault]]`` entries of both sign-off configurations judge only stages 2 to 4
+of the 7-stage inv ring (``--positions 2 3 4``), because stages 0 and 1 miss on
+a clean build.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,10 @@
 
 import csv
 import dataclasses
+import os
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -431,16 +434,33 @@ def test_command_without_liberty_fails(tmp_path, capsys):
 
 # Planted fault
 
-def test_fault_patch_touches_the_ring_template_only(tmp_path):
+def test_fault_patch_doubles_the_nmos_length_of_stage_3(tmp_path):
     patch = ROOT / "tests" / "faults" / "nmos_length_doubled.patch"
     text = patch.read_text()
-    assert "deliberate test bug" in text.splitlines()[0]
-    assert [line.split()[1] for line in text.splitlines() if line.startswith(("--- ", "+++ "))] == \
-        ["a/opvar/spice/templates/ring.sp.j2", "b/opvar/spice/templates/ring.sp.j2"]
-    template = tmp_path / "opvar" / "spice" / "templates"
-    template.mkdir(parents=True)
-    (template / "ring.sp.j2").write_text((ROOT / "opvar" / "spice" / "templates" / "ring.sp.j2").read_text())
-    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
-                            text=True)
+    assert "deliberate test bug" in text.splitlines()[0].lower()
+    touched = sorted({line.split()[1][2:] for line in text.splitlines() if line.startswith(("--- ", "+++ "))})
+    assert touched == ["opvar/spice/render.py", "opvar/spice/templates/ring.sp.j2"]
+
+    # Apply it to a copy of the package and render one ring of each kit
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "opvar", copy / "opvar", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "config", copy / "config")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     print(result.stdout + result.stderr)
-    assert result.returncode == 0 and "FAILED" not in result.stdout
+    assert result.returncode == 0
+    script = (
+        "from opvar import kits\n"
+        "from opvar.spice import render\n"
+        "for name in ('sky130', 'ihp'):\n"
+        "    deck = render.ring_deck(kits.load_kit(name), 'inv', 7, 'nominal')\n"
+        "    print('\\n'.join(line for line in deck.text.splitlines() if 'long_nmos' in line or ' l=' in line))\n")
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(copy)})
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert "xs3 n2 0 0 vdd vdd n3 sky130_fd_sc_hd__inv_2_long_nmos" in lines
+    assert "xs3 n3 n2 vdd 0 sg13g2_inv_2_long_nmos" in lines
+    assert sum("nfet_01v8 w=650000u l=300000u" in line for line in lines) == 2
+    assert sum("sg13_lv_nmos w=1.48u l=260n " in line for line in lines) == 1
+    assert not any("pfet" in line and "l=300000u" in line for line in lines)
