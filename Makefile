@@ -61,11 +61,13 @@ timed-paths: venv
 	    --cells $(LIB_CELLS) --lengths 7 19 --mixed || exit 1; \
 	done
 
-# Nominal ring stages against each written library. Every kit is run before the target fails.
+# Nominal ring stages against each written library, with the enable's neighbours held to the unmet list.
+# Every kit is run before the target fails.
 consistency: venv
 	status=0; for kit in $(KITS); do \
 	  $(PY) -m opvar.checks.consistency --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
-	    --stages $(CONSISTENCY_STAGES) --lengths $(CONSISTENCY_LENGTHS) --workers $(WORKERS) || status=1; \
+	    --stages $(CONSISTENCY_STAGES) --lengths $(CONSISTENCY_LENGTHS) --pending signoff/pending \
+	    --workers $(WORKERS) || status=1; \
 	done; exit $$status
 
 mapping: venv

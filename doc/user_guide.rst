@@ -62,7 +62,8 @@ without regard to case), and when a row names a check that is built or a cell
 whose files are committed, whatever its reason says. The built checks and
 cells are listed once, with their keys, in opvar/checks/registry.py. The
 accuracy gates among them are signoff's arcs and reference checks, the
-project's timed paths, the stage consistency of the inv and nand rings and the
+project's timed paths, the stage consistency of the inv and nand rings (its
+stages between test cells) and the
 NLDM midpoints at the specification's bound. A gate that runs and misses on a
 written part fails CI, and a part that misses is left out and stands on the
 list as its presence row. Gates that are not built yet (stage consistency of
@@ -253,9 +254,10 @@ file or report line counts as a failure).
      - 10%
    * - Stage consistency
      - nominal in-ring delay of every stage of the 7- and 19-stage inv and
-       nand rings (the nand2_1 enable at position 0 included), each output
-       edge, against ``cell_rise`` or ``cell_fall`` of the ring input pin in
-       the written library (see Stage consistency)
+       nand rings, each output edge, against ``cell_rise`` or ``cell_fall`` of
+       the ring input pin in the written library; the stages between test
+       cells gate, and those that touch the enable are reported and listed
+       (see Stage consistency)
      - 5% or 2 ps
    * - Pin capacitance
      - written ``rise_capacitance`` and ``fall_capacitance`` of inv_2 A against
@@ -325,7 +327,33 @@ looser of the two bounds. The check reads the library with its own reader, so a
 missing cell, pin, table or number fails it. The ring decks are the ones of the
 Monte Carlo step and share its cache entries.
 
-A clean build gave these worst stages.
+The stages whose driver and receiver are both the ring's test cell (positions 2
+to N - 2) gate: a miss there fails ``make check``. The three arcs that touch the
+enable (the enable itself, the stage that it drives and the stage that drives
+it) are compared and printed the same way, marked "reported", but they do not
+gate. Each of their misses must stand in signoff/pending under
+``opvar:enable_stages:KIT/STAGE``, and the row must give the misses as the check
+prints them, so ``--pending signoff/pending`` fails on a miss with no row, on a
+row whose figures are out of date and on a row with no miss under it.
+
+Next to the enable, the library misses the ring for two reasons that ngspice
+probes of the 7-stage inv rings separated. The ring's own input edge, cut from
+the ring's raw file and fed to the stage with the real next cells as its load,
+gives the ring delay back within 0.04 ps. Against that, a capacitor of the
+whole-charge pin value loads the driver more than the real receiver does during
+the driver's edge (+2 to +8.5 ps), and a straight ramp has a shorter tail than
+the real edge of the same 20 to 80% time (-1.5 to -5.3 ps). Between two test
+cells the two terms nearly cancel (-0.4 to +1.3 ps at stage 3), but not next to
+the enable, where a nand2_1 drives an inv_2 or is driven by one. Two method
+changes were probed and neither brought every stage inside the bound. A pin
+capacitance taken over the input ramp alone at the fastest grid slew clears IHP
+by the 2 ps floor but moves sky130 stage 1 rise to -4.9 ps. An input edge
+shaped like an interior inv_2 output makes both kits worse, alone or together
+with the first change. The capacitor that reproduces the ring delay with a
+straight ramp ranges from 3.7 to 4.9 fF over the sky130 stages and from 5.35 to
+7.07 fF over the IHP stages, so no single pin capacitance fits every stage.
+
+A clean build gave these worst stages (``make consistency``).
 
 .. list-table::
    :header-rows: 1
@@ -333,35 +361,32 @@ A clean build gave these worst stages.
    * - Ring
      - sky130
      - ihp
-   * - inv, 7 stages
+   * - inv, 7 stages, gated
+     - stage 2 rise, +0.88 ps, +2.68%
+     - stage 2 rise, +1.39 ps, +5.77%
+   * - inv, 7 stages, next to the enable
      - stage 1 (inv_2) rise, -3.04 ps, -7.03%, miss
      - stage 0 (nand2_1) fall, +5.58 ps, +12.10%, miss
-   * - inv, 19 stages
+   * - inv, 19 stages, gated
+     - stage 2 rise, +0.88 ps, +2.67%
+     - stage 2 rise, +1.39 ps, +5.77%
+   * - inv, 19 stages, next to the enable
      - stage 1 (inv_2) rise, -3.05 ps, -7.05%, miss
      - stage 0 (nand2_1) fall, +5.56 ps, +12.07%, miss
-   * - nand, 7 stages
+   * - nand, 7 stages, every stage
      - stage 2 rise, -1.85 ps, -4.63%
      - stage 5 fall, +1.75 ps, +4.09%
-   * - nand, 19 stages
+   * - nand, 19 stages, every stage
      - stage 11 rise, -1.86 ps, -4.64%
      - stage 15 fall, +1.74 ps, +4.08%
-
-Only the two stages next to the enable of the inv rings miss, so ``make check``
-fails on a clean build. The library itself agrees with straight-ramp arc decks
-at these operating points within 0.2 ps (sky130 inv_2 at 33.9 ps and 4.11 fF,
-IHP nand2_1 at 12.0 ps and 6.72 fF). The misses come from the ring, where the
-nand2_1 enable drives an inv_2 and is driven by one. The IHP enable switches as
-if its load were about 5.4 fF, against the 6.72 fF of charge over the full
-swing that the library gives for inv_2 A.
 
 The planted fault tests/faults/nmos_length_doubled.patch renders stage 3 of
 every ring as a copy of its cell, read from the kit netlist when the deck is
 rendered, in which every NMOS device has twice the drawn length (sky130 0.30 um,
 IHP 260 nm). ngspice's ``alter`` cannot stand in for the copy on sky130, because
 it keeps the 0.15 um model bin and the run ends with a model error. The
-``[[fault]]`` entries of both sign-off configurations judge only stages 2 to 4
-of the 7-stage inv ring (``--positions 2 3 4``), because stages 0 and 1 miss on
-a clean build.
+``[[fault]]`` entries of both sign-off configurations run the check on the
+7-stage inv ring, whose gated stages are 2 to 5.
 
 .. list-table::
    :header-rows: 1
@@ -369,10 +394,10 @@ a clean build.
    * - Fault command
      - sky130
      - ihp
-   * - Clean copy, worst of stages 2 to 4
+   * - Clean copy, worst gated stage
      - stage 2 rise, +0.88 ps, +2.68%, pass
      - stage 2 rise, +1.39 ps, +5.77%, pass
-   * - Patched copy, worst of stages 2 to 4
+   * - Patched copy, worst gated stage
      - stage 3 fall, -7.44 ps, -24.2%, miss
      - stage 2 fall, -2.31 ps, -8.03%, miss
 

@@ -123,8 +123,8 @@ def record(deck, drop=None):
     return {"period": period, "periods": [period, period], "arcs": arcs}
 
 
-def stage(liberty, ring, position=3, edge="rise"):
-    return StageRow("ihp", "inv", 7, position, "sg13g2_inv_2", edge, 20e-12, 6e-15, ring, liberty)
+def stage(liberty, ring, position=3, edge="rise", gated=True, length=7, kit="ihp", name="inv"):
+    return StageRow(kit, name, length, position, "sg13g2_inv_2", edge, 20e-12, 6e-15, ring, liberty, gated=gated)
 
 
 # Limit
@@ -159,7 +159,7 @@ def test_worst_stage_is_found_in_either_order():
     small = stage(50.5e-12, 50e-12, position=4)
     for rows in ([large_ps, near_bound, small], [small, near_bound, large_ps], [near_bound, large_ps]):
         assert consistency.worst(rows) is near_bound
-        assert "worst stage 5 (sg13g2_inv_2 fall)" in consistency.verdict(rows)
+        assert "worst gated stage 5 (sg13g2_inv_2 fall)" in consistency.verdict(rows)
     for rows in ([large_ps, small], [small, large_ps]):
         assert consistency.worst(rows) is large_ps
     with pytest.raises(ConsistencyError):
@@ -170,8 +170,61 @@ def test_verdict_counts_the_misses():
     rows = [stage(31e-12, 30e-12), stage(34e-12, 30e-12, position=4)]
     text = consistency.verdict(rows)
     print(text)
-    assert "worst stage 4" in text and f"MISS, 1 of 2 stage edges {consistency.MISS_WORDS}" in text
+    assert "worst gated stage 4" in text and f"MISS, 1 of 2 stage edges {consistency.MISS_WORDS}" in text
     assert consistency.verdict(rows[:1]).endswith(": pass")
+
+
+def test_stages_next_to_the_enable_do_not_gate():
+    rows = [stage(31e-12, 30e-12), stage(40e-12, 30e-12, position=0, gated=False),
+            stage(24e-12, 30e-12, position=1, gated=False)]
+    text = consistency.verdict(rows)
+    print(text)
+    assert text.endswith(": pass") and "worst gated stage 3" in text
+    report = consistency.enable_verdict(rows)
+    print(report)
+    assert "worst stage 0" in report and "2 of 2 edges outside 5% or 2 ps" in report
+
+    # A gated miss still fails when the enable's neighbours pass
+    rows = [stage(34e-12, 30e-12), stage(30.5e-12, 30e-12, position=0, gated=False)]
+    assert "MISS, 1 of 1" in consistency.verdict(rows)
+    assert "0 of 1 edges" in consistency.enable_verdict(rows)
+
+
+@pytest.mark.parametrize("count, touching", [(7, {0, 1, 6}), (13, {0, 1, 12}), (25, {0, 1, 24})])
+def test_arcs_that_touch_the_enable(count, touching):
+    # 13 arcs is a 7-stage ring of two-cell stages, whose middle arcs are all between test cells
+    layout = [{}] * count
+    assert {index for index in range(count) if consistency.touches_enable(index, layout)} == touching
+
+
+def test_enable_figures_in_ring_order():
+    rows = [stage(25e-12, 20e-12, position=1, length=19, gated=False),
+            stage(25e-12, 20e-12, position=0, edge="fall", gated=False),
+            stage(25e-12, 20e-12, position=0, gated=False),
+            stage(20.5e-12, 20e-12, position=6, gated=False),
+            stage(30e-12, 20e-12, position=3)]
+    assert consistency.enable_figures(rows) == (
+        "N=7 stage 0 rise +5.00 ps (+25.0%), N=7 stage 0 fall +5.00 ps (+25.0%), "
+        "N=19 stage 1 rise +5.00 ps (+25.0%)")
+    assert consistency.enable_figures(rows[3:]) == ""
+
+
+def test_enable_rows_of_the_unmet_list():
+    key = "opvar:enable_stages:ihp/inv"
+    rows = [stage(25e-12, 20e-12, position=0, gated=False), stage(20e-12, 20e-12, position=1, gated=False),
+            stage(20e-12, 20e-12, name="nand", position=0, gated=False)]
+    figures = "N=7 stage 0 rise +5.00 ps (+25.0%)"
+    assert consistency.enable_row_problems(rows, {key: f"unmet; {figures}; reason"}) == []
+
+    # A miss without its row, or with other figures, and a row without a miss all fail
+    missing = consistency.enable_row_problems(rows, {})
+    stale = consistency.enable_row_problems(rows, {key: "unmet; N=7 stage 0 rise +4.00 ps (+20.0%)"})
+    extra = consistency.enable_row_problems(rows, {key: f"unmet; {figures}",
+                                                   "opvar:enable_stages:ihp/nand": "unmet; none"})
+    print(missing, stale, extra, sep="\n")
+    assert len(missing) == 1 and "has no row" in missing[0]
+    assert len(stale) == 1 and figures in stale[0]
+    assert len(extra) == 1 and extra[0].startswith("opvar:enable_stages:ihp/nand") and "no stage" in extra[0]
 
 
 # Interpolation
@@ -388,18 +441,17 @@ def test_ring_in_ngspice(kit, tmp_path):
     assert [(row.position, row.edge) for row in rows] == [(p, e) for p in range(5) for e in ("rise", "fall")]
     assert all(5e-12 < row.ring < 100e-12 and 5e-12 < row.liberty < 100e-12 for row in rows)
     assert lines[0].startswith("consistency: ihp inv 5-stage nominal ring, period ")
-    assert len(lines) == 2 + len(rows) + 1 and lines[-1].startswith("consistency: ihp inv 5-stage ring: worst stage")
+    assert len(lines) == 2 + len(rows) + 2 and lines[-2].startswith("consistency: ihp inv 5-stage ring: worst gated")
 
     # Add up the arcs of one lap to the period
     period = float(lines[0].split("period ")[1].split(" ps")[0]) * 1e-12
     assert sum(row.ring for row in rows) == pytest.approx(period, abs=0.2e-12)
 
-    # Judge named positions only
-    picked = consistency.check(kit, COMMITTED["ihp"], ["inv"], [5], positions=[1, 3], workers=1,
-                               root=tmp_path / "run", out=lines.append)
-    assert picked == [row for row in rows if row.position in (1, 3)]
-    with pytest.raises(ConsistencyError, match="must lie in every ring"):
-        consistency.check(kit, COMMITTED["ihp"], ["inv"], [5], positions=[5], workers=1, root=tmp_path / "run")
+    # Flag the enable, the stage it drives and the stage that drives it
+    assert [row.position for row in rows if not row.gated] == [0, 0, 1, 1, 4, 4]
+    assert "stages next to the enable, reported" in lines[-1]
+    with pytest.raises(ConsistencyError, match="no stage between"):
+        consistency.check(kit, COMMITTED["ihp"], ["inv"], [3], workers=1, root=tmp_path / "run")
 
 
 def test_failed_ngspice_run_fails(kit, deck, tmp_path):
@@ -419,9 +471,38 @@ def test_command_reports_a_miss(tmp_path, capsys, monkeypatch):
     print(out)
     assert code == 1
     rows = [line.split() for line in out.splitlines() if line.startswith("  ") and line.split()[0].isdigit()]
-    assert len(rows) == 10 and all(row[-1] == "MISS" for row in rows)
+    assert len(rows) == 10 and all(row[9] == "MISS" for row in rows)
     assert all(float(row[6]) == pytest.approx(500.0) for row in rows)
-    assert f"10 of 10 stage edges {consistency.MISS_WORDS}" in out
+    assert f"4 of 4 gated stage edges {consistency.MISS_WORDS}" in out
+
+
+def test_command_holds_the_enable_rows_to_the_unmet_list(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(consistency, "BUILD", tmp_path)
+    header = (ROOT / "signoff" / "pending").read_text().splitlines()[0]
+    listed = tmp_path / "pending"
+    listed.write_text(header + "\n")
+    arguments = ["--kit", "ihp", "--lib", str(COMMITTED["ihp"]), "--stages", "inv", "--lengths", "5",
+                 "--workers", "1", "--pending", str(listed)]
+
+    # Run without a row, then with the row that the check asks for
+    code = consistency.main(arguments)
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert "all 4 gated stage edges within" in captured.out
+    reported = [line for line in captured.out.splitlines() if "reported, not gated: " in line]
+    assert len(reported) == 1, "the IHP enable misses in every ring measured so far"
+    assert code == 1 and "has no row" in captured.err
+    figures = reported[0].split("reported, not gated: ")[1]
+    listed.write_text(f"{header}\nopvar:enable_stages:ihp/inv  unmet; {figures}; test row\n")
+    code = consistency.main(arguments)
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert code == 0 and captured.err == ""
+
+    # Fail on a list that cannot be read
+    listed.write_text(header + "\nopvar:enable_stages\n")
+    assert consistency.main(arguments) == 2
+    assert "FAILED to run" in capsys.readouterr().err
 
 
 def test_command_without_liberty_fails(tmp_path, capsys):

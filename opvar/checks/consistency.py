@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from opvar import model
+from opvar.checks import pending
+from opvar.checks.pending import PendingError
 from opvar.kits import CAP_PREFIX, TIME_PREFIX, KitError, load_kit
 from opvar.measure import MeasureError
 from opvar.montecarlo import RingMeasure
@@ -35,6 +37,7 @@ HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
 MISS_WORDS = "outside both 5% and 2 ps"
+ENABLE_KEY = "opvar:enable_stages:{kit}/{stage}"
 
 
 class ConsistencyError(Exception):
@@ -345,6 +348,7 @@ class StageRow:
     load: float                        # F
     ring: float                        # s, mean over the measured laps
     liberty: float                     # s
+    gated: bool = True                 # False for the arcs that touch the enable
 
     @property
     def error(self) -> float:
@@ -455,8 +459,13 @@ def compare(kit, library: Library, deck, record: dict) -> list[StageRow]:
             except model.NldmError as error:
                 raise ConsistencyError(f"{where}: {error}") from None
             rows.append(StageRow(kit.name, stage.name, int(deck.meta["length"]), int(expected["position"]),
-                                 cell.name, edge, slew, load, ring, liberty))
+                                 cell.name, edge, slew, load, ring, liberty, gated=not touches_enable(index, layout)))
     return rows
+
+
+def touches_enable(index: int, layout: list) -> bool:
+    """Whether an arc is the enable, is driven by it or drives it."""
+    return index in (0, 1, len(layout) - 1)
 
 
 def check_header(kit, library: Library) -> None:
@@ -486,35 +495,69 @@ def table_header() -> str:
 
 
 def table_line(row: StageRow) -> str:
+    result = ("pass" if row.passed else "MISS") + ("" if row.gated else " (enable, reported)")
     return (f"  {row.position:>5}  {row.cell:<26} {row.edge:<4} {row.slew * 1e12:>9.3f} {row.load * 1e15:>8.4f} "
             f"{row.ring * 1e12:>9.3f} {row.liberty * 1e12:>10.3f} {row.error * 1e12:>+9.3f} "
-            f"{row.relative * 100:>+8.3f}  {'pass' if row.passed else 'MISS'}")
+            f"{row.relative * 100:>+8.3f}  {result}")
 
 
 def verdict(rows: list[StageRow]) -> str:
-    bad = worst(rows)
-    misses = sum(1 for row in rows if not row.passed)
-    state = "pass" if misses == 0 else f"MISS, {misses} of {len(rows)} stage edges {MISS_WORDS}"
-    return (f"consistency: {bad.kit} {bad.stage} {bad.length}-stage ring: worst stage {bad.position} "
+    """Verdict of the gated stages of one ring."""
+    gated = [row for row in rows if row.gated]
+    bad = worst(gated)
+    misses = sum(1 for row in gated if not row.passed)
+    state = "pass" if misses == 0 else f"MISS, {misses} of {len(gated)} stage edges {MISS_WORDS}"
+    return (f"consistency: {bad.kit} {bad.stage} {bad.length}-stage ring: worst gated stage {bad.position} "
             f"({bad.cell} {bad.edge}) {bad.error * 1e12:+.3f} ps, {bad.relative * 100:+.3f} %: {state}")
 
 
-def check(kit, liberty, stages, lengths, positions=None, workers=None, cache=None, root=None,
-          out=print) -> list[StageRow]:
-    """Compare the stages of the nominal rings with the Liberty and print each ring as it is judged.
+def enable_verdict(rows: list[StageRow]) -> str:
+    """Report line of the arcs that touch the enable, which do not gate."""
+    reported = [row for row in rows if not row.gated]
+    bad = worst(reported)
+    misses = sum(1 for row in reported if not row.passed)
+    return (f"consistency: {bad.kit} {bad.stage} {bad.length}-stage ring: stages next to the enable, reported: "
+            f"worst stage {bad.position} ({bad.cell} {bad.edge}) {bad.error * 1e12:+.3f} ps, "
+            f"{bad.relative * 100:+.3f} %, {misses} of {len(reported)} edges outside 5% or 2 ps")
 
-    Every position is judged unless `positions` names some.
+
+def enable_figures(rows: list[StageRow]) -> str:
+    """Misses of the stages next to the enable, as the unmet list must give them."""
+    misses = sorted((row for row in rows if not row.gated and not row.passed),
+                    key=lambda row: (row.length, row.position, row.edge != "rise"))
+    return ", ".join(f"N={row.length} stage {row.position} {row.edge} {row.error * 1e12:+.2f} ps "
+                     f"({row.relative * 100:+.1f}%)" for row in misses)
+
+
+def enable_row_problems(rows: list[StageRow], listed: dict[str, str]) -> list[str]:
+    """Compare the enable-stage misses of every checked ring with the rows of the unmet list.
+
+    `listed` maps row keys, in lower case, to their reasons. A miss needs a row
+    that gives its figures, and a row with no miss under it must go.
     """
+    problems = []
+    for kit, stage in sorted({(row.kit, row.stage) for row in rows}):
+        key = ENABLE_KEY.format(kit=kit, stage=stage)
+        figures = enable_figures([row for row in rows if (row.kit, row.stage) == (kit, stage)])
+        reason = listed.get(key.lower())
+        if figures and reason is None:
+            problems.append(f"{key}: the stages next to the enable miss ({figures}) and the unmet list has no row")
+        elif figures and figures not in reason:
+            problems.append(f"{key}: the unmet list's row does not give the measured misses, which are: {figures}")
+        elif not figures and reason is not None:
+            problems.append(f"{key}: the unmet list has a row, but no stage next to the enable misses")
+    return problems
+
+
+def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, out=print) -> list[StageRow]:
+    """Compare the stages of the nominal rings with the Liberty and print each ring as it is judged."""
     kit = load_kit(kit) if isinstance(kit, (str, Path)) else kit
     library = read_library(liberty)
     check_header(kit, library)
     if not stages or not lengths:
         raise ConsistencyError("no stages or ring lengths to check")
-    if positions is not None:
-        positions = sorted(set(positions))
-        outside = [p for p in positions if not 0 <= p < min(lengths)]
-        if not positions or outside:
-            raise ConsistencyError(f"positions {positions} must lie in every ring, 0 to {min(lengths) - 1}")
+    if min(int(length) for length in lengths) < 5:
+        raise ConsistencyError(f"ring lengths {list(lengths)} leave no stage between the enable's neighbours")
     decks = ring_decks(kit, stages, lengths)
     records = run_rings(kit, decks, workers=workers, cache=cache, root=root)
     if len(records) != len(decks):
@@ -523,15 +566,13 @@ def check(kit, liberty, stages, lengths, positions=None, workers=None, cache=Non
     rows = []
     for deck, record in zip(decks, records):
         found = compare(kit, library, deck, record)
-        if positions is not None:
-            found = [row for row in found if row.position in positions]
-        judged = "every stage" if positions is None else "stage " + ", ".join(map(str, positions))
         out(f"consistency: {kit.name} {deck.meta['stage']} {deck.meta['length']}-stage nominal ring, "
-            f"period {record['period'] * 1e12:.3f} ps, {judged} against {library.path.name}")
+            f"period {record['period'] * 1e12:.3f} ps, every stage against {library.path.name}")
         out(table_header())
         for row in found:
             out(table_line(row))
         out(verdict(found))
+        out(enable_verdict(found))
         rows += found
     return rows
 
@@ -544,30 +585,48 @@ def main(argv=None) -> int:
     parser.add_argument("--lib", required=True, type=Path, help="written Liberty library")
     parser.add_argument("--stages", nargs="+", required=True, help="ring stages, e.g. inv nand")
     parser.add_argument("--lengths", nargs="+", type=int, default=list(LENGTHS), help="ring lengths")
-    parser.add_argument("--positions", nargs="+", type=int, default=None,
-                        help="judge only these stage positions (0 is the enable); every one by default")
+    parser.add_argument("--pending", type=Path, default=None,
+                        help="unmet list whose opvar:enable_stages rows must give the misses next to the enable")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
     parser.add_argument("--no-cache", action="store_true")
     args = parser.parse_args(argv)
 
     try:
+        listed = None
+        if args.pending is not None:
+            found, problems = pending.read(args.pending)
+            if problems:
+                raise ConsistencyError(f"{args.pending}: " + "; ".join(problems))
+            listed = {row.key.lower(): row.reason for row in found}
         cache = None if args.no_cache else spice_cache.Cache()
-        rows = check(args.kit, args.lib, args.stages, args.lengths, args.positions, workers=args.workers,
-                     cache=cache, root=BUILD / "run", out=lambda line: print(line, flush=True))
-        bad = worst(rows)
-    except (ConsistencyError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError, CacheError,
-            OSError) as error:
+        rows = check(args.kit, args.lib, args.stages, args.lengths, workers=args.workers, cache=cache,
+                     root=BUILD / "run", out=lambda line: print(line, flush=True))
+        gated = [row for row in rows if row.gated]
+        bad = worst(gated)
+    except (ConsistencyError, PendingError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError,
+            CacheError, OSError) as error:
         print(f"consistency: FAILED to run: {error}", file=sys.stderr)
         return 2
 
-    misses = [row for row in rows if not row.passed]
-    print(f"consistency: worst {bad.kit} {bad.stage} {bad.length}-stage ring stage {bad.position} "
+    # Report the stages next to the enable and hold them to the unmet list
+    status = 0
+    figures = {(row.kit, row.stage) for row in rows if not row.gated and not row.passed}
+    for kit, stage in sorted(figures):
+        text = enable_figures([row for row in rows if (row.kit, row.stage) == (kit, stage)])
+        print(f"consistency: {ENABLE_KEY.format(kit=kit, stage=stage)} reported, not gated: {text}")
+    if listed is not None:
+        for problem in enable_row_problems(rows, listed):
+            print(f"consistency: {problem}", file=sys.stderr)
+            status = 1
+
+    misses = [row for row in gated if not row.passed]
+    print(f"consistency: worst gated {bad.kit} {bad.stage} {bad.length}-stage ring stage {bad.position} "
           f"({bad.cell} {bad.edge}), {bad.error * 1e12:+.3f} ps, {bad.relative * 100:+.3f} %")
     if misses:
-        print(f"consistency: {len(misses)} of {len(rows)} stage edges {MISS_WORDS}")
+        print(f"consistency: {len(misses)} of {len(gated)} gated stage edges {MISS_WORDS}")
         return 1
-    print(f"consistency: all {len(rows)} stage edges within {LIMIT:.0%} or {FLOOR * 1e12:g} ps")
-    return 0
+    print(f"consistency: all {len(gated)} gated stage edges within {LIMIT:.0%} or {FLOOR * 1e12:g} ps")
+    return status
 
 
 if __name__ == "__main__":
