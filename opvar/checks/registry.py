@@ -53,7 +53,7 @@ BUILT = (
     # Stage consistency is built for the inv and nand rings only, so it has no two-part key and no
     # words. Either would also name the rows of the other stages, which wait on their cells.
     *_per_stage("opvar:consistency:{kit}/{stage}*",
-                "nominal in-ring delay of every {stage} ring stage on {kit} against the Liberty", gate=True),
+                "nominal in-ring delay of the {stage} ring stages between test cells on {kit} against the Liberty", gate=True),
     Entry("opvar:faults:nmos_length_doubled", "planted fault of one ring stage with twice the NMOS length, "
           "caught by stage consistency on both kits"),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
