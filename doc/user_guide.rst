@@ -386,7 +386,7 @@ rendered, in which every NMOS device has twice the drawn length (sky130 0.30 um,
 IHP 260 nm). ngspice's ``alter`` cannot stand in for the copy on sky130, because
 it keeps the 0.15 um model bin and the run ends with a model error. The
 ``[[fault]]`` entries of both sign-off configurations run the check on the
-7-stage inv ring, whose gated stages are 2 to 5.
+7-stage inv and nand rings, whose gated stages are 2 to 5.
 
 .. list-table::
    :header-rows: 1
@@ -395,16 +395,17 @@ it keeps the 0.15 um model bin and the run ends with a model error. The
      - sky130
      - ihp
    * - Clean copy, worst gated stage
-     - stage 2 rise, +0.88 ps, +2.68%, pass
-     - stage 2 rise, +1.39 ps, +5.77%, pass
-   * - Patched copy, worst gated stage
-     - stage 3 fall, -7.44 ps, -24.2%, miss
-     - stage 2 fall, -2.31 ps, -8.03%, miss
+     - inv stage 2 rise, +0.88 ps, +2.68%, pass
+     - inv stage 2 rise, +1.39 ps, +5.77%, pass
+   * - Patched copy, gated misses
+     - 8 of 16, worst nand stage 3 fall, -11.70 ps, -26.3%
+     - 3 of 16, worst inv stage 2 fall, -2.31 ps, -8.03%
 
-On IHP the longer NMOS adds only 2.5 ps to the fall of stage 3, which stays
-within 2 ps of the library at its slower input edge. The miss is found at
-stage 2, whose load has grown while the library still gives the kit's pin
-capacitance of inv_2 A.
+On IHP the longer NMOS adds only 2.5 ps to the fall of stage 3 of the inv ring
+(22.9 to 25.4 ps), which stays within 2 ps of the library at its slower input
+edge. The misses are found at inv stage 2, whose load has grown, and at nand
+stages 2 and 3 (-2.46 and -2.50 ps), so the IHP catch has a margin of 0.3 to
+0.5 ps over the 2 ps bound.
 
 Steps
 -----
