@@ -19,6 +19,19 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
 9.1 CPU hours, and signoff's run on the two committed libraries takes under
 6 s on two cores.
 
+Findings 20 to 25 came from a review of the changed stage-consistency check.
+Stage consistency was planned as a gate on every stage of the nominal rings,
+and the first build missed at the stages that touch the enable (sky130 inv
+stage 1 rise by -3.04 ps, IHP inv stage 0 fall by +5.58 ps). ngspice probes
+traced the misses to the receiver and the input edge, and two method changes
+did not close them, so the changed check gates the stages between test cells
+and lists the enable's neighbours with their measured errors. A reviewer who
+had only the requirements and the changed design ran short ngspice probes of
+7-stage rings against it. Cases that held and are not findings: the published
+ring delays reproduced within 0.2 ps, the sky130 fault at stage 3 is caught
+(its fall gains 8.97 ps), the load rule picks the receiver's rising capacitance
+for a rising output, and every stage of the IHP nand ring has one delay.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -234,6 +247,81 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
        its period.
      - tests/test_measure.py (two laps compared arc by arc, each lap's
        telescoping sum)
+   * - 20
+     - A stage 1 with twice the NMOS length on the sky130 inv ring moves only
+       stages that are not gated (stage 1 fall 27.32 to 38.25 ps, stage 0 fall
+       36.46 to 43.64 ps), while gated stage 2 stays inside at its slower input
+       edge. If the listed row only had to exist, the fault would pass.
+     - high
+     - The row of the enable's neighbours must give every miss exactly as the
+       check prints it (ring length, position, edge, ps and percent), and
+       ``make consistency`` fails on a miss without a row, on other figures
+       and on a row with no miss.
+     - tests/test_consistency.py (test_enable_rows_of_the_unmet_list,
+       test_command_holds_the_enable_rows_to_the_unmet_list) and a run of the
+       fault patch moved to stage 1 (sky130, inv and nand, 7 and 19 stages),
+       which failed on the listed figures of both rings and on nand stage 2
+       rise (-4.54 ps, -9.4%)
+   * - 21
+     - The requirements allow a wider bound for a class of arcs, with a
+       measured reason, at twice theirs at most. Taking the enable's neighbours
+       out of the gate is wider than that. At 10% or 4 ps, every listed miss
+       would pass except IHP stage 0 fall (+5.58 ps against 4.61 ps).
+     - high
+     - No bound is widened. The requirements name the kit median, the unseen
+       points and the timed paths as accuracy gates, and signoff judges the
+       arcs at their own straight-ramp and capacitor points, which they meet.
+       The in-ring comparison is the project's own check, the enable's
+       neighbours stand on the unmet list with their errors, and the gate
+       keeps the specification's 5% or 2 ps on every stage between test cells.
+       The IHP enable fall is a nand2_1 driving a larger inv_2, where the
+       receiver term alone is +8.5 ps, against +2.7 ps at an interior stage.
+     - opvar:enable_stages:sky130/inv and opvar:enable_stages:ihp/inv, which
+       stay until a receiver model or another method meets the bound there
+   * - 22
+     - On IHP the planted fault was caught only at inv stage 2, 0.31 ps past
+       the 2 ps floor, because the doubled stage's own fall moves from 22.9 to
+       25.4 ps and stays inside. A small drift of the library would lose the
+       catch, and a crash must not count as one.
+     - medium
+     - The fault entries run the inv and nand rings. IHP then misses at three
+       gated edges (inv stage 2 fall -2.31 ps, nand stages 2 and 3 fall -2.46
+       and -2.50 ps), and sky130 at eight. The entry's words are printed only
+       for gated misses, and a check that cannot run prints "FAILED to run"
+       and exits 2.
+     - signoff's faults check on both configurations, and a patched copy run
+       by hand (figures in the user guide)
+   * - 23
+     - A two-cell stage (buf_8 followed by inv_2, IHP mux2_1 followed by
+       inv_2) has two arcs per position, so "the stage's arc" and "the pin it
+       drives" are not defined, and the inner inverter of stage 1 drives a test
+       cell.
+     - medium
+     - The check works arc by arc. Each arc takes the pin of the next arc as
+       its load and its own measured input slew, the inner node included, and
+       only the enable arc, the arc it drives and the arc that drives it are
+       left out of the gate.
+     - tests/test_consistency.py (test_arcs_that_touch_the_enable, 13 arcs of
+       a 7-stage ring of two-cell stages); the rings themselves wait on
+       opvar:consistency:KIT/buf and opvar:consistency:KIT/mux
+   * - 24
+     - One row per kit and position would be shared by six cell kinds, two
+       lengths and two edges, so a miss of any size in another ring could
+       satisfy it, and the row would never go stale while any of them missed.
+     - medium
+     - The key is opvar:enable_stages:KIT/STAGE, one per kit and ring kind,
+       and its reason must hold that ring's figures exactly.
+     - tests/test_consistency.py (test_enable_rows_of_the_unmet_list, a stale
+       row and a row without a miss)
+   * - 25
+     - The kit's xor2_1 has one timing group per side state, and the design
+       did not say which one the ring with B high is compared against.
+     - low
+     - The check takes the group whose ``when`` equals the ring's tied side
+       inputs, or the group without ``when`` where none does, and fails when
+       that leaves none or several.
+     - tests/test_consistency.py (test_timing_group_of_the_tied_side_state);
+       the xor ring itself waits on opvar:consistency:KIT/xor
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the

@@ -190,6 +190,26 @@ def test_stages_next_to_the_enable_do_not_gate():
     assert "0 of 1 edges" in consistency.enable_verdict(rows)
 
 
+def test_timing_group_of_the_tied_side_state():
+    def timing(when, tag):
+        return consistency.Timing("A", "negative_unate", when, {"cell_rise": tag})
+
+    state_high, state_low, plain = timing("B", "high"), timing("!B", "low"), timing(None, "slowest")
+    for order in ([state_high, state_low, plain], [plain, state_low, state_high]):
+        cell = consistency.Cell("xor2_1", {}, order)
+        assert cell.timing("A", {"B": 1}).tables["cell_rise"] == "high"
+        assert cell.timing("A", {"B": 0}).tables["cell_rise"] == "low"
+
+    # Without a matching when the group without one stands, and none or two of them fail
+    assert consistency.Cell("xor2_1", {}, [state_low, plain]).timing("A", {"B": 1}) is plain
+    with pytest.raises(ConsistencyError, match="0 timing groups"):
+        consistency.Cell("xor2_1", {}, [state_low]).timing("A", {"B": 1})
+    with pytest.raises(ConsistencyError, match="2 timing groups"):
+        consistency.Cell("xor2_1", {}, [state_high, timing("B", "again")]).timing("A", {"B": 1})
+    with pytest.raises(ConsistencyError, match="no timing group for pin C"):
+        consistency.Cell("xor2_1", {}, [plain]).timing("C", {})
+
+
 @pytest.mark.parametrize("count, touching", [(7, {0, 1, 6}), (13, {0, 1, 12}), (25, {0, 1, 24})])
 def test_arcs_that_touch_the_enable(count, touching):
     # 13 arcs is a 7-stage ring of two-cell stages, whose middle arcs are all between test cells
