@@ -7,12 +7,13 @@ import re
 import sys
 import tempfile
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from opvar import kits, measure, raw
+from opvar import kits
+from opvar.ring_measure import RingMeasure
 from opvar.spice import cache as spice_cache
 from opvar.spice import pool as spice_pool
 from opvar.spice import render
@@ -457,23 +458,6 @@ def read_direct(path, summary_path):
 
 
 # Ngspice runs
-
-class RingMeasure:
-    """Every arc of one ring run, keyed apart from the step study's period-only records."""
-
-    def __init__(self, kit, skip=measure.SETTLE_PERIODS, periods=measure.MEASURED_LAPS):
-        self.vdd = kit.vdd
-        self.header = kit.header
-        self.skip = skip
-        self.periods = periods
-        self.settings = {"use": "montecarlo", "measure": "ring arcs", "skip": skip, "periods": periods,
-                         "header": asdict(kit.header)}
-        self.version = spice_pool.code_version("opvar.raw", "opvar.measure")
-
-    def __call__(self, raw_path, deck):
-        return measure.ring(raw.read_raw(raw_path), deck.meta, self.vdd, self.header,
-                            skip=self.skip, periods=self.periods)
-
 
 def _load(kit):
     return kits.load_kit(kit) if isinstance(kit, (str, Path)) else kit
