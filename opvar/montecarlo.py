@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from opvar import kits
+from opvar.checks import prediction as prediction_check
 from opvar.ring_measure import RingMeasure
 from opvar.spice import cache as spice_cache
 from opvar.spice import pool as spice_pool
@@ -21,6 +22,11 @@ from opvar.spice import render
 POOL_LENGTH = 13
 POOL_FIRST_SEED = 1001
 DIRECT_FIRST_SEEDS = {7: 2001, 19: 3001, 59: 4001}
+DIRECT_LENGTHS = (7, 19)
+NOMINAL_LENGTHS = (7, 13, 19, 29, 59)
+PROCESS_LENGTH = POOL_LENGTH
+PROCESS_FIRST_SEED = 5001
+PROCESS_SAMPLES = 20
 EDGES = ("rise", "fall")
 QUANTITIES = ("rise", "fall", "slew_in_rise", "slew_in_fall", "slew_out_rise", "slew_out_fall")
 LAGS = (0, 1, 2)
@@ -30,6 +36,9 @@ POOL_COLUMNS = ["seed", "position", "arc", "cell"] + [f"{name}_ps" for name in Q
 DIRECT_COLUMNS = ["seed", "period_ps", "key"]
 SUMMARY_COLUMNS = ["quantity", "cell", "arc", "edge", "lag", "value", "unit"]
 DIRECT_SUMMARY_COLUMNS = ["quantity", "value", "unit", "key"]
+NOMINAL_COLUMNS = ["length", "period_ps", "key"]
+PROCESS_COLUMNS = ["seed", "period_ps", "shift", "key"]
+PREDICTION_COLUMNS = ["length", "direct_pct", "predicted_pct", "independent_pct", "difference_pp", "limit_pp", "passed"]
 KEY_PATTERN = re.compile(r"[0-9a-f]{64}")
 
 
@@ -140,6 +149,70 @@ class DirectResult:
         return self.sigma / self.mean
 
 
+@dataclass
+class NominalResult:
+    kit: str
+    stage: str
+    periods: dict[int, float]      # ring length -> period without mismatch (s)
+    keys: dict[int, str]
+
+    def __post_init__(self):
+        if sorted(self.periods) != sorted(self.keys) or not self.periods:
+            raise MonteCarloError(f"nominal {self.stage}: lengths {sorted(self.periods)} with keys for {sorted(self.keys)}")
+        for length, period in self.periods.items():
+            if not isinstance(period, float) or not 0 < period < math.inf:
+                raise MonteCarloError(f"nominal {self.stage} {length}: period {period!r} is not positive")
+
+
+@dataclass
+class ProcessResult:
+    kit: str
+    stage: str
+    length: int
+    seeds: list[int]
+    keys: list[str]
+    periods: np.ndarray        # seconds, one per chip
+    nominal_period: float
+    nominal_key: str
+    shifts: np.ndarray = field(init=False)
+    d2d_sigma: float = field(init=False)
+
+    def __post_init__(self):
+        self.periods = np.asarray(self.periods, dtype=float)
+        if not 0 < self.nominal_period < math.inf:
+            raise MonteCarloError(f"process {self.stage} {self.length}: nominal period {self.nominal_period!r} is not positive")
+        if not np.all(np.isfinite(self.periods)) or not np.all(self.periods > 0):
+            raise MonteCarloError(f"process {self.stage} {self.length}: a period is not positive and finite")
+        self.shifts = self.periods / self.nominal_period
+        self.d2d_sigma = d2d_sigma(self.shifts)
+
+
+@dataclass
+class Prediction:
+    length: int
+    direct: float              # direct sigma over mean
+    predicted: float           # sqrt of the sum of the ring covariance over the nominal period
+    independent: float         # sqrt of its trace over the nominal period
+    limit_pp: float = prediction_check.LIMIT_PP
+    difference_pp: float = field(init=False)
+    passed: bool = field(init=False)
+
+    def __post_init__(self):
+        self.difference_pp, self.passed = prediction_check.judge(100 * self.direct, 100 * self.predicted, self.limit_pp)
+
+
+@dataclass
+class StageResults:
+    pool: PoolResult
+    direct: list[DirectResult]
+    nominal: NominalResult
+    process: ProcessResult
+    predictions: list[Prediction] = field(init=False)
+
+    def __post_init__(self):
+        self.predictions = predictions(self.pool, self.direct)
+
+
 # Statistics
 
 def interior_positions(length):
@@ -228,6 +301,99 @@ def summarise(data):
     periods = contributions.sum(axis=1)
     return PoolStats(interior, sigmas, stage_mean, stage_cov, stage_lags, arc_cov, arc_lags,
                      position, offset, float(periods.mean()), float(periods.std(ddof=1)))
+
+
+def d2d_sigma(shifts):
+    """Die-to-die sigma: the standard deviation (ddof=1) of the chip shifts, each a period over the nominal period."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or len(shifts) < 2:
+        raise MonteCarloError(f"{shifts.size} chip shifts, need at least 2")
+    if not np.all(np.isfinite(shifts)) or not np.all(shifts > 0):
+        raise MonteCarloError("a chip shift is not positive and finite")
+    return float(shifts.std(ddof=1))
+
+
+def circular_offset(start, end, length):
+    """Signed steps from ring position start to end, the short way round (-N/2, N/2]."""
+    offset = (end - start) % length
+    return offset - length if offset > length // 2 else offset
+
+
+def ring_covariance(stage_cov, stage_lags, length):
+    """Covariance of the stage period contributions of an N-stage ring, built from a pool ring.
+
+    The enable block (ring positions 0, 1, 2 and N - 1) takes the pool's own
+    entries at pool positions 0, 1, 2 and P - 1 for every pair inside it. Two
+    interior stages take the interior average at their lag, zero beyond the
+    last lag. A block stage and an interior stage within the last lag take the
+    pool entry at the same signed offset from the block stage's pool position.
+    """
+    cov = np.asarray(stage_cov, dtype=float)
+    lags = np.asarray(stage_lags, dtype=float)
+    if cov.ndim != 2 or cov.shape[0] != cov.shape[1] or cov.shape[0] < 7:
+        raise MonteCarloError(f"pool covariance of shape {cov.shape}; a pool ring of at least 7 stages is needed")
+    if lags.shape != (len(LAGS),):
+        raise MonteCarloError(f"{lags.size} lag covariances, expected {len(LAGS)}")
+    if not np.all(np.isfinite(cov)) or not np.all(np.isfinite(lags)):
+        raise MonteCarloError("non-finite pool covariance")
+    interior_positions(length)
+    pool_length = cov.shape[0]
+    block = {0: 0, 1: 1, 2: 2, length - 1: pool_length - 1}
+    reach = LAGS[-1]
+
+    result = np.zeros((length, length))
+    for i in range(length):
+        for j in range(length):
+            offset = circular_offset(i, j, length)
+            if i in block and j in block:
+                result[i, j] = cov[block[i], block[j]]
+            elif abs(offset) > reach:
+                continue
+            elif i in block:
+                result[i, j] = cov[block[i], (block[i] + offset) % pool_length]
+            elif j in block:
+                result[i, j] = cov[(block[j] - offset) % pool_length, block[j]]
+            else:
+                result[i, j] = lags[abs(offset)]
+    return result
+
+
+def predict(stats, length, nominal_period):
+    """Sigma over mean of an N-stage ring from the pool, with covariance and with independent stages."""
+    if stats.stage_cov.shape != (POOL_LENGTH, POOL_LENGTH):
+        raise MonteCarloError(f"the prediction needs the {POOL_LENGTH}-stage pool, not a pool of shape {stats.stage_cov.shape}")
+    if not 0 < nominal_period < math.inf:
+        raise MonteCarloError(f"nominal period of the {length}-stage ring is {nominal_period!r}")
+    matrix = ring_covariance(stats.stage_cov, stats.stage_lags, length)
+    total, trace = float(matrix.sum()), float(np.trace(matrix))
+    if not (0 < total < math.inf and 0 < trace < math.inf):
+        raise MonteCarloError(f"{length}-stage ring covariance sums to {total} with trace {trace}; both must be positive")
+    return math.sqrt(total) / nominal_period, math.sqrt(trace) / nominal_period
+
+
+def predictions(pool_result, direct_results):
+    """Prediction against direct Monte Carlo at every direct length."""
+    result = []
+    for direct_result in direct_results:
+        predicted, independent = predict(pool_result.stats, direct_result.length, direct_result.nominal_period)
+        result.append(Prediction(direct_result.length, direct_result.relative, predicted, independent))
+    return result
+
+
+def consistency(results):
+    """The nominal periods that the direct and process summaries store must be the nominal file's."""
+    problems = []
+    nominal = results.nominal
+    pairs = [(f"direct {r.length}-stage summary", r.length, r.nominal_period, r.nominal_key) for r in results.direct]
+    process = results.process
+    pairs.append((f"process summary", process.length, process.nominal_period, process.nominal_key))
+    for what, length, period, key in pairs:
+        if length not in nominal.periods:
+            problems.append(f"{what}: no {length}-stage nominal period in the nominal results")
+        elif (period, key) != (nominal.periods[length], nominal.keys[length]):
+            problems.append(f"{what}: nominal period {period * 1e12:.5f} ps ({key}) differs from the nominal results' "
+                            f"{nominal.periods[length] * 1e12:.5f} ps ({nominal.keys[length]})")
+    return problems
 
 
 # Measurement records
@@ -332,6 +498,31 @@ def write_direct(result, path, summary_path, header):
                ["sigma_over_mean", f"{100 * result.relative:.4f}", "%", ""],
                ["nominal_period", _ps(result.nominal_period), "ps", result.nominal_key]]
     _write_rows(summary_path, header, DIRECT_SUMMARY_COLUMNS, summary)
+
+
+def write_nominal(result, path, header):
+    rows = [[length, _ps(result.periods[length]), result.keys[length]] for length in sorted(result.periods)]
+    _write_rows(path, header, NOMINAL_COLUMNS, rows)
+
+
+def write_process(result, path, summary_path, header):
+    rows = [[seed, _ps(period), f"{shift:.9f}", key]
+            for seed, period, shift, key in zip(result.seeds, result.periods, result.shifts, result.keys)]
+    _write_rows(path, header, PROCESS_COLUMNS, rows)
+    summary = [["samples", len(result.seeds), "count", ""],
+               ["ring_length", result.length, "stages", ""],
+               ["nominal_period", _ps(result.nominal_period), "ps", result.nominal_key],
+               ["period_mean", _ps(float(result.periods.mean())), "ps", ""],
+               ["shift_mean", f"{float(result.shifts.mean()):.9f}", "ratio", ""],
+               ["d2d_sigma", f"{100 * result.d2d_sigma:.5f}", "%", ""]]
+    _write_rows(summary_path, header, DIRECT_SUMMARY_COLUMNS, summary)
+
+
+def write_prediction(items, path, header):
+    rows = [[item.length, f"{100 * item.direct:.4f}", f"{100 * item.predicted:.4f}", f"{100 * item.independent:.4f}",
+             f"{item.difference_pp:+.4f}", f"{item.limit_pp:.2f}", "yes" if item.passed else "no"]
+            for item in items]
+    _write_rows(path, header, PREDICTION_COLUMNS, rows)
 
 
 def _write_rows(path, header, columns, rows):
@@ -457,6 +648,89 @@ def read_direct(path, summary_path):
                         np.array(periods), nominal_period, nominal_key)
 
 
+def _summary_row(summary_path, quantity):
+    rows = [row for _, row in _read_rows(summary_path, DIRECT_SUMMARY_COLUMNS) if row[0] == quantity]
+    if len(rows) != 1:
+        raise MonteCarloError(f"{summary_path}: {len(rows)} {quantity} rows, expected one")
+    return rows[0]
+
+
+def read_nominal(path):
+    """Read a nominal period file back into a NominalResult."""
+    path = Path(path)
+    periods, keys = {}, {}
+    for number, row in _read_rows(path, NOMINAL_COLUMNS):
+        where = f"{path}:{number}"
+        length = _integer(row[0], where)
+        if length in periods:
+            raise MonteCarloError(f"{where}: length {length} repeated")
+        periods[length] = _seconds(row[1], where)
+        keys[length] = _key(row[2], where)
+    match = re.fullmatch(r"nominal_(.+)", path.stem)
+    if not match:
+        raise MonteCarloError(f"{path}: name is not nominal_<stage>.csv")
+    return NominalResult(path.parent.name, match.group(1), periods, keys)
+
+
+def read_process(path, summary_path):
+    """Read a process sample file and its summary back into a ProcessResult."""
+    path = Path(path)
+    seeds, keys, periods = [], [], []
+    for number, row in _read_rows(path, PROCESS_COLUMNS):
+        where = f"{path}:{number}"
+        seed = _integer(row[0], where)
+        if seed in seeds:
+            raise MonteCarloError(f"{where}: seed {seed} repeated")
+        seeds.append(seed)
+        periods.append(_seconds(row[1], where))
+        keys.append(_key(row[3], where))
+    nominal = _summary_row(summary_path, "nominal_period")
+    length = _integer(_summary_row(summary_path, "ring_length")[1], summary_path)
+    match = re.fullmatch(r"process_(.+)", path.stem)
+    if not match:
+        raise MonteCarloError(f"{path}: name is not process_<stage>.csv")
+    return ProcessResult(path.parent.name, match.group(1), length, seeds, keys, np.array(periods),
+                         _seconds(nominal[1], summary_path), _key(nominal[3], summary_path))
+
+
+def read_prediction(path):
+    """Rows of a prediction file, with numbers and a yes or no verdict."""
+    path = Path(path)
+    rows = []
+    for number, row in _read_rows(path, PREDICTION_COLUMNS):
+        where = f"{path}:{number}"
+        values = {"length": _integer(row[0], where)}
+        for name, text in zip(PREDICTION_COLUMNS[1:6], row[1:6]):
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise MonteCarloError(f"{where}: {name} {text!r} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise MonteCarloError(f"{where}: {name} {text!r} is not finite")
+        if row[6] not in ("yes", "no"):
+            raise MonteCarloError(f"{where}: passed is {row[6]!r}, not yes or no")
+        values["passed"] = row[6] == "yes"
+        if any(item["length"] == values["length"] for item in rows):
+            raise MonteCarloError(f"{where}: length {values['length']} repeated")
+        rows.append(values)
+    return rows
+
+
+def read_results(folder, stage, lengths=DIRECT_LENGTHS):
+    """Every committed file of one kit and stage, with the statistics and predictions recomputed."""
+    folder = Path(folder)
+    data = read_pool(folder / f"pool_{stage}.csv")
+    if data.length != POOL_LENGTH:
+        raise MonteCarloError(f"{folder / f'pool_{stage}.csv'}: positions 0 to {data.length - 1}, "
+                              f"but the pool ring has {POOL_LENGTH} stages")
+    pool_result = PoolResult(data, summarise(data))
+    direct_results = [read_direct(folder / f"direct_{stage}_{length}.csv", folder / f"direct_{stage}_{length}_summary.csv")
+                      for length in lengths]
+    nominal_result = read_nominal(folder / f"nominal_{stage}.csv")
+    process_result = read_process(folder / f"process_{stage}.csv", folder / f"process_{stage}_summary.csv")
+    return StageResults(pool_result, direct_results, nominal_result, process_result)
+
+
 # Ngspice runs
 
 def _load(kit):
@@ -471,32 +745,164 @@ def _run(kit, decks, workers, cache, label):
     return records, [spice_pool.deck_key(deck, kit, ring_measure) for deck in decks]
 
 
-def pool(kit, stage, samples=100, first_seed=POOL_FIRST_SEED, workers=None, cache=None):
+def _stage_name(stage):
+    return stage if isinstance(stage, str) else stage.name
+
+
+def direct_seeds(length, samples=100, first_seed=None):
+    if first_seed is None:
+        if length not in DIRECT_FIRST_SEEDS:
+            raise MonteCarloError(f"no seed range for a {length}-stage direct ring; pass first_seed")
+        first_seed = DIRECT_FIRST_SEEDS[length]
+    return list(range(first_seed, first_seed + samples))
+
+
+def pool_decks(kit, stage, samples=100, first_seed=POOL_FIRST_SEED):
+    return [render.ring_deck(kit, stage, POOL_LENGTH, "mismatch", seed=seed)
+            for seed in range(first_seed, first_seed + samples)]
+
+
+def direct_decks(kit, stage, length, seeds):
+    """Mismatch decks of the direct ring, and its nominal deck last."""
+    decks = [render.ring_deck(kit, stage, length, "mismatch", seed=seed) for seed in seeds]
+    return decks + [render.ring_deck(kit, stage, length, "nominal")]
+
+
+def nominal_decks(kit, stage, lengths=NOMINAL_LENGTHS):
+    return [render.ring_deck(kit, stage, length, "nominal") for length in lengths]
+
+
+def process_decks(kit, stage, seeds):
+    """Decks of the global section (mismatch off), and the nominal deck of the same ring last."""
+    try:
+        decks = [render.ring_deck(kit, stage, PROCESS_LENGTH, "global", seed=seed) for seed in seeds]
+    except kits.KitError as error:
+        raise MonteCarloError(f"{kit.name} {_stage_name(stage)}: the process samples cannot be rendered, "
+                              f"so no chip shifts or D2D sigma can be measured: {error}") from error
+    return decks + [render.ring_deck(kit, stage, PROCESS_LENGTH, "nominal")]
+
+
+def pool(kit, stage, samples=100, first_seed=POOL_FIRST_SEED, workers=None, cache=None, decks=None):
     kit = _load(kit)
-    stage = stage if isinstance(stage, str) else stage.name
-    decks = [render.ring_deck(kit, stage, POOL_LENGTH, "mismatch", seed=seed)
-             for seed in range(first_seed, first_seed + samples)]
+    stage = _stage_name(stage)
+    decks = decks or pool_decks(kit, stage, samples, first_seed)
+    if [deck.meta["seed"] for deck in decks] != list(range(first_seed, first_seed + samples)):
+        raise MonteCarloError(f"pool {stage}: decks are not seeds {first_seed} to {first_seed + samples - 1}")
     records, keys = _run(kit, decks, workers, cache, f"{kit.name} pool {stage}")
     data = pool_data(kit.name, stage, decks, records, keys)
     return PoolResult(data, summarise(data))
 
 
-def direct(kit, stage, length=7, samples=100, first_seed=None, workers=None, cache=None):
+def direct(kit, stage, length=7, samples=100, first_seed=None, workers=None, cache=None, decks=None):
     kit = _load(kit)
-    stage = stage if isinstance(stage, str) else stage.name
-    if first_seed is None:
-        if length not in DIRECT_FIRST_SEEDS:
-            raise MonteCarloError(f"no seed range for a {length}-stage direct ring; pass first_seed")
-        first_seed = DIRECT_FIRST_SEEDS[length]
-    seeds = list(range(first_seed, first_seed + samples))
+    stage = _stage_name(stage)
+    seeds = direct_seeds(length, samples, first_seed)
 
     # Run the nominal ring with the samples
-    decks = [render.ring_deck(kit, stage, length, "mismatch", seed=seed) for seed in seeds]
-    decks.append(render.ring_deck(kit, stage, length, "nominal"))
+    decks = decks or direct_decks(kit, stage, length, seeds)
+    if [deck.meta["seed"] for deck in decks] != seeds + [None]:
+        raise MonteCarloError(f"direct {stage} {length}: decks are not seeds {seeds[0]} to {seeds[-1]} and the nominal run")
     records, keys = _run(kit, decks, workers, cache, f"{kit.name} direct {stage} {length}")
 
     periods = [fixed(_period(deck, record)) for deck, record in zip(decks, records)]
     return DirectResult(kit.name, stage, length, seeds, keys[:-1], np.array(periods[:-1]), periods[-1], keys[-1])
+
+
+def nominal(kit, stage, lengths=NOMINAL_LENGTHS, workers=None, cache=None, decks=None):
+    """Period of every ring length without mismatch."""
+    kit = _load(kit)
+    stage = _stage_name(stage)
+    lengths = sorted(lengths)
+    if len(set(lengths)) != len(lengths):
+        raise MonteCarloError(f"nominal lengths {lengths} repeat")
+
+    # Start the longest ring first, so that it does not run alone at the end
+    order = lengths[::-1]
+    decks = sorted(decks, key=lambda deck: -deck.meta["length"]) if decks else nominal_decks(kit, stage, order)
+    if [deck.meta["length"] for deck in decks] != order:
+        raise MonteCarloError(f"nominal {stage}: decks are not the rings of {lengths} stages")
+    records, keys = _run(kit, decks, workers, cache, f"{kit.name} nominal {stage}")
+    periods = {length: fixed(_period(deck, record)) for length, deck, record in zip(order, decks, records)}
+    found = dict(zip(order, keys))
+    return NominalResult(kit.name, stage, {length: periods[length] for length in lengths},
+                         {length: found[length] for length in lengths})
+
+
+def process(kit, stage, samples=PROCESS_SAMPLES, first_seed=PROCESS_FIRST_SEED, workers=None, cache=None,
+            decks=None):
+    """Chips of the 13-stage ring from the kit's global statistical section, the same seeds for every stage."""
+    kit = _load(kit)
+    stage = _stage_name(stage)
+    seeds = list(range(first_seed, first_seed + samples))
+    decks = decks or process_decks(kit, stage, seeds)
+    if [deck.meta["seed"] for deck in decks] != seeds + [None]:
+        raise MonteCarloError(f"process {stage}: decks are not seeds {seeds[0]} to {seeds[-1]} and the nominal run")
+    records, keys = _run(kit, decks, workers, cache, f"{kit.name} process {stage}")
+    periods = [fixed(_period(deck, record)) for deck, record in zip(decks, records)]
+    return ProcessResult(kit.name, stage, PROCESS_LENGTH, seeds, keys[:-1], np.array(periods[:-1]),
+                         periods[-1], keys[-1])
+
+
+def simulate(kit, stage, lengths=DIRECT_LENGTHS, samples=100, workers=None, cache=None, plan=None):
+    """Pool, direct rings, nominal rings and process samples of one stage, from the planned decks when given."""
+    def group(*files):
+        return [deck for file, _, deck in plan if file in files] if plan else None
+
+    pool_result = pool(kit, stage, samples=samples, workers=workers, cache=cache, decks=group(f"pool_{stage}.csv"))
+    direct_results = [direct(kit, stage, length, samples=samples, workers=workers, cache=cache,
+                             decks=group(f"direct_{stage}_{length}.csv", f"direct_{stage}_{length}_summary.csv"))
+                      for length in lengths]
+    nominal_result = nominal(kit, stage, workers=workers, cache=cache, decks=group(f"nominal_{stage}.csv"))
+    process_result = process(kit, stage, workers=workers, cache=cache,
+                             decks=group(f"process_{stage}.csv", f"process_{stage}_summary.csv"))
+    return StageResults(pool_result, direct_results, nominal_result, process_result)
+
+
+def planned_decks(kit, stage, lengths=DIRECT_LENGTHS, samples=100):
+    """Every deck of one stage, with the results file and item that store its cache key."""
+    plan = [(f"pool_{stage}.csv", f"seed {deck.meta['seed']}", deck) for deck in pool_decks(kit, stage, samples)]
+    for length in lengths:
+        decks = direct_decks(kit, stage, length, direct_seeds(length, samples))
+        plan += [(f"direct_{stage}_{length}.csv", f"seed {deck.meta['seed']}", deck) for deck in decks[:-1]]
+        plan.append((f"direct_{stage}_{length}_summary.csv", "nominal_period", decks[-1]))
+    plan += [(f"nominal_{stage}.csv", f"length {length}", deck)
+             for length, deck in zip(NOMINAL_LENGTHS, nominal_decks(kit, stage, NOMINAL_LENGTHS))]
+    decks = process_decks(kit, stage, range(PROCESS_FIRST_SEED, PROCESS_FIRST_SEED + PROCESS_SAMPLES))
+    plan += [(f"process_{stage}.csv", f"seed {deck.meta['seed']}", deck) for deck in decks[:-1]]
+    plan.append((f"process_{stage}_summary.csv", "nominal_period", decks[-1]))
+    return plan
+
+
+def committed_keys(results):
+    """Cache keys that the results files store, by file and item, as planned_decks names them."""
+    stage = results.pool.data.stage
+    keys = {(f"pool_{stage}.csv", f"seed {seed}"): key for seed, key in zip(results.pool.data.seeds, results.pool.data.keys)}
+    for result in results.direct:
+        keys.update({(f"direct_{stage}_{result.length}.csv", f"seed {seed}"): key
+                     for seed, key in zip(result.seeds, result.keys)})
+        keys[(f"direct_{stage}_{result.length}_summary.csv", "nominal_period")] = result.nominal_key
+    keys.update({(f"nominal_{stage}.csv", f"length {length}"): key for length, key in results.nominal.keys.items()})
+    keys.update({(f"process_{stage}.csv", f"seed {seed}"): key
+                 for seed, key in zip(results.process.seeds, results.process.keys)})
+    keys[(f"process_{stage}_summary.csv", "nominal_period")] = results.process.nominal_key
+    return keys
+
+
+def key_differences(kit, plan, results):
+    """Rendered deck keys against the committed ones."""
+    ring_measure = RingMeasure(kit)
+    planned = {(file, item): spice_pool.deck_key(deck, kit, ring_measure) for file, item, deck in plan}
+    committed = committed_keys(results)
+    differences = []
+    for (file, item), key in planned.items():
+        if (file, item) not in committed:
+            differences.append(f"{file} {item}: rendered deck {key} has no committed row")
+        elif committed[(file, item)] != key:
+            differences.append(f"{file} {item}: committed key {committed[(file, item)]}, rendered deck {key}")
+    equal = len(planned) - len(differences)
+    differences += [f"{file} {item}: committed row {key} has no deck in the plan"
+                    for (file, item), key in committed.items() if (file, item) not in planned]
+    return differences, len(planned), equal
 
 
 def _period(deck, record):
@@ -508,22 +914,29 @@ def _period(deck, record):
 
 # Command line
 
-def write_results(pool_result, direct_results, folder, header):
+def write_results(results, folder, header):
     folder = Path(folder)
-    data, stats = pool_result.data, pool_result.stats
-    written = [folder / f"pool_{data.stage}.csv", folder / f"pool_{data.stage}_summary.csv"]
+    data, stats = results.pool.data, results.pool.stats
+    stage = data.stage
+    written = [folder / f"pool_{stage}.csv", folder / f"pool_{stage}_summary.csv"]
     write_pool(data, written[0], header)
     write_pool_summary(data, stats, written[1], header)
-    for result in direct_results:
-        paths = [folder / f"direct_{result.stage}_{result.length}.csv",
-                 folder / f"direct_{result.stage}_{result.length}_summary.csv"]
+    for result in results.direct:
+        paths = [folder / f"direct_{stage}_{result.length}.csv", folder / f"direct_{stage}_{result.length}_summary.csv"]
         write_direct(result, *paths, header)
         written += paths
+    written.append(folder / f"nominal_{stage}.csv")
+    write_nominal(results.nominal, written[-1], header)
+    paths = [folder / f"process_{stage}.csv", folder / f"process_{stage}_summary.csv"]
+    write_process(results.process, *paths, header)
+    written += paths
+    written.append(folder / f"prediction_{stage}.csv")
+    write_prediction(results.predictions, written[-1], header)
     return written
 
 
-def report(pool_result, direct_results, seconds_per_sample=None):
-    data, stats = pool_result.data, pool_result.stats
+def report(results, seconds_per_deck=None):
+    data, stats = results.pool.data, results.pool.stats
     lines = [f"{data.kit} {data.stage}: {data.length}-stage pool, {len(data.seeds)} samples, "
              f"interior positions {stats.interior[0]} to {stats.interior[-1]}"]
     for item in stats.sigmas:
@@ -539,12 +952,23 @@ def report(pool_result, direct_results, seconds_per_sample=None):
     lines.append(f"  worst position {stats.worst_position}, {stats.worst_offset * 1e12:+.3f} ps from the interior; "
                  f"pool period {stats.period_mean * 1e12:.3f} ps, sigma {stats.period_sigma * 1e12:.3f} ps, "
                  f"{stats.covariance_ratio:.3f} times the root-sum-square of the stage sigmas")
-    for result in direct_results:
+    for result in results.direct:
         lines.append(f"  direct {result.length}-stage: sigma/mean {100 * result.relative:.3f} %, "
                      f"mean period {result.mean * 1e12:.3f} ps, nominal {result.nominal_period * 1e12:.3f} ps "
                      f"({len(result.seeds)} samples)")
-    if seconds_per_sample is not None:
-        lines.append(f"  {seconds_per_sample:.2f} s wall time per pool sample, cached runs included")
+    periods = ", ".join(f"{length} stages {period * 1e12:.3f} ps" for length, period in sorted(results.nominal.periods.items()))
+    lines.append(f"  nominal periods: {periods}")
+    process_result = results.process
+    lines.append(f"  process: {len(process_result.seeds)} chips of the {process_result.length}-stage ring, "
+                 f"shifts {process_result.shifts.min():.5f} to {process_result.shifts.max():.5f}, "
+                 f"D2D sigma {100 * process_result.d2d_sigma:.4f} %")
+    for item in results.predictions:
+        lines.append(f"  prediction {item.length}-stage: direct {100 * item.direct:.4f} %, predicted "
+                     f"{100 * item.predicted:.4f} % with covariance, {100 * item.independent:.4f} % independent, "
+                     f"difference {item.difference_pp:+.4f} pp, limit {item.limit_pp} pp: "
+                     f"{'pass' if item.passed else 'MISS (not a CI failure; it stands on the unmet list)'}")
+    if seconds_per_deck is not None:
+        lines.append(f"  {seconds_per_deck:.2f} s wall time per deck, cached runs included")
     return "\n".join(lines)
 
 
@@ -566,45 +990,93 @@ def _compare(fresh, committed):
     return differences
 
 
+def _print_differences(differences, limit=20):
+    for line in differences[:limit]:
+        print(line, file=sys.stderr)
+    if len(differences) > limit:
+        print(f"... and {len(differences) - limit} more differences", file=sys.stderr)
+
+
+def check_committed(kit, stage, lengths, plan, folder, header):
+    """Compare rendered deck keys with the committed ones, and recompute every statistic from the committed samples."""
+    results = read_results(folder, stage, lengths)
+    print(report(results))
+    differences, count, equal = key_differences(kit, plan, results)
+    print(f"{kit.name} {stage}: {equal} of {count} rendered deck keys equal the committed ones")
+    differences += consistency(results)
+    with tempfile.TemporaryDirectory() as scratch:
+        differences += _compare(write_results(results, scratch, header), folder)
+    _print_differences(differences)
+    if differences:
+        print(f"FAIL {kit.name} {stage}: committed Monte Carlo files in {folder} do not match the rendered decks "
+              f"or the statistics recomputed from their samples", file=sys.stderr)
+        return 1
+    print(f"{kit.name} {stage}: every deck key equals the committed one, and the statistics recomputed from the "
+          f"committed samples equal {folder}")
+    return 0
+
+
+def run_stage(args):
+    kit = _load(args.kit)
+    folder = args.results or RESULTS / kit.name
+    header = banner(kit.name, args.stage)
+
+    # Render every deck first, so that a missing model section fails before any run
+    plan = planned_decks(kit, args.stage, args.lengths, args.samples)
+    print(f"{kit.name} {args.stage}: {len(plan)} decks rendered")
+    if args.render_only:
+        return check_committed(kit, args.stage, args.lengths, plan, folder, header)
+
+    # Run the pool, the direct and nominal rings and the process samples
+    cache = None if args.no_cache else spice_cache.Cache()
+    start = time.perf_counter()
+    results = simulate(kit, args.stage, args.lengths, args.samples, args.workers, cache, plan)
+    print(report(results, (time.perf_counter() - start) / len(plan)))
+    problems = consistency(results)
+    if problems:
+        raise MonteCarloError("; ".join(problems))
+
+    # Write the files or compare them
+    if not args.check:
+        for path in write_results(results, folder, header):
+            print(f"wrote {path}")
+        return 0
+    with tempfile.TemporaryDirectory() as scratch:
+        differences = _compare(write_results(results, scratch, header), folder)
+    _print_differences(differences)
+    if differences:
+        print(f"FAIL {kit.name} {args.stage}: computed Monte Carlo results differ from {folder}", file=sys.stderr)
+        return 1
+    print(f"{kit.name} {args.stage}: computed Monte Carlo results equal {folder}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opvar.montecarlo", description="Stage-delay pool and direct ring Monte Carlo")
+    parser = argparse.ArgumentParser(prog="python -m opvar.montecarlo",
+                                     description="Stage-delay pool, direct and nominal rings, process samples and ring prediction")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--stage", required=True)
-    parser.add_argument("--lengths", type=int, nargs="+", default=[7], help="direct ring lengths")
+    parser.add_argument("--lengths", type=int, nargs="+", default=list(DIRECT_LENGTHS), help="direct ring lengths")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--results", type=Path, default=None, help="folder for the CSV files (results/KIT)")
     parser.add_argument("--no-cache", action="store_true")
     parser.add_argument("--check", action="store_true", help="compare with the committed files instead of writing")
+    parser.add_argument("--render-only", action="store_true",
+                        help="with --check: render every deck and compare its cache key with the committed one, "
+                             "and recompute the statistics and prediction from the committed samples, without a run")
     args = parser.parse_args(argv)
+    if args.render_only and not args.check:
+        parser.error("--render-only goes with --check")
 
-    kit = _load(args.kit)
-    cache = None if args.no_cache else spice_cache.Cache()
-    folder = args.results or RESULTS / kit.name
-    header = banner(kit.name, args.stage)
-
-    # Run the pool and the direct rings
-    start = time.perf_counter()
-    pool_result = pool(kit, args.stage, samples=args.samples, workers=args.workers, cache=cache)
-    per_sample = (time.perf_counter() - start) / args.samples
-    direct_results = [direct(kit, args.stage, length, samples=args.samples, workers=args.workers, cache=cache)
-                      for length in args.lengths]
-    print(report(pool_result, direct_results, per_sample))
-
-    # Write the files or compare them
-    if not args.check:
-        for path in write_results(pool_result, direct_results, folder, header):
-            print(f"wrote {path}")
-        return 0
-    with tempfile.TemporaryDirectory() as scratch:
-        differences = _compare(write_results(pool_result, direct_results, scratch, header), folder)
-    for line in differences:
-        print(line, file=sys.stderr)
-    if differences:
-        print(f"{kit.name} {args.stage}: computed Monte Carlo results differ from {folder}", file=sys.stderr)
+    try:
+        return run_stage(args)
+    except (MonteCarloError, kits.KitError, render.RenderError, spice_pool.RunError, spice_cache.CacheError,
+            prediction_check.PredictionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"FAIL {args.kit} {args.stage}: the Monte Carlo {'check' if args.check else 'run'} could not finish",
+              file=sys.stderr)
         return 1
-    print(f"{kit.name} {args.stage}: computed Monte Carlo results equal {folder}")
-    return 0
 
 
 if __name__ == "__main__":

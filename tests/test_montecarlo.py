@@ -372,9 +372,10 @@ def summary_value(path, quantity, edge=""):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "ihp"])
-def test_committed_pool_sigma_by_hand(kit):
-    print(f"hand calculation of the {kit} inv_2 pool figures")
-    with open(RESULTS / kit / "pool_inv.csv") as handle:
+@pytest.mark.parametrize("stage", ["inv", "nand"])
+def test_committed_pool_sigma_by_hand(kit, stage):
+    print(f"hand calculation of the {kit} {stage} pool figures")
+    with open(RESULTS / kit / f"pool_{stage}.csv") as handle:
         rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
 
     # Collect interior delays by position and edge
@@ -386,7 +387,7 @@ def test_committed_pool_sigma_by_hand(kit):
                 delays.setdefault((edge, position), []).append(float(row[f"{edge}_ps"]))
 
     # Pool the per-position sample variances
-    summary = RESULTS / kit / "pool_inv_summary.csv"
+    summary = RESULTS / kit / f"pool_{stage}_summary.csv"
     for edge in ("rise", "fall"):
         variances, means = [], []
         for position in range(3, 12):
@@ -401,17 +402,46 @@ def test_committed_pool_sigma_by_hand(kit):
         assert summary_value(summary, "sigma_over_mean", edge) == pytest.approx(ratio, abs=1e-3)
 
 
+def committed_rows(path):
+    with open(path) as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
 @pytest.mark.parametrize("kit", ["sky130", "ihp"])
-def test_committed_direct_sigma_by_hand(kit):
-    with open(RESULTS / kit / "direct_inv_7.csv") as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+@pytest.mark.parametrize("stage", ["inv", "nand"])
+@pytest.mark.parametrize("length", [7, 19])
+def test_committed_direct_sigma_by_hand(kit, stage, length):
+    rows = committed_rows(RESULTS / kit / f"direct_{stage}_{length}.csv")
     periods = [float(row["period_ps"]) for row in rows]
     mean = sum(periods) / len(periods)
     sigma = math.sqrt(sum((p - mean) ** 2 for p in periods) / (len(periods) - 1))
-    summary = RESULTS / kit / "direct_inv_7_summary.csv"
+    summary = RESULTS / kit / f"direct_{stage}_{length}_summary.csv"
     assert len(periods) == 100
+    assert [int(row["seed"]) for row in rows] == list(range(montecarlo.DIRECT_FIRST_SEEDS[length],
+                                                            montecarlo.DIRECT_FIRST_SEEDS[length] + 100))
     assert summary_value(summary, "period_mean") == pytest.approx(mean, abs=1e-4)
     assert summary_value(summary, "sigma_over_mean") == pytest.approx(100 * sigma / mean, abs=1e-3)
+
+    # The nominal period of the summary is the nominal file's, with the same key
+    nominal = {int(row["length"]): row for row in committed_rows(RESULTS / kit / f"nominal_{stage}.csv")}
+    assert summary_value(summary, "nominal_period") == float(nominal[length]["period_ps"])
+    assert nominal[length]["key"] in (RESULTS / kit / f"direct_{stage}_{length}_summary.csv").read_text()
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+@pytest.mark.parametrize("stage", ["inv", "nand"])
+def test_committed_process_by_hand(kit, stage):
+    print(f"hand calculation of the {kit} {stage} chip shifts and D2D sigma")
+    rows = committed_rows(RESULTS / kit / f"process_{stage}.csv")
+    nominal = {int(row["length"]): float(row["period_ps"]) for row in committed_rows(RESULTS / kit / f"nominal_{stage}.csv")}
+    assert sorted(nominal) == [7, 13, 19, 29, 59]
+    shifts = [float(row["period_ps"]) / nominal[13] for row in rows]
+    mean = sum(shifts) / len(shifts)
+    sigma = math.sqrt(sum((s - mean) ** 2 for s in shifts) / (len(shifts) - 1))
+    assert [int(row["seed"]) for row in rows] == list(range(5001, 5021))
+    assert [float(row["shift"]) for row in rows] == pytest.approx(shifts, abs=1e-9)
+    summary = RESULTS / kit / f"process_{stage}_summary.csv"
+    assert summary_value(summary, "d2d_sigma") == pytest.approx(100 * sigma, abs=1e-5)
 
 
 # Faulty inputs
@@ -488,3 +518,179 @@ def test_direct_file_with_a_repeated_seed_fails(tmp_path):
     path.write_text("".join(lines + [lines[3]]))
     with pytest.raises(MonteCarloError, match="seed 2002 repeated"):
         montecarlo.read_direct(path, summary)
+
+
+# Nominal rings, process samples and the committed-file check
+
+def test_d2d_sigma_by_hand():
+    print("D2D sigma of three chips against a hand calculation")
+    nominal = 500e-12
+    periods = [490e-12, 500e-12, 525e-12]
+
+    # Shifts 0.98, 1.00 and 1.05 have the mean 3.03 / 3 = 1.01 and the deviations
+    # -0.03, -0.01 and 0.04, so sigma = sqrt((0.0009 + 0.0001 + 0.0016) / (3 - 1))
+    shifts = [period / nominal for period in periods]
+    mean = (shifts[0] + shifts[1] + shifts[2]) / 3
+    hand = math.sqrt(((shifts[0] - mean) ** 2 + (shifts[1] - mean) ** 2 + (shifts[2] - mean) ** 2) / (3 - 1))
+    assert hand == pytest.approx(math.sqrt(0.0013), rel=1e-12)
+    assert montecarlo.d2d_sigma(shifts) == pytest.approx(hand, rel=1e-9)
+    result = montecarlo.ProcessResult("sky130", "inv", 13, [5001, 5002, 5003], [KEY] * 3, periods, nominal, KEY)
+    assert result.d2d_sigma == pytest.approx(hand, rel=1e-9)
+    assert list(result.shifts) == pytest.approx([0.98, 1.00, 1.05], rel=1e-12)
+
+
+@pytest.mark.parametrize("shifts", [[1.0], [1.0, float("nan"), 1.01], [1.0, -1.0, 1.01], [[1.0, 1.01]]])
+def test_d2d_sigma_of_bad_shifts_fails(shifts):
+    with pytest.raises(MonteCarloError):
+        montecarlo.d2d_sigma(shifts)
+
+
+def test_nominal_and_process_decks(runner):
+    kit = SimpleNamespace(name="ihp")
+    result = montecarlo.nominal(kit, "nand")
+    assert [(deck.meta["length"], deck.meta["mode"]) for deck in runner.decks] == [
+        (59, "nominal"), (29, "nominal"), (19, "nominal"), (13, "nominal"), (7, "nominal")]
+    assert sorted(result.periods) == [7, 13, 19, 29, 59] and set(result.keys.values()) == {KEY}
+
+    # Process samples are the 13-stage ring of the global section and its nominal run
+    runner.decks = []
+    result = montecarlo.process(kit, "nand")
+    assert [(deck.meta["mode"], deck.meta["seed"]) for deck in runner.decks] == (
+        [("global", seed) for seed in range(5001, 5021)] + [("nominal", None)])
+    assert {deck.meta["length"] for deck in runner.decks} == {13}
+    assert result.seeds == list(range(5001, 5021)) and result.nominal_period == 400e-12
+
+
+def test_process_without_global_section_fails(monkeypatch, capsys):
+    from dataclasses import replace
+
+    from opvar import kits
+    from opvar.spice import pool as spice_pool
+
+    print("the process step of a kit without a global section must fail, not skip")
+    nokit = kits.load_kit(Path(__file__).parent / "cases" / "nokit" / "nokit.toml")
+    with pytest.raises(MonteCarloError, match="process samples cannot be rendered.*no global section"):
+        montecarlo.process(nokit, "inv")
+
+    # The command fails before it runs any deck
+    sky130 = kits.load_kit("sky130")
+    bare = replace(sky130, sections=replace(sky130.sections, global_=None))
+    monkeypatch.setattr(montecarlo, "_load", lambda kit: bare)
+    monkeypatch.setattr(spice_pool, "run", lambda *args, **kwargs: pytest.fail("a deck was run"))
+    assert montecarlo.main(["--kit", "sky130", "--stage", "inv"]) == 1
+    error = capsys.readouterr().err
+    assert "no global section" in error and "FAIL sky130 inv" in error
+
+
+def synthetic_results(samples=20):
+    data = synthetic_pool(samples=samples, coupling=0.3)
+    for name in montecarlo.QUANTITIES:
+        data.values[name] = np.vectorize(montecarlo.fixed)(data.values[name])
+    pool_result = montecarlo.PoolResult(data, montecarlo.summarise(data))
+    rng = np.random.default_rng(11)
+    nominal_periods = {7: 400e-12, 13: 730e-12, 19: 1060e-12, 29: 1610e-12, 59: 3260e-12}
+    keys = {length: f"{length:064x}" for length in nominal_periods}
+    direct_results = []
+    for length, first in ((7, 2001), (19, 3001)):
+        periods = [montecarlo.fixed(p) for p in nominal_periods[length] * (1 + 0.008 * rng.standard_normal(samples))]
+        direct_results.append(montecarlo.DirectResult("sky130", "inv", length, list(range(first, first + samples)),
+                                                      [KEY] * samples, periods, nominal_periods[length], keys[length]))
+    nominal = montecarlo.NominalResult("sky130", "inv", dict(nominal_periods), dict(keys))
+    periods = [montecarlo.fixed(p) for p in 730e-12 * (1 + 0.003 * rng.standard_normal(20))]
+    process = montecarlo.ProcessResult("sky130", "inv", 13, list(range(5001, 5021)), [KEY] * 20, periods,
+                                       730e-12, keys[13])
+    return montecarlo.StageResults(pool_result, direct_results, nominal, process)
+
+
+def test_results_round_trip_and_recompute(tmp_path):
+    results = synthetic_results()
+    folder = tmp_path / "sky130"
+    header = montecarlo.banner("sky130", "inv")
+    written = montecarlo.write_results(results, folder, header)
+    assert sorted(path.name for path in written) == sorted([
+        "pool_inv.csv", "pool_inv_summary.csv", "direct_inv_7.csv", "direct_inv_7_summary.csv",
+        "direct_inv_19.csv", "direct_inv_19_summary.csv", "nominal_inv.csv", "process_inv.csv",
+        "process_inv_summary.csv", "prediction_inv.csv"])
+    assert all(path.read_text().startswith("# generated by make mc") for path in written)
+
+    # Reading back and writing again gives the same files
+    back = montecarlo.read_results(folder, "inv")
+    assert montecarlo.consistency(back) == []
+    assert back.process.d2d_sigma == results.process.d2d_sigma
+    assert [item.predicted for item in back.predictions] == [item.predicted for item in results.predictions]
+    again = montecarlo.write_results(back, tmp_path / "again", header)
+    assert montecarlo._compare(again, folder) == []
+
+    # A summary that the samples do not give is found
+    summary = folder / "process_inv_summary.csv"
+    summary.write_text(summary.read_text().replace("d2d_sigma,0.", "d2d_sigma,1."))
+    assert montecarlo._compare(again, folder) == [
+        f"{summary}:8: committed {summary.read_text().splitlines()[7]!r}, "
+        f"computed {(tmp_path / 'again' / summary.name).read_text().splitlines()[7]!r}"]
+
+
+def test_nominal_that_differs_from_a_summary_is_found():
+    results = synthetic_results()
+    results.nominal.periods[19] += 1e-15
+    problems = montecarlo.consistency(results)
+    assert len(problems) == 1 and "direct 19-stage summary" in problems[0]
+    results = synthetic_results()
+    results.nominal.keys[13] = KEY
+    problems = montecarlo.consistency(results)
+    assert len(problems) == 1 and "process summary" in problems[0]
+
+
+@pytest.mark.parametrize("drop", ["position 12", "position 5", "one sample"])
+def test_committed_pool_without_a_position_fails(tmp_path, drop):
+    montecarlo.write_results(synthetic_results(), tmp_path / "sky130", montecarlo.banner("sky130", "inv"))
+    path = tmp_path / "sky130" / "pool_inv.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    if drop == "one sample":
+        kept = [line for line in lines if not line.startswith("1003,7,")]
+    else:
+        position = drop.split()[1]
+        kept = [line for line in lines if line.split(",")[1:2] != [position]]
+    path.write_text("".join(kept))
+
+    # Without position 12 the file still reads as a 12-stage ring, which the prediction refuses
+    message = {"position 12": "ring has 13 stages", "position 5": "position 5", "one sample": "seed 1003 lacks"}[drop]
+    with pytest.raises(MonteCarloError, match=message):
+        montecarlo.read_results(tmp_path / "sky130", "inv")
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("nominal_inv.csv", "\n13,", "\n7,"),
+    ("nominal_inv.csv", "length,", "lengths,"),
+    ("process_inv.csv", "\n5002,", "\n5001,"),
+    ("process_inv_summary.csv", "nominal_period,730", "nominal_period,x730"),
+    ("process_inv_summary.csv", "ring_length,13,stages,\n", ""),
+])
+def test_garbled_nominal_or_process_file_fails(tmp_path, name, old, new):
+    montecarlo.write_results(synthetic_results(), tmp_path / "sky130", montecarlo.banner("sky130", "inv"))
+    path = tmp_path / "sky130" / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(MonteCarloError):
+        montecarlo.read_results(tmp_path / "sky130", "inv")
+
+
+def test_render_only_check_finds_a_changed_key(tmp_path, capsys):
+    from opvar import kits
+
+    print("render every IHP inv deck and compare its key with a copy of results/ that has one key changed")
+    folder = tmp_path / "ihp"
+    folder.mkdir()
+    for path in (RESULTS / "ihp").glob("*_inv*.csv"):
+        (folder / path.name).write_text(path.read_text())
+    assert montecarlo.main(["--kit", "ihp", "--stage", "inv", "--check", "--render-only", "--results", str(folder)]) == 0
+    assert "328 of 328 rendered deck keys equal" in capsys.readouterr().out
+
+    # Change the key of one process sample
+    path = folder / "process_inv.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[4] = lines[4][:-5] + ("1111\n" if lines[4].endswith("0000\n") else "0000\n")
+    path.write_text("".join(lines))
+    assert montecarlo.main(["--kit", "ihp", "--stage", "inv", "--check", "--render-only", "--results", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "327 of 328 rendered deck keys equal" in captured.out
+    assert "process_inv.csv seed 5003: committed key" in captured.err and "FAIL ihp inv" in captured.err
