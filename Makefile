@@ -2,7 +2,11 @@
 
 KITS ?= sky130 ihp
 LIB_CELLS ?= inv_2 nand2_1
-MC_STAGES ?= inv
+MC_STAGES ?= inv nand
+MC_LENGTHS ?= 7 19
+# Stages whose Monte Carlo make mc-check runs again; the others are checked by
+# rendering their decks and recomputing their statistics from results/
+MC_SIMULATED ?= inv
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -35,17 +39,22 @@ lib: venv
 liberty: lib
 	for kit in $(KITS); do cp build/lib/$$kit/opvar_$${kit}_tt_*.lib liberty/ || exit 1; done
 
-# Monte Carlo pool and direct rings
+# Monte Carlo pool, direct and nominal rings, process samples and ring prediction
 mc: venv
 	for kit in $(KITS); do for stage in $(MC_STAGES); do \
-	  $(PY) -m opvar.montecarlo --kit $$kit --stage $$stage --workers $(WORKERS) || exit 1; \
+	  $(PY) -m opvar.montecarlo --kit $$kit --stage $$stage --lengths $(MC_LENGTHS) --workers $(WORKERS) || exit 1; \
 	done; done
 
-# Recompute the CI sample and compare it with results/
+# Run the CI sample again and compare it with results/; render the decks of the
+# other stages, compare their keys and recompute their statistics; then hold
+# every prediction to its limit and the unmet list
 mc-check: venv
 	for kit in $(KITS); do for stage in $(MC_STAGES); do \
-	  $(PY) -m opvar.montecarlo --kit $$kit --stage $$stage --workers $(WORKERS) --check || exit 1; \
+	  case " $(MC_SIMULATED) " in *" $$stage "*) only= ;; *) only=--render-only ;; esac; \
+	  $(PY) -m opvar.montecarlo --kit $$kit --stage $$stage --lengths $(MC_LENGTHS) --workers $(WORKERS) \
+	    --check $$only || exit 1; \
 	done; done
+	$(PY) -m opvar.checks.prediction --kits $(KITS) --stages $(MC_STAGES)
 
 steps: venv
 	for kit in $(KITS); do $(PY) -m opvar.steps --kit $$kit --workers $(WORKERS) || exit 1; done
