@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 VALID = """\
 # Parts, cells, cases and faults that are not built yet
 opvar:nldm:sky130/nor3_1    not built yet; NLDM tables for nor3_1
-opvar:mc:ihp/nand\tnot built yet; 13-stage pool and direct 7-stage ring
+opvar:mc:ihp/xor\tnot built yet; 13-stage pool and direct 7-stage ring
 sky130:liberty:sky130_fd_sc_hd__xor2_1/tt/present  left out of the library
 ihp:faults  the faults check has no entry yet
 """
@@ -32,7 +32,7 @@ def test_valid_file_passes_and_prints_rows(tmp_path, capsys):
     code, out, err = run(tmp_path, VALID, capsys)
     assert code == 0, err
     assert "4 rows" in out
-    for key in ("opvar:nldm:sky130/nor3_1", "opvar:mc:ihp/nand",
+    for key in ("opvar:nldm:sky130/nor3_1", "opvar:mc:ihp/xor",
                 "sky130:liberty:sky130_fd_sc_hd__xor2_1/tt/present", "ihp:faults"):
         assert key in out
     assert "13-stage pool and direct 7-stage ring" in out
@@ -42,7 +42,7 @@ def test_valid_file_passes_and_prints_rows(tmp_path, capsys):
 def test_parse_keeps_reason_and_line(tmp_path):
     rows, problems = pending.parse(VALID)
     assert problems == []
-    assert rows[1] == pending.Row("opvar:mc:ihp/nand",
+    assert rows[1] == pending.Row("opvar:mc:ihp/xor",
                                   "not built yet; 13-stage pool and direct 7-stage ring", 3)
 
 
@@ -103,14 +103,14 @@ def test_second_comment_line_fails(tmp_path, capsys):
 
 
 def test_repeated_key_fails(tmp_path, capsys):
-    text = VALID + "opvar:mc:ihp/nand  again\n"
+    text = VALID + "opvar:mc:ihp/xor  again\n"
     code, out, err = run(tmp_path, text, capsys)
     assert code == 1
-    assert "opvar:mc:ihp/nand repeats line 3" in err
+    assert "opvar:mc:ihp/xor repeats line 3" in err
 
 
 def test_keys_differing_in_item_pass(tmp_path, capsys):
-    text = "opvar:mc:ihp/nand  a\nopvar:mc:ihp/nor  b\n"
+    text = "opvar:mc:ihp/xor  a\nopvar:mc:ihp/nor  b\n"
     code, _, err = run(tmp_path, text, capsys)
     assert code == 0, err
 
@@ -150,6 +150,13 @@ def test_gate_row_fails(tmp_path, capsys, key):
     "opvar:mc:ihp/inv",
     "opvar:ring:sky130/inv/direct_7",
     "opvar:ring:ihp/inv/nominal_7",
+    "opvar:ring:ihp/inv/nominal",
+    "opvar:ring:sky130/nand/nominal_59",
+    "opvar:ring:sky130/inv/direct_19",
+    "opvar:ring:ihp/nand/direct_7",
+    "opvar:mc:sky130/nand",
+    "opvar:process:ihp/nand",
+    "opvar:checks:d2d_hand",
     "opvar:ring:ihp/inv/*",
     "opvar:mapping",
     "opvar:mapping:sky130",
@@ -172,9 +179,10 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "other:sta:timed_paths",
     "opvar:nldm:sky130/nor3_1",
     "opvar:nldm:ihp/inv_22",
-    "opvar:ring:sky130/inv/nominal",
-    "opvar:ring:sky130/inv/direct_19",
-    "opvar:mc:sky130/nand",
+    "opvar:ring:sky130/nor/nominal",
+    "opvar:ring:sky130/inv/direct_59",
+    "opvar:mc:sky130/nor",
+    "opvar:process:sky130/buf",
     "opvar:refine:ihp/inv_2",
     "opvar:consistency:sky130/inv",
     "opvar:statistical_paths:sky130",
@@ -202,7 +210,7 @@ def test_reason_text_does_not_matter():
 
 
 def test_repeated_key_in_other_case_fails(tmp_path, capsys):
-    code, _, err = run(tmp_path, VALID + "OPVAR:MC:IHP/NAND  again\n", capsys)
+    code, _, err = run(tmp_path, VALID + "OPVAR:MC:IHP/XOR  again\n", capsys)
     assert code == 1
     assert "repeats line 3" in err
 
@@ -255,7 +263,7 @@ opvar:nldm:sky130/nor3_1  not built yet
 sky130:liberty:sky130_fd_sc_hd__nand2_1/tt/present  old presence row
 OPVAR:REFINE:sky130/inv_2  old refinement row
 opvar:refine:ihp/inv_2  IHP refinement row
-opvar:mc:ihp/nand  not built yet
+opvar:mc:ihp/xor  not built yet
 """
 
 SKY130_ROWS = """\
@@ -291,7 +299,7 @@ def test_merge_replaces_the_rows_of_the_listed_cells(tmp_path):
         "opvar:refine:sky130/nand2_1  centre target missed in B cell_fall (-1.2 ps at a 1.0 ps bound)",
         "sky130:liberty:sky130_fd_sc_hd__inv_2/tt/present  cell_rise midpoint 5.4% off, over the specification's 5%",
         "opvar:nldm:sky130/nor3_1  not built yet",
-        "opvar:mc:ihp/nand         not built yet",
+        "opvar:mc:ihp/xor          not built yet",
     ]
 
 

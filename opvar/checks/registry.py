@@ -9,6 +9,14 @@ CONFIG = Path(__file__).resolve().parents[2] / "config"
 KITS = ("sky130", "ihp")
 COMMITTED_CELLS = ("inv_2", "nand2_1")
 
+# Monte Carlo stages built on both kits, with their stage cell
+MC_STAGES = {"inv": "inv_2", "nand": "nand2_1"}
+
+# Kit and stage of every ring prediction that meets its limit at N = 7 and 19.
+# A prediction that misses stays on the unmet list with its measured error, and
+# python -m opvar.checks.prediction holds this list to results/KIT/prediction_STAGE.csv.
+PREDICTIONS_MET = (("sky130", "inv"), ("sky130", "nand"), ("ihp", "inv"), ("ihp", "nand"))
+
 
 @dataclass(frozen=True)
 class Entry:
@@ -20,6 +28,11 @@ class Entry:
 
 def _per_kit(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
     return tuple(Entry(key.format(kit=kit), what.format(kit=kit), gate) for kit in KITS)
+
+
+def _per_stage(key: str, what: str) -> tuple[Entry, ...]:
+    return tuple(Entry(key.format(kit=kit, stage=stage), what.format(kit=kit, stage=stage, cell=cell))
+                 for kit in KITS for stage, cell in MC_STAGES.items())
 
 
 def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
@@ -38,9 +51,15 @@ BUILT = (
                gate=True),
     Entry("opvar:midpoints", "midpoints of every written table at the specification's bound", gate=True,
           words=("midpoints",)),
-    *_per_kit("opvar:mc:{kit}/inv", "13-stage pool and direct 7-stage ring of inv_2 on {kit}"),
-    *_per_kit("opvar:ring:{kit}/inv/direct_7", "direct 7-stage inv_2 ring on {kit}, 100 samples"),
-    *_per_kit("opvar:ring:{kit}/inv/nominal_7", "nominal period of the 7-stage inv_2 ring on {kit}"),
+    *_per_stage("opvar:mc:{kit}/{stage}", "13-stage pool and direct 7- and 19-stage rings of {cell} on {kit}"),
+    *_per_stage("opvar:ring:{kit}/{stage}/direct_7", "direct 7-stage {cell} ring on {kit}, 100 samples"),
+    *_per_stage("opvar:ring:{kit}/{stage}/direct_19", "direct 19-stage {cell} ring on {kit}, 100 samples"),
+    *_per_stage("opvar:ring:{kit}/{stage}/nominal*", "nominal periods of the 7, 13, 19, 29 and 59-stage {cell} rings on {kit}"),
+    *(Entry(f"opvar:ring:{kit}/{stage}/prediction", f"pool prediction of the {stage} rings on {kit} within 0.25 pp "
+            "of direct Monte Carlo at N = 7 and 19") for kit, stage in PREDICTIONS_MET),
+    *_per_stage("opvar:process:{kit}/{stage}", "20 chips of the 13-stage {cell} ring from the global section of {kit}, "
+                "with their D2D sigma"),
+    Entry("opvar:checks:d2d_hand", "D2D sigma of three process samples against a hand calculation"),
     Entry("opvar:timed_paths", "OpenSTA arrival through open chains against ngspice", gate=True,
           words=("timed_paths",)),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
