@@ -198,16 +198,19 @@ def test_subset_gives_the_full_section_results(tmp_path):
     kit = load_kit("sky130")
     nominal = render.ring_deck(kit, "inv", 7, "nominal")
     mismatch = render.ring_deck(kit, "inv", 7, "mismatch", seed=11)
-    decks = [nominal, full_section(nominal, kit, "tt"), mismatch, full_section(mismatch, kit, "tt_mm")]
-    print(f"running {len(decks)} sky130 rings, subset and full tt and tt_mm sections")
+    chip = render.ring_deck(kit, "inv", 7, "global", seed=5001)
+    decks = [nominal, full_section(nominal, kit, "tt"), mismatch, full_section(mismatch, kit, "tt_mm"),
+             chip, full_section(chip, kit, "mc")]
+    print(f"running {len(decks)} sky130 rings, subset and full tt, tt_mm and mc sections")
     results = pool.run(decks, RingMeasure(kit), workers=2, label="subset", root=tmp_path / "run")
 
     # Compare every measured value exactly
-    for index in (0, 2):
+    for index in (0, 2, 4):
         quick, full = results[index], results[index + 1]
         assert quick == full, f"{decks[index].name}: subset and full section differ"
         print(f"{decks[index].name}: period {quick['period'] * 1e12:.6f} ps both ways")
     assert results[0]["period"] != results[2]["period"]
+    assert results[0]["period"] != results[4]["period"]
 
     # Time the model load both ways
     seconds = []
