@@ -39,8 +39,9 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
        interior positions only. Mean ring periods come from nominal runs at
        each length.
      - tests/test_montecarlo.py (interior positions, per-position residuals)
-       and the pool run ``make mc``. The nominal means wait on the rows
-       opvar:ring:KIT/STAGE/nominal.
+       and the pool run ``make mc``, whose nominal runs of every length are in
+       results/KIT/nominal_STAGE.csv (inv and nand; the other stages wait on
+       the rows opvar:ring:KIT/STAGE/nominal).
    * - 2
      - A slow edge also slows the next stage, so adjacent stages are
        correlated. The period sigma was 1.26 times the root-sum-square of the
@@ -51,7 +52,10 @@ integration differ by at most 0.028 ps, the Monte Carlo budget recomputes to
      - The pool keeps the residual covariance by lag. Ring prediction, the
        random term of the virtual arrays and the AOCV random term use it, and
        the independent figure is printed beside.
-     - opvar:review:finding_2
+     - tests/test_prediction.py (ring covariance by hand, the 0.25 pp limit)
+       and the ring prediction of ``make mc`` for inv and nand
+       (results/KIT/prediction_STAGE.csv); the virtual arrays and AOCV wait on
+       opvar:review:finding_2.
    * - 3
      - For buf_8 followed by inv_2, the pool saw only the sum of both cells
        (buf_8 fall of 108 ps plus inv_2 rise of 52 ps), so buf_8 had no arc

@@ -189,44 +189,123 @@ fails, and each lap's rise and fall delays must add up to its period within
 0.1 ps. The value kept is the mean of the two laps. Stages near the enable see
 other slews, so each value is taken as a residual from the mean of its own
 position, and a cell's statistics come from the interior positions 3 to 11.
-The direct ring is a 7-stage ring with its own seeds (2001 to 2100), whose
-period sigma over mean is measured directly.
+The direct rings of 7 and 19 stages have their own seeds (2001 to 2100 and
+3001 to 3100), and their period sigma over mean is measured directly. A
+nominal run (mismatch off) of every ring length, 7, 13, 19, 29 and 59 stages,
+gives the mean periods. The direct and process summaries store the nominal
+period of their own length with its cache key, and these must equal the rows of
+the nominal file.
+
+Process samples are 20 runs of the 13-stage ring with the kit's global
+statistical section and mismatch off (seeds 5001 to 5020, the same for every
+stage, so chip k has one process for all stages). A chip's shift is its period
+over the nominal 13-stage period, and the D2D sigma is the standard deviation
+(ddof=1) of the 20 shifts. A kit without a global section fails this step
+before any deck runs; it is never skipped. On sky130 the ``mc`` section varies
+only sw_polycd, sw_activecd and a few resistor and junction terms for the core
+devices. Its Vth and oxide ``_mc`` parameters are fixed at 0, because their
+``vary`` lines in models_global.spice are comments, so the sky130 D2D sigma
+comes out small (about 0.2%) against about 7 to 8% on IHP.
+
+The ring prediction builds the covariance matrix of the stage period
+contributions (rise plus fall) of an N-stage ring from the pool. The enable
+block, ring positions 0, 1, 2 and N - 1, takes the pool's own entries at pool
+positions 0, 1, 2 and 12 for every pair inside the block. Two interior stages
+take the interior average covariance at their lag 0, 1 or 2, and zero beyond.
+A block stage and an interior stage within two steps of each other, counted
+round the ring, take the pool entry at the same signed offset from the block
+stage's pool position: ring N - 2 against ring 0 is pool 11 against pool 0, and
+ring 4 against ring 2 is pool 4 against pool 2. The predicted sigma over mean is
+the square root of the sum of all entries over the nominal period of the
+N-stage ring, and the prediction for independent stages (the square root of the
+trace) is printed beside it. It must agree with the direct sigma over mean
+within 0.25 percentage point at N = 7 and 19. A prediction that misses is not a
+CI failure: it stands on the unmet list as opvar:ring:KIT/STAGE/prediction with
+its measured error, while one that passes is in the registry and has no row.
+``python -m opvar.checks.prediction`` holds the committed prediction files, the
+registry and the unmet list to that.
 
 The table below was made by ``make mc`` with config/sky130.toml and
-config/ihp.toml at the recorded Monte Carlo step and integration method. Sigma
-is over the interior mean of the same arc. The widest lap difference of any arc
-was 0.033 ps in the sky130 pool and 0.036 ps in its direct ring, and 0.013 and
-0.017 ps on IHP.
+config/ihp.toml at the recorded Monte Carlo step and integration method
+(``MC_STAGES`` inv and nand, ``--lengths 7 19``). Sigma is over the interior
+mean of the same arc. The widest lap difference of any arc in any of these runs
+was 0.036 ps on sky130 and 0.021 ps on IHP.
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 19 19 19 19
 
    * - Figure
      - sky130 inv_2
+     - sky130 nand2_1
      - ihp inv_2
+     - ihp nand2_1
    * - Interior rise delay, sigma, sigma over mean
      - 31.23 ps, 0.473 ps, 1.51%
+     - 40.02 ps, 0.803 ps, 2.01%
      - 22.44 ps, 0.484 ps, 2.16%
+     - 36.95 ps, 0.841 ps, 2.28%
    * - Interior fall delay, sigma, sigma over mean
      - 21.73 ps, 0.810 ps, 3.73%
+     - 30.78 ps, 1.422 ps, 4.62%
      - 22.80 ps, 0.467 ps, 2.05%
+     - 42.76 ps, 1.027 ps, 2.40%
    * - Stage (rise plus fall) sigma over mean
      - 1.81%
+     - 2.27%
      - 1.63%
+     - 1.75%
    * - Stage covariance at lag 0, 1 and 2
      - 0.923, 0.090, -0.039 ps\ :sup:`2`
+     - 2.577, 0.272, 0.057 ps\ :sup:`2`
      - 0.543, 0.189, 0.026 ps\ :sup:`2`
+     - 1.951, 0.640, 0.233 ps\ :sup:`2`
+   * - Nominal period, 7, 13, 19, 29 and 59 stages (ps)
+     - 409.84, 727.72, 1045.49, 1575.11, 3163.96
+     - 495.40, 920.14, 1344.82, 2052.63, 4176.05
+     - 367.97, 639.08, 910.10, 1361.80, 2716.90
+     - 557.15, 1034.77, 1512.35, 2308.31, 4696.19
    * - Direct 7-stage sigma over mean
      - 0.869%
+     - 0.989%
      - 0.794%
-   * - Direct 7-stage mean period, nominal period
-     - 409.61 ps, 409.84 ps
-     - 367.76 ps, 367.97 ps
+     - 0.758%
+   * - Predicted at N = 7 with covariance, independent, difference
+     - 0.802%, 0.755%, -0.068 pp
+     - 0.948%, 0.863%, -0.041 pp
+     - 0.840%, 0.620%, +0.045 pp
+     - 0.876%, 0.651%, +0.118 pp
+   * - Direct 19-stage sigma over mean
+     - 0.381%
+     - 0.603%
+     - 0.568%
+     - 0.543%
+   * - Predicted at N = 19 with covariance, independent, difference
+     - 0.460%, 0.435%, +0.079 pp
+     - 0.580%, 0.522%, -0.023 pp
+     - 0.506%, 0.376%, -0.061 pp
+     - 0.546%, 0.400%, +0.003 pp
+   * - D2D sigma, mean shift (20 chips)
+     - 0.209%, 1.0008
+     - 0.275%, 1.0010
+     - 7.41%, 0.9822
+     - 8.21%, 0.9819
 
-The figures are in results/KIT/pool_inv_summary.csv and
-results/KIT/direct_inv_7_summary.csv, and every sample row there carries the
-cache key of its deck. ``make mc-check`` runs the decks again and fails unless
-the files it writes equal the committed ones.
+Every prediction meets the 0.25 pp limit. On IHP the independent-stage figure
+falls 0.11 to 0.19 pp below the direct one, which is the covariance share that
+finding 2 of the design review named; on sky130, whose lag-1 covariance is
+small, the two differ by less than 0.12 pp. On IHP the global section also
+moves the mean: the chips run about 1.8% faster than the typical section.
+
+The figures are in results/KIT/pool_STAGE_summary.csv,
+direct_STAGE_N_summary.csv, nominal_STAGE.csv, process_STAGE_summary.csv and
+prediction_STAGE.csv, and every sample row carries the cache key of its deck.
+``make mc-check`` runs every inv deck again (pool, direct 7 and 19, the nominal
+lengths and the process samples) and fails unless the files it writes equal the
+committed ones. For nand it only renders every deck and compares each deck's
+cache key with the one in the committed files, then recomputes the statistics
+and predictions from the committed samples and compares them with the committed
+summaries. ``MC_SIMULATED`` names the stages that are run again.
 
 Checks
 ------
@@ -262,9 +341,20 @@ file or report line counts as a failure).
        input vectors
      - every vector equal
    * - Monte Carlo repeat
-     - ``make mc-check`` runs the inv_2 pool and direct ring again and compares
-       the files with results/
-     - equal files
+     - ``make mc-check`` runs the inv pool, direct, nominal and process decks
+       again and compares the files with results/; for nand it compares the
+       rendered deck keys with the committed ones and recomputes every
+       statistic from the committed samples
+     - equal files and keys
+   * - Ring prediction
+     - pool prediction with covariance against the direct sigma over mean at
+       N = 7 and 19 (``python -m opvar.checks.prediction``); a miss stands on
+       the unmet list with its error instead of failing CI
+     - 0.25 pp
+   * - D2D hand check
+     - D2D sigma of three chip shifts against a hand calculation (part of the
+       test suite)
+     - 1e-9 relative
    * - Unmet list
      - every row of signoff/pending can be read, no key repeats, and no row
        names a built check or committed cell (opvar/checks/registry.py)
@@ -531,5 +621,6 @@ on the unmet list (opvar:budget:nldm_every_cell). Every cell of both kits met
 the 2.5% or 1 ps target in that run. A full run of both kits is 7.39 CPU hours
 by the bench.
 
-CI runs the inv Monte Carlo on both kits and the NLDM tables of inv_2 and
-nand2_1.
+CI runs the inv Monte Carlo on both kits (pool, direct 7 and 19, nominal
+lengths and process samples), checks the nand Monte Carlo from its committed
+files and deck keys, and runs the NLDM tables of inv_2 and nand2_1.
