@@ -386,7 +386,7 @@ def consistency(results):
     nominal = results.nominal
     pairs = [(f"direct {r.length}-stage summary", r.length, r.nominal_period, r.nominal_key) for r in results.direct]
     process = results.process
-    pairs.append((f"process summary", process.length, process.nominal_period, process.nominal_key))
+    pairs.append(("process summary", process.length, process.nominal_period, process.nominal_key))
     for what, length, period, key in pairs:
         if length not in nominal.periods:
             problems.append(f"{what}: no {length}-stage nominal period in the nominal results")
@@ -683,6 +683,7 @@ def read_process(path, summary_path):
             raise MonteCarloError(f"{where}: seed {seed} repeated")
         seeds.append(seed)
         periods.append(_seconds(row[1], where))
+        _seconds(row[2], where)
         keys.append(_key(row[3], where))
     nominal = _summary_row(summary_path, "nominal_period")
     length = _integer(_summary_row(summary_path, "ring_length")[1], summary_path)
@@ -728,6 +729,9 @@ def read_results(folder, stage, lengths=DIRECT_LENGTHS):
                       for length in lengths]
     nominal_result = read_nominal(folder / f"nominal_{stage}.csv")
     process_result = read_process(folder / f"process_{stage}.csv", folder / f"process_{stage}_summary.csv")
+    if process_result.length != PROCESS_LENGTH:
+        raise MonteCarloError(f"{folder / f'process_{stage}_summary.csv'}: ring_length {process_result.length}, "
+                              f"the process samples are {PROCESS_LENGTH}-stage rings")
     return StageResults(pool_result, direct_results, nominal_result, process_result)
 
 

@@ -664,6 +664,8 @@ def test_committed_pool_without_a_position_fails(tmp_path, drop):
     ("process_inv.csv", "\n5002,", "\n5001,"),
     ("process_inv_summary.csv", "nominal_period,730", "nominal_period,x730"),
     ("process_inv_summary.csv", "ring_length,13,stages,\n", ""),
+    ("process_inv_summary.csv", "ring_length,13,", "ring_length,7,"),
+    ("process_inv.csv", ",1.", ",x1."),
 ])
 def test_garbled_nominal_or_process_file_fails(tmp_path, name, old, new):
     montecarlo.write_results(synthetic_results(), tmp_path / "sky130", montecarlo.banner("sky130", "inv"))
