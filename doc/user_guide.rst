@@ -307,6 +307,12 @@ cache key with the one in the committed files, then recomputes the statistics
 and predictions from the committed samples and compares them with the committed
 summaries. ``MC_SIMULATED`` names the stages that are run again.
 
+A fresh ``make mc WORKERS=4`` of both kits and both stages, with an empty cache,
+took 0.72 CPU hours (13.5 minutes) and wrote files equal to the committed ones.
+``make mc-check`` with an empty cache, pinned to 2 cores, took 633 s against
+184 s for the inv pool and 7-stage ring that it ran before, so CI takes about
+7.5 minutes longer than the 794 s of the clean run below.
+
 Checks
 ------
 
