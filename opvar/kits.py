@@ -99,6 +99,7 @@ class Kit:
     steps: dict[str, float] = field(default_factory=dict)
     method: str = ""
     _files: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _pins: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def stage(self, name: str) -> Stage:
         for stage in self.stages:
@@ -111,6 +112,13 @@ class Kit:
         return short if short.startswith(self.prefix) else self.prefix + short
 
     def pins(self, cell: str) -> list[str]:
+        # Keep each cell's ports, because joining the continuation lines of a
+        # whole kit netlist takes most of a deck's render time
+        if cell not in self._pins:
+            self._pins[cell] = self._read_pins(cell)
+        return list(self._pins[cell])
+
+    def _read_pins(self, cell: str) -> list[str]:
         text = re.sub(r"\n\s*\+", " ", self._text(self.netlist))
         match = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}[ \t]+(.*)$", text, re.M | re.I)
         if not match:
