@@ -41,7 +41,7 @@ def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
                  for kit in KITS for cell in COMMITTED_CELLS)
 
 
-def _per_stage(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
+def _per_ring(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
     return tuple(Entry(key.format(kit=kit, stage=stage), what.format(kit=kit, stage=stage), gate)
                  for kit in KITS for stage in CONSISTENCY_STAGES)
 
@@ -71,7 +71,7 @@ BUILT = (
 
     # Stage consistency is built for the inv and nand rings only, so it has no two-part key and no
     # words. Either would also name the rows of the other stages, which wait on their cells.
-    *_per_stage("opvar:consistency:{kit}/{stage}*",
+    *_per_ring("opvar:consistency:{kit}/{stage}*",
                 "nominal in-ring delay of the {stage} ring stages between test cells on {kit} against the Liberty", gate=True),
     Entry("opvar:faults:nmos_length_doubled", "planted fault of one ring stage with twice the NMOS length, "
           "caught by stage consistency on both kits"),
