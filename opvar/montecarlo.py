@@ -624,18 +624,29 @@ def read_pool(path):
     return PoolData(path.parent.name, stage, length, seeds, [samples[seed]["key"] for seed in seeds], arcs, values)
 
 
-def read_direct(path, summary_path):
-    """Read a direct ring CSV and its summary back into a DirectResult."""
-    path = Path(path)
+def _seeded_rows(path, columns, checked=()):
+    """Seeds, keys and periods of a file with one sample a row: seed first, period second, key last.
+
+    The columns named in `checked` must hold numbers too.
+    """
     seeds, keys, periods = [], [], []
-    for number, row in _read_rows(path, DIRECT_COLUMNS):
+    for number, row in _read_rows(path, columns):
         where = f"{path}:{number}"
         seed = _integer(row[0], where)
         if seed in seeds:
             raise MonteCarloError(f"{where}: seed {seed} repeated")
         seeds.append(seed)
         periods.append(_seconds(row[1], where))
-        keys.append(_key(row[2], where))
+        for column in checked:
+            _seconds(row[column], where)
+        keys.append(_key(row[-1], where))
+    return seeds, keys, periods
+
+
+def read_direct(path, summary_path):
+    """Read a direct ring CSV and its summary back into a DirectResult."""
+    path = Path(path)
+    seeds, keys, periods = _seeded_rows(path, DIRECT_COLUMNS)
     nominal = [row for _, row in _read_rows(summary_path, DIRECT_SUMMARY_COLUMNS) if row[0] == "nominal_period"]
     if len(nominal) != 1:
         raise MonteCarloError(f"{summary_path}: {len(nominal)} nominal_period rows")
@@ -675,16 +686,7 @@ def read_nominal(path):
 def read_process(path, summary_path):
     """Read a process sample file and its summary back into a ProcessResult."""
     path = Path(path)
-    seeds, keys, periods = [], [], []
-    for number, row in _read_rows(path, PROCESS_COLUMNS):
-        where = f"{path}:{number}"
-        seed = _integer(row[0], where)
-        if seed in seeds:
-            raise MonteCarloError(f"{where}: seed {seed} repeated")
-        seeds.append(seed)
-        periods.append(_seconds(row[1], where))
-        _seconds(row[2], where)
-        keys.append(_key(row[3], where))
+    seeds, keys, periods = _seeded_rows(path, PROCESS_COLUMNS, checked=(2,))
     nominal = _summary_row(summary_path, "nominal_period")
     length = _integer(_summary_row(summary_path, "ring_length")[1], summary_path)
     match = re.fullmatch(r"process_(.+)", path.stem)
