@@ -293,8 +293,8 @@ for a rising output, and every stage of the IHP nand ring has one delay.
        and -2.50 ps), and sky130 at eight. The entry's words are printed only
        for gated misses, and a check that cannot run prints "FAILED to run"
        and exits 2.
-     - signoff's faults check on both configurations, and a patched copy run
-       by hand (figures in the user guide)
+     - signoff's faults check on both configurations, and the fault command
+       run on a patched copy of the project (figures in the user guide)
    * - 23
      - A two-cell stage (buf_8 followed by inv_2, IHP mux2_1 followed by
        inv_2) has two arcs per position, so "the stage's arc" and "the pin it
