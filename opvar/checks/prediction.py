@@ -1,10 +1,4 @@
 # Ring prediction check
-#
-# The pool's prediction with covariance must agree with the direct sigma over
-# mean within LIMIT_PP at N = 7 and 19. A miss is no CI failure: it stands on
-# the unmet list under opvar:ring:KIT/STAGE/prediction with its measured error,
-# and a prediction that passes is in the registry and has no row. This check
-# holds the committed prediction files, the registry and the list to that.
 
 import argparse
 import math
