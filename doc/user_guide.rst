@@ -312,8 +312,10 @@ summaries. ``MC_SIMULATED`` names the stages that are run again.
 A fresh ``make mc WORKERS=4`` of both kits and both stages, with an empty cache,
 took 0.72 CPU hours (13.5 minutes) and wrote files equal to the committed ones.
 ``make mc-check`` with an empty cache, pinned to 2 cores, took 633 s against
-184 s for the inv pool and 7-stage ring that it ran before, so CI takes about
-7.5 minutes longer than the 794 s of the clean run below.
+184 s for the inv pool and 7-stage ring that it ran before. A whole ``.ci/run``
+on a fresh clone with an empty HOME, pinned to 2 cores, took 1060 s with the
+nand files, the 19-stage rings, the process samples and stage consistency,
+against 794 s for the clean run below.
 
 Checks
 ------
