@@ -505,6 +505,179 @@ edge. The misses are found at inv stage 2, whose load has grown, and at nand
 stages 2 and 3 (-2.46 and -2.50 ps), so the IHP catch has a margin of 0.3 to
 0.5 ps over the 2 ps bound.
 
+Virtual arrays and decomposition
+--------------------------------
+
+A virtual array has 7 by 20 sites and 20 chips, as the 65 nm test structure (a)
+of "Variability Characterization Using an RO-array Test Structure and Its
+Impact on Design" (Section II). It holds ring periods, and the period of chip i
+at site (x, y) is
+
+   d_i(x, y) = mu_i (1 + det(x, y) + sys_i(x, y) + rand_i(x, y))
+
+where mu_i is the nominal period of the N-stage ring times chip i's shift. The
+terms are drawn as follows (config/array.toml holds the cases, their magnitudes
+and seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Term
+     - How it is drawn
+     - Source
+   * - mu_i
+     - nominal period of the N-stage ring times the chip shift; the paper and
+       flatness cases take the 20 process samples in seed order, the stress
+       case draws 1 + 0.15 z
+     - results/KIT/nominal_STAGE.csv and process_STAGE.csv, or planted
+   * - det
+     - one independent Gaussian value a site, the site mean removed, the same
+       on every chip and at every length
+     - planted, synthetic
+   * - sys_i
+     - a plane a_i (x - x0) + b_i (y - y0) through the array centre, with a_i
+       and b_i Gaussian and scaled so that each axis carries half the planted
+       variance
+     - planted, synthetic
+   * - rand_i
+     - the period residual of one composed ring over the nominal period of the
+       N-stage ring
+     - results/KIT/pool_STAGE.csv
+
+A composed ring takes the enable block (pool positions 0, 1, 2 and 12) from one
+random pool sample, and then windows of contiguous interior positions (3 to
+11) from other random samples, each window as long as the remaining need or 9,
+until N - 4 interior stages are filled. A residual is a stage's rise plus fall
+delay minus the mean of its position over the 100 samples. Each window keeps
+the pool's covariance inside it, and the covariance across a junction between
+windows is lost. The det map, the gradients and the chip shifts come from the
+case seed alone, and the random term from the case seed and N, so the same map
+is planted at every length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 32 30
+
+   * - Case
+     - det
+     - sys
+     - Random term
+     - Chip shifts
+   * - paper
+     - 0.6%
+     - 0.15%
+     - pool residuals
+     - process samples
+   * - stress
+     - 5%
+     - 0.5%
+     - pool residuals
+     - planted, 15% sigma
+   * - flatness
+     - 0.6%
+     - 0.15%
+     - pool residuals times 2% over the pool's 7-stage prediction with
+       covariance
+     - process samples
+
+The planted values that recovery is judged against are the realised
+statistics of the drawn fields as fractions of mu_i. The planted det is the
+standard deviation over sites of the det map plus the mean plane over chips,
+because equation (1) cannot tell the two apart. The planted sys is the root
+mean square over chips of each chip's plane minus the mean plane, and the
+planted random is the root mean square over chips of each chip's random term.
+Every standard deviation over sites is taken over the 140 sites with ddof=0.
+
+The decomposer (opvar/decompose.py) follows Section III-B of the paper. Chip
+means mu_i are the site means of each chip and mu_all is their mean.
+
+1. The deterministic map d_det(x, y) is the mean over chips of
+   d_i(x, y) mu_all / mu_i. The paper prints a sum, which lacks the 1/N.
+2. The systematic term d_sys,i is the least-squares plane a_i x + b_i y + c_i
+   through d_i - d_det mu_i / mu_all.
+3. The random term d_rand,i is d_i - d_det mu_i / mu_all - d_sys,i.
+
+Each term's raw variance is taken in units of its own mean (d_det over
+mu_all, each chip's plane and random term over mu_i) and averaged over chips.
+The plain estimators are the square roots of the raw variances. The corrected
+ones, with N chips and n sites, are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Term
+     - Corrected variance
+   * - random
+     - raw random variance times N / (N - 1) times n / (n - 3)
+   * - systematic
+     - raw systematic variance minus the corrected random variance times 2 / n
+   * - deterministic
+     - raw det variance minus the corrected random variance over N
+   * - D2D
+     - standard deviation (ddof=1) of the chip means over their mean
+
+The random residual loses the share 1/N that went into the map and the three
+degrees of freedom of the plane. The plane holds two of the random term's
+degrees of freedom beyond the chip mean, and the map holds the chip average of
+the random term. Note that the det correction subtracts the random term alone.
+The architecture's text also subtracts the systematic variance over N, but the
+mean plane over chips is counted in the planted det, so the chip average of
+what is left of each plane is zero and adds nothing to the map. A corrected
+variance below zero is clipped to zero and marked ``clipped`` in the results,
+and a non-finite figure fails the run.
+
+The single-stage random sigma is fitted by least squares as sigma_rand(N) =
+sigma_1 / sqrt(N) over the five lengths, and against 2N (one cell arc a stage)
+beside it. The same fit on the random column of Table III gives 3.56%, 3.53%
+and 3.42% for structures (a), (b) and (c) against N, and 5.03%, 4.99% and
+4.84% against 2N, where the paper quotes 4%. The paper's tables and its 4% are
+compared, never used as pass marks.
+
+``make arrays`` writes results/KIT/decomposition.csv (planted, plain and
+corrected sigma of every stage, case, length and term, the D2D and WID, and
+the single-stage fits) and results/KIT/decomposition.md, with tables in the
+style of Tables I and III of the paper beside the paper's own figures.
+``make arrays-check``, part of ``make check``, decomposes the arrays again,
+compares the files with the committed ones and runs the three checks below
+for every stage, case and length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Check
+     - What it compares
+     - Limit
+   * - Array recovery
+     - corrected det, sys and random sigma against the planted ones, every
+       stage, case and length
+     - 0.1 pp
+   * - Stage scaling
+     - least-squares slope of log corrected random sigma against log N over
+       the five lengths, against the same slope of the planted random sigma,
+       which includes the enable block
+     - 0.05
+   * - Det flatness
+     - spread (largest minus smallest) of the det sigma over the five lengths
+       in the flatness case; the corrected estimators must stay within the
+       limit and the plain ones must exceed it, or the case cannot tell them
+       apart
+     - 0.1 pp
+
+The cases are self-made, so a miss does not fail CI. It must stand on the
+unmet list under opvar:recovery:KIT/STAGE/CASE, opvar:scaling:KIT/STAGE/CASE
+or opvar:flatness:KIT/STAGE, quoting the figure exactly as the check prints it
+(for example ``N=19 sys -0.113 pp``). The check fails on a miss without its
+row, on a row without the figure and on a row under which nothing misses.
+
+The two planted faults of the decomposer, equation (3) by plain subtraction
+and equation (1) as a bare sum, are checked on the stress case of sky130 inv_2
+at N = 7 (``python -m opvar.checks.arrays --kit sky130 --stages inv --cases
+stress --lengths 7``), whose clean random sigma is recovered within about
+0.003 pp.
+
 Steps
 -----
 

@@ -1,0 +1,460 @@
+# Virtual ring-oscillator arrays
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from opvar import decompose, montecarlo
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "config" / "array.toml"
+RESULTS = ROOT / "results"
+CASES = ("paper", "stress", "flatness")
+SHIFT_SOURCES = ("process", "planted")
+TERMS = ("det", "sys", "rand", "shifts")
+BLOCK = (0, 1, 2)             # pool positions of the enable and the two stages after it
+CASE_KEYS = {"det_pct", "sys_pct", "shifts", "shift_sigma_pct", "random_at_7_pct", "synthetic", "seed"}
+ARRAY_KEYS = {"columns", "rows", "chips", "lengths"}
+
+
+class ArrayError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Geometry:
+    columns: int
+    rows: int
+    chips: int
+    lengths: tuple[int, ...]
+
+    @property
+    def sites(self):
+        return self.columns * self.rows
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    det_pct: float
+    sys_pct: float
+    shifts: str
+    seed: int
+    synthetic: tuple[str, ...]
+    shift_sigma_pct: float | None = None
+    random_at_7_pct: float | None = None
+
+
+def _number(table, key, where, minimum=0.0):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < minimum:
+        raise ArrayError(f"{where}: {key} = {value!r} is not a number of at least {minimum}")
+    return float(value)
+
+
+def _count(table, key, where, minimum):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < minimum:
+        raise ArrayError(f"{where}: {key} = {value!r} is not a whole number of at least {minimum}")
+    return value
+
+
+def read_config(path=CONFIG):
+    """Array geometry and the three cases."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ArrayError(f"{path}: {error}") from None
+
+    # Geometry
+    array = config.get("array")
+    if not isinstance(array, dict) or set(array) != ARRAY_KEYS:
+        raise ArrayError(f"{path}: [array] must hold exactly {sorted(ARRAY_KEYS)}")
+    lengths = array["lengths"]
+    if not isinstance(lengths, list) or len(lengths) < 2 or any(
+            isinstance(n, bool) or not isinstance(n, int) or n < 7 for n in lengths) or len(set(lengths)) != len(lengths):
+        raise ArrayError(f"{path}: [array] lengths {lengths!r} must be two or more distinct ring lengths of 7 or more")
+    geometry = Geometry(_count(array, "columns", f"{path} [array]", 2), _count(array, "rows", f"{path} [array]", 2),
+                        _count(array, "chips", f"{path} [array]", 2), tuple(lengths))
+    if geometry.sites < 4:
+        raise ArrayError(f"{path}: {geometry.sites} sites; the plane fit needs 4 or more")
+
+    # Cases
+    cases = config.get("case")
+    if not isinstance(cases, dict) or sorted(cases) != sorted(CASES) or set(config) != {"array", "case"}:
+        raise ArrayError(f"{path}: expected [array] and the cases {list(CASES)}, found {sorted(config)} "
+                         f"and cases {sorted(cases) if isinstance(cases, dict) else cases!r}")
+    result = {}
+    for name in CASES:
+        table = cases[name]
+        where = f"{path} [case.{name}]"
+        unknown = set(table) - CASE_KEYS
+        if unknown:
+            raise ArrayError(f"{where}: unknown keys {sorted(unknown)}")
+        shifts = table.get("shifts")
+        if shifts not in SHIFT_SOURCES:
+            raise ArrayError(f"{where}: shifts = {shifts!r}, expected one of {list(SHIFT_SOURCES)}")
+        shift_sigma = _number(table, "shift_sigma_pct", where) if shifts == "planted" else None
+        if shifts != "planted" and "shift_sigma_pct" in table:
+            raise ArrayError(f"{where}: shift_sigma_pct goes with planted shifts only")
+        random_at_7 = _number(table, "random_at_7_pct", where, 1e-6) if "random_at_7_pct" in table else None
+        synthetic = table.get("synthetic")
+        if not isinstance(synthetic, list) or any(term not in TERMS for term in synthetic):
+            raise ArrayError(f"{where}: synthetic = {synthetic!r} must list terms of {list(TERMS)}")
+
+        # Every planted input must say so
+        planted = {"det", "sys"} | ({"shifts"} if shifts == "planted" else set()) | ({"rand"} if random_at_7 else set())
+        if set(synthetic) != planted:
+            raise ArrayError(f"{where}: synthetic = {sorted(synthetic)}, but the planted terms are {sorted(planted)}")
+        result[name] = Case(name, _number(table, "det_pct", where), _number(table, "sys_pct", where), shifts,
+                            _count(table, "seed", where, 0), tuple(synthetic), shift_sigma, random_at_7)
+    return geometry, result
+
+
+# Inputs from the Monte Carlo results
+
+@dataclass
+class StageInputs:
+    kit: str
+    stage: str
+    residuals: np.ndarray         # samples x positions, period contribution minus its position mean (s)
+    nominal: dict                 # ring length -> nominal period (s)
+    shifts: np.ndarray            # chip period over nominal period, one per process sample
+    stats: montecarlo.PoolStats
+
+    @property
+    def interior(self):
+        return self.stats.interior
+
+
+def read_inputs(kit, stage, results=RESULTS):
+    """Pool residuals, nominal periods and process shifts of one kit and stage from results/."""
+    folder = Path(results) / kit
+    try:
+        data = montecarlo.read_pool(folder / f"pool_{stage}.csv")
+        nominal = montecarlo.read_nominal(folder / f"nominal_{stage}.csv")
+        process = montecarlo.read_process(folder / f"process_{stage}.csv", folder / f"process_{stage}_summary.csv")
+    except (montecarlo.MonteCarloError, OSError) as error:
+        raise ArrayError(f"{kit} {stage}: {error}") from None
+    if data.length != montecarlo.POOL_LENGTH:
+        raise ArrayError(f"{kit} {stage}: pool ring of {data.length} stages, expected {montecarlo.POOL_LENGTH}")
+    stats = montecarlo.summarise(data)
+    return StageInputs(kit, stage, montecarlo.residuals(data.contributions()), dict(nominal.periods),
+                       process.shifts, stats)
+
+
+# Composition of the random term
+
+def _prefix(values):
+    return np.concatenate([np.zeros((values.shape[0], 1)), np.cumsum(values, axis=1)], axis=1)
+
+
+def compose(residuals, interior, length, count, rng):
+    """Period residual of `count` composed N-stage rings (s).
+
+    Each ring takes the enable block (the enable, the two stages after it and
+    the stage that drives it) from one random pool sample, and then windows of
+    contiguous interior stages from other random samples until N - 4 are
+    filled. Drawing every window afresh, rather than continuing the block's
+    own sample, keeps the short rings from repeating the pool's 100 samples.
+    """
+    residuals = np.asarray(residuals, dtype=float)
+    samples, positions = residuals.shape
+    interior = list(interior)
+    if interior != list(range(BLOCK[-1] + 1, positions - 1)):
+        raise ArrayError(f"interior positions {interior} of a {positions}-stage pool; expected 3 to {positions - 2}")
+    if not np.all(np.isfinite(residuals)):
+        raise ArrayError("non-finite pool residual")
+    if length < len(BLOCK) + 2:
+        raise ArrayError(f"a {length}-stage ring has no interior stage")
+    run_length = len(interior)
+    inside = _prefix(residuals[:, interior])
+
+    # Enable block of one sample
+    first = rng.integers(samples, size=count)
+    total = residuals[first][:, list(BLOCK)].sum(axis=1) + residuals[first, positions - 1]
+
+    # Windows of interior stages
+    need = length - len(BLOCK) - 1
+    while need > 0:
+        taken = min(need, run_length)
+        sample = rng.integers(samples, size=count)
+        start = rng.integers(run_length - taken + 1, size=count)
+        total += inside[sample, start + taken] - inside[sample, start]
+        need -= taken
+    return total
+
+
+# Planted fields
+
+@dataclass
+class VirtualArray:
+    kit: str
+    stage: str
+    case: str
+    length: int
+    data: np.ndarray              # chips x rows x columns of ring periods (s)
+    mu: np.ndarray                # nominal period times chip shift
+    det: np.ndarray               # rows x columns, fraction
+    sys: np.ndarray               # chips x rows x columns, fraction
+    rand: np.ndarray              # chips x rows x columns, fraction
+    planted: dict = field(init=False)
+    planted_d2d: float = field(init=False)
+
+    def __post_init__(self):
+        self.planted = planted_sigmas(self.det, self.sys, self.rand)
+        self.planted_d2d = decompose.d2d_sigma(self.mu)
+
+
+def planted_sigmas(det, sys, rand):
+    """Realised lot-level sigmas of the drawn fields; the mean plane over chips is counted in det."""
+    mean_plane = sys.mean(axis=0)
+    return {"det": float((det + mean_plane).std()),
+            "sys": float(np.sqrt(np.mean([(chip - mean_plane).var() for chip in sys]))),
+            "rand": float(np.sqrt(np.mean([chip.var() for chip in rand])))}
+
+
+def location_map(geometry, sigma, rng):
+    """Independent Gaussian map over the sites, with its site mean removed."""
+    field_ = rng.normal(0.0, sigma, size=(geometry.rows, geometry.columns))
+    return field_ - field_.mean()
+
+
+def gradients(geometry, sigma, rng):
+    """One plane a x + b y a chip, centred on the array, whose expected standard deviation over sites is sigma."""
+    x, y = decompose.site_grid(geometry.rows, geometry.columns)
+    x, y = x - x.mean(), y - y.mean()
+    slope_x = rng.normal(0.0, sigma / math.sqrt(2) / x.std(), size=geometry.chips)
+    slope_y = rng.normal(0.0, sigma / math.sqrt(2) / y.std(), size=geometry.chips)
+    return slope_x[:, None, None] * x + slope_y[:, None, None] * y
+
+
+def chip_shifts(case, inputs, geometry, rng):
+    if case.shifts == "process":
+        shifts = np.asarray(inputs.shifts, dtype=float)
+        if len(shifts) != geometry.chips:
+            raise ArrayError(f"{inputs.kit} {inputs.stage}: {len(shifts)} process samples for {geometry.chips} chips")
+        return shifts
+    shifts = 1 + rng.normal(0.0, case.shift_sigma_pct / 100, size=geometry.chips)
+    if not np.all(shifts > 0):
+        raise ArrayError(f"case {case.name}: a planted chip shift is not positive ({shifts.min():.4f})")
+    return shifts
+
+
+def random_scale(case, inputs):
+    """Factor on the pool residuals; 1 unless the case sets the 7-stage random term."""
+    if case.random_at_7_pct is None:
+        return 1.0
+    if 7 not in inputs.nominal:
+        raise ArrayError(f"{inputs.kit} {inputs.stage}: no nominal 7-stage period to scale the random term")
+    predicted, _ = montecarlo.predict(inputs.stats, 7, inputs.nominal[7])
+    return case.random_at_7_pct / 100 / predicted
+
+
+def generate(case, inputs, geometry, length):
+    """One virtual array of N-stage rings for a case, kit and stage."""
+    if length not in inputs.nominal:
+        raise ArrayError(f"{inputs.kit} {inputs.stage}: no nominal period of the {length}-stage ring")
+
+    # Fields shared by every length come from the case seed alone
+    streams = np.random.SeedSequence(case.seed).spawn(3)
+    fixed = np.random.default_rng(streams[0])
+    det = location_map(geometry, case.det_pct / 100, fixed)
+    sys = gradients(geometry, case.sys_pct / 100, np.random.default_rng(streams[1]))
+    shifts = chip_shifts(case, inputs, geometry, np.random.default_rng(streams[2]))
+
+    # Random term of this length, in units of its nominal period
+    rng = np.random.default_rng([case.seed, length])
+    count = geometry.sites * geometry.chips
+    residual = compose(inputs.residuals, inputs.interior, length, count, rng) * random_scale(case, inputs)
+    rand = (residual / inputs.nominal[length]).reshape(geometry.chips, geometry.rows, geometry.columns)
+
+    mu = inputs.nominal[length] * shifts
+    data = mu[:, None, None] * (1 + det[None] + sys + rand)
+    return VirtualArray(inputs.kit, inputs.stage, case.name, length, data, mu, det, sys, rand)
+
+
+# Decomposition of every case and length
+
+def run(kit, stage, case_names, lengths, geometry, cases, results=RESULTS):
+    """Virtual array and decomposition of every chosen case and length, keyed by (case, length)."""
+    inputs = read_inputs(kit, stage, results)
+    outcome = {}
+    for name in case_names:
+        for length in lengths:
+            array = generate(cases[name], inputs, geometry, length)
+            outcome[(name, length)] = (array, decompose.decompose(array.data))
+    return outcome
+
+
+def stage_fits(lengths, sigmas_pct):
+    """Single-stage random sigma fitted against N and against 2N."""
+    return [decompose.single_stage_fit(lengths, sigmas_pct, per_ring) for per_ring in (1, 2)]
+
+
+# Result files
+
+CSV_COLUMNS = ["stage", "case", "length", "term", "planted_pct", "plain_pct", "corrected_pct", "error_pp", "clipped"]
+
+
+def banner(kit, stages):
+    return (f"generated by make arrays (python -m opvar.arrays --kit {kit} --stages {' '.join(stages)}) "
+            f"from results/{kit} and config/array.toml; do not edit")
+
+
+def csv_rows(stage, outcome, lengths):
+    rows = []
+    for (case, length), (array, result) in sorted(outcome.items()):
+        for term in decompose.TERMS:
+            planted, plain, corrected = (100 * array.planted[term], 100 * result.plain[term],
+                                         100 * result.corrected[term])
+            rows.append([stage, case, length, term, f"{planted:.4f}", f"{plain:.4f}", f"{corrected:.4f}",
+                         f"{corrected - planted:+.4f}", "yes" if term in result.corrected.clipped else "no"])
+        rows.append([stage, case, length, "d2d", f"{100 * array.planted_d2d:.4f}", f"{100 * result.d2d:.4f}",
+                     f"{100 * result.d2d:.4f}", f"{100 * (result.d2d - array.planted_d2d):+.4f}", "no"])
+        rows.append([stage, case, length, "wid", "", f"{100 * result.wid:.4f}", f"{100 * result.wid:.4f}", "", "no"])
+
+    # Single-stage random sigma of every case, against N and 2N
+    for case in sorted({case for case, _ in outcome}):
+        chosen = [outcome[(case, length)] for length in lengths]
+        fits = {name: stage_fits(lengths, [100 * source(array, result)["rand"] for array, result in chosen])
+                for name, source in (("planted", lambda a, r: a.planted), ("plain", lambda a, r: r.plain),
+                                     ("corrected", lambda a, r: r.corrected))}
+        for index, term in enumerate(("sigma_1_n", "sigma_1_2n")):
+            planted, plain, corrected = (fits[name][index].sigma_1 for name in ("planted", "plain", "corrected"))
+            rows.append([stage, case, "", term, f"{planted:.4f}", f"{plain:.4f}", f"{corrected:.4f}",
+                         f"{corrected - planted:+.4f}", "no"])
+    return rows
+
+
+def write_csv(path, header, rows):
+    lines = [f"# {header}", ",".join(CSV_COLUMNS)] + [",".join(str(value) for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _ring_name(stage, length):
+    return f"{stage.upper()}{length}"
+
+
+def markdown(kit, header, stage_outcomes, lengths, cases):
+    from opvar import paper
+    from opvar.checks import arrays as array_checks
+
+    lines = [f"<!-- {header} -->", "", f"# Decomposition of the {kit} virtual arrays", "",
+             "The deterministic and systematic terms are synthetic. config/array.toml plants them, because neither "
+             "kit models location-dependent variation. The random term is composed from the Monte Carlo pool's "
+             "residuals, and the chip shifts of the paper and flatness cases come from the kit's process samples. "
+             "The stress case plants its chip shifts, and the flatness case scales the random term. The paper's "
+             "figures are given beside the project's for comparison only, never as pass marks.", ""]
+
+    # Tables I and III side by side, paper case
+    for stage, outcome in stage_outcomes.items():
+        lines += [f"## {stage} rings, paper case (synthetic det and sys), sigma over mean in %", "",
+                  "| ring | WID | D2D | det | sys | rand | paper (a) WID | D2D | det | sys | rand |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for length in lengths:
+            array, result = outcome[("paper", length)]
+            published = (paper.wid_d2d("a", length) or ("-", "-")) + (paper.components("a", length) or ("-",) * 3)
+            own = [100 * result.wid, 100 * result.d2d] + [100 * result.corrected[term] for term in decompose.TERMS]
+            lines.append(f"| {_ring_name(stage, length)} | " + " | ".join(f"{value:.2f}" for value in own) + " | "
+                         + " | ".join(str(value) for value in published) + " |")
+        own_fits = stage_fits(lengths, [100 * outcome[("paper", length)][1].corrected["rand"] for length in lengths])
+        paper_lengths, paper_sigmas = paper.random_column("a")
+        paper_fits = stage_fits(paper_lengths, paper_sigmas)
+        for own_fit, paper_fit, label in zip(own_fits, paper_fits, ("N", "2N")):
+            lines.append(f"| single stage, fit against {label} | | | | | {own_fit.sigma_1:.2f} | | | | | "
+                         f"{paper_fit.sigma_1:.2f} (quoted {paper.QUOTED_SINGLE_STAGE_PCT:g}) |")
+        lines.append("")
+
+    # Recovery of every case
+    lines += ["## Recovery, worst corrected error over the five lengths (pp)", "",
+              f"Limit {array_checks.RECOVERY_LIMIT_PP} pp for each term. The plain estimators are given in "
+              "parentheses. Every case plants its det and sys terms, so every row is synthetic.", "",
+              "| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain |",
+              "|---|---|---|---|---|---|---|"]
+    for stage, outcome in stage_outcomes.items():
+        recoveries, scalings, flatnesses = array_checks.judge(outcome, Geometry(0, 0, 0, tuple(lengths)))
+        for case in cases:
+            cells = []
+            for term in decompose.TERMS:
+                items = [item for item in recoveries if item.case == case and item.term == term]
+                worst = max(items, key=lambda item: abs(item.error_pp))
+                plain = max(items, key=lambda item: abs(item.plain_error_pp))
+                cells.append(f"{worst.error_pp:+.3f} ({plain.plain_error_pp:+.3f})")
+            scaling = next(item for item in scalings if item.case == case)
+            cells.append(f"{scaling.recovered_slope:+.3f} / {scaling.planted_slope:+.3f}")
+            flat = [item for item in flatnesses if case == "flatness"]
+            cells.append(f"{flat[0].corrected_spread:.3f} / {flat[0].plain_spread:.3f}" if flat else "")
+            lines.append(f"| {stage} | {case} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    # Table III recomputed
+    lines += ["## Single-stage random sigma of Table III, recomputed", "",
+              "Least-squares fit of sigma(N) = sigma_1 / sqrt(N) to the random column of each structure, and the "
+              "same fit against 2N (one cell arc a stage).", "",
+              "| structure | rings | fit against N (%) | fit against 2N (%) | quoted (%) |", "|---|---|---|---|---|"]
+    for structure in paper.STRUCTURES:
+        paper_lengths, paper_sigmas = paper.random_column(structure)
+        fit_n, fit_2n = stage_fits(paper_lengths, paper_sigmas)
+        lines.append(f"| ({structure}) | {', '.join(map(str, paper_lengths))} | {fit_n.sigma_1:.2f} | "
+                     f"{fit_2n.sigma_1:.2f} | {paper.QUOTED_SINGLE_STAGE_PCT:g} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_results(kit, stages, folder, geometry, cases, results=RESULTS):
+    """decomposition.csv and decomposition.md of one kit; returns the paths."""
+    folder = Path(folder)
+    header = banner(kit, stages)
+    lengths = list(geometry.lengths)
+    outcomes = {stage: run(kit, stage, list(CASES), lengths, geometry, cases, results) for stage in stages}
+    rows = [row for stage in stages for row in csv_rows(stage, outcomes[stage], lengths)]
+    paths = [folder / "decomposition.csv", folder / "decomposition.md"]
+    write_csv(paths[0], header, rows)
+    paths[1].write_text(markdown(kit, header, outcomes, lengths, CASES))
+    return paths
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    import tempfile
+
+    parser = argparse.ArgumentParser(prog="python -m opvar.arrays",
+                                     description="Virtual arrays of every case and length, decomposed")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--stages", nargs="+", required=True)
+    parser.add_argument("--results", type=Path, default=RESULTS, help="folder of the Monte Carlo results")
+    parser.add_argument("--check", action="store_true", help="compare with the committed files instead of writing")
+    args = parser.parse_args(argv)
+
+    try:
+        geometry, cases = read_config()
+        if not args.check:
+            for path in write_results(args.kit, args.stages, args.results / args.kit, geometry, cases, args.results):
+                print(f"wrote {path}")
+            return 0
+        with tempfile.TemporaryDirectory() as scratch:
+            fresh = write_results(args.kit, args.stages, scratch, geometry, cases, args.results)
+            differences = []
+            for path in fresh:
+                committed = args.results / args.kit / path.name
+                if not committed.is_file() or committed.read_text() != path.read_text():
+                    differences.append(str(committed))
+    except (ArrayError, decompose.DecompositionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"FAIL {args.kit}: the virtual arrays could not be decomposed", file=sys.stderr)
+        return 1
+    if differences:
+        print(f"FAIL {args.kit}: {', '.join(differences)} differ from the arrays decomposed now; run make arrays "
+              "and commit them", file=sys.stderr)
+        return 1
+    print(f"{args.kit}: the committed decomposition files equal the arrays decomposed now")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

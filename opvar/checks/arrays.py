@@ -1,0 +1,329 @@
+# Array recovery, stage scaling and det flatness
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from opvar import arrays, decompose
+from opvar.checks import pending
+
+RECOVERY_LIMIT_PP = 0.1
+SLOPE_LIMIT = 0.05
+FLATNESS_LIMIT_PP = 0.1
+TERMS = ("det", "sys", "rand")
+TERM_NAMES = {"det": "deterministic", "sys": "systematic", "rand": "random"}
+ROOT = Path(__file__).resolve().parents[2]
+
+
+class ArrayCheckError(Exception):
+    pass
+
+
+def _finite(*values):
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ArrayCheckError(f"figure {value!r} is not a finite number")
+
+
+@dataclass(frozen=True)
+class Recovery:
+    kit: str
+    stage: str
+    case: str
+    length: int
+    term: str
+    planted_pct: float
+    plain_pct: float
+    corrected_pct: float
+    clipped: bool = False
+
+    def __post_init__(self):
+        if self.term not in TERMS:
+            raise ArrayCheckError(f"term {self.term!r} is not one of {TERMS}")
+        _finite(self.planted_pct, self.plain_pct, self.corrected_pct)
+
+    @property
+    def error_pp(self):
+        return self.corrected_pct - self.planted_pct
+
+    @property
+    def plain_error_pp(self):
+        return self.plain_pct - self.planted_pct
+
+    @property
+    def passed(self):
+        return abs(self.error_pp) <= RECOVERY_LIMIT_PP
+
+    @property
+    def figure(self):
+        return f"N={self.length} {self.term} {self.error_pp:+.3f} pp"
+
+    def line(self):
+        clipped = ", corrected variance clipped at zero" if self.clipped else ""
+        return (f"{self.kit} {self.stage} {self.case} N={self.length:2} {self.term:4}: planted {self.planted_pct:.4f} %, "
+                f"plain {self.plain_pct:.4f} % ({self.plain_error_pp:+.4f} pp), corrected {self.corrected_pct:.4f} % "
+                f"({self.error_pp:+.4f} pp){clipped}, limit {RECOVERY_LIMIT_PP} pp: {'pass' if self.passed else 'MISS'}")
+
+
+def log_slope(lengths, sigmas):
+    """Least-squares slope of log sigma against log N."""
+    if len(lengths) != len(sigmas) or len(set(lengths)) < 2:
+        raise ArrayCheckError(f"{len(lengths)} lengths and {len(sigmas)} sigmas; need two or more distinct lengths")
+    _finite(*lengths, *sigmas)
+    if min(sigmas) <= 0 or min(lengths) <= 0:
+        raise ArrayCheckError(f"sigmas {list(sigmas)} and lengths {list(lengths)} must be positive for a log slope")
+    xs = [math.log(n) for n in lengths]
+    ys = [math.log(s) for s in sigmas]
+    x_mean, y_mean = sum(xs) / len(xs), sum(ys) / len(ys)
+    return sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / sum((x - x_mean) ** 2 for x in xs)
+
+
+@dataclass(frozen=True)
+class Scaling:
+    kit: str
+    stage: str
+    case: str
+    lengths: tuple[int, ...]
+    planted_pct: tuple[float, ...]
+    recovered_pct: tuple[float, ...]
+
+    @property
+    def planted_slope(self):
+        return log_slope(self.lengths, self.planted_pct)
+
+    @property
+    def recovered_slope(self):
+        return log_slope(self.lengths, self.recovered_pct)
+
+    @property
+    def error(self):
+        return self.recovered_slope - self.planted_slope
+
+    @property
+    def passed(self):
+        return abs(self.error) <= SLOPE_LIMIT
+
+    @property
+    def figure(self):
+        return f"slope {self.recovered_slope:+.3f} against planted {self.planted_slope:+.3f} ({self.error:+.3f})"
+
+    def line(self):
+        return (f"{self.kit} {self.stage} {self.case}: random sigma slope {self.recovered_slope:+.4f} against the planted "
+                f"{self.planted_slope:+.4f} over N = {', '.join(map(str, self.lengths))}, difference {self.error:+.4f}, "
+                f"limit {SLOPE_LIMIT}: {'pass' if self.passed else 'MISS'}")
+
+
+def spread(values):
+    if len(values) < 2:
+        raise ArrayCheckError(f"{len(values)} values; a spread needs two or more")
+    _finite(*values)
+    return max(values) - min(values)
+
+
+@dataclass(frozen=True)
+class Flatness:
+    kit: str
+    stage: str
+    lengths: tuple[int, ...]
+    plain_pct: tuple[float, ...]
+    corrected_pct: tuple[float, ...]
+
+    @property
+    def plain_spread(self):
+        return spread(self.plain_pct)
+
+    @property
+    def corrected_spread(self):
+        return spread(self.corrected_pct)
+
+    @property
+    def corrected_passed(self):
+        return self.corrected_spread <= FLATNESS_LIMIT_PP
+
+    @property
+    def plain_failed(self):
+        return self.plain_spread > FLATNESS_LIMIT_PP
+
+    @property
+    def passed(self):
+        return self.corrected_passed and self.plain_failed
+
+    @property
+    def figure(self):
+        figures = []
+        if not self.corrected_passed:
+            figures.append(f"corrected spread {self.corrected_spread:.3f} pp")
+        if not self.plain_failed:
+            figures.append(f"plain spread {self.plain_spread:.3f} pp")
+        return ", ".join(figures)
+
+    def line(self):
+        if self.passed:
+            verdict = "pass"
+        elif not self.corrected_passed:
+            verdict = "MISS, the corrected estimators are not flat"
+        else:
+            verdict = "MISS, the plain estimators pass too, so the case cannot tell them apart"
+        return (f"{self.kit} {self.stage} flatness: det spread over N = {', '.join(map(str, self.lengths))} is "
+                f"{self.corrected_spread:.4f} pp corrected and {self.plain_spread:.4f} pp plain, limit "
+                f"{FLATNESS_LIMIT_PP} pp (corrected within, plain past it): {verdict}")
+
+
+# Unmet list
+
+def row_key(kind, kit, stage, case=None):
+    return f"opvar:{kind}:{kit}/{stage}" + (f"/{case}" if case else "")
+
+
+def expected_rows(recoveries, scalings, flatnesses):
+    """Unmet-list key of every miss, with the figures that its row must quote."""
+    rows = {}
+    for item in recoveries:
+        if not item.passed:
+            rows.setdefault(row_key("recovery", item.kit, item.stage, item.case), []).append(item.figure)
+    for item in scalings:
+        if not item.passed:
+            rows.setdefault(row_key("scaling", item.kit, item.stage, item.case), []).append(item.figure)
+    for item in flatnesses:
+        if not item.passed:
+            rows.setdefault(row_key("flatness", item.kit, item.stage), []).append(item.figure)
+    return rows
+
+
+def row_problems(expected, listed, scopes):
+    """Misses without a row, rows without the figures, and rows of judged scopes without a miss.
+
+    `listed` maps keys of the unmet list to their reasons. `scopes` are the key
+    prefixes that this run judged in full, so a row under one of them whose
+    miss has gone is stale.
+    """
+    problems = []
+    folded = {key.lower(): (key, reason) for key, reason in listed.items()}
+    for key, figures in sorted(expected.items()):
+        if key.lower() not in folded:
+            problems.append(f"{key} misses and has no row on the unmet list; add one that quotes {'; '.join(figures)}")
+            continue
+        reason = folded[key.lower()][1]
+        absent = [figure for figure in figures if figure not in reason]
+        if absent:
+            problems.append(f"{key}: the unmet row does not quote the measured {'; '.join(absent)}")
+    wanted = {key.lower() for key in expected}
+    for lowered, (key, _) in sorted(folded.items()):
+        if lowered not in wanted and any(lowered.startswith(scope.lower()) for scope in scopes):
+            problems.append(f"{key} stands on the unmet list, but nothing under it misses")
+    return problems
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m opvar.checks.arrays",
+                                     description="Recover planted det, sys and random sigmas from virtual arrays")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--stages", nargs="+", required=True)
+    parser.add_argument("--cases", nargs="+", default=None, help="array cases (default: every case)")
+    parser.add_argument("--lengths", type=int, nargs="+", default=None, help="ring lengths (default: every length)")
+    parser.add_argument("--config", type=Path, default=None)
+    parser.add_argument("--results", type=Path, default=None)
+    parser.add_argument("--pending", type=Path, default=None,
+                        help="hold every miss to its row of this unmet list; needs every case and length")
+    args = parser.parse_args(argv)
+
+    try:
+        geometry, cases = arrays.read_config(args.config or arrays.CONFIG)
+        chosen_cases = args.cases or list(cases)
+        chosen_lengths = args.lengths or list(geometry.lengths)
+        unknown = sorted(set(chosen_cases) - set(cases)) + sorted(set(chosen_lengths) - set(geometry.lengths))
+        if unknown:
+            raise ArrayCheckError(f"unknown cases or lengths {unknown}; the configuration has {list(cases)} "
+                                  f"and N = {list(geometry.lengths)}")
+        whole = sorted(chosen_cases) == sorted(cases) and sorted(chosen_lengths) == sorted(geometry.lengths)
+        if args.pending is not None and not whole:
+            raise ArrayCheckError("--pending judges the unmet list, so it needs every case and length")
+        listed = {}
+        if args.pending is not None:
+            found, problems = pending.read(args.pending)
+            if problems:
+                raise ArrayCheckError(f"{args.pending}: " + "; ".join(problems))
+            listed = {row.key: row.reason for row in found}
+
+        recoveries, scalings, flatnesses = [], [], []
+        for stage in args.stages:
+            print(f"{args.kit} {stage}: decomposing {len(chosen_cases)} cases at N = {', '.join(map(str, chosen_lengths))}")
+            outcome = arrays.run(args.kit, stage, chosen_cases, chosen_lengths, geometry, cases,
+                                 results=args.results or arrays.RESULTS)
+            items = judge(outcome, geometry)
+            for item in items[0]:
+                print("  " + item.line())
+            for item in items[1] + items[2]:
+                print("  " + item.line())
+            if sorted(chosen_lengths) != sorted(geometry.lengths):
+                print(f"  stage scaling and det flatness need N = {list(geometry.lengths)}; not selected in this run")
+            elif "flatness" not in chosen_cases:
+                print("  det flatness needs the flatness case; not selected in this run")
+            recoveries += items[0]
+            scalings += items[1]
+            flatnesses += items[2]
+    except (arrays.ArrayError, decompose.DecompositionError, ArrayCheckError, pending.PendingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"FAILED to run: array checks of {args.kit}", file=sys.stderr)
+        return 2
+
+    expected = expected_rows(recoveries, scalings, flatnesses)
+    misses = [item for item in recoveries + scalings + flatnesses if not item.passed]
+    for item in misses:
+        if isinstance(item, Recovery):
+            print(f"the {TERM_NAMES[item.term]} sigma of {item.kit} {item.stage} {item.case} N={item.length} misses "
+                  f"by {item.error_pp:+.4f} pp")
+    if args.pending is None:
+        if misses:
+            print(f"FAIL array checks of {args.kit}: {len(misses)} misses", file=sys.stderr)
+            return 1
+        print(f"array checks of {args.kit}: every selected item passes")
+        return 0
+
+    scopes = [row_key(kind, args.kit, stage) for kind in ("recovery", "scaling", "flatness") for stage in args.stages]
+    problems = row_problems(expected, listed, scopes)
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    if problems:
+        print(f"FAIL array checks of {args.kit}: the unmet list does not match the misses", file=sys.stderr)
+        return 1
+    if misses:
+        print(f"array checks of {args.kit}: {len(misses)} misses, each on the unmet list with its figure "
+              f"(not a CI failure)")
+    else:
+        print(f"array checks of {args.kit}: every item passes")
+    return 0
+
+
+def judge(outcome, geometry):
+    """Recovery items, the scaling of each case and the flatness verdict of one kit and stage."""
+    recoveries = []
+    for (case, length), (array, result) in sorted(outcome.items()):
+        for term in TERMS:
+            recoveries.append(Recovery(array.kit, array.stage, case, length, term, 100 * array.planted[term],
+                                       100 * result.plain[term], 100 * result.corrected[term],
+                                       term in result.corrected.clipped))
+    lengths = sorted({length for _, length in outcome})
+    cases = sorted({case for case, _ in outcome})
+    scalings, flatnesses = [], []
+    if lengths != sorted(geometry.lengths):
+        return recoveries, scalings, flatnesses
+    for case in cases:
+        arrays_ = [outcome[(case, length)] for length in lengths]
+        kit, stage = arrays_[0][0].kit, arrays_[0][0].stage
+        scalings.append(Scaling(kit, stage, case, tuple(lengths),
+                                tuple(100 * array.planted["rand"] for array, _ in arrays_),
+                                tuple(100 * result.corrected["rand"] for _, result in arrays_)))
+        if case == "flatness":
+            flatnesses.append(Flatness(kit, stage, tuple(lengths),
+                                       tuple(100 * result.plain["det"] for _, result in arrays_),
+                                       tuple(100 * result.corrected["det"] for _, result in arrays_)))
+    return recoveries, scalings, flatnesses
+
+
+if __name__ == "__main__":
+    sys.exit(main())
