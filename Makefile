@@ -9,6 +9,7 @@ MC_LENGTHS ?= 7 19
 MC_SIMULATED ?= inv
 CONSISTENCY_STAGES ?= inv nand
 CONSISTENCY_LENGTHS ?= 7 19
+ARRAY_STAGES ?= inv nand
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -16,9 +17,9 @@ PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv lib liberty mc mc-check steps bench timed-paths consistency mapping pending check test signoff clean
+.PHONY: all venv lib liberty mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
 
-all: venv lib mc timed-paths consistency mapping pending
+all: venv lib mc arrays timed-paths consistency mapping pending
 
 # Python environment, remade whenever a pinned version changes
 $(VENV)/.done: pyproject.toml constraints.txt
@@ -58,6 +59,18 @@ mc-check: venv
 	done; done
 	$(PY) -m opvar.checks.prediction --kits $(KITS) --stages $(MC_STAGES)
 
+# Virtual arrays of every case and length, decomposed into results/KIT/decomposition.csv and .md
+arrays: venv
+	for kit in $(KITS); do $(PY) -m opvar.arrays --kit $$kit --stages $(ARRAY_STAGES) || exit 1; done
+
+# Decompose the arrays again and compare with results/, then judge recovery, stage scaling
+# and det flatness, with every miss held to the unmet list. Every kit is run before the target fails.
+arrays-check: venv
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m opvar.arrays --kit $$kit --stages $(ARRAY_STAGES) --check || status=1; \
+	  $(PY) -m opvar.checks.arrays --kit $$kit --stages $(ARRAY_STAGES) --pending signoff/pending || status=1; \
+	done; exit $$status
+
 steps: venv
 	for kit in $(KITS); do $(PY) -m opvar.steps --kit $$kit --workers $(WORKERS) || exit 1; done
 
@@ -87,7 +100,7 @@ mapping: venv
 pending: venv
 	$(PY) -m opvar.checks.pending signoff/pending
 
-check: timed-paths consistency mapping mc-check pending
+check: timed-paths consistency mapping mc-check arrays-check pending
 
 test: venv lib
 	$(PY) -m pytest -q tests

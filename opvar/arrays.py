@@ -298,7 +298,12 @@ def stage_fits(lengths, sigmas_pct):
 
 # Result files
 
-CSV_COLUMNS = ["stage", "case", "length", "term", "planted_pct", "plain_pct", "corrected_pct", "error_pp", "clipped"]
+CSV_COLUMNS = ["stage", "case", "length", "term", "planted_pct", "plain_pct", "corrected_pct", "error_pp", "clipped",
+               "synthetic"]
+
+# Planted inputs that each reported term rests on
+RESTS_ON = {"det": {"det", "sys"}, "sys": {"sys"}, "rand": {"rand"}, "d2d": {"shifts", "rand"},
+            "wid": {"det", "sys", "rand"}, "sigma_1_n": {"rand"}, "sigma_1_2n": {"rand"}}
 
 
 def banner(kit, stages):
@@ -306,7 +311,8 @@ def banner(kit, stages):
             f"from results/{kit} and config/array.toml; do not edit")
 
 
-def csv_rows(stage, outcome, lengths):
+def csv_rows(stage, outcome, lengths, cases):
+    """Rows of every case and length, each marked synthetic where a planted magnitude enters it."""
     rows = []
     for (case, length), (array, result) in sorted(outcome.items()):
         for term in decompose.TERMS:
@@ -328,6 +334,8 @@ def csv_rows(stage, outcome, lengths):
             planted, plain, corrected = (fits[name][index].sigma_1 for name in ("planted", "plain", "corrected"))
             rows.append([stage, case, "", term, f"{planted:.4f}", f"{plain:.4f}", f"{corrected:.4f}",
                          f"{corrected - planted:+.4f}", "no"])
+    for row in rows:
+        row.append("yes" if RESTS_ON[row[3]] & set(cases[row[1]].synthetic) else "no")
     return rows
 
 
@@ -411,7 +419,7 @@ def write_results(kit, stages, folder, geometry, cases, results=RESULTS):
     header = banner(kit, stages)
     lengths = list(geometry.lengths)
     outcomes = {stage: run(kit, stage, list(CASES), lengths, geometry, cases, results) for stage in stages}
-    rows = [row for stage in stages for row in csv_rows(stage, outcomes[stage], lengths)]
+    rows = [row for stage in stages for row in csv_rows(stage, outcomes[stage], lengths, cases)]
     paths = [folder / "decomposition.csv", folder / "decomposition.md"]
     write_csv(paths[0], header, rows)
     paths[1].write_text(markdown(kit, header, outcomes, lengths, CASES))

@@ -18,6 +18,11 @@ MC_STAGES = {"inv": "inv_2", "nand": "nand2_1"}
 # python -m opvar.checks.prediction holds this list to results/KIT/prediction_STAGE.csv.
 PREDICTIONS_MET = (("sky130", "inv"), ("sky130", "nand"), ("ihp", "inv"), ("ihp", "nand"))
 
+ARRAY_CASES = ("paper", "stress", "flatness")
+
+# Design review findings whose test or run is named in doc/design_review.rst
+COVERED_FINDINGS = (6, 7, 9, 10, 11)
+
 
 @dataclass(frozen=True)
 class Entry:
@@ -75,6 +80,19 @@ BUILT = (
                 "nominal in-ring delay of the {stage} ring stages between test cells on {kit} against the Liberty", gate=True),
     Entry("opvar:faults:nmos_length_doubled", "planted fault of one ring stage with twice the NMOS length, "
           "caught by stage consistency on both kits"),
+    *_per_stage("opvar:array:{kit}/{stage}", "virtual arrays of every case and length from the {cell} pool on {kit}, "
+                "decomposed"),
+    *(Entry(f"opvar:array:{case}", f"virtual arrays of the {case} case") for case in ARRAY_CASES),
+    Entry("opvar:decompose", "equations (1) to (3) with the plain and corrected estimators, D2D and the "
+          "single-stage fit"),
+    Entry("opvar:checks:array_recovery", "recovered det, sys and random sigma against the planted ones"),
+    Entry("opvar:checks:stage_scaling", "slope of the recovered random sigma against the planted slope"),
+    Entry("opvar:checks:det_flatness", "spread of the det sigma over the five lengths in the flatness case"),
+    Entry("opvar:faults:eq3_plain_subtraction", "planted fault of equation (3) by plain subtraction, caught by "
+          "array recovery"),
+    Entry("opvar:faults:eq1_bare_sum", "planted fault of equation (1) as a bare sum, caught by array recovery"),
+    *(Entry(f"opvar:review:finding_{number}", f"design review finding {number}, covered in doc/design_review.rst")
+      for number in COVERED_FINDINGS),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
     Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
     Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
