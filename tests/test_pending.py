@@ -192,7 +192,7 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "opvar:refine:ihp/inv_2",
     "opvar:consistency:sky130/nor",
     "opvar:consistency:ihp/buf",
-    "opvar:faults:eq1_bare_sum",
+    "opvar:faults:sdf_early_late_swap",
     "opvar:statistical_paths:sky130",
     "opvar:lvf_unseen:midpoint",
 ])
