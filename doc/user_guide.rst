@@ -528,32 +528,46 @@ and seeds).
      - Source
    * - mu_i
      - nominal period of the N-stage ring times the chip shift; the paper and
-       flatness cases take the 20 process samples in seed order, the stress
-       case draws 1 + 0.15 z
+       flatness cases take the 20 process samples in seed order, and the stress
+       case draws 20 Gaussian shifts scaled to a mean of 1 and a standard
+       deviation (ddof=1) of exactly 15%
      - results/KIT/nominal_STAGE.csv and process_STAGE.csv, or planted
    * - det
-     - one independent Gaussian value a site, the site mean removed, the same
-       on every chip and at every length
+     - one independent Gaussian value a site, with the site mean removed and
+       the standard deviation over sites set to the planted magnitude, the
+       same on every chip and at every length
      - planted, synthetic
    * - sys_i
      - a plane a_i (x - x0) + b_i (y - y0) through the array centre, with a_i
-       and b_i Gaussian and scaled so that each axis carries half the planted
-       variance
+       and b_i Gaussian, each axis carrying half the variance, scaled so that
+       the root mean square over chips of each plane minus the mean plane is
+       the planted magnitude
      - planted, synthetic
    * - rand_i
      - the period residual of one composed ring over the nominal period of the
        N-stage ring
      - results/KIT/pool_STAGE.csv
 
-A composed ring takes the enable block (pool positions 0, 1, 2 and 12) from one
-random pool sample, and then windows of contiguous interior positions (3 to
-11) from other random samples, each window as long as the remaining need or 9,
-until N - 4 interior stages are filled. A residual is a stage's rise plus fall
-delay minus the mean of its position over the 100 samples. Each window keeps
-the pool's covariance inside it, and the covariance across a junction between
-windows is lost. The det map, the gradients and the chip shifts come from the
-case seed alone, and the random term from the case seed and N, so the same map
-is planted at every length.
+A residual is a stage's rise plus fall delay minus the mean of its position
+over the 100 pool samples. A composed ring is the 13-stage pool ring of one
+random sample, cut short or lengthened. A ring shorter than 13 stages keeps the
+enable block (pool positions 0, 1, 2 and 12) and the first and last interior
+stages of that sample, half the interior need from position 3 upward and the
+rest from position 11 downward. A longer ring keeps the whole sample and adds
+windows of contiguous interior positions (3 to 11) from other random samples,
+each window as long as the remaining need or 9, until N - 4 interior stages are
+filled. The 13-stage composed ring is thus the pool ring itself, and the
+covariance inside each window and between the enable block and its neighbours
+is the pool's own. Only the covariance across a junction between windows, or
+across the cut of a shorter ring, is lost. The composed sigma is printed beside
+the ring prediction with covariance in results/KIT/decomposition.md. The two
+differ by up to about 11%, because the composed rings resample the pool's 100
+samples while the prediction smooths its covariance into lags 0 to 2.
+
+Each case has one lot or more, and a lot is one full array at every length.
+The det map, the gradients and the chip shifts of a lot come from the case
+seed and the lot number alone, and the random term from the case seed, the lot
+number and N, so the same map is planted at every length.
 
 .. list-table::
    :header-rows: 1
@@ -574,10 +588,10 @@ is planted at every length.
      - 0.5%
      - pool residuals
      - planted, 15% sigma
-   * - flatness
+   * - flatness (32 lots)
      - 0.6%
      - 0.15%
-     - pool residuals times 2% over the pool's 7-stage prediction with
+     - pool residuals times 3% over the pool's 7-stage prediction with
        covariance
      - process samples
 
@@ -587,7 +601,10 @@ standard deviation over sites of the det map plus the mean plane over chips,
 because equation (1) cannot tell the two apart. The planted sys is the root
 mean square over chips of each chip's plane minus the mean plane, and the
 planted random is the root mean square over chips of each chip's random term.
-Every standard deviation over sites is taken over the 140 sites with ddof=0.
+The det map and the planes are fixed fields, so their standard deviations over
+the 140 sites take ddof=0. The random term is a sample of its distribution, so
+its variance over sites takes ddof=1, which is what the corrected estimator
+recovers.
 
 The decomposer (opvar/decompose.py) follows Section III-B of the paper. Chip
 means mu_i are the site means of each chip and mu_all is their mean.
@@ -616,7 +633,9 @@ ones, with N chips and n sites, are as follows.
    * - deterministic
      - raw det variance minus the corrected random variance over N
    * - D2D
-     - standard deviation (ddof=1) of the chip means over their mean
+     - standard deviation (ddof=1) of the chip means over their mean (the
+       process summary's D2D sigma is taken over the nominal period instead,
+       and differs by the mean shift, 1.8% on IHP)
 
 The random residual loses the share 1/N that went into the map and the three
 degrees of freedom of the plane. The plane holds two of the random term's
@@ -652,19 +671,25 @@ for every stage, case and length.
      - Limit
    * - Array recovery
      - corrected det, sys and random sigma against the planted ones, every
-       stage, case and length
+       stage, case and length, on the first lot of each case
      - 0.1 pp
    * - Stage scaling
      - least-squares slope of log corrected random sigma against log N over
        the five lengths, against the same slope of the planted random sigma,
-       which includes the enable block
+       which includes the enable block, on the first lot of each case
      - 0.05
    * - Det flatness
-     - spread (largest minus smallest) of the det sigma over the five lengths
-       in the flatness case; the corrected estimators must stay within the
-       limit and the plain ones must exceed it, or the case cannot tell them
-       apart
+     - spread (largest minus smallest) over the five lengths of the det
+       sigma averaged over the 32 lots of the flatness case; the corrected
+       estimators must stay within the limit and the plain ones must exceed
+       it, or the case cannot tell them apart
      - 0.1 pp
+
+One lot of the flatness case moves the corrected det at N = 7 by about
+0.07 pp from noise alone, which is why the flatness check averages 32 lots and
+why a 3% random term is used. At 2%, the plain spread of IHP nand stayed
+under 0.1 pp, so the case could not fail the plain estimators. The recovery of
+the first flatness lot misses 0.1 pp at a few lengths for the same reason.
 
 The cases are self-made, so a miss does not fail CI. It must stand on the
 unmet list under opvar:recovery:KIT/STAGE/CASE, opvar:scaling:KIT/STAGE/CASE
@@ -675,8 +700,11 @@ row, on a row without the figure and on a row under which nothing misses.
 The two planted faults of the decomposer, equation (3) by plain subtraction
 and equation (1) as a bare sum, are checked on the stress case of sky130 inv_2
 at N = 7 (``python -m opvar.checks.arrays --kit sky130 --stages inv --cases
-stress --lengths 7``), whose clean random sigma is recovered within about
-0.003 pp.
+stress --lengths 7``). There the clean random sigma is recovered within
+0.01 pp, plain subtraction misses by about +0.3 pp and the bare sum by tens of
+percentage points. The stress shifts and det map are scaled to exactly their
+planted magnitudes, so the plain-subtraction error does not depend on a lucky
+seed.
 
 Steps
 -----

@@ -16,7 +16,7 @@ CASES = ("paper", "stress", "flatness")
 SHIFT_SOURCES = ("process", "planted")
 TERMS = ("det", "sys", "rand", "shifts")
 BLOCK = (0, 1, 2)             # pool positions of the enable and the two stages after it
-CASE_KEYS = {"det_pct", "sys_pct", "shifts", "shift_sigma_pct", "random_at_7_pct", "synthetic", "seed"}
+CASE_KEYS = {"det_pct", "sys_pct", "shifts", "shift_sigma_pct", "random_at_7_pct", "synthetic", "seed", "lots"}
 ARRAY_KEYS = {"columns", "rows", "chips", "lengths"}
 
 
@@ -46,6 +46,7 @@ class Case:
     synthetic: tuple[str, ...]
     shift_sigma_pct: float | None = None
     random_at_7_pct: float | None = None
+    lots: int = 1
 
 
 def _number(table, key, where, minimum=0.0):
@@ -110,8 +111,9 @@ def read_config(path=CONFIG):
         planted = {"det", "sys"} | ({"shifts"} if shifts == "planted" else set()) | ({"rand"} if random_at_7 else set())
         if set(synthetic) != planted:
             raise ArrayError(f"{where}: synthetic = {sorted(synthetic)}, but the planted terms are {sorted(planted)}")
+        lots = _count(table, "lots", where, 1) if "lots" in table else 1
         result[name] = Case(name, _number(table, "det_pct", where), _number(table, "sys_pct", where), shifts,
-                            _count(table, "seed", where, 0), tuple(synthetic), shift_sigma, random_at_7)
+                            _count(table, "seed", where, 0), tuple(synthetic), shift_sigma, random_at_7, lots)
     return geometry, result
 
 
@@ -156,11 +158,12 @@ def _prefix(values):
 def compose(residuals, interior, length, count, rng):
     """Period residual of `count` composed N-stage rings (s).
 
-    Each ring takes the enable block (the enable, the two stages after it and
-    the stage that drives it) from one random pool sample, and then windows of
-    contiguous interior stages from other random samples until N - 4 are
-    filled. Drawing every window afresh, rather than continuing the block's
-    own sample, keeps the short rings from repeating the pool's 100 samples.
+    Each ring is the 13-stage pool ring of one random sample, cut short or
+    lengthened. A shorter ring keeps the enable block (positions 0, 1, 2 and
+    12) with the first and last interior stages of that sample. A longer one
+    keeps the whole sample and adds windows of contiguous interior stages from
+    other random samples, so the covariance inside each window and between the
+    enable block and its neighbours is the pool's own.
     """
     residuals = np.asarray(residuals, dtype=float)
     samples, positions = residuals.shape
@@ -174,12 +177,17 @@ def compose(residuals, interior, length, count, rng):
     run_length = len(interior)
     inside = _prefix(residuals[:, interior])
 
-    # Enable block of one sample
+    # Enable block and the interior stages next to it, all of one sample
     first = rng.integers(samples, size=count)
-    total = residuals[first][:, list(BLOCK)].sum(axis=1) + residuals[first, positions - 1]
-
-    # Windows of interior stages
     need = length - len(BLOCK) - 1
+    own = min(need, run_length)
+    head = (own + 1) // 2
+    tail = own - head
+    total = (residuals[first][:, list(BLOCK)].sum(axis=1) + residuals[first, positions - 1]
+             + inside[first, head] + inside[first, run_length] - inside[first, run_length - tail])
+    need -= own
+
+    # Windows of interior stages from other samples
     while need > 0:
         taken = min(need, run_length)
         sample = rng.integers(samples, size=count)
@@ -211,26 +219,38 @@ class VirtualArray:
 
 
 def planted_sigmas(det, sys, rand):
-    """Realised lot-level sigmas of the drawn fields; the mean plane over chips is counted in det."""
+    """Realised lot-level sigmas of the drawn fields; the mean plane over chips is counted in det.
+
+    The random term is a sample of its distribution, so its variance over sites
+    takes ddof=1, which is what the corrected estimator recovers. The det map
+    and the planes are fixed fields and take ddof=0.
+    """
     mean_plane = sys.mean(axis=0)
     return {"det": float((det + mean_plane).std()),
             "sys": float(np.sqrt(np.mean([(chip - mean_plane).var() for chip in sys]))),
-            "rand": float(np.sqrt(np.mean([chip.var() for chip in rand])))}
+            "rand": float(np.sqrt(np.mean([chip.var(ddof=1) for chip in rand])))}
 
 
 def location_map(geometry, sigma, rng):
-    """Independent Gaussian map over the sites, with its site mean removed."""
-    field_ = rng.normal(0.0, sigma, size=(geometry.rows, geometry.columns))
-    return field_ - field_.mean()
+    """Independent Gaussian map over the sites, with its site mean removed and its standard deviation set to sigma."""
+    field_ = rng.normal(0.0, 1.0, size=(geometry.rows, geometry.columns))
+    field_ -= field_.mean()
+    return field_ * (sigma / field_.std())
 
 
 def gradients(geometry, sigma, rng):
-    """One plane a x + b y a chip, centred on the array, whose expected standard deviation over sites is sigma."""
+    """One plane a x + b y a chip, centred on the array, with each axis carrying half the variance.
+
+    The planes are scaled so that the root mean square over chips of each
+    plane minus the mean plane is sigma.
+    """
     x, y = decompose.site_grid(geometry.rows, geometry.columns)
     x, y = x - x.mean(), y - y.mean()
-    slope_x = rng.normal(0.0, sigma / math.sqrt(2) / x.std(), size=geometry.chips)
-    slope_y = rng.normal(0.0, sigma / math.sqrt(2) / y.std(), size=geometry.chips)
-    return slope_x[:, None, None] * x + slope_y[:, None, None] * y
+    slope_x = rng.normal(0.0, 1.0 / math.sqrt(2) / x.std(), size=geometry.chips)
+    slope_y = rng.normal(0.0, 1.0 / math.sqrt(2) / y.std(), size=geometry.chips)
+    planes = slope_x[:, None, None] * x + slope_y[:, None, None] * y
+    spread = math.sqrt(np.mean([(plane - planes.mean(axis=0)).var() for plane in planes]))
+    return planes * (sigma / spread)
 
 
 def chip_shifts(case, inputs, geometry, rng):
@@ -239,7 +259,8 @@ def chip_shifts(case, inputs, geometry, rng):
         if len(shifts) != geometry.chips:
             raise ArrayError(f"{inputs.kit} {inputs.stage}: {len(shifts)} process samples for {geometry.chips} chips")
         return shifts
-    shifts = 1 + rng.normal(0.0, case.shift_sigma_pct / 100, size=geometry.chips)
+    draw = rng.normal(0.0, 1.0, size=geometry.chips)
+    shifts = 1 + (draw - draw.mean()) / draw.std(ddof=1) * case.shift_sigma_pct / 100
     if not np.all(shifts > 0):
         raise ArrayError(f"case {case.name}: a planted chip shift is not positive ({shifts.min():.4f})")
     return shifts
@@ -255,20 +276,21 @@ def random_scale(case, inputs):
     return case.random_at_7_pct / 100 / predicted
 
 
-def generate(case, inputs, geometry, length):
-    """One virtual array of N-stage rings for a case, kit and stage."""
+def generate(case, inputs, geometry, length, lot=0):
+    """One virtual array of N-stage rings for a case, kit and stage; lot picks one of the case's lots."""
     if length not in inputs.nominal:
         raise ArrayError(f"{inputs.kit} {inputs.stage}: no nominal period of the {length}-stage ring")
+    if not 0 <= lot < case.lots:
+        raise ArrayError(f"case {case.name} has {case.lots} lots, not a lot {lot}")
 
-    # Fields shared by every length come from the case seed alone
-    streams = np.random.SeedSequence(case.seed).spawn(3)
-    fixed = np.random.default_rng(streams[0])
-    det = location_map(geometry, case.det_pct / 100, fixed)
+    # Fields shared by every length come from the case seed and lot alone
+    streams = np.random.SeedSequence([case.seed, lot]).spawn(3)
+    det = location_map(geometry, case.det_pct / 100, np.random.default_rng(streams[0]))
     sys = gradients(geometry, case.sys_pct / 100, np.random.default_rng(streams[1]))
     shifts = chip_shifts(case, inputs, geometry, np.random.default_rng(streams[2]))
 
     # Random term of this length, in units of its nominal period
-    rng = np.random.default_rng([case.seed, length])
+    rng = np.random.default_rng([case.seed, lot, length])
     count = geometry.sites * geometry.chips
     residual = compose(inputs.residuals, inputs.interior, length, count, rng) * random_scale(case, inputs)
     rand = (residual / inputs.nominal[length]).reshape(geometry.chips, geometry.rows, geometry.columns)
@@ -280,15 +302,36 @@ def generate(case, inputs, geometry, length):
 
 # Decomposition of every case and length
 
+@dataclass
+class Outcome:
+    arrays: dict                  # (case, length) -> (VirtualArray, Decomposition) of the case's first lot
+    det_means: dict               # (case, length) -> planted, plain and corrected det sigma, mean over every lot
+
+    def items(self):
+        return self.arrays.items()
+
+    def __iter__(self):
+        return iter(self.arrays)
+
+    def __getitem__(self, key):
+        return self.arrays[key]
+
+
 def run(kit, stage, case_names, lengths, geometry, cases, results=RESULTS):
-    """Virtual array and decomposition of every chosen case and length, keyed by (case, length)."""
+    """Virtual arrays and decompositions of every chosen case and length, with the det means over lots."""
     inputs = read_inputs(kit, stage, results)
-    outcome = {}
+    arrays, det_means = {}, {}
     for name in case_names:
         for length in lengths:
-            array = generate(cases[name], inputs, geometry, length)
-            outcome[(name, length)] = (array, decompose.decompose(array.data))
-    return outcome
+            sums = np.zeros(3)
+            for lot in range(cases[name].lots):
+                array = generate(cases[name], inputs, geometry, length, lot)
+                result = decompose.decompose(array.data)
+                if lot == 0:
+                    arrays[(name, length)] = (array, result)
+                sums += (array.planted["det"], result.plain["det"], result.corrected["det"])
+            det_means[(name, length)] = tuple(sums / cases[name].lots)
+    return Outcome(arrays, det_means)
 
 
 def stage_fits(lengths, sigmas_pct):
@@ -302,7 +345,7 @@ CSV_COLUMNS = ["stage", "case", "length", "term", "planted_pct", "plain_pct", "c
                "synthetic"]
 
 # Planted inputs that each reported term rests on
-RESTS_ON = {"det": {"det", "sys"}, "sys": {"sys"}, "rand": {"rand"}, "d2d": {"shifts", "rand"},
+RESTS_ON = {"det": {"det", "sys"}, "det_lot_mean": {"det", "sys"}, "sys": {"sys"}, "rand": {"rand"}, "d2d": {"shifts", "rand"},
             "wid": {"det", "sys", "rand"}, "sigma_1_n": {"rand"}, "sigma_1_2n": {"rand"}}
 
 
@@ -315,6 +358,9 @@ def csv_rows(stage, outcome, lengths, cases):
     """Rows of every case and length, each marked synthetic where a planted magnitude enters it."""
     rows = []
     for (case, length), (array, result) in sorted(outcome.items()):
+        planted, plain, corrected = (100 * value for value in outcome.det_means[(case, length)])
+        rows.append([stage, case, length, "det_lot_mean", f"{planted:.4f}", f"{plain:.4f}", f"{corrected:.4f}",
+                     f"{corrected - planted:+.4f}", "no"])
         for term in decompose.TERMS:
             planted, plain, corrected = (100 * array.planted[term], 100 * result.plain[term],
                                          100 * result.corrected[term])
@@ -348,7 +394,7 @@ def _ring_name(stage, length):
     return f"{stage.upper()}{length}"
 
 
-def markdown(kit, header, stage_outcomes, lengths, cases):
+def markdown(kit, header, stage_outcomes, lengths, cases, results=RESULTS):
     from opvar import paper
     from opvar.checks import arrays as array_checks
 
@@ -382,7 +428,7 @@ def markdown(kit, header, stage_outcomes, lengths, cases):
     lines += ["## Recovery, worst corrected error over the five lengths (pp)", "",
               f"Limit {array_checks.RECOVERY_LIMIT_PP} pp for each term. The plain estimators are given in "
               "parentheses. Every case plants its det and sys terms, so every row is synthetic.", "",
-              "| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain |",
+              "| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain, lot mean |",
               "|---|---|---|---|---|---|---|"]
     for stage, outcome in stage_outcomes.items():
         recoveries, scalings, flatnesses = array_checks.judge(outcome, Geometry(0, 0, 0, tuple(lengths)))
@@ -398,6 +444,22 @@ def markdown(kit, header, stage_outcomes, lengths, cases):
             flat = [item for item in flatnesses if case == "flatness"]
             cells.append(f"{flat[0].corrected_spread:.3f} / {flat[0].plain_spread:.3f}" if flat else "")
             lines.append(f"| {stage} | {case} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    # Composed random term against the pool's own prediction
+    lines += ["## Random term of the paper case against the ring prediction (%)", "",
+              "The composed rings resample the pool's own samples, while the prediction smooths the pool's "
+              "covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark.",
+              "", "| stage | " + " | ".join(f"N = {length}" for length in lengths) + " | slope |",
+              "|---|" + "---|" * (len(lengths) + 1)]
+    for stage, outcome in stage_outcomes.items():
+        inputs = read_inputs(kit, stage, results)
+        planted = [100 * outcome[("paper", length)][0].planted["rand"] for length in lengths]
+        predicted = [100 * montecarlo.predict(inputs.stats, length, inputs.nominal[length])[0] for length in lengths]
+        lines.append(f"| {stage} composed | " + " | ".join(f"{value:.3f}" for value in planted)
+                     + f" | {array_checks.log_slope(lengths, planted):+.3f} |")
+        lines.append(f"| {stage} predicted | " + " | ".join(f"{value:.3f}" for value in predicted)
+                     + f" | {array_checks.log_slope(lengths, predicted):+.3f} |")
     lines.append("")
 
     # Table III recomputed
@@ -422,7 +484,7 @@ def write_results(kit, stages, folder, geometry, cases, results=RESULTS):
     rows = [row for stage in stages for row in csv_rows(stage, outcomes[stage], lengths, cases)]
     paths = [folder / "decomposition.csv", folder / "decomposition.md"]
     write_csv(paths[0], header, rows)
-    paths[1].write_text(markdown(kit, header, outcomes, lengths, CASES))
+    paths[1].write_text(markdown(kit, header, outcomes, lengths, CASES, results))
     return paths
 
 

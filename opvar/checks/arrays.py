@@ -300,28 +300,32 @@ def main(argv=None):
 
 
 def judge(outcome, geometry):
-    """Recovery items, the scaling of each case and the flatness verdict of one kit and stage."""
+    """Recovery items, the scaling of each case and the flatness verdict of one kit and stage.
+
+    Recovery and scaling take the first lot of each case. Flatness takes the
+    det sigma averaged over every lot of the flatness case at each length.
+    """
     recoveries = []
     for (case, length), (array, result) in sorted(outcome.items()):
         for term in TERMS:
             recoveries.append(Recovery(array.kit, array.stage, case, length, term, 100 * array.planted[term],
                                        100 * result.plain[term], 100 * result.corrected[term],
                                        term in result.corrected.clipped))
-    lengths = sorted({length for _, length in outcome})
-    cases = sorted({case for case, _ in outcome})
+    lengths = sorted({length for _, length in outcome.arrays})
+    cases = sorted({case for case, _ in outcome.arrays})
     scalings, flatnesses = [], []
     if lengths != sorted(geometry.lengths):
         return recoveries, scalings, flatnesses
     for case in cases:
-        arrays_ = [outcome[(case, length)] for length in lengths]
-        kit, stage = arrays_[0][0].kit, arrays_[0][0].stage
+        chosen = [outcome[(case, length)] for length in lengths]
+        kit, stage = chosen[0][0].kit, chosen[0][0].stage
         scalings.append(Scaling(kit, stage, case, tuple(lengths),
-                                tuple(100 * array.planted["rand"] for array, _ in arrays_),
-                                tuple(100 * result.corrected["rand"] for _, result in arrays_)))
+                                tuple(100 * array.planted["rand"] for array, _ in chosen),
+                                tuple(100 * result.corrected["rand"] for _, result in chosen)))
         if case == "flatness":
-            flatnesses.append(Flatness(kit, stage, tuple(lengths),
-                                       tuple(100 * result.plain["det"] for _, result in arrays_),
-                                       tuple(100 * result.corrected["det"] for _, result in arrays_)))
+            means = [outcome.det_means[(case, length)] for length in lengths]
+            flatnesses.append(Flatness(kit, stage, tuple(lengths), tuple(100 * mean[1] for mean in means),
+                                       tuple(100 * mean[2] for mean in means)))
     return recoveries, scalings, flatnesses
 
 

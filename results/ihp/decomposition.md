@@ -8,38 +8,49 @@ The deterministic and systematic terms are synthetic. config/array.toml plants t
 
 | ring | WID | D2D | det | sys | rand | paper (a) WID | D2D | det | sys | rand |
 |---|---|---|---|---|---|---|---|---|---|---|
-| INV7 | 1.06 | 7.54 | 0.67 | 0.14 | 0.82 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
-| INV13 | 0.88 | 7.56 | 0.65 | 0.15 | 0.57 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
-| INV19 | 0.82 | 7.53 | 0.66 | 0.12 | 0.47 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
-| INV29 | 0.75 | 7.54 | 0.65 | 0.12 | 0.36 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
-| INV59 | 0.71 | 7.55 | 0.65 | 0.14 | 0.25 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
-| single stage, fit against N | | | | | 2.09 | | | | | 3.56 (quoted 4) |
-| single stage, fit against 2N | | | | | 2.95 | | | | | 5.03 (quoted 4) |
+| INV7 | 1.03 | 7.52 | 0.61 | 0.13 | 0.82 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
+| INV13 | 0.85 | 7.55 | 0.61 | 0.17 | 0.57 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
+| INV19 | 0.78 | 7.52 | 0.61 | 0.15 | 0.48 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
+| INV29 | 0.71 | 7.54 | 0.60 | 0.14 | 0.37 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
+| INV59 | 0.67 | 7.54 | 0.61 | 0.15 | 0.26 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
+| single stage, fit against N | | | | | 2.10 | | | | | 3.56 (quoted 4) |
+| single stage, fit against 2N | | | | | 2.97 | | | | | 5.03 (quoted 4) |
 
 ## nand rings, paper case (synthetic det and sys), sigma over mean in %
 
 | ring | WID | D2D | det | sys | rand | paper (a) WID | D2D | det | sys | rand |
 |---|---|---|---|---|---|---|---|---|---|---|
-| NAND7 | 1.05 | 8.38 | 0.66 | 0.11 | 0.81 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
-| NAND13 | 0.91 | 8.41 | 0.64 | 0.12 | 0.64 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
-| NAND19 | 0.84 | 8.35 | 0.64 | 0.13 | 0.53 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
-| NAND29 | 0.79 | 8.37 | 0.65 | 0.13 | 0.44 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
-| NAND59 | 0.73 | 8.37 | 0.65 | 0.14 | 0.31 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
-| single stage, fit against N | | | | | 2.24 | | | | | 3.56 (quoted 4) |
-| single stage, fit against 2N | | | | | 3.17 | | | | | 5.03 (quoted 4) |
+| NAND7 | 1.03 | 8.36 | 0.61 | 0.15 | 0.82 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
+| NAND13 | 0.93 | 8.36 | 0.59 | 0.15 | 0.71 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
+| NAND19 | 0.85 | 8.36 | 0.61 | 0.15 | 0.57 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
+| NAND29 | 0.76 | 8.37 | 0.59 | 0.15 | 0.45 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
+| NAND59 | 0.69 | 8.36 | 0.60 | 0.16 | 0.31 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
+| single stage, fit against N | | | | | 2.35 | | | | | 3.56 (quoted 4) |
+| single stage, fit against 2N | | | | | 3.32 | | | | | 5.03 (quoted 4) |
 
 ## Recovery, worst corrected error over the five lengths (pp)
 
 Limit 0.1 pp for each term. The plain estimators are given in parentheses. Every case plants its det and sys terms, so every row is synthetic.
 
-| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain |
+| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain, lot mean |
 |---|---|---|---|---|---|---|
-| inv | paper | +0.015 (+0.040) | -0.018 (+0.034) | +0.004 (-0.027) | -0.555 / -0.556 |  |
-| inv | stress | +0.008 (+0.010) | -0.037 (-0.028) | +0.002 (-0.026) | -0.539 / -0.542 |  |
-| inv | flatness | +0.038 (+0.171) | +0.028 (+0.121) | +0.007 (-0.062) | -0.550 / -0.547 | 0.068 / 0.147 |
-| nand | paper | -0.016 (+0.032) | -0.025 (+0.011) | +0.007 (-0.022) | -0.451 / -0.449 |  |
-| nand | stress | +0.009 (+0.012) | -0.017 (+0.012) | +0.003 (-0.026) | -0.444 / -0.444 |  |
-| nand | flatness | -0.024 (+0.145) | +0.053 (+0.120) | +0.012 (-0.053) | -0.458 / -0.457 | 0.048 / 0.139 |
+| inv | paper | +0.015 (+0.041) | +0.017 (+0.031) | -0.003 (-0.032) | -0.541 / -0.543 |  |
+| inv | stress | -0.020 (-0.017) | +0.021 (+0.031) | -0.002 (-0.030) | -0.548 / -0.548 |  |
+| inv | flatness | -0.045 (+0.282) | -0.122 (+0.203) | -0.008 (-0.101) | -0.558 / -0.557 | 0.028 / 0.258 |
+| nand | paper | +0.011 (+0.038) | +0.007 (+0.026) | +0.002 (-0.031) | -0.464 / -0.464 |  |
+| nand | stress | -0.015 (-0.011) | -0.015 (+0.021) | -0.004 (-0.033) | -0.457 / -0.459 |  |
+| nand | flatness | -0.117 (+0.192) | -0.113 (+0.187) | +0.009 (-0.093) | -0.454 / -0.453 | 0.030 / 0.211 |
+
+## Random term of the paper case against the ring prediction (%)
+
+The composed rings resample the pool's own samples, while the prediction smooths the pool's covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark.
+
+| stage | N = 7 | N = 13 | N = 19 | N = 29 | N = 59 | slope |
+|---|---|---|---|---|---|---|
+| inv composed | 0.821 | 0.575 | 0.476 | 0.368 | 0.259 | -0.543 |
+| inv predicted | 0.840 | 0.614 | 0.506 | 0.409 | 0.285 | -0.506 |
+| nand composed | 0.818 | 0.705 | 0.571 | 0.449 | 0.315 | -0.464 |
+| nand predicted | 0.876 | 0.655 | 0.546 | 0.444 | 0.313 | -0.483 |
 
 ## Single-stage random sigma of Table III, recomputed
 

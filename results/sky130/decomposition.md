@@ -8,38 +8,49 @@ The deterministic and systematic terms are synthetic. config/array.toml plants t
 
 | ring | WID | D2D | det | sys | rand | paper (a) WID | D2D | det | sys | rand |
 |---|---|---|---|---|---|---|---|---|---|---|
-| INV7 | 1.04 | 0.20 | 0.67 | 0.13 | 0.79 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
-| INV13 | 0.88 | 0.22 | 0.65 | 0.16 | 0.57 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
-| INV19 | 0.81 | 0.21 | 0.66 | 0.13 | 0.46 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
-| INV29 | 0.76 | 0.21 | 0.66 | 0.13 | 0.37 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
-| INV59 | 0.72 | 0.21 | 0.65 | 0.14 | 0.26 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
-| single stage, fit against N | | | | | 2.06 | | | | | 3.56 (quoted 4) |
-| single stage, fit against 2N | | | | | 2.91 | | | | | 5.03 (quoted 4) |
+| INV7 | 0.99 | 0.21 | 0.60 | 0.15 | 0.78 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
+| INV13 | 0.84 | 0.22 | 0.61 | 0.16 | 0.56 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
+| INV19 | 0.76 | 0.22 | 0.60 | 0.15 | 0.45 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
+| INV29 | 0.72 | 0.22 | 0.60 | 0.13 | 0.38 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
+| INV59 | 0.67 | 0.21 | 0.60 | 0.15 | 0.26 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
+| single stage, fit against N | | | | | 2.02 | | | | | 3.56 (quoted 4) |
+| single stage, fit against 2N | | | | | 2.86 | | | | | 5.03 (quoted 4) |
 
 ## nand rings, paper case (synthetic det and sys), sigma over mean in %
 
 | ring | WID | D2D | det | sys | rand | paper (a) WID | D2D | det | sys | rand |
 |---|---|---|---|---|---|---|---|---|---|---|
-| NAND7 | 1.17 | 0.28 | 0.66 | 0.12 | 0.96 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
-| NAND13 | 0.96 | 0.28 | 0.67 | 0.10 | 0.68 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
-| NAND19 | 0.88 | 0.29 | 0.65 | 0.12 | 0.58 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
-| NAND29 | 0.80 | 0.27 | 0.64 | 0.14 | 0.47 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
-| NAND59 | 0.74 | 0.27 | 0.65 | 0.13 | 0.33 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
-| single stage, fit against N | | | | | 2.52 | | | | | 3.56 (quoted 4) |
-| single stage, fit against 2N | | | | | 3.56 | | | | | 5.03 (quoted 4) |
+| NAND7 | 1.11 | 0.30 | 0.63 | 0.15 | 0.91 | 1.45 | 1.59 | 0.59 | 0.15 | 1.32 |
+| NAND13 | 0.86 | 0.26 | 0.59 | 0.15 | 0.62 | 1.11 | 1.64 | 0.52 | 0.14 | 0.96 |
+| NAND19 | 0.82 | 0.25 | 0.60 | 0.15 | 0.55 | 0.99 | 1.64 | 0.52 | 0.12 | 0.83 |
+| NAND29 | 0.76 | 0.29 | 0.59 | 0.16 | 0.45 | 0.85 | 1.67 | 0.49 | 0.11 | 0.69 |
+| NAND59 | 0.69 | 0.27 | 0.60 | 0.14 | 0.31 | 0.73 | 1.57 | 0.48 | 0.12 | 0.53 |
+| single stage, fit against N | | | | | 2.36 | | | | | 3.56 (quoted 4) |
+| single stage, fit against 2N | | | | | 3.34 | | | | | 5.03 (quoted 4) |
 
 ## Recovery, worst corrected error over the five lengths (pp)
 
 Limit 0.1 pp for each term. The plain estimators are given in parentheses. Every case plants its det and sys terms, so every row is synthetic.
 
-| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain |
+| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain, lot mean |
 |---|---|---|---|---|---|---|
-| inv | paper | +0.018 (+0.041) | +0.022 (+0.036) | -0.002 (-0.028) | -0.525 / -0.528 |  |
-| inv | stress | +0.006 (+0.008) | -0.020 (+0.021) | +0.003 (-0.025) | -0.523 / -0.524 |  |
-| inv | flatness | +0.055 (+0.190) | -0.061 (+0.101) | +0.008 (-0.073) | -0.516 / -0.520 | 0.068 / 0.180 |
-| nand | paper | +0.016 (+0.039) | -0.031 (+0.031) | +0.004 (-0.031) | -0.504 / -0.504 |  |
-| nand | stress | +0.012 (+0.013) | +0.019 (+0.029) | -0.002 (-0.032) | -0.502 / -0.504 |  |
-| nand | flatness | +0.027 (+0.149) | +0.036 (+0.137) | +0.006 (-0.063) | -0.498 / -0.497 | 0.024 / 0.124 |
+| inv | paper | +0.011 (+0.023) | -0.017 (+0.026) | +0.003 (-0.026) | -0.504 / -0.504 |  |
+| inv | stress | -0.014 (-0.013) | -0.008 (+0.016) | +0.003 (-0.026) | -0.505 / -0.504 |  |
+| inv | flatness | -0.104 (+0.217) | -0.042 (+0.213) | +0.010 (-0.094) | -0.516 / -0.515 | 0.017 / 0.237 |
+| nand | paper | +0.026 (+0.058) | +0.014 (+0.031) | -0.002 (-0.035) | -0.487 / -0.490 |  |
+| nand | stress | -0.045 (-0.041) | -0.017 (+0.015) | -0.006 (-0.039) | -0.504 / -0.507 |  |
+| nand | flatness | +0.036 (+0.261) | -0.150 (+0.272) | +0.014 (-0.107) | -0.494 / -0.493 | 0.016 / 0.252 |
+
+## Random term of the paper case against the ring prediction (%)
+
+The composed rings resample the pool's own samples, while the prediction smooths the pool's covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark.
+
+| stage | N = 7 | N = 13 | N = 19 | N = 29 | N = 59 | slope |
+|---|---|---|---|---|---|---|
+| inv composed | 0.774 | 0.556 | 0.447 | 0.373 | 0.263 | -0.504 |
+| inv predicted | 0.801 | 0.565 | 0.459 | 0.366 | 0.253 | -0.541 |
+| nand composed | 0.910 | 0.622 | 0.545 | 0.446 | 0.312 | -0.490 |
+| nand predicted | 0.948 | 0.700 | 0.580 | 0.470 | 0.330 | -0.495 |
 
 ## Single-stage random sigma of Table III, recomputed
 
