@@ -32,6 +32,18 @@ ring delays reproduced within 0.2 ps, the sky130 fault at stage 3 is caught
 (its fall gains 8.97 ps), the load rule picks the receiver's rising capacitance
 for a rising output, and every stage of the IHP nand ring has one delay.
 
+Findings 26 to 34 came from a review of the virtual arrays and the decomposer
+as first built. A reviewer who had only the requirements, the architecture and
+the changed design text worked numpy probes on arrays drawn from the committed
+pool, nominal and process files. Cases that held and are not findings: a
+noise-free stress array is recovered exactly, the changed det correction is
+right once the mean plane is counted in the planted det, the paper and stress
+cases meet 0.1 pp at every kit, stage and length over 30 seeds (worst
+0.049 pp), the bare-sum fault moves the random sigma by 78 to 111 pp, a clean
+decomposer passes stage scaling within 0.002, a clipped sys variance reads
+exactly 0, and the stage covariance and period sigma of the pool summaries
+recompute from the pool files.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -326,6 +338,93 @@ for a rising output, and every stage of the IHP nand ring has one delay.
        that leaves none or several.
      - tests/test_consistency.py (test_timing_group_of_the_tied_side_state);
        the xor ring itself waits on opvar:consistency:KIT/xor
+   * - 26
+     - With the random term at 2% at N = 7 and one lot, the det flatness
+       verdict came down to the seed. Over 60 seeds, the corrected spread
+       passed 0.1 pp on 3 to 7 seeds a stage and the plain spread stayed
+       within it on 9 to 16 (median 0.12 to 0.14 pp), and one seed failed the
+       corrected estimators while it passed the plain ones.
+     - high
+     - The flatness case plants 3% at N = 7 and has 32 lots, and the check
+       takes the spread of the det sigma averaged over the lots. The corrected
+       spread is now 0.017 to 0.030 pp and the plain one 0.21 to 0.26 pp.
+     - tests/test_array_checks.py (flatness just past and inside the limit,
+       plain and corrected) and ``make arrays-check``
+       (results/KIT/decomposition.md)
+   * - 27
+     - At a 2% random term, one lot's sys misses 0.1 pp on 6 to 13 of 60 seeds
+       a stage (worst -0.163 pp) and det on some, so a correct decomposer
+       cannot meet the limit on every flatness array.
+     - medium
+     - Recovery of the flatness case is judged on its first lot and its misses
+       stand on the unmet list with their figures; the paper and stress cases
+       carry the requirement's 0.1 pp. No limit was widened.
+     - opvar:recovery:KIT/STAGE/flatness, held to the check's figures by
+       ``make arrays-check``
+   * - 28
+     - A composed random term that does not fall with N (one residual repeated
+       N - 4 times) grows from 0.55% to 7.58% with a slope of +1.226, and the
+       recovered slope follows it within 0.003, so stage scaling passes a
+       broken generator.
+     - medium
+     - The composed random variance is compared, at N = 7 and 19, with its
+       exact expectation computed from the pool's covariance, and the composed
+       sigma and its slope are printed beside the ring prediction at every
+       length.
+     - tests/test_arrays.py (composed variance against its expectation) and
+       results/KIT/decomposition.md
+   * - 29
+     - Composed rings lost the covariance between the enable block and the
+       interior, even at N = 13, where the pool ring itself could serve. IHP
+       nand at N = 13 gave 0.644% against the pool ring's own 0.715%.
+     - medium
+     - A composed ring is one pool sample's 13-stage ring, cut short by
+       dropping interior stages or lengthened by windows from other samples,
+       so the 13-stage composed ring is the pool ring.
+     - tests/test_arrays.py (the 13-stage composed ring equals a pool ring)
+   * - 30
+     - The arc covariance rows of the pool summaries are the rise plus fall
+       covariance of each arc, equal to the stage covariance for one-cell
+       stages, while a path takes one edge an arc. For sky130 inv the edge
+       covariance is 0.439 / 0.0745 / -0.0005 ps2 against 0.922 / 0.090 /
+       -0.039, so an in-chain arc sigma taken from these rows is about 1.45
+       times too large.
+     - medium
+     - The derates must take an edge-level covariance by lag, with a hand
+       calculation of two positions.
+     - opvar:review:finding_30, beside the derate rows
+   * - 31
+     - The process summary takes D2D over the nominal period and the
+       decomposer over the mean of the chip means. For IHP inv that is 7.405%
+       against 7.540%, 0.40 to 0.46 pp at three sigma in a derate.
+     - low
+     - The user guide states both. The derates must take one and say which.
+     - opvar:review:finding_31, beside the derate rows
+   * - 32
+     - The plain-subtraction fault's error is about the det map times the
+       realised spread of the chip shifts. Over 2000 seeds it fell below
+       0.1 pp on 6 and below 0.15 pp on 43, against 0.29 pp in planning.
+     - low
+     - The stress shifts and det map are scaled to exactly 15% and 5%, and the
+       fault's error is +0.386 pp with the clean error at +0.001 pp.
+     - signoff's faults check on sky130 (eq3_plain_subtraction) and
+       tests/test_arrays.py (exact planted magnitudes)
+   * - 33
+     - The architecture's det correction also subtracts the systematic
+       variance over N. With the mean plane counted in the planted det, a
+       noise-free array with det 0.3% and sys 2% is recovered at -0.171 pp
+       by that formula and exactly by the project's.
+     - low
+     - The project subtracts the corrected random variance over N alone.
+     - tests/test_decompose.py (noise-free recovery) and
+       opvar:design:decomposition, which holds the architecture's text
+   * - 34
+     - The planted random sigma was taken over sites with ddof=0, while the
+       corrected estimator recovers the variance of the distribution, so it
+       read +0.0066 pp high on average over 300 seeds of pure 2% noise.
+     - low
+     - The planted random variance over sites takes ddof=1.
+     - tests/test_decompose.py (pure noise recovered without bias)
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the
