@@ -480,7 +480,11 @@ def write_results(kit, stages, folder, geometry, cases, results=RESULTS):
     folder = Path(folder)
     header = banner(kit, stages)
     lengths = list(geometry.lengths)
-    outcomes = {stage: run(kit, stage, list(CASES), lengths, geometry, cases, results) for stage in stages}
+    outcomes = {}
+    for stage in stages:
+        print(f"{kit} {stage}: decomposing the {', '.join(CASES)} cases at N = {', '.join(map(str, lengths))}",
+              flush=True)
+        outcomes[stage] = run(kit, stage, list(CASES), lengths, geometry, cases, results)
     rows = [row for stage in stages for row in csv_rows(stage, outcomes[stage], lengths, cases)]
     paths = [folder / "decomposition.csv", folder / "decomposition.md"]
     write_csv(paths[0], header, rows)
