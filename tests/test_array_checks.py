@@ -1,0 +1,364 @@
+# Array check tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from opvar import arrays, decompose
+from opvar.checks import arrays as checks
+from opvar.checks import pending
+from opvar.checks.arrays import ArrayCheckError, Flatness, Recovery, Scaling
+
+from test_decompose import patched_module
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "arrays"
+CONFIG = CASES / "array.toml"
+MISSES = CASES / "misses.toml"
+LENGTHS = (7, 13, 19, 29, 59)
+
+
+def recovery(planted, corrected, term="det", plain=None):
+    return Recovery("sky130", "inv", "paper", 7, term, planted, corrected if plain is None else plain, corrected)
+
+
+def power(exponent, scale=1.0):
+    return tuple(scale * length**exponent for length in LENGTHS)
+
+
+def main(*options):
+    return checks.main(["--kit", "sky130", "--stages", "inv", *map(str, options)])
+
+
+def write_list(path, rows):
+    path.write_text("\n".join([pending.HEADER] + [f"{key}  {reason}" for key, reason in rows]) + "\n")
+    return path
+
+
+# Recovery
+
+@pytest.mark.parametrize("corrected, passed", [
+    (1.1001, False), (1.0999, True), (0.8999, False), (0.9001, True), (1.0, True)])
+def test_recovery_limit(corrected, passed):
+    item = recovery(1.0, corrected)
+    assert item.error_pp == pytest.approx(corrected - 1.0, abs=1e-12)
+    assert item.passed is passed
+    assert ("MISS" in item.line()) is not passed
+    assert item.figure == f"N=7 det {corrected - 1.0:+.3f} pp"
+
+
+def test_recovery_plain_error_is_reported_apart():
+    item = recovery(1.0, 1.05, plain=1.3)
+    assert item.passed
+    assert item.plain_error_pp == pytest.approx(0.3, abs=1e-12)
+
+
+def test_recovery_of_a_clipped_term_says_so():
+    item = recovery(0.15, 0.0, term="sys")
+    assert not item.passed
+    assert item.figure == "N=7 sys -0.150 pp"
+    assert "clipped" not in item.line()
+    clipped = Recovery("sky130", "inv", "paper", 7, "sys", 0.15, 0.2, 0.0, clipped=True)
+    assert "clipped at zero" in clipped.line()
+
+
+@pytest.mark.parametrize("planted, plain, corrected, term", [
+    (math.nan, 1.0, 1.0, "det"), (1.0, math.inf, 1.0, "det"), (1.0, 1.0, -math.inf, "det"),
+    (1.0, 1.0, None, "det"), (True, 1.0, 1.0, "det"), (1.0, 1.0, "1.0", "det"), (1.0, 1.0, 1.0, "d2d")])
+def test_recovery_with_garbled_figures_fails(planted, plain, corrected, term):
+    with pytest.raises(ArrayCheckError):
+        Recovery("sky130", "inv", "paper", 7, term, planted, plain, corrected)
+
+
+# Stage scaling
+
+@pytest.mark.parametrize("difference, passed", [(0.0501, False), (0.0499, True), (-0.0501, False), (-0.0499, True)])
+def test_scaling_limit(difference, passed):
+    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5, 0.8), power(-0.5 + difference, 1.3))
+    assert item.planted_slope == pytest.approx(-0.5, abs=1e-12)
+    assert item.error == pytest.approx(difference, abs=1e-12)
+    assert item.passed is passed
+    assert ("MISS" in item.line()) is not passed
+
+
+def test_log_slope_of_a_power_law():
+    assert checks.log_slope(LENGTHS, power(-0.5, 2.0)) == pytest.approx(-0.5, abs=1e-12)
+    assert checks.log_slope([7, 59], [1.32, 0.53]) == pytest.approx(math.log(0.53 / 1.32) / math.log(59 / 7),
+                                                                     rel=1e-12)
+
+
+def test_log_slope_does_not_depend_on_order():
+    lengths = [7, 13, 19, 29, 59]
+    sigmas = [1.32, 0.96, 0.83, 0.69, 0.53]
+    forward = checks.log_slope(lengths, sigmas)
+    assert checks.log_slope(lengths[::-1], sigmas[::-1]) == pytest.approx(forward, rel=1e-12)
+    order = [2, 4, 0, 3, 1]
+    assert checks.log_slope([lengths[i] for i in order], [sigmas[i] for i in order]) == pytest.approx(forward,
+                                                                                                      rel=1e-12)
+
+
+@pytest.mark.parametrize("lengths, sigmas", [
+    ([7, 13], [1.0, math.nan]), ([7, 13], [1.0, math.inf]), ([7, math.nan], [1.0, 0.9]),
+    ([7], [1.0]), ([], []), ([7, 7], [1.0, 0.9]), ([7, 13], [1.0]), ([7, 13], [1.0, 0.0]),
+    ([7, 13], [1.0, -0.9]), ([0, 13], [1.0, 0.9]), ([-7, 13], [1.0, 0.9]), ([7, 13], [1.0, "0.9"]),
+    ([7, 13], [True, 0.9])])
+def test_log_slope_with_garbled_inputs_fails(lengths, sigmas):
+    with pytest.raises(ArrayCheckError):
+        checks.log_slope(lengths, sigmas)
+
+
+def test_scaling_with_a_zero_sigma_fails():
+    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5), (1.0, 0.8, 0.0, 0.5, 0.4))
+    with pytest.raises(ArrayCheckError):
+        item.passed
+
+
+# Flatness
+
+@pytest.mark.parametrize("values", [(0.6, 0.55, 0.7), (0.7, 0.55, 0.6), (0.55, 0.7, 0.6)])
+def test_spread_does_not_depend_on_order(values):
+    assert checks.spread(values) == pytest.approx(0.15, abs=1e-12)
+    assert checks.spread(values[::-1]) == pytest.approx(0.15, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [(0.6,), (), (0.6, math.nan), (math.nan, 0.6), (0.6, math.inf), (0.6, None),
+                                    (0.6, False)])
+def test_spread_with_garbled_inputs_fails(values):
+    with pytest.raises(ArrayCheckError):
+        checks.spread(values)
+
+
+def flat(corrected_spread, plain_spread, reverse=False):
+    corrected = (0.6, 0.6 + corrected_spread / 2, 0.6 + corrected_spread, 0.6, 0.6)
+    plain = (0.7 + plain_spread, 0.7, 0.7, 0.7 + plain_spread / 3, 0.7)
+    if reverse:
+        corrected, plain = corrected[::-1], plain[::-1]
+    return Flatness("sky130", "inv", LENGTHS, plain, corrected)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("corrected_spread, plain_spread, passed, figure", [
+    (0.0999, 0.1001, True, ""),
+    (0.1001, 0.1001, False, "corrected spread 0.100 pp"),
+    (0.0999, 0.0999, False, "plain spread 0.100 pp"),
+    (0.1001, 0.0999, False, "corrected spread 0.100 pp, plain spread 0.100 pp"),
+    (0.0, 0.5, True, ""),
+])
+def test_flatness_limits(corrected_spread, plain_spread, passed, figure, reverse):
+    item = flat(corrected_spread, plain_spread, reverse)
+    assert item.corrected_spread == pytest.approx(corrected_spread, abs=1e-12)
+    assert item.plain_spread == pytest.approx(plain_spread, abs=1e-12)
+    assert item.passed is passed
+    assert item.figure == figure
+    assert ("MISS" in item.line()) is not passed
+
+
+def test_flatness_with_a_garbled_figure_fails():
+    item = Flatness("sky130", "inv", LENGTHS, (0.8, 0.7, 0.7, 0.7, 0.7), (0.6, math.nan, 0.6, 0.6, 0.6))
+    with pytest.raises(ArrayCheckError):
+        item.passed
+
+
+# Unmet list rows
+
+RECOVERY_KEY = "opvar:recovery:sky130/inv/paper"
+SCOPES = ["opvar:recovery:sky130/inv", "opvar:scaling:sky130/inv", "opvar:flatness:sky130/inv"]
+
+
+def test_expected_rows_hold_every_miss_and_no_pass():
+    items = [recovery(1.0, 1.2), recovery(1.0, 1.05, term="sys"), recovery(0.5, 0.3, term="rand")]
+    scalings = [Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.6))]
+    flatnesses = [flat(0.2, 0.3)]
+    rows = checks.expected_rows(items, scalings, flatnesses)
+    assert rows == {RECOVERY_KEY: ["N=7 det +0.200 pp", "N=7 rand -0.200 pp"],
+                    "opvar:scaling:sky130/inv/stress": ["slope -0.600 against planted -0.500 (-0.100)"],
+                    "opvar:flatness:sky130/inv": ["corrected spread 0.200 pp"]}
+    assert checks.expected_rows([recovery(1.0, 1.05)], [], [flat(0.05, 0.3)]) == {}
+
+
+def test_row_problems():
+    expected = {RECOVERY_KEY: ["N=7 det +0.200 pp"]}
+
+    # Check a row quoting the figure, and one whose key differs only in case
+    assert checks.row_problems(expected, {RECOVERY_KEY: "too noisy; N=7 det +0.200 pp"}, SCOPES) == []
+    assert checks.row_problems(expected, {"OPVAR:Recovery:SKY130/INV/Paper": "N=7 det +0.200 pp"}, SCOPES) == []
+
+    # Check a miss without a row, and a row without the figure
+    problems = checks.row_problems(expected, {}, SCOPES)
+    assert len(problems) == 1 and RECOVERY_KEY in problems[0] and "no row" in problems[0]
+    problems = checks.row_problems(expected, {RECOVERY_KEY: "too noisy; N=7 det +0.199 pp"}, SCOPES)
+    assert len(problems) == 1 and "N=7 det +0.200 pp" in problems[0]
+
+    # Check a stale row inside a judged scope and one outside every scope
+    stale = {RECOVERY_KEY: "N=7 det +0.200 pp", "opvar:recovery:sky130/inv/stress": "N=7 rand +0.300 pp"}
+    problems = checks.row_problems(expected, stale, SCOPES)
+    assert len(problems) == 1 and "opvar:recovery:sky130/inv/stress" in problems[0]
+    outside = {RECOVERY_KEY: "N=7 det +0.200 pp", "opvar:recovery:sky130/nand/stress": "N=7 rand +0.300 pp",
+               "opvar:recovery:ihp/inv/stress": "N=7 rand +0.300 pp", "opvar:nldm:sky130/nor3_1": "not built yet"}
+    assert checks.row_problems(expected, outside, SCOPES) == []
+
+
+def test_row_problems_name_every_absent_figure():
+    expected = {RECOVERY_KEY: ["N=7 det +0.200 pp", "N=13 det +0.150 pp"]}
+    problems = checks.row_problems(expected, {RECOVERY_KEY: "N=13 det +0.150 pp"}, SCOPES)
+    assert len(problems) == 1 and "N=7 det +0.200 pp" in problems[0] and "N=13" not in problems[0]
+
+
+# Judging arrays
+
+@pytest.fixture(scope="module")
+def committed():
+    return arrays.read_config()
+
+
+@pytest.mark.parametrize("fault", ["eq1_bare_sum", "eq3_plain_subtraction"])
+def test_faults_miss_on_the_stress_case(tmp_path, monkeypatch, committed, fault):
+    geometry, cases = committed
+    clean = arrays.run("sky130", "inv", ["stress"], [7], geometry, cases)
+    assert all(item.passed for item in checks.judge(clean, geometry)[0])
+
+    # Check the faulty decomposer misses the random term by more than the limit
+    monkeypatch.setattr(decompose, "decompose", patched_module(tmp_path, monkeypatch, fault).decompose)
+    faulty = arrays.run("sky130", "inv", ["stress"], [7], geometry, cases)
+    rand = next(item for item in checks.judge(faulty, geometry)[0] if item.term == "rand")
+    assert rand.error_pp > 0.1
+
+
+def test_judge_of_part_of_the_lengths_has_no_scaling(committed):
+    geometry, cases = committed
+    outcome = arrays.run("sky130", "inv", ["stress", "flatness"], [7, 13], geometry, cases)
+    recoveries, scalings, flatnesses = checks.judge(outcome, geometry)
+    assert len(recoveries) == 2 * 2 * 3
+    assert scalings == [] and flatnesses == []
+
+
+# Command line
+
+def test_clean_stress_case_passes():
+    result = subprocess.run([sys.executable, "-m", "opvar.checks.arrays", "--kit", "sky130", "--stages", "inv",
+                             "--cases", "stress", "--lengths", "7"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "every selected item passes" in result.stdout
+    assert "MISS" not in result.stdout
+
+
+@pytest.mark.parametrize("options", [
+    ["--results", "{tmp}/none"],
+    ["--config", "{tmp}/garbled.toml"],
+    ["--config", "{tmp}/none.toml"],
+    ["--cases", "nocase"],
+    ["--cases", "stress", "nocase"],
+    ["--lengths", 8],
+    ["--kit", "nokit"],
+    ["--config", CONFIG, "--pending", "{tmp}/pending", "--cases", "paper", "stress"],
+    ["--config", CONFIG, "--pending", "{tmp}/pending", "--lengths", 7],
+    ["--config", CONFIG, "--pending", "{tmp}/none"],
+    ["--config", CONFIG, "--pending", "{tmp}/garbled_pending"],
+])
+def test_command_fails_to_run(tmp_path, capsys, options):
+    (tmp_path / "garbled.toml").write_text("[array\ncolumns = 7\n")
+    write_list(tmp_path / "pending", [])
+    (tmp_path / "garbled_pending").write_text("opvar:recovery:sky130/inv/paper\n")
+    argv = ["--kit", "sky130", "--stages", "inv"] + [str(option).format(tmp=tmp_path) for option in options]
+    assert checks.main(argv) == 2
+    assert "FAILED to run" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason="a config that is not UTF-8 text raises UnicodeDecodeError (byte 0xff at "
+                                      "position 51), a traceback and exit 1 on the command line, not exit 2")
+def test_command_fails_to_run_on_a_config_that_is_not_text(tmp_path, capsys):
+    path = tmp_path / "array.toml"
+    path.write_bytes(CONFIG.read_bytes().replace(b"columns = 7", b"columns = \xff\xfe"))
+    assert main("--config", path) == 2
+    assert "FAILED to run" in capsys.readouterr().err
+
+
+def test_clean_config_with_an_empty_list_passes(tmp_path, capsys):
+    path = write_list(tmp_path / "pending", [])
+    code = main("--config", CONFIG, "--pending", path)
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert "every item passes" in captured.out
+
+
+def test_fault_misses_without_a_list(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(decompose, "decompose",
+                        patched_module(tmp_path, monkeypatch, "eq3_plain_subtraction").decompose)
+    assert main("--cases", "stress", "--lengths", 7) == 1
+    captured = capsys.readouterr()
+    assert "the random sigma of sky130 inv stress N=7 misses by" in captured.out
+    assert "FAIL array checks of sky130" in captured.err
+
+
+@pytest.fixture(scope="module")
+def miss_rows():
+    """Unmet rows of the misses configuration, worked out from its decomposition."""
+    geometry, cases = arrays.read_config(MISSES)
+    outcome = arrays.run("sky130", "inv", list(cases), list(geometry.lengths), geometry, cases)
+    rows = checks.expected_rows(*checks.judge(outcome, geometry))
+
+    # Check the random term at N = 13 is quoted as measured
+    array, result = outcome[("flatness", 13)]
+    error = 100 * (result.corrected.rand - array.planted["rand"])
+    assert abs(error) > 0.1
+    assert f"N=13 rand {error:+.3f} pp" in rows["opvar:recovery:sky130/inv/flatness"]
+    return rows
+
+
+def test_misses_fail_without_a_list(capsys):
+    assert main("--config", MISSES) == 1
+    captured = capsys.readouterr()
+    assert "the deterministic sigma of sky130 inv flatness N=7 misses by" in captured.out
+    assert "FAIL array checks of sky130" in captured.err
+
+
+def test_misses_only_in_the_flatness_case(miss_rows):
+    assert sorted(miss_rows) == ["opvar:flatness:sky130/inv", "opvar:recovery:sky130/inv/flatness"]
+
+
+def test_list_with_every_figure_passes(tmp_path, capsys, miss_rows):
+    rows = [(key, "random term ten times the committed one; " + "; ".join(figures))
+            for key, figures in miss_rows.items()]
+    path = write_list(tmp_path / "pending", rows)
+    code = main("--config", MISSES, "--pending", path)
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert "each on the unmet list with its figure" in captured.out
+
+
+def variant_rows(miss_rows, variant):
+    rows = {key: "; ".join(figures) for key, figures in miss_rows.items()}
+    key = "opvar:recovery:sky130/inv/flatness"
+    figure = miss_rows[key][-1]
+    if variant == "row missing":
+        del rows[key]
+    elif variant == "figure missing":
+        rows[key] = rows[key].replace(figure, "")
+    elif variant == "figure changed":
+        last = int(figure.split()[2][-1])
+        rows[key] = rows[key].replace(figure, figure[:-4] + str((last + 1) % 10) + " pp")
+    elif variant == "stale row":
+        rows["opvar:recovery:sky130/inv/paper"] = "N=7 det +0.200 pp"
+    elif variant == "stale scaling row":
+        rows["opvar:scaling:sky130/inv/stress"] = "slope -0.600 against planted -0.500 (-0.100)"
+    elif variant == "key in upper case":
+        rows[key.upper()] = rows.pop(key)
+    elif variant == "row of a stage not run":
+        rows["opvar:recovery:sky130/nand/paper"] = "N=7 det +0.200 pp"
+    elif variant == "row of another kit":
+        rows["opvar:recovery:ihp/inv/paper"] = "N=7 det +0.200 pp"
+    return list(rows.items())
+
+
+@pytest.mark.parametrize("variant, code", [
+    ("row missing", 1), ("figure missing", 1), ("figure changed", 1), ("stale row", 1), ("stale scaling row", 1),
+    ("key in upper case", 0), ("row of a stage not run", 0), ("row of another kit", 0)])
+def test_list_must_match_the_misses(tmp_path, capsys, miss_rows, variant, code):
+    path = write_list(tmp_path / "pending", variant_rows(miss_rows, variant))
+    result = main("--config", MISSES, "--pending", path)
+    captured = capsys.readouterr()
+    assert result == code, captured.err
+    assert ("does not match the misses" in captured.err) is (code == 1)
