@@ -554,7 +554,7 @@ random sample, cut short or lengthened. A ring shorter than 13 stages keeps the
 enable block (pool positions 0, 1, 2 and 12) and the first and last interior
 stages of that sample, half the interior need from position 3 upward and the
 rest from position 11 downward. A longer ring keeps the whole sample and adds
-windows of contiguous interior positions (3 to 11) from other random samples,
+windows of contiguous interior positions (3 to 11) from random samples,
 each window as long as the remaining need or 9, until N - 4 interior stages are
 filled. The 13-stage composed ring is thus the pool ring itself, and the
 covariance inside each window and between the enable block and its neighbours

@@ -15,7 +15,8 @@ RESULTS = ROOT / "results"
 CASES = ("paper", "stress", "flatness")
 SHIFT_SOURCES = ("process", "planted")
 TERMS = ("det", "sys", "rand", "shifts")
-BLOCK = (0, 1, 2)             # pool positions of the enable and the two stages after it
+BLOCK = (0, 1, 2)
+MINIMUM_RANDOM = 1e-5         # smallest 7-stage sigma over mean that a case may scale             # pool positions of the enable and the two stages after it
 CASE_KEYS = {"det_pct", "sys_pct", "shifts", "shift_sigma_pct", "random_at_7_pct", "synthetic", "seed", "lots"}
 ARRAY_KEYS = {"columns", "rows", "chips", "lengths"}
 
@@ -68,7 +69,7 @@ def read_config(path=CONFIG):
     path = Path(path)
     try:
         config = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise ArrayError(f"{path}: {error}") from None
 
     # Geometry
@@ -140,7 +141,7 @@ def read_inputs(kit, stage, results=RESULTS):
         data = montecarlo.read_pool(folder / f"pool_{stage}.csv")
         nominal = montecarlo.read_nominal(folder / f"nominal_{stage}.csv")
         process = montecarlo.read_process(folder / f"process_{stage}.csv", folder / f"process_{stage}_summary.csv")
-    except (montecarlo.MonteCarloError, OSError) as error:
+    except (montecarlo.MonteCarloError, OSError, UnicodeDecodeError) as error:
         raise ArrayError(f"{kit} {stage}: {error}") from None
     if data.length != montecarlo.POOL_LENGTH:
         raise ArrayError(f"{kit} {stage}: pool ring of {data.length} stages, expected {montecarlo.POOL_LENGTH}")
@@ -162,7 +163,7 @@ def compose(residuals, interior, length, count, rng):
     lengthened. A shorter ring keeps the enable block (positions 0, 1, 2 and
     12) with the first and last interior stages of that sample. A longer one
     keeps the whole sample and adds windows of contiguous interior stages from
-    other random samples, so the covariance inside each window and between the
+    random samples, so the covariance inside each window and between the
     enable block and its neighbours is the pool's own.
     """
     residuals = np.asarray(residuals, dtype=float)
@@ -187,7 +188,7 @@ def compose(residuals, interior, length, count, rng):
              + inside[first, head] + inside[first, run_length] - inside[first, run_length - tail])
     need -= own
 
-    # Windows of interior stages from other samples
+    # Windows of interior stages from any sample
     while need > 0:
         taken = min(need, run_length)
         sample = rng.integers(samples, size=count)
@@ -273,6 +274,11 @@ def random_scale(case, inputs):
     if 7 not in inputs.nominal:
         raise ArrayError(f"{inputs.kit} {inputs.stage}: no nominal 7-stage period to scale the random term")
     predicted, _ = montecarlo.predict(inputs.stats, 7, inputs.nominal[7])
+
+    # A pool without mismatch would be scaled from rounding noise
+    if predicted < MINIMUM_RANDOM:
+        raise ArrayError(f"{inputs.kit} {inputs.stage}: the pool predicts a 7-stage sigma over mean of "
+                         f"{predicted:.3g}, too small to scale to {case.random_at_7_pct}%")
     return case.random_at_7_pct / 100 / predicted
 
 

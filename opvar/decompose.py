@@ -95,8 +95,9 @@ def corrected(raw_variance, chips, sites):
 def decompose(data):
     """Equations (1) to (3) on an array of periods, chips x rows x columns."""
     data = np.asarray(data, dtype=float)
-    if data.ndim != 3 or data.shape[0] < 2 or data.shape[1] * data.shape[2] < 4:
-        raise DecompositionError(f"array of shape {data.shape}; need chips x rows x columns with 2 chips and 4 sites")
+    if data.ndim != 3 or data.shape[0] < 2 or min(data.shape[1:]) < 2 or data.shape[1] * data.shape[2] < 4:
+        raise DecompositionError(f"array of shape {data.shape}; need chips x rows x columns with 2 chips, 2 rows, "
+                                 "2 columns and 4 sites, so that the plane has its 3 terms")
     if not np.all(np.isfinite(data)) or not np.all(data > 0):
         raise DecompositionError("a period in the array is not positive and finite")
     chips, rows, columns = data.shape

@@ -200,6 +200,17 @@ def test_row_problems():
                "opvar:recovery:ihp/inv/stress": "N=7 rand +0.300 pp", "opvar:nldm:sky130/nor3_1": "not built yet"}
     assert checks.row_problems(expected, outside, SCOPES) == []
 
+    # Check a stage whose name only starts with a judged stage is outside the scope
+    other = {RECOVERY_KEY: "N=7 det +0.200 pp", "opvar:recovery:sky130/invx/stress": "N=7 rand +0.300 pp"}
+    assert checks.row_problems(expected, other, SCOPES) == []
+
+
+def test_figures_exactly_at_their_limits_pass():
+    assert recovery(1.0, 1.1).passed and recovery(1.1, 1.0).passed
+    assert not recovery(1.0, 1.1001).passed
+    assert Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.55)).passed
+    assert flat(0.1, 0.3).corrected_passed
+
 
 def test_row_problems_name_every_absent_figure():
     expected = {RECOVERY_KEY: ["N=7 det +0.200 pp", "N=13 det +0.150 pp"]}
@@ -229,7 +240,7 @@ def test_faults_miss_on_the_stress_case(tmp_path, monkeypatch, committed, fault)
 
 def test_judge_of_part_of_the_lengths_has_no_scaling(committed):
     geometry, cases = committed
-    outcome = arrays.run("sky130", "inv", ["stress", "flatness"], [7, 13], geometry, cases)
+    outcome = arrays.run("sky130", "inv", ["stress", "flatness"], [7, 59], geometry, cases)
     recoveries, scalings, flatnesses = checks.judge(outcome, geometry)
     assert len(recoveries) == 2 * 2 * 3
     assert scalings == [] and flatnesses == []
@@ -267,8 +278,6 @@ def test_command_fails_to_run(tmp_path, capsys, options):
     assert "FAILED to run" in capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, reason="a config that is not UTF-8 text raises UnicodeDecodeError (byte 0xff at "
-                                      "position 51), a traceback and exit 1 on the command line, not exit 2")
 def test_command_fails_to_run_on_a_config_that_is_not_text(tmp_path, capsys):
     path = tmp_path / "array.toml"
     path.write_bytes(CONFIG.read_bytes().replace(b"columns = 7", b"columns = \xff\xfe"))
@@ -300,11 +309,11 @@ def miss_rows():
     outcome = arrays.run("sky130", "inv", list(cases), list(geometry.lengths), geometry, cases)
     rows = checks.expected_rows(*checks.judge(outcome, geometry))
 
-    # Check the random term at N = 13 is quoted as measured
-    array, result = outcome[("flatness", 13)]
-    error = 100 * (result.corrected.rand - array.planted["rand"])
+    # Check the det term at N = 59 is quoted as measured
+    array, result = outcome[("flatness", 59)]
+    error = 100 * (result.corrected.det - array.planted["det"])
     assert abs(error) > 0.1
-    assert f"N=13 rand {error:+.3f} pp" in rows["opvar:recovery:sky130/inv/flatness"]
+    assert f"N=59 det {error:+.3f} pp" in rows["opvar:recovery:sky130/inv/flatness"]
     return rows
 
 

@@ -57,12 +57,21 @@ def pool_arcs(path=POOL):
 
 
 def composed_variance(residuals, length):
-    """Variance of a composed ring: the block's own covariance sum plus the mean window-sum variance of each window."""
+    """Variance of a composed ring, worked out from the pool's own samples.
+
+    The sample that gives the enable block also gives half the interior need
+    from position 3 up and the rest from position 11 down, so its part is the
+    covariance sum over those positions. Each further window adds the mean over
+    its starts of the window-sum variance.
+    """
     residuals = residuals - residuals.mean(axis=0)
-    block = np.cov(residuals[:, BLOCK], rowvar=False, bias=True)
-    variance = float(block.sum())
-    inner = residuals[:, INTERIOR]
     need = length - len(BLOCK)
+    own = min(need, len(INTERIOR))
+    head = (own + 1) // 2
+    kept = BLOCK + INTERIOR[:head] + INTERIOR[len(INTERIOR) - (own - head):]
+    variance = float(np.cov(residuals[:, kept], rowvar=False, bias=True).sum())
+    need -= own
+    inner = residuals[:, INTERIOR]
     while need > 0:
         taken = min(need, len(INTERIOR))
         sums = [inner[:, start:start + taken].sum(axis=1) for start in range(len(INTERIOR) - taken + 1)]
@@ -83,14 +92,15 @@ def test_committed_config_reads():
     paper, stress, flatness = cases["paper"], cases["stress"], cases["flatness"]
     assert (paper.det_pct, paper.sys_pct, paper.shifts, paper.random_at_7_pct) == (0.6, 0.15, "process", None)
     assert (stress.det_pct, stress.sys_pct, stress.shifts, stress.shift_sigma_pct) == (5.0, 0.5, "planted", 15.0)
-    assert (flatness.det_pct, flatness.sys_pct, flatness.random_at_7_pct) == (0.6, 0.15, 2.0)
+    assert (flatness.det_pct, flatness.sys_pct, flatness.random_at_7_pct, flatness.lots) == (0.6, 0.15, 3.0, 32)
+    assert (paper.lots, stress.lots) == (1, 1)
     assert sorted(flatness.synthetic) == ["det", "rand", "sys"]
     assert len({case.seed for case in cases.values()}) == 3
 
 
 def test_test_config_reads(config):
     geometry, cases = config
-    assert geometry.lengths == (7, 13)
+    assert geometry.lengths == (7, 59)
     assert cases["stress"].synthetic == ("det", "sys", "shifts")
     assert cases["paper"].shift_sigma_pct is None
 
@@ -110,22 +120,25 @@ BAD_CONFIGS = {
     "process shift sigma": ('shifts = "process"', 'shifts = "process"\nshift_sigma_pct = 15.0', "planted shifts only"),
     "planted without sigma": ("shift_sigma_pct = 15.0\n", "", "shift_sigma_pct"),
     "unknown shift source": ('shifts = "planted"', 'shifts = "drawn"', "expected one of"),
-    "length below 7": ("lengths = [7, 13]", "lengths = [5, 13]", "lengths"),
-    "repeated length": ("lengths = [7, 13]", "lengths = [7, 7]", "lengths"),
-    "one length": ("lengths = [7, 13]", "lengths = [7]", "lengths"),
-    "fractional length": ("lengths = [7, 13]", "lengths = [7, 13.0]", "lengths"),
-    "boolean length": ("lengths = [7, 13]", "lengths = [true, 13]", "lengths"),
+    "length below 7": ("lengths = [7, 59]", "lengths = [5, 59]", "lengths"),
+    "repeated length": ("lengths = [7, 59]", "lengths = [7, 7]", "lengths"),
+    "one length": ("lengths = [7, 59]", "lengths = [7]", "lengths"),
+    "fractional length": ("lengths = [7, 59]", "lengths = [7, 59.0]", "lengths"),
+    "boolean length": ("lengths = [7, 59]", "lengths = [true, 59]", "lengths"),
     "boolean det": ("det_pct = 0.6", "det_pct = true", "det_pct"),
     "boolean chips": ("chips = 20", "chips = true", "chips"),
     "boolean seed": ("seed = 41", "seed = true", "seed"),
-    "boolean random": ("random_at_7_pct = 2.0", "random_at_7_pct = false", "random_at_7_pct"),
+    "boolean random": ("random_at_7_pct = 3.0", "random_at_7_pct = false", "random_at_7_pct"),
     "text sys": ("sys_pct = 0.15", 'sys_pct = "0.15"', "sys_pct"),
     "negative det": ("det_pct = 0.6", "det_pct = -0.6", "det_pct"),
     "not-a-number det": ("det_pct = 0.6", "det_pct = nan", "det_pct"),
-    "zero random": ("random_at_7_pct = 2.0", "random_at_7_pct = 0.0", "random_at_7_pct"),
+    "zero random": ("random_at_7_pct = 3.0", "random_at_7_pct = 0.0", "random_at_7_pct"),
     "one column": ("columns = 7", "columns = 1", "columns"),
     "negative seed": ("seed = 42", "seed = -42", "seed"),
-    "garbled TOML": ("lengths = [7, 13]", "lengths = [7, 13", "array.toml"),
+    "garbled TOML": ("lengths = [7, 59]", "lengths = [7, 59", "array.toml"),
+    "no lot": ("lots = 4", "lots = 0", "lots"),
+    "boolean lots": ("lots = 4", "lots = true", "lots"),
+    "fractional lots": ("lots = 4", "lots = 1.5", "lots"),
 }
 
 
@@ -146,8 +159,6 @@ def test_missing_config_fails(tmp_path):
         arrays.read_config(tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="read_config lets UnicodeDecodeError through (byte 0xff at position 18), "
-                                      "not ArrayError")
 def test_config_that_is_not_text_fails(tmp_path):
     path = tmp_path / "array.toml"
     path.write_bytes(b"[array]\ncolumns = \xff\xfe\n")
@@ -191,8 +202,6 @@ def test_missing_or_garbled_results_fail(tmp_path):
         arrays.read_inputs("sky130", "inv", tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="read_inputs lets UnicodeDecodeError through (byte 0xff at position 391 of "
-                                      "a pool CSV with bytes appended), not ArrayError")
 def test_pool_that_is_not_text_fails(tmp_path):
     folder = tmp_path / "sky130"
     shutil.copytree(POOL.parent, folder)
@@ -223,19 +232,25 @@ def test_compose_windows_by_hand():
     residuals[0] = np.arange(13.0)
     residuals[1] = -residuals[0]
 
-    # Check the 7-stage ring takes the block and 3 contiguous interior stages of one sample
+    # Check the 7-stage ring takes the block with stages 3, 4 and 11 of the same sample
     drawn = arrays.compose(residuals, INTERIOR, 7, 2000, np.random.default_rng(3))
-    block = 0 + 1 + 2 + 12
-    windows = [block + sum(range(start, start + 3)) for start in range(3, 10)]
-    allowed = {sign_block * block + sign_window * (window - block)
-               for window in windows for sign_block in (1, -1) for sign_window in (1, -1)}
+    assert set(drawn.tolist()) == {33.0, -33.0}
+
+    # Check the 13-stage ring is a whole pool ring
+    drawn = arrays.compose(residuals, INTERIOR, 13, 2000, np.random.default_rng(3))
+    assert set(drawn.tolist()) == {78.0, -78.0}
+
+    # Check the 19-stage ring adds one window of 6 contiguous interior stages of either sample
+    drawn = arrays.compose(residuals, INTERIOR, 19, 4000, np.random.default_rng(3))
+    windows = [sum(range(start, start + 6)) for start in range(3, 7)]
+    allowed = {ring + sign * window for ring in (78.0, -78.0) for window in windows for sign in (1, -1)}
     assert set(drawn.tolist()) == allowed
 
-    # Check the 13-stage ring takes all 9 interior stages in one window
-    drawn = arrays.compose(residuals, INTERIOR, 13, 2000, np.random.default_rng(3))
-    interior = sum(range(3, 12))
-    assert set(drawn.tolist()) == {block + interior, block - interior, -block + interior, -block - interior}
 
+def test_thirteen_stage_composed_ring_is_a_pool_ring(inputs):
+    rings = inputs.residuals.sum(axis=1)
+    drawn = arrays.compose(inputs.residuals, inputs.interior, 13, 500, np.random.default_rng(11))
+    assert all(np.isclose(rings, value, rtol=0, atol=1e-24).any() for value in drawn)
 
 def test_same_seed_gives_the_same_draw(inputs):
     first = arrays.compose(inputs.residuals, inputs.interior, 19, 500, np.random.default_rng(11))
@@ -286,7 +301,8 @@ def test_common_gradient_is_planted_in_det():
     planted = arrays.planted_sigmas(det, np.array([common + own, common - own]), rand)
     assert planted["det"] == pytest.approx(math.sqrt((0.01**2 + 0.03**2 + 0.03**2 + 0.01**2) / 4), rel=1e-12)
     assert planted["sys"] == pytest.approx(0.01, rel=1e-12)
-    assert planted["rand"] == pytest.approx(math.sqrt((0.001**2 + 0.003**2) / 2), rel=1e-12)
+    # Check the random term takes ddof=1 over the 4 sites
+    assert planted["rand"] == pytest.approx(math.sqrt((0.001**2 + 0.003**2) / 2 * 4 / 3), rel=1e-12)
 
 
 def test_location_map_has_zero_site_mean():
@@ -355,28 +371,39 @@ def test_same_fields_at_every_length(inputs, config, case):
     assert planted == sorted(planted, reverse=True)
 
 
-def test_flatness_random_term_is_near_two_percent(inputs, config):
+def test_flatness_random_term_is_near_three_percent(inputs, config):
     geometry, cases = config
     case = cases["flatness"]
     predicted, _ = montecarlo.predict(inputs.stats, 7, inputs.nominal[7])
-    assert arrays.random_scale(case, inputs) * predicted == pytest.approx(0.02, rel=1e-12)
+    assert arrays.random_scale(case, inputs) * predicted == pytest.approx(0.03, rel=1e-12)
     assert arrays.random_scale(cases["paper"], inputs) == 1.0
 
-    # Check within 0.1 pp; 2800 rings give about 0.03 pp of sampling error, and the
-    # composition keeps each window's covariance where the prediction averages it by lag
+    # Check within 0.15 pp; 2800 rings give about 0.04 pp of sampling error, and the
+    # composed rings resample the pool where the prediction averages its covariance by lag
     array = arrays.generate(case, inputs, geometry, 7)
-    assert array.planted["rand"] == pytest.approx(0.02, abs=0.001)
+    assert array.planted["rand"] == pytest.approx(0.03, abs=0.0015)
 
 
-def test_stress_shifts_spread_near_fifteen_percent(inputs, config):
+def test_stress_shifts_and_fields_take_their_planted_magnitudes(inputs, config):
     geometry, cases = config
-    array = arrays.generate(cases["stress"], inputs, geometry, 7)
-    shifts = array.mu / inputs.nominal[7]
+    stress = cases["stress"]
+    for lot in range(3):
+        array = arrays.generate(dataclasses.replace(stress, lots=3), inputs, geometry, 7, lot)
+        shifts = array.mu / inputs.nominal[7]
+        assert shifts.mean() == pytest.approx(1.0, rel=1e-12)
+        assert shifts.std(ddof=1) == pytest.approx(0.15, rel=1e-12)
+        assert array.planted_d2d == pytest.approx(0.15, rel=1e-12)
+        assert array.det.std() == pytest.approx(0.05, rel=1e-12)
+        mean_plane = array.sys.mean(axis=0)
+        assert math.sqrt(np.mean([(plane - mean_plane).var() for plane in array.sys])) == pytest.approx(0.005,
+                                                                                                       rel=1e-12)
 
-    # Check within 5 pp; the spread of 20 draws has a relative error near 16%, so 2.4 pp
-    spread = shifts.std(ddof=1) / shifts.mean()
-    assert spread == pytest.approx(0.15, abs=0.05)
-    assert array.planted_d2d == pytest.approx(spread, rel=1e-12)
+    # Check the lots differ and a lot past the last fails
+    first = arrays.generate(dataclasses.replace(stress, lots=2), inputs, geometry, 7, 0)
+    second = arrays.generate(dataclasses.replace(stress, lots=2), inputs, geometry, 7, 1)
+    assert not np.array_equal(first.det, second.det)
+    with pytest.raises(ArrayError, match="lots"):
+        arrays.generate(stress, inputs, geometry, 7, 1)
 
     # Check the paper case takes the process samples
     paper = arrays.generate(cases["paper"], inputs, geometry, 13)
@@ -396,18 +423,21 @@ def test_generate_without_a_nominal_period_fails(inputs, config):
 
 def test_csv_rows_of_one_case(config):
     geometry, cases = config
-    outcome = arrays.run("sky130", "inv", ["stress"], [7, 13], geometry, cases)
-    rows = arrays.csv_rows("inv", outcome, [7, 13])
-    assert len(rows) == 2 * 5 + 2
-    assert [row[3] for row in rows] == ["det", "sys", "rand", "d2d", "wid"] * 2 + ["sigma_1_n", "sigma_1_2n"]
+    outcome = arrays.run("sky130", "inv", ["stress"], [7, 59], geometry, cases)
+    rows = arrays.csv_rows("inv", outcome, [7, 59], cases)
+    assert len(rows) == 2 * 6 + 2
+    assert [row[3] for row in rows] == ["det_lot_mean", "det", "sys", "rand", "d2d", "wid"] * 2 + ["sigma_1_n",
+                                                                                                  "sigma_1_2n"]
+    assert {row[-1] for row in rows if row[3] in ("det", "sys", "d2d", "wid")} == {"yes"}
+    assert {row[-1] for row in rows if row[3] in ("rand", "sigma_1_n")} == {"no"}
     for row in rows:
         assert len(row) == len(arrays.CSV_COLUMNS)
         if row[7]:
             assert float(row[7]) == pytest.approx(float(row[6]) - float(row[4]), abs=2e-4)
 
     # Check one figure against the decomposition
-    array, result = outcome[("stress", 13)]
-    rand = next(row for row in rows if row[2] == 13 and row[3] == "rand")
+    array, result = outcome[("stress", 59)]
+    rand = next(row for row in rows if row[2] == 59 and row[3] == "rand")
     assert rand[6] == f"{100 * result.corrected.rand:.4f}"
     assert rand[4] == f"{100 * array.planted['rand']:.4f}"
 
@@ -464,3 +494,14 @@ def test_check_with_a_garbled_pool_fails(tmp_path, capsys):
     code, captured = check(results, capsys)
     assert code == 1
     assert "could not be decomposed" in captured.err
+
+
+def test_pool_without_mismatch_cannot_be_scaled(inputs, config):
+    geometry, cases = config
+    still = dataclasses.replace(inputs, residuals=np.zeros_like(inputs.residuals),
+                                stats=montecarlo.summarise(dataclasses.replace(
+                                    montecarlo.read_pool(POOL), values={name: np.repeat(values[:1], 100, axis=0)
+                                                                      for name, values in
+                                                                      montecarlo.read_pool(POOL).values.items()})))
+    with pytest.raises(ArrayError, match="too small to scale"):
+        arrays.random_scale(cases["flatness"], still)

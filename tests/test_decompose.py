@@ -112,6 +112,21 @@ def test_noise_free_array_is_recovered_exactly():
     assert planted["rand"] == 0.0
 
 
+def test_pure_noise_random_sigma_is_recovered_without_bias():
+    errors = []
+    for seed in range(200):
+        data, mu, det, planes, _ = planted_array(seed=1000 + seed, chips=20, rows=20, columns=7, det_sigma=0.0,
+                                                 slope_sigma=0.0, slope_mean=0.0, random_sigma=0.02)
+        rand = data / mu[:, None, None] - 1
+        planted = arrays.planted_sigmas(det, planes, rand)
+        errors.append(100 * (decompose.decompose(data).corrected.rand - planted["rand"]))
+
+    # Check the mean error over 200 seeds; one seed moves by about 0.007 pp, so the
+    # mean has a standard error near 0.0005 pp, and taking the planted value with
+    # ddof=0 would read about +0.0065 pp high
+    assert abs(np.mean(errors)) < 0.003
+
+
 # Clipping
 
 @pytest.mark.parametrize("term", ["det", "sys"])
@@ -331,3 +346,9 @@ def test_single_stage_fit_does_not_depend_on_order():
 def test_single_stage_fit_rejects_bad_inputs(lengths, sigmas, per_ring):
     with pytest.raises(DecompositionError):
         decompose.single_stage_fit(lengths, sigmas, per_ring)
+
+
+@pytest.mark.parametrize("shape", [(3, 1, 8), (3, 8, 1)])
+def test_array_of_one_row_or_column_fails(shape):
+    with pytest.raises(DecompositionError, match="3 terms"):
+        decompose.decompose(np.full(shape, 100.0) + np.arange(np.prod(shape)).reshape(shape))

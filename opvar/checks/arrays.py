@@ -13,6 +13,7 @@ RECOVERY_LIMIT_PP = 0.1
 SLOPE_LIMIT = 0.05
 FLATNESS_LIMIT_PP = 0.1
 TERMS = ("det", "sys", "rand")
+ROUNDING = 1e-9            # a figure exactly at its limit passes despite floating-point subtraction
 TERM_NAMES = {"det": "deterministic", "sys": "systematic", "rand": "random"}
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -54,7 +55,7 @@ class Recovery:
 
     @property
     def passed(self):
-        return abs(self.error_pp) <= RECOVERY_LIMIT_PP
+        return abs(self.error_pp) <= RECOVERY_LIMIT_PP + ROUNDING
 
     @property
     def figure(self):
@@ -103,7 +104,7 @@ class Scaling:
 
     @property
     def passed(self):
-        return abs(self.error) <= SLOPE_LIMIT
+        return abs(self.error) <= SLOPE_LIMIT + ROUNDING
 
     @property
     def figure(self):
@@ -140,11 +141,11 @@ class Flatness:
 
     @property
     def corrected_passed(self):
-        return self.corrected_spread <= FLATNESS_LIMIT_PP
+        return self.corrected_spread <= FLATNESS_LIMIT_PP + ROUNDING
 
     @property
     def plain_failed(self):
-        return self.plain_spread > FLATNESS_LIMIT_PP
+        return self.plain_spread > FLATNESS_LIMIT_PP + ROUNDING
 
     @property
     def passed(self):
@@ -211,7 +212,8 @@ def row_problems(expected, listed, scopes):
             problems.append(f"{key}: the unmet row does not quote the measured {'; '.join(absent)}")
     wanted = {key.lower() for key in expected}
     for lowered, (key, _) in sorted(folded.items()):
-        if lowered not in wanted and any(lowered.startswith(scope.lower()) for scope in scopes):
+        inside = any(lowered == scope.lower() or lowered.startswith(scope.lower() + "/") for scope in scopes)
+        if lowered not in wanted and inside:
             problems.append(f"{key} stands on the unmet list, but nothing under it misses")
     return problems
 

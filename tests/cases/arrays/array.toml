@@ -4,7 +4,7 @@
 columns = 7
 rows = 20
 chips = 20
-lengths = [7, 13]
+lengths = [7, 59]
 
 [case.paper]
 det_pct = 0.6
@@ -25,6 +25,7 @@ seed = 42
 det_pct = 0.6
 sys_pct = 0.15
 shifts = "process"
-random_at_7_pct = 2.0
+random_at_7_pct = 3.0
+lots = 4
 synthetic = ["det", "sys", "rand"]
-seed = 43
+seed = 45

@@ -4,7 +4,7 @@
 columns = 7
 rows = 20
 chips = 20
-lengths = [7, 13]
+lengths = [7, 59]
 
 [case.paper]
 det_pct = 0.6
