@@ -79,8 +79,10 @@ recompute from the pool files.
        the independent figure is printed beside.
      - tests/test_prediction.py (ring covariance by hand, the 0.25 pp limit)
        and the ring prediction of ``make mc`` for inv and nand
-       (results/KIT/prediction_STAGE.csv); the virtual arrays and AOCV wait on
-       opvar:review:finding_2.
+       (results/KIT/prediction_STAGE.csv); tests/test_arrays.py
+       (test_compose_variance_matches_the_exact_figure) for the virtual
+       arrays, which keep the pool's covariance inside each composed window;
+       the AOCV derates wait on opvar:review:finding_2.
    * - 3
      - For buf_8 followed by inv_2, the pool saw only the sum of both cells
        (buf_8 fall of 108 ps plus inv_2 rise of 52 ps), so buf_8 had no arc
@@ -119,14 +121,17 @@ recompute from the pool files.
      - One ring stage is the paper's stage, and the Fig. 8 test expects 12% at
        a depth of 2 cell arcs. The fit against 2N (about 5.0%) is printed
        beside the fit against N (about 3.6%).
-     - opvar:review:finding_6
+     - tests/test_decompose.py (test_single_stage_fit_of_table_three_a, 3.56%
+       against N and 5.03% against 2N) and results/KIT/decomposition.md; the
+       Fig. 8 test comes with the AOCV derates (opvar:derate:aocv)
    * - 7
      - Every ring carries the nand2_1 enable, so the planted random sigma falls
        with a slope of -0.51 to -0.56 from N = 7 to 59, and a correct
        decomposer missed a fixed target of -0.5 by more than 0.05.
      - medium
      - The recovered slope is held to the planted slope within 0.05.
-     - opvar:review:finding_7
+     - tests/test_array_checks.py (test_scaling_limit) and ``make
+       arrays-check``, whose planted slopes run from -0.45 to -0.56
    * - 8
      - A fix in the measurement code left every deck unchanged, so every run
        hit the cache and the old figures came back. The ``.spiceinit`` and the
@@ -145,7 +150,11 @@ recompute from the pool files.
      - medium
      - Corrected variances are clipped at zero and reported, a non-finite
        figure fails, and the mean plane is counted in the planted det.
-     - opvar:review:finding_9
+     - tests/test_decompose.py (test_negative_corrected_variance_is_clipped_to_zero,
+       test_bad_period_fails), tests/test_array_checks.py
+       (test_recovery_of_a_clipped_term_says_so,
+       test_recovery_with_garbled_figures_fails) and tests/test_arrays.py
+       (test_common_gradient_is_planted_in_det)
    * - 10
      - At a 2% random term the sys error exceeds 0.1 pp for about 8% of fixed
        seeds. A fault command that can fail on a clean copy proves nothing.
@@ -153,7 +162,10 @@ recompute from the pool files.
      - Each fault command checks one named case that passes with margin (stress
        case, sky130 inv_2, N = 7). Every cell and length is still reported,
        and misses are listed.
-     - opvar:review:finding_10
+     - signoff's faults check on sky130 (eq3_plain_subtraction and
+       eq1_bare_sum on the stress case of sky130 inv_2 at N = 7) and
+       tests/test_array_checks.py (test_clean_stress_case_passes,
+       test_faults_miss_on_the_stress_case)
    * - 11
      - The same det map is planted at every length, so the recovered det
        spread was 0.005 pp with or without the correction, and the flatness
@@ -161,7 +173,8 @@ recompute from the pool files.
      - medium
      - A flatness case scales the random term to 2% at N = 7. There the plain
        estimators spread by 0.13 pp and fail, while the corrected ones pass.
-     - opvar:review:finding_11
+     - tests/test_array_checks.py (test_flatness_limits) and ``make
+       arrays-check``; finding 26 changed the case to 3% and 32 lots
    * - 12
      - A 5 ps step moved the 19-stage period by 0.2% against 1 ps, so halving
        it moves the period by 0.13 to 0.18%, over the plan's 0.1% rule. Every
@@ -348,9 +361,8 @@ recompute from the pool files.
      - The flatness case plants 3% at N = 7 and has 32 lots, and the check
        takes the spread of the det sigma averaged over the lots. The corrected
        spread is now 0.017 to 0.030 pp and the plain one 0.21 to 0.26 pp.
-     - tests/test_array_checks.py (flatness just past and inside the limit,
-       plain and corrected) and ``make arrays-check``
-       (results/KIT/decomposition.md)
+     - tests/test_array_checks.py (test_flatness_limits) and ``make
+       arrays-check`` (results/KIT/decomposition.md)
    * - 27
      - At a 2% random term, one lot's sys misses 0.1 pp on 6 to 13 of 60 seeds
        a stage (worst -0.163 pp) and det on some, so a correct decomposer
@@ -371,8 +383,8 @@ recompute from the pool files.
        exact expectation computed from the pool's covariance, and the composed
        sigma and its slope are printed beside the ring prediction at every
        length.
-     - tests/test_arrays.py (composed variance against its expectation) and
-       results/KIT/decomposition.md
+     - tests/test_arrays.py (test_compose_variance_matches_the_exact_figure)
+       and results/KIT/decomposition.md
    * - 29
      - Composed rings lost the covariance between the enable block and the
        interior, even at N = 13, where the pool ring itself could serve. IHP
@@ -381,7 +393,8 @@ recompute from the pool files.
      - A composed ring is one pool sample's 13-stage ring, cut short by
        dropping interior stages or lengthened by windows from other samples,
        so the 13-stage composed ring is the pool ring.
-     - tests/test_arrays.py (the 13-stage composed ring equals a pool ring)
+     - tests/test_arrays.py (test_thirteen_stage_composed_ring_is_a_pool_ring,
+       test_compose_windows_by_hand)
    * - 30
      - The arc covariance rows of the pool summaries are the rise plus fall
        covariance of each arc, equal to the stage covariance for one-cell
@@ -408,7 +421,8 @@ recompute from the pool files.
      - The stress shifts and det map are scaled to exactly 15% and 5%, and the
        fault's error is +0.386 pp with the clean error at +0.001 pp.
      - signoff's faults check on sky130 (eq3_plain_subtraction) and
-       tests/test_arrays.py (exact planted magnitudes)
+       tests/test_arrays.py
+       (test_stress_shifts_and_fields_take_their_planted_magnitudes)
    * - 33
      - The architecture's det correction also subtracts the systematic
        variance over N. With the mean plane counted in the planted det, a
@@ -416,15 +430,16 @@ recompute from the pool files.
        by that formula and exactly by the project's.
      - low
      - The project subtracts the corrected random variance over N alone.
-     - tests/test_decompose.py (noise-free recovery) and
-       opvar:design:decomposition, which holds the architecture's text
+     - tests/test_decompose.py (test_noise_free_array_is_recovered_exactly)
+       and opvar:design:decomposition, which holds the architecture's text
    * - 34
      - The planted random sigma was taken over sites with ddof=0, while the
        corrected estimator recovers the variance of the distribution, so it
        read +0.0066 pp high on average over 300 seeds of pure 2% noise.
      - low
      - The planted random variance over sites takes ddof=1.
-     - tests/test_decompose.py (pure noise recovered without bias)
+     - tests/test_decompose.py
+       (test_pure_noise_random_sigma_is_recovered_without_bias)
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the
