@@ -44,6 +44,17 @@ decomposer passes stage scaling within 0.002, a clipped sys variance reads
 exactly 0, and the stage covariance and period sigma of the pool summaries
 recompute from the pool files.
 
+Findings 35 to 40 came from a second review of the arrays, after the fixes
+of findings 26 to 34. A fresh reviewer who had only the requirements, the
+architecture, the changed design text and the committed Monte Carlo files
+worked numpy probes against it. Cases that held and are not findings: the
+plain-subtraction fault misses by +0.26 to +0.51 pp over 300 seeds while the
+clean error stays within 0.011 pp, the bare sum misses by 94 to 98 pp, the
+changed det correction and the ddof=1 planted random are right, the flatness
+case at 3% and 32 lots separates the estimators (corrected 0.014 to 0.027 pp,
+plain 0.246 to 0.271 pp), and the composed rings have N stages at every length
+with the 13-stage ring equal to the pool ring.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -440,6 +451,74 @@ recompute from the pool files.
      - The planted random variance over sites takes ddof=1.
      - tests/test_decompose.py
        (test_pure_noise_random_sigma_is_recovered_without_bias)
+   * - 35
+     - No check could see a fault in the composed rings, because recovery and
+       stage scaling compare with the same composed field. Dropping the enable
+       block (44% low at N = 7, slope -0.285 against -0.521), counting
+       position 3 twice (+12 to +17% at N = 7) and drawing the added windows
+       from the base sample all passed every check.
+     - high
+     - The stage positions of every composed ring are returned by their own
+       function and tested at every length (N stages, the enable block of the
+       base, no stage twice, contiguous windows of distinct samples), and
+       stage scaling also holds the planted slope to the slope of the ring
+       prediction with covariance within 0.05. IHP inv misses that limb by
+       0.051 and 0.052 in the paper and stress cases.
+     - tests/test_arrays.py (test_ring_indices_of_every_length,
+       test_compose_variance_matches_the_exact_figure at N = 7, 19 and 59),
+       tests/test_array_checks.py
+       (test_scaling_limit_against_the_ring_prediction) and
+       opvar:scaling:ihp/inv/paper and opvar:scaling:ihp/inv/stress
+   * - 36
+     - A wrong random correction factor moves the named stress case by
+       -0.005 to -0.028 pp, which no check sees, and stage scaling ignores any
+       constant factor.
+     - medium
+     - The corrections are tested on Gaussian arrays over 100 and 200 seeds,
+       where the mean error must stay within 0.003 pp (random) and 0.02 pp
+       (det, sys), while each plain estimator is shown to miss by more.
+     - tests/test_decompose.py
+       (test_corrections_remove_the_noise_bias_of_every_term,
+       test_pure_noise_random_sigma_is_recovered_without_bias)
+   * - 37
+     - Every array check runs on self-made cases, whose misses may be listed,
+       so a decomposer without its det correction (flatness spread 0.246 to
+       0.268 pp) could land with CI green.
+     - medium
+     - The corrections are held by the unit tests of finding 36, which fail
+       CI on a missing correction whatever the unmet list holds. The
+       self-made cases keep the listed-miss rule that the requirements give
+       them.
+     - tests/test_decompose.py
+       (test_corrections_remove_the_noise_bias_of_every_term)
+   * - 38
+     - Chip shifts taken from another stage's process samples leave every
+       recovery figure unchanged, because the decomposer sees ratios, while
+       the reported D2D moves by 11 to 35%.
+     - low
+     - A test compares each chip's period over the nominal with the stage's
+       own process file, read directly, in seed order.
+     - tests/test_arrays.py
+       (test_chip_shifts_are_the_stage_own_process_samples)
+   * - 39
+     - The fault commands run N = 7 alone, which leaves stage scaling one
+       point to fit and an arbitrary slope.
+     - low
+     - A run of fewer lengths than the five judges recovery alone and prints
+       that scaling and flatness were not selected, never a pass.
+     - tests/test_array_checks.py
+       (test_judge_of_part_of_the_lengths_has_no_scaling,
+       test_clean_stress_case_passes)
+   * - 40
+     - The cut of a short ring could be read two ways (at N = 7 the sigma
+       moves by -3.4 to -4.3%), and windows that may repeat a sample count a
+       stage twice (+2.9% at N = 59).
+     - low
+     - The positions of the 7-stage ring (0, 1, 2, 3, 4, 11 and 12) are
+       stated, and the windows of a ring come from distinct samples other
+       than the base.
+     - tests/test_arrays.py (test_ring_indices_of_every_length,
+       test_compose_windows_by_hand)
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the

@@ -550,18 +550,20 @@ and seeds).
 
 A residual is a stage's rise plus fall delay minus the mean of its position
 over the 100 pool samples. A composed ring is the 13-stage pool ring of one
-random sample, cut short or lengthened. A ring shorter than 13 stages keeps the
-enable block (pool positions 0, 1, 2 and 12) and the first and last interior
-stages of that sample, half the interior need from position 3 upward and the
-rest from position 11 downward. A longer ring keeps the whole sample and adds
-windows of contiguous interior positions (3 to 11) from random samples,
-each window as long as the remaining need or 9, until N - 4 interior stages are
-filled. The 13-stage composed ring is thus the pool ring itself, and the
+random sample, the base, cut short or lengthened. A ring shorter than 13 stages
+keeps the enable block (pool positions 0, 1, 2 and 12) and the first and last
+interior stages of the base, half the interior need (rounded up) from position
+3 upward and the rest from position 11 downward, so the 7-stage ring is made of
+positions 0, 1, 2, 3, 4, 11 and 12. A longer ring keeps the whole base and adds
+windows of contiguous interior positions (3 to 11), each as long as the
+remaining need or 9, until N - 4 interior stages are filled. Each window comes
+from a sample other than the base, and no two windows of a ring share a sample,
+so no stage is counted twice. The 13-stage composed ring is thus the pool ring itself, and the
 covariance inside each window and between the enable block and its neighbours
 is the pool's own. Only the covariance across a junction between windows, or
 across the cut of a shorter ring, is lost. The composed sigma is printed beside
 the ring prediction with covariance in results/KIT/decomposition.md. The two
-differ by up to about 11%, because the composed rings resample the pool's 100
+differ by up to about 12%, because the composed rings resample the pool's 100
 samples while the prediction smooths its covariance into lags 0 to 2.
 
 Each case has one lot or more, and a lot is one full array at every length.
@@ -676,8 +678,10 @@ for every stage, case and length.
    * - Stage scaling
      - least-squares slope of log corrected random sigma against log N over
        the five lengths, against the same slope of the planted random sigma,
-       which includes the enable block, on the first lot of each case
-     - 0.05
+       which includes the enable block, on the first lot of each case; and the
+       planted slope against the slope of the ring prediction with covariance,
+       so that a fault in the composed rings is seen
+     - 0.05 on each
    * - Det flatness
      - spread (largest minus smallest) over the five lengths of the det
        sigma averaged over the 32 lots of the flatness case; the corrected
@@ -686,16 +690,24 @@ for every stage, case and length.
      - 0.1 pp
 
 One lot of the flatness case moves the corrected det at N = 7 by about
-0.07 pp from noise alone, which is why the flatness check averages 32 lots and
-why a 3% random term is used. At 2%, the plain spread of IHP nand stayed
-under 0.1 pp, so the case could not fail the plain estimators. The recovery of
-the first flatness lot misses 0.1 pp at a few lengths for the same reason.
+0.07 pp from noise alone, which is why the flatness check averages 32 lots. A
+2% random term at N = 7 gives a 32-lot plain spread of only 0.103 to 0.131 pp,
+so the case would fail the plain estimators by a few thousandths of a point on
+IHP nand, and 3% is used (``make arrays`` with the flatness case set to 2%).
+The recovery of the first flatness lot misses 0.1 pp at a few lengths for the
+same reason.
 
 The cases are self-made, so a miss does not fail CI. It must stand on the
 unmet list under opvar:recovery:KIT/STAGE/CASE, opvar:scaling:KIT/STAGE/CASE
 or opvar:flatness:KIT/STAGE, quoting the figure exactly as the check prints it
 (for example ``N=19 sys -0.113 pp``). The check fails on a miss without its
 row, on a row without the figure and on a row under which nothing misses.
+
+A run of fewer lengths than the five, as in the fault commands below, judges
+recovery alone and prints that stage scaling and det flatness were not
+selected. It never counts them as passed. The corrections themselves are held
+by unit tests on Gaussian arrays (tests/test_decompose.py), which fail CI on a
+missing or wrong correction whatever the self-made cases show.
 
 The two planted faults of the decomposer, equation (3) by plain subtraction
 and equation (1) as a bare sum, are checked on the stress case of sky130 inv_2

@@ -152,50 +152,61 @@ def read_inputs(kit, stage, results=RESULTS):
 
 # Composition of the random term
 
-def _prefix(values):
-    return np.concatenate([np.zeros((values.shape[0], 1)), np.cumsum(values, axis=1)], axis=1)
+def ring_indices(samples, positions, length, count, rng):
+    """Pool sample and position of every stage of `count` composed N-stage rings, each (count, N).
 
-
-def compose(residuals, interior, length, count, rng):
-    """Period residual of `count` composed N-stage rings (s).
-
-    Each ring is the 13-stage pool ring of one random sample, cut short or
-    lengthened. A shorter ring keeps the enable block (positions 0, 1, 2 and
-    12) with the first and last interior stages of that sample. A longer one
-    keeps the whole sample and adds windows of contiguous interior stages from
-    random samples, so the covariance inside each window and between the
-    enable block and its neighbours is the pool's own.
+    Each ring is the pool ring of one random sample, cut short or lengthened.
+    A shorter ring keeps the enable block (positions 0, 1, 2 and P - 1) and
+    half the interior need from position 3 upward, the rest from position
+    P - 2 downward, all of that sample (0, 1, 2, 3, 4, 11 and 12 at N = 7). A
+    longer ring keeps the whole sample and adds windows of contiguous interior
+    positions, each from another sample and no sample twice, so no stage is
+    counted twice and the covariance inside each window and between the enable
+    block and its neighbours is the pool's own.
     """
-    residuals = np.asarray(residuals, dtype=float)
-    samples, positions = residuals.shape
-    interior = list(interior)
-    if interior != list(range(BLOCK[-1] + 1, positions - 1)):
-        raise ArrayError(f"interior positions {interior} of a {positions}-stage pool; expected 3 to {positions - 2}")
-    if not np.all(np.isfinite(residuals)):
-        raise ArrayError("non-finite pool residual")
+    interior = list(range(len(BLOCK), positions - 1))
+    if len(interior) < 1:
+        raise ArrayError(f"a {positions}-stage pool has no interior")
     if length < len(BLOCK) + 2:
         raise ArrayError(f"a {length}-stage ring has no interior stage")
     run_length = len(interior)
-    inside = _prefix(residuals[:, interior])
-
-    # Enable block and the interior stages next to it, all of one sample
-    first = rng.integers(samples, size=count)
     need = length - len(BLOCK) - 1
     own = min(need, run_length)
     head = (own + 1) // 2
-    tail = own - head
-    total = (residuals[first][:, list(BLOCK)].sum(axis=1) + residuals[first, positions - 1]
-             + inside[first, head] + inside[first, run_length] - inside[first, run_length - tail])
-    need -= own
+    kept = list(BLOCK) + interior[:head] + interior[run_length - (own - head):] + [positions - 1]
+    windows = []
+    while need - own - sum(windows) > 0:
+        windows.append(min(need - own - sum(windows), run_length))
+    if len(windows) > samples - 1:
+        raise ArrayError(f"a {length}-stage ring needs {len(windows) + 1} pool samples, the pool has {samples}")
 
-    # Windows of interior stages from any sample
-    while need > 0:
-        taken = min(need, run_length)
-        sample = rng.integers(samples, size=count)
-        start = rng.integers(run_length - taken + 1, size=count)
-        total += inside[sample, start + taken] - inside[sample, start]
-        need -= taken
-    return total
+    # Base sample for the enable block and its neighbours
+    base = rng.integers(samples, size=count)
+    sample_index = np.repeat(base[:, None], len(kept), axis=1)
+    position_index = np.tile(np.array(kept), (count, 1))
+
+    # Draw window samples without replacement from the other samples
+    if windows:
+        order = np.argsort(rng.random((count, samples - 1)), axis=1)[:, :len(windows)]
+        others = (base[:, None] + 1 + order) % samples
+        for column, taken in enumerate(windows):
+            start = rng.integers(run_length - taken + 1, size=count)
+            sample_index = np.hstack([sample_index, np.repeat(others[:, column, None], taken, axis=1)])
+            position_index = np.hstack([position_index, interior[0] + start[:, None] + np.arange(taken)])
+    return sample_index, position_index
+
+
+def compose(residuals, interior, length, count, rng):
+    """Period residual of `count` composed N-stage rings (s), summed over the stages of ring_indices."""
+    residuals = np.asarray(residuals, dtype=float)
+    samples, positions = residuals.shape
+    if list(interior) != list(range(len(BLOCK), positions - 1)):
+        raise ArrayError(f"interior positions {list(interior)} of a {positions}-stage pool; "
+                         f"expected {len(BLOCK)} to {positions - 2}")
+    if not np.all(np.isfinite(residuals)):
+        raise ArrayError("non-finite pool residual")
+    sample_index, position_index = ring_indices(samples, positions, length, count, rng)
+    return residuals[sample_index, position_index].sum(axis=1)
 
 
 # Planted fields
@@ -312,6 +323,7 @@ def generate(case, inputs, geometry, length, lot=0):
 class Outcome:
     arrays: dict                  # (case, length) -> (VirtualArray, Decomposition) of the case's first lot
     det_means: dict               # (case, length) -> planted, plain and corrected det sigma, mean over every lot
+    predicted: dict               # length -> ring prediction with covariance, sigma over mean of the pool
 
     def items(self):
         return self.arrays.items()
@@ -337,7 +349,8 @@ def run(kit, stage, case_names, lengths, geometry, cases, results=RESULTS):
                     arrays[(name, length)] = (array, result)
                 sums += (array.planted["det"], result.plain["det"], result.corrected["det"])
             det_means[(name, length)] = tuple(sums / cases[name].lots)
-    return Outcome(arrays, det_means)
+    predicted = {length: montecarlo.predict(inputs.stats, length, inputs.nominal[length])[0] for length in lengths}
+    return Outcome(arrays, det_means, predicted)
 
 
 def stage_fits(lengths, sigmas_pct):

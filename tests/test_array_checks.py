@@ -77,10 +77,21 @@ def test_recovery_with_garbled_figures_fails(planted, plain, corrected, term):
 
 @pytest.mark.parametrize("difference, passed", [(0.0501, False), (0.0499, True), (-0.0501, False), (-0.0499, True)])
 def test_scaling_limit(difference, passed):
-    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5, 0.8), power(-0.5 + difference, 1.3))
+    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5, 0.8), power(-0.5 + difference, 1.3), power(-0.5))
     assert item.planted_slope == pytest.approx(-0.5, abs=1e-12)
     assert item.error == pytest.approx(difference, abs=1e-12)
     assert item.passed is passed
+    assert ("MISS" in item.line()) is not passed
+
+
+@pytest.mark.parametrize("difference, passed", [(0.0501, False), (0.0499, True), (-0.0501, False), (-0.0499, True)])
+def test_scaling_limit_against_the_ring_prediction(difference, passed):
+    planted = power(-0.5 + difference, 0.8)
+    item = Scaling("sky130", "inv", "paper", LENGTHS, planted, planted, power(-0.5, 1.2))
+    assert item.error == pytest.approx(0.0, abs=1e-12)
+    assert item.composition_error == pytest.approx(difference, abs=1e-12)
+    assert item.passed is passed
+    assert ("planted slope" in item.figure) is not passed
     assert ("MISS" in item.line()) is not passed
 
 
@@ -111,9 +122,11 @@ def test_log_slope_with_garbled_inputs_fails(lengths, sigmas):
 
 
 def test_scaling_with_a_zero_sigma_fails():
-    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5), (1.0, 0.8, 0.0, 0.5, 0.4))
-    with pytest.raises(ArrayCheckError):
-        item.passed
+    for values in ((power(-0.5), (1.0, 0.8, 0.0, 0.5, 0.4), power(-0.5)),
+                   (power(-0.5), power(-0.5), (1.0, 0.8, 0.7, math.nan, 0.4))):
+        item = Scaling("sky130", "inv", "paper", LENGTHS, *values)
+        with pytest.raises(ArrayCheckError):
+            item.passed
 
 
 # Flatness
@@ -170,7 +183,7 @@ SCOPES = ["opvar:recovery:sky130/inv", "opvar:scaling:sky130/inv", "opvar:flatne
 
 def test_expected_rows_hold_every_miss_and_no_pass():
     items = [recovery(1.0, 1.2), recovery(1.0, 1.05, term="sys"), recovery(0.5, 0.3, term="rand")]
-    scalings = [Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.6))]
+    scalings = [Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.6), power(-0.5))]
     flatnesses = [flat(0.2, 0.3)]
     rows = checks.expected_rows(items, scalings, flatnesses)
     assert rows == {RECOVERY_KEY: ["N=7 det +0.200 pp", "N=7 rand -0.200 pp"],
@@ -208,7 +221,7 @@ def test_row_problems():
 def test_figures_exactly_at_their_limits_pass():
     assert recovery(1.0, 1.1).passed and recovery(1.1, 1.0).passed
     assert not recovery(1.0, 1.1001).passed
-    assert Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.55)).passed
+    assert Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.55), power(-0.45)).passed
     assert flat(0.1, 0.3).corrected_passed
 
 

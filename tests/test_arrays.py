@@ -59,24 +59,33 @@ def pool_arcs(path=POOL):
 def composed_variance(residuals, length):
     """Variance of a composed ring, worked out from the pool's own samples.
 
-    The sample that gives the enable block also gives half the interior need
-    from position 3 up and the rest from position 11 down, so its part is the
-    covariance sum over those positions. Each further window adds the mean over
-    its starts of the window-sum variance.
+    The base sample gives the enable block with half the interior need from
+    position 3 up and the rest from position 11 down, so its part is the
+    covariance sum over those positions. Each window adds the mean over its
+    starts of the window-sum variance. The windows come from distinct samples
+    other than the base, so two parts drawn from distinct samples of a centred
+    pool have the covariance -sum(f g) / (S (S - 1)).
     """
     residuals = residuals - residuals.mean(axis=0)
+    samples = len(residuals)
     need = length - len(BLOCK)
     own = min(need, len(INTERIOR))
     head = (own + 1) // 2
     kept = BLOCK + INTERIOR[:head] + INTERIOR[len(INTERIOR) - (own - head):]
-    variance = float(np.cov(residuals[:, kept], rowvar=False, bias=True).sum())
+    parts = [[residuals[:, kept].sum(axis=1)]]
     need -= own
     inner = residuals[:, INTERIOR]
     while need > 0:
         taken = min(need, len(INTERIOR))
-        sums = [inner[:, start:start + taken].sum(axis=1) for start in range(len(INTERIOR) - taken + 1)]
-        variance += float(np.mean([window.var() for window in sums]))
+        parts.append([inner[:, start:start + taken].sum(axis=1) for start in range(len(INTERIOR) - taken + 1)])
         need -= taken
+
+    # Add each part's mean square over its starts, and the cross terms of distinct samples
+    variance = sum(float(np.mean([np.mean(part**2) for part in choices])) for choices in parts)
+    for first in range(len(parts)):
+        for second in range(first + 1, len(parts)):
+            cross = np.mean([[np.sum(a * b) for b in parts[second]] for a in parts[first]])
+            variance -= 2 * cross / (samples * (samples - 1))
     return variance
 
 
@@ -213,7 +222,7 @@ def test_pool_that_is_not_text_fails(tmp_path):
 
 # Composition of the random term
 
-@pytest.mark.parametrize("length", [7, 19])
+@pytest.mark.parametrize("length", [7, 19, 59])
 def test_compose_variance_matches_the_exact_figure(inputs, length):
     expected = composed_variance(inputs.residuals, length)
     drawn = arrays.compose(inputs.residuals, inputs.interior, length, RINGS, np.random.default_rng(2024))
@@ -240,11 +249,42 @@ def test_compose_windows_by_hand():
     drawn = arrays.compose(residuals, INTERIOR, 13, 2000, np.random.default_rng(3))
     assert set(drawn.tolist()) == {78.0, -78.0}
 
-    # Check the 19-stage ring adds one window of 6 contiguous interior stages of either sample
+    # Check the 19-stage ring adds one window of 6 contiguous interior stages of the other sample
     drawn = arrays.compose(residuals, INTERIOR, 19, 4000, np.random.default_rng(3))
     windows = [sum(range(start, start + 6)) for start in range(3, 7)]
-    allowed = {ring + sign * window for ring in (78.0, -78.0) for window in windows for sign in (1, -1)}
+    allowed = {sign * (78.0 - window) for window in windows for sign in (1, -1)}
     assert set(drawn.tolist()) == allowed
+
+    # Check the 29-stage ring needs a third sample
+    with pytest.raises(ArrayError, match="3 pool samples"):
+        arrays.compose(residuals, INTERIOR, 29, 10, np.random.default_rng(3))
+
+
+@pytest.mark.parametrize("length", [5, 7, 13, 19, 29, 59])
+def test_ring_indices_of_every_length(length):
+    samples, positions, count = 100, 13, 3000
+    sample_index, position_index = arrays.ring_indices(samples, positions, length, count, np.random.default_rng(5))
+    assert sample_index.shape == position_index.shape == (count, length)
+    base = sample_index[:, 0]
+    for ring in range(count):
+        stages = list(zip(sample_index[ring].tolist(), position_index[ring].tolist()))
+
+        # Check no stage twice, and the enable block of the base sample
+        assert len(set(stages)) == length
+        assert {(base[ring], position) for position in BLOCK} <= set(stages)
+        own = [position for sample, position in stages if sample == base[ring]]
+        assert len(own) == min(length, positions)
+
+        # Check every window is contiguous, interior and of a sample of its own
+        others = sorted({sample for sample, _ in stages} - {base[ring]})
+        need = length - min(length, positions)
+        assert len(others) == math.ceil(need / len(INTERIOR))
+        for sample in others:
+            window = sorted(position for other, position in stages if other == sample)
+            assert window == list(range(window[0], window[0] + len(window)))
+            assert set(window) <= set(INTERIOR)
+    if length == 7:
+        assert sorted(position_index[0].tolist()) == [0, 1, 2, 3, 4, 11, 12]
 
 
 def test_thirteen_stage_composed_ring_is_a_pool_ring(inputs):
@@ -505,3 +545,16 @@ def test_pool_without_mismatch_cannot_be_scaled(inputs, config):
                                                                       montecarlo.read_pool(POOL).values.items()})))
     with pytest.raises(ArrayError, match="too small to scale"):
         arrays.random_scale(cases["flatness"], still)
+
+
+@pytest.mark.parametrize("stage", ["inv", "nand"])
+def test_chip_shifts_are_the_stage_own_process_samples(config, stage):
+    geometry, cases = config
+    path = ROOT / "results" / "sky130" / f"process_{stage}.csv"
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    shifts = np.array([float(row["shift"]) for row in sorted(rows, key=lambda row: int(row["seed"]))])
+    inputs = arrays.read_inputs("sky130", stage)
+    array = arrays.generate(cases["paper"], inputs, geometry, 7)
+    np.testing.assert_allclose(array.mu / inputs.nominal[7], shifts, rtol=1e-9, atol=0)
+    assert array.planted_d2d == pytest.approx(shifts.std(ddof=1) / shifts.mean(), rel=1e-6)

@@ -127,6 +127,27 @@ def test_pure_noise_random_sigma_is_recovered_without_bias():
     assert abs(np.mean(errors)) < 0.003
 
 
+def test_corrections_remove_the_noise_bias_of_every_term():
+    geometry = arrays.Geometry(7, 20, 20, (7,))
+    corrected, plain = [], []
+    for seed in range(100):
+        rng = np.random.default_rng(2000 + seed)
+        det = arrays.location_map(geometry, 0.006, rng)
+        planes = arrays.gradients(geometry, 0.005, rng)
+        rand = rng.normal(0.0, 0.02, (20, 20, 7))
+        mu = 500e-12 * (1 + rng.normal(0.0, 0.05, 20))
+        planted = arrays.planted_sigmas(det, planes, rand)
+        result = decompose.decompose(mu[:, None, None] * (1 + det[None] + planes + rand))
+        corrected.append([100 * (result.corrected[term] - planted[term]) for term in decompose.TERMS])
+        plain.append([100 * (result.plain[term] - planted[term]) for term in decompose.TERMS])
+    corrected, plain = np.mean(corrected, axis=0), np.mean(plain, axis=0)
+
+    # Check the mean errors over 100 seeds, whose standard errors are near 0.004,
+    # 0.004 and 0.0007 pp; without its correction each term would miss by far more
+    assert abs(corrected[0]) < 0.02 and abs(corrected[1]) < 0.02 and abs(corrected[2]) < 0.003
+    assert plain[0] > 0.1 and plain[1] > 0.03 and plain[2] < -0.05
+
+
 # Clipping
 
 @pytest.mark.parametrize("term", ["det", "sys"])

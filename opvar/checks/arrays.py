@@ -89,6 +89,7 @@ class Scaling:
     lengths: tuple[int, ...]
     planted_pct: tuple[float, ...]
     recovered_pct: tuple[float, ...]
+    predicted_pct: tuple[float, ...]
 
     @property
     def planted_slope(self):
@@ -99,21 +100,45 @@ class Scaling:
         return log_slope(self.lengths, self.recovered_pct)
 
     @property
+    def predicted_slope(self):
+        return log_slope(self.lengths, self.predicted_pct)
+
+    @property
     def error(self):
         return self.recovered_slope - self.planted_slope
 
     @property
-    def passed(self):
+    def composition_error(self):
+        return self.planted_slope - self.predicted_slope
+
+    @property
+    def recovered_passed(self):
         return abs(self.error) <= SLOPE_LIMIT + ROUNDING
 
     @property
+    def composition_passed(self):
+        return abs(self.composition_error) <= SLOPE_LIMIT + ROUNDING
+
+    @property
+    def passed(self):
+        return self.recovered_passed and self.composition_passed
+
+    @property
     def figure(self):
-        return f"slope {self.recovered_slope:+.3f} against planted {self.planted_slope:+.3f} ({self.error:+.3f})"
+        figures = []
+        if not self.recovered_passed:
+            figures.append(f"slope {self.recovered_slope:+.3f} against planted {self.planted_slope:+.3f} "
+                           f"({self.error:+.3f})")
+        if not self.composition_passed:
+            figures.append(f"planted slope {self.planted_slope:+.3f} against predicted {self.predicted_slope:+.3f} "
+                           f"({self.composition_error:+.3f})")
+        return ", ".join(figures)
 
     def line(self):
-        return (f"{self.kit} {self.stage} {self.case}: random sigma slope {self.recovered_slope:+.4f} against the planted "
-                f"{self.planted_slope:+.4f} over N = {', '.join(map(str, self.lengths))}, difference {self.error:+.4f}, "
-                f"limit {SLOPE_LIMIT}: {'pass' if self.passed else 'MISS'}")
+        return (f"{self.kit} {self.stage} {self.case}: random sigma slope over N = {', '.join(map(str, self.lengths))} "
+                f"recovered {self.recovered_slope:+.4f}, planted {self.planted_slope:+.4f} "
+                f"({self.error:+.4f}), ring prediction {self.predicted_slope:+.4f} (planted minus predicted "
+                f"{self.composition_error:+.4f}), limit {SLOPE_LIMIT} on each: {'pass' if self.passed else 'MISS'}")
 
 
 def spread(values):
@@ -323,7 +348,8 @@ def judge(outcome, geometry):
         kit, stage = chosen[0][0].kit, chosen[0][0].stage
         scalings.append(Scaling(kit, stage, case, tuple(lengths),
                                 tuple(100 * array.planted["rand"] for array, _ in chosen),
-                                tuple(100 * result.corrected["rand"] for _, result in chosen)))
+                                tuple(100 * result.corrected["rand"] for _, result in chosen),
+                                tuple(100 * outcome.predicted[length] for length in lengths)))
         if case == "flatness":
             means = [outcome.det_means[(case, length)] for length in lengths]
             flatnesses.append(Flatness(kit, stage, tuple(lengths), tuple(100 * mean[1] for mean in means),
