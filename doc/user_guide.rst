@@ -372,6 +372,12 @@ file or report line counts as a failure).
      - D2D sigma of three chip shifts against a hand calculation (part of the
        test suite)
      - 1e-9 relative
+   * - Virtual arrays
+     - ``make arrays-check`` decomposes the arrays again, compares
+       results/KIT/decomposition.csv and .md with the committed files, and
+       runs array recovery, stage scaling and det flatness (see Virtual arrays
+       and decomposition); a miss stands on the unmet list with its figure
+     - equal files; 0.1 pp, 0.05, 0.1 pp
    * - Unmet list
      - every row of signoff/pending can be read, no key repeats, and no row
        names a built check or committed cell (opvar/checks/registry.py)

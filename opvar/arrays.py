@@ -1,6 +1,9 @@
 # Virtual ring-oscillator arrays
 
+import argparse
 import math
+import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,8 +18,8 @@ RESULTS = ROOT / "results"
 CASES = ("paper", "stress", "flatness")
 SHIFT_SOURCES = ("process", "planted")
 TERMS = ("det", "sys", "rand", "shifts")
-BLOCK = (0, 1, 2)
-MINIMUM_RANDOM = 1e-5         # smallest 7-stage sigma over mean that a case may scale             # pool positions of the enable and the two stages after it
+BLOCK = (0, 1, 2)             # pool positions of the enable and the two stages after it
+MINIMUM_RANDOM = 1e-5         # smallest 7-stage sigma over mean that a case may scale
 CASE_KEYS = {"det_pct", "sys_pct", "shifts", "shift_sigma_pct", "random_at_7_pct", "synthetic", "seed", "lots"}
 ARRAY_KEYS = {"columns", "rows", "chips", "lengths"}
 
@@ -77,8 +80,8 @@ def read_config(path=CONFIG):
     if not isinstance(array, dict) or set(array) != ARRAY_KEYS:
         raise ArrayError(f"{path}: [array] must hold exactly {sorted(ARRAY_KEYS)}")
     lengths = array["lengths"]
-    if not isinstance(lengths, list) or len(lengths) < 2 or any(
-            isinstance(n, bool) or not isinstance(n, int) or n < 7 for n in lengths) or len(set(lengths)) != len(lengths):
+    whole = isinstance(lengths, list) and all(isinstance(n, int) and not isinstance(n, bool) for n in lengths)
+    if not whole or len(lengths) < 2 or min(lengths) < 7 or len(set(lengths)) != len(lengths):
         raise ArrayError(f"{path}: [array] lengths {lengths!r} must be two or more distinct ring lengths of 7 or more")
     geometry = Geometry(_count(array, "columns", f"{path} [array]", 2), _count(array, "rows", f"{path} [array]", 2),
                         _count(array, "chips", f"{path} [array]", 2), tuple(lengths))
@@ -364,8 +367,8 @@ CSV_COLUMNS = ["stage", "case", "length", "term", "planted_pct", "plain_pct", "c
                "synthetic"]
 
 # Planted inputs that each reported term rests on
-RESTS_ON = {"det": {"det", "sys"}, "det_lot_mean": {"det", "sys"}, "sys": {"sys"}, "rand": {"rand"}, "d2d": {"shifts", "rand"},
-            "wid": {"det", "sys", "rand"}, "sigma_1_n": {"rand"}, "sigma_1_2n": {"rand"}}
+RESTS_ON = {"det": {"det", "sys"}, "det_lot_mean": {"det", "sys"}, "sys": {"sys"}, "rand": {"rand"},
+            "d2d": {"shifts", "rand"}, "wid": {"det", "sys", "rand"}, "sigma_1_n": {"rand"}, "sigma_1_2n": {"rand"}}
 
 
 def banner(kit, stages):
@@ -392,9 +395,10 @@ def csv_rows(stage, outcome, lengths, cases):
     # Single-stage random sigma of every case, against N and 2N
     for case in sorted({case for case, _ in outcome}):
         chosen = [outcome[(case, length)] for length in lengths]
-        fits = {name: stage_fits(lengths, [100 * source(array, result)["rand"] for array, result in chosen])
-                for name, source in (("planted", lambda a, r: a.planted), ("plain", lambda a, r: r.plain),
-                                     ("corrected", lambda a, r: r.corrected))}
+        columns = {"planted": [array.planted["rand"] for array, _ in chosen],
+                   "plain": [result.plain["rand"] for _, result in chosen],
+                   "corrected": [result.corrected["rand"] for _, result in chosen]}
+        fits = {name: stage_fits(lengths, [100 * value for value in values]) for name, values in columns.items()}
         for index, term in enumerate(("sigma_1_n", "sigma_1_2n")):
             planted, plain, corrected = (fits[name][index].sigma_1 for name in ("planted", "plain", "corrected"))
             rows.append([stage, case, "", term, f"{planted:.4f}", f"{plain:.4f}", f"{corrected:.4f}",
@@ -512,10 +516,6 @@ def write_results(kit, stages, folder, geometry, cases, results=RESULTS):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-    import tempfile
-
     parser = argparse.ArgumentParser(prog="python -m opvar.arrays",
                                      description="Virtual arrays of every case and length, decomposed")
     parser.add_argument("--kit", required=True)
@@ -550,4 +550,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    sys.exit(main())

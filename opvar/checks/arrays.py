@@ -278,7 +278,8 @@ def main(argv=None):
 
         recoveries, scalings, flatnesses = [], [], []
         for stage in args.stages:
-            print(f"{args.kit} {stage}: decomposing {len(chosen_cases)} cases at N = {', '.join(map(str, chosen_lengths))}")
+            lengths_text = ", ".join(map(str, chosen_lengths))
+            print(f"{args.kit} {stage}: decomposing {len(chosen_cases)} cases at N = {lengths_text}", flush=True)
             outcome = arrays.run(args.kit, stage, chosen_cases, chosen_lengths, geometry, cases,
                                  results=args.results or arrays.RESULTS)
             items = judge(outcome, geometry)
