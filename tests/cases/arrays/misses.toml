@@ -25,7 +25,7 @@ seed = 42
 det_pct = 0.6
 sys_pct = 0.15
 shifts = "process"
-# Ten times the committed random term, which the corrections cannot hold to 0.1 pp
+# Near seven times the committed random term, which the corrections cannot hold to 0.1 pp
 random_at_7_pct = 20.0
 synthetic = ["det", "sys", "rand"]
 seed = 43
