@@ -417,7 +417,7 @@ def _ring_name(stage, length):
     return f"{stage.upper()}{length}"
 
 
-def markdown(kit, header, stage_outcomes, lengths, cases, results=RESULTS):
+def markdown(kit, header, stage_outcomes, lengths, cases):
     from opvar import paper
     from opvar.checks import arrays as array_checks
 
@@ -464,7 +464,7 @@ def markdown(kit, header, stage_outcomes, lengths, cases, results=RESULTS):
                 cells.append(f"{worst.error_pp:+.3f} ({plain.plain_error_pp:+.3f})")
             scaling = next(item for item in scalings if item.case == case)
             cells.append(f"{scaling.recovered_slope:+.3f} / {scaling.planted_slope:+.3f}")
-            flat = [item for item in flatnesses if case == "flatness"]
+            flat = flatnesses if case == "flatness" else []
             cells.append(f"{flat[0].corrected_spread:.3f} / {flat[0].plain_spread:.3f}" if flat else "")
             lines.append(f"| {stage} | {case} | " + " | ".join(cells) + " |")
     lines.append("")
@@ -476,9 +476,8 @@ def markdown(kit, header, stage_outcomes, lengths, cases, results=RESULTS):
               "", "| stage | " + " | ".join(f"N = {length}" for length in lengths) + " | slope |",
               "|---|" + "---|" * (len(lengths) + 1)]
     for stage, outcome in stage_outcomes.items():
-        inputs = read_inputs(kit, stage, results)
         planted = [100 * outcome[("paper", length)][0].planted["rand"] for length in lengths]
-        predicted = [100 * montecarlo.predict(inputs.stats, length, inputs.nominal[length])[0] for length in lengths]
+        predicted = [100 * outcome.predicted[length] for length in lengths]
         lines.append(f"| {stage} composed | " + " | ".join(f"{value:.3f}" for value in planted)
                      + f" | {array_checks.log_slope(lengths, planted):+.3f} |")
         lines.append(f"| {stage} predicted | " + " | ".join(f"{value:.3f}" for value in predicted)
@@ -511,7 +510,7 @@ def write_results(kit, stages, folder, geometry, cases, results=RESULTS):
     rows = [row for stage in stages for row in csv_rows(stage, outcomes[stage], lengths, cases)]
     paths = [folder / "decomposition.csv", folder / "decomposition.md"]
     write_csv(paths[0], header, rows)
-    paths[1].write_text(markdown(kit, header, outcomes, lengths, CASES, results))
+    paths[1].write_text(markdown(kit, header, outcomes, lengths, CASES))
     return paths
 
 
