@@ -419,7 +419,6 @@ def _ring_name(stage, length):
 
 def markdown(kit, header, stage_outcomes, lengths, cases):
     from opvar import paper
-    from opvar.checks import arrays as array_checks
 
     lines = [f"<!-- {header} -->", "", f"# Decomposition of the {kit} virtual arrays", "",
              "The deterministic and systematic terms are synthetic. config/array.toml plants them, because neither "
@@ -449,23 +448,29 @@ def markdown(kit, header, stage_outcomes, lengths, cases):
 
     # Recovery of every case
     lines += ["## Recovery, worst corrected error over the five lengths (pp)", "",
-              f"Limit {array_checks.RECOVERY_LIMIT_PP} pp for each term. The plain estimators are given in "
-              "parentheses. Every case plants its det and sys terms, so every row is synthetic.", "",
+              "The error is the corrected sigma minus the planted one, and the plain estimators are given in "
+              "parentheses. `make arrays-check` holds these figures to their limits. Every case plants its det and "
+              "sys terms, so every row is synthetic.", "",
               "| stage | case | det | sys | rand | slope recovered / planted | det spread corrected / plain, lot mean |",
               "|---|---|---|---|---|---|---|"]
     for stage, outcome in stage_outcomes.items():
-        recoveries, scalings, flatnesses = array_checks.judge(outcome, Geometry(0, 0, 0, tuple(lengths)))
         for case in cases:
+            chosen = [outcome[(case, length)] for length in lengths]
             cells = []
             for term in decompose.TERMS:
-                items = [item for item in recoveries if item.case == case and item.term == term]
-                worst = max(items, key=lambda item: abs(item.error_pp))
-                plain = max(items, key=lambda item: abs(item.plain_error_pp))
-                cells.append(f"{worst.error_pp:+.3f} ({plain.plain_error_pp:+.3f})")
-            scaling = next(item for item in scalings if item.case == case)
-            cells.append(f"{scaling.recovered_slope:+.3f} / {scaling.planted_slope:+.3f}")
-            flat = flatnesses if case == "flatness" else []
-            cells.append(f"{flat[0].corrected_spread:.3f} / {flat[0].plain_spread:.3f}" if flat else "")
+                errors = [100 * (result.corrected[term] - array.planted[term]) for array, result in chosen]
+                plain = [100 * (result.plain[term] - array.planted[term]) for array, result in chosen]
+                cells.append(f"{max(errors, key=abs):+.3f} ({max(plain, key=abs):+.3f})")
+            recovered = decompose.log_slope(lengths, [100 * result.corrected["rand"] for _, result in chosen])
+            planted = decompose.log_slope(lengths, [100 * array.planted["rand"] for array, _ in chosen])
+            cells.append(f"{recovered:+.3f} / {planted:+.3f}")
+            if case == "flatness":
+                means = [outcome.det_means[(case, length)] for length in lengths]
+                corrected_spread = decompose.spread([100 * mean[2] for mean in means])
+                plain_spread = decompose.spread([100 * mean[1] for mean in means])
+                cells.append(f"{corrected_spread:.3f} / {plain_spread:.3f}")
+            else:
+                cells.append("")
             lines.append(f"| {stage} | {case} | " + " | ".join(cells) + " |")
     lines.append("")
 
@@ -479,9 +484,9 @@ def markdown(kit, header, stage_outcomes, lengths, cases):
         planted = [100 * outcome[("paper", length)][0].planted["rand"] for length in lengths]
         predicted = [100 * outcome.predicted[length] for length in lengths]
         lines.append(f"| {stage} composed | " + " | ".join(f"{value:.3f}" for value in planted)
-                     + f" | {array_checks.log_slope(lengths, planted):+.3f} |")
+                     + f" | {decompose.log_slope(lengths, planted):+.3f} |")
         lines.append(f"| {stage} predicted | " + " | ".join(f"{value:.3f}" for value in predicted)
-                     + f" | {array_checks.log_slope(lengths, predicted):+.3f} |")
+                     + f" | {decompose.log_slope(lengths, predicted):+.3f} |")
     lines.append("")
 
     # Table III recomputed

@@ -161,7 +161,7 @@ def library_arcs(kit) -> list[tuple[str, str]]:
 
 
 def sweep_count(kit, cell: str) -> int:
-    from opvar.nldm import side_states
+    from opvar.logic import side_states
 
     inputs = kit.inputs(cell)
     return sum(len(side_states(kit.function(cell), inputs, pin)) for pin in inputs)
@@ -184,7 +184,8 @@ def timed_arc(kit, deck) -> tuple[Timing, dict]:
 
 def arc_grid_pass(kit, cell: str, pin: str, step: float) -> tuple[Timing, float, list[Timing], int]:
     """Time the edge probe and the production decks of one sweep at every slew of the kit grid."""
-    from opvar.nldm import heaviest, side_states
+    from opvar.logic import side_states
+    from opvar.nldm import heaviest
     from opvar.spice import render
 
     side, sense = side_states(kit.function(cell), kit.inputs(cell), pin)[0]

@@ -154,3 +154,30 @@ def single_stage_fit(lengths, sigmas, stages_per_ring=1):
     residual = float(np.sqrt(np.mean((sigmas - sigma_1 * basis) ** 2)))
     return StageFit(sigma_1, stages_per_ring, residual)
 
+# Trends over ring length
+
+def _finite(*values):
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DecompositionError(f"figure {value!r} is not a finite number")
+
+
+def log_slope(lengths, sigmas):
+    """Least-squares slope of log sigma against log N."""
+    if len(lengths) != len(sigmas) or len(set(lengths)) < 2:
+        raise DecompositionError(f"{len(lengths)} lengths and {len(sigmas)} sigmas; need two or more distinct lengths")
+    _finite(*lengths, *sigmas)
+    if min(sigmas) <= 0 or min(lengths) <= 0:
+        raise DecompositionError(f"sigmas {list(sigmas)} and lengths {list(lengths)} must be positive for a log slope")
+    xs = [math.log(n) for n in lengths]
+    ys = [math.log(s) for s in sigmas]
+    x_mean, y_mean = sum(xs) / len(xs), sum(ys) / len(ys)
+    return sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / sum((x - x_mean) ** 2 for x in xs)
+
+
+def spread(values):
+    """Largest minus least of two or more values."""
+    if len(values) < 2:
+        raise DecompositionError(f"{len(values)} values; a spread needs two or more")
+    _finite(*values)
+    return max(values) - min(values)

@@ -13,7 +13,6 @@ from pathlib import Path
 import numpy as np
 
 from opvar import kits
-from opvar.checks import prediction as prediction_check
 from opvar.ring_measure import RingMeasure
 from opvar.spice import cache as spice_cache
 from opvar.spice import pool as spice_pool
@@ -44,6 +43,26 @@ KEY_PATTERN = re.compile(r"[0-9a-f]{64}")
 
 class MonteCarloError(Exception):
     pass
+
+
+# Ring prediction limit
+
+PREDICTION_LIMIT_PP = 0.25
+
+
+class PredictionError(Exception):
+    pass
+
+
+def judge_prediction(direct_pct, predicted_pct, limit_pp=PREDICTION_LIMIT_PP):
+    """Difference predicted minus direct in percentage points, and whether it is within the limit."""
+    values = (direct_pct, predicted_pct, limit_pp)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise PredictionError(f"direct {direct_pct!r} %, predicted {predicted_pct!r} % or limit {limit_pp!r} pp "
+                              "is not a finite number")
+    difference = predicted_pct - direct_pct
+    return difference, abs(difference) <= limit_pp
 
 
 @dataclass(frozen=True)
@@ -193,12 +212,12 @@ class Prediction:
     direct: float              # direct sigma over mean
     predicted: float           # sqrt of the sum of the ring covariance over the nominal period
     independent: float         # sqrt of its trace over the nominal period
-    limit_pp: float = prediction_check.LIMIT_PP
+    limit_pp: float = PREDICTION_LIMIT_PP
     difference_pp: float = field(init=False)
     passed: bool = field(init=False)
 
     def __post_init__(self):
-        self.difference_pp, self.passed = prediction_check.judge(100 * self.direct, 100 * self.predicted, self.limit_pp)
+        self.difference_pp, self.passed = judge_prediction(100 * self.direct, 100 * self.predicted, self.limit_pp)
 
 
 @dataclass
@@ -1078,7 +1097,7 @@ def main(argv=None):
     try:
         return run_stage(args)
     except (MonteCarloError, kits.KitError, render.RenderError, spice_pool.RunError, spice_cache.CacheError,
-            prediction_check.PredictionError) as error:
+            PredictionError) as error:
         print(f"error: {error}", file=sys.stderr)
         print(f"FAIL {args.kit} {args.stage}: the Monte Carlo {'check' if args.check else 'run'} could not finish",
               file=sys.stderr)

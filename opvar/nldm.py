@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
-import itertools
-import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -14,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from opvar import measure, pincap
+from opvar.logic import side_states, when_string
 from opvar.model import SOURCE, TABLES, Arc, CellModel, Check, NldmError, Table, bilinear
 from opvar.raw import read_raw
 from opvar.spice import pool, render
@@ -28,7 +27,6 @@ MISS_FLOOR = 1e-12
 # interval (1 to 46.8 fF) of inv_2 and nand2_1 and in sky130 nand2_1 B cell_fall,
 # and the fifth only runs for tables that still miss.
 MAX_PASSES = 5
-DEFAULT_STEP = 1e-12
 DIGITS = 6
 
 # Specification's midpoint bound, 5 % or 2 ps, so exactly twice the own target
@@ -37,138 +35,6 @@ SPEC_FACTOR = 2.0
 # Counts of window doublings: one rerun for an arc deck, more for the edge probe
 RERUNS = 1
 PROBE_DOUBLINGS = 3
-
-
-# Liberty functions
-
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|([!'&*|+^()]))")
-
-
-def parse_function(text: str):
-    """Return an evaluator for a Liberty function string and the pins it reads."""
-    tokens = []
-    position = 0
-    text = text.strip().strip('"')
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if not match or match.end() == position:
-            raise NldmError(f"function {text!r}: cannot read from position {position}")
-        position = match.end()
-        if match.group(1):
-            tokens.append(("pin", match.group(1)))
-        elif match.group(2):
-            tokens.append(("const", int(match.group(2))))
-        elif match.group(3):
-            tokens.append(("op", match.group(3)))
-    if not tokens:
-        raise NldmError("function is empty")
-
-    pins = []
-    index = 0
-
-    def peek():
-        return tokens[index] if index < len(tokens) else (None, None)
-
-    def take():
-        nonlocal index
-        if index >= len(tokens):
-            raise NldmError(f"function {text!r}: ends early")
-        index += 1
-        return tokens[index - 1]
-
-    def expr_or():
-        node = expr_and()
-        while peek() in (("op", "|"), ("op", "+")):
-            take()
-            left, right = node, expr_and()
-            node = lambda v, a=left, b=right: a(v) | b(v)
-        return node
-
-    def expr_and():
-        node = expr_xor()
-        while True:
-            kind, value = peek()
-            if (kind, value) in (("op", "&"), ("op", "*")):
-                take()
-            elif not (kind in ("pin", "const") or (kind, value) in (("op", "("), ("op", "!"))):
-                return node
-            left, right = node, expr_xor()
-            node = lambda v, a=left, b=right: a(v) & b(v)
-
-    def expr_xor():
-        node = unary()
-        while peek() == ("op", "^"):
-            take()
-            left, right = node, unary()
-            node = lambda v, a=left, b=right: a(v) ^ b(v)
-        return node
-
-    def unary():
-        if peek() == ("op", "!"):
-            take()
-            inner = unary()
-            return lambda v, a=inner: 1 - a(v)
-        node = primary()
-        while peek() == ("op", "'"):
-            take()
-            node = lambda v, a=node: 1 - a(v)
-        return node
-
-    def primary():
-        kind, value = peek()
-        if kind == "pin":
-            take()
-            if value not in pins:
-                pins.append(value)
-            return lambda v, name=value: v[name]
-        if kind == "const":
-            take()
-            return lambda v, c=value: c
-        if (kind, value) == ("op", "("):
-            take()
-            node = expr_or()
-            if take() != ("op", ")"):
-                raise NldmError(f"function {text!r}: unbalanced parentheses")
-            return node
-        raise NldmError(f"function {text!r}: unexpected {value!r}")
-
-    tree = expr_or()
-    if index != len(tokens):
-        raise NldmError(f"function {text!r}: unexpected {tokens[index][1]!r}")
-
-    def evaluate(values: dict[str, int]) -> int:
-        missing = [pin for pin in pins if pin not in values]
-        if missing:
-            raise NldmError(f"function {text!r}: no value for {', '.join(missing)}")
-        return tree(values)
-
-    return evaluate, pins
-
-
-def side_states(function: str, inputs: list[str], pin: str) -> list[tuple[dict[str, int], str]]:
-    """Side-input states under which the output follows pin, with the sense of each."""
-    evaluate, used = parse_function(function)
-    unknown = [name for name in used if name not in inputs]
-    if unknown:
-        raise NldmError(f"function {function!r} reads {', '.join(unknown)}, which are not inputs")
-    if pin not in inputs:
-        raise NldmError(f"{pin} is not an input ({', '.join(inputs)})")
-
-    others = [name for name in inputs if name != pin]
-    states = []
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, levels))
-        low = evaluate({**side, pin: 0})
-        high = evaluate({**side, pin: 1})
-        if low != high:
-            states.append((side, "positive_unate" if high else "negative_unate"))
-    if not states:
-        raise NldmError(f"function {function!r} does not depend on {pin}")
-    return states
-
-
-def when_string(side: dict[str, int]) -> str:
-    return "&".join(name if level else f"!{name}" for name, level in side.items())
 
 
 # Grid refinement
@@ -293,12 +159,6 @@ class _Sweep:
         return [(s, c) for s in slews for c in loads if (s, c) not in self.points]
 
 
-def nldm_step(kit) -> float:
-    """Transient step of NLDM decks: [steps] nldm_ps of the kit configuration, else 1 ps."""
-    steps = getattr(kit, "steps", None) or {}
-    return steps["nldm_ps"] * 1e-12 if "nldm_ps" in steps else DEFAULT_STEP
-
-
 class ArcMeasure:
     """Measure one arc raw file with the kit's thresholds; keyed for the cache."""
 
@@ -399,7 +259,7 @@ def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=pri
     One deck per arc holds the grid's largest load at its largest slew, in the probe
     window, which is doubled up to PROBE_DOUBLINGS times until the deck settles.
     """
-    step = nldm_step(kit) if step is None else step
+    step = render.nldm_step(kit) if step is None else step
     slews, loads = kit.grid(cell)
     arcs = list(arcs)
     results: list = [None] * len(arcs)
@@ -548,7 +408,7 @@ def _combine(kit, cell, pin, sweeps, step, workers, cache, log) -> list[Arc]:
 
 def characterise(kit, cell, workers=None, cache=None, step=None, log=print) -> CellModel:
     """NLDM tables and pin capacitance of every arc of a cell, nominal models, no mismatch."""
-    step = nldm_step(kit) if step is None else step
+    step = render.nldm_step(kit) if step is None else step
     function = kit.function(cell)
     inputs = kit.inputs(cell)
     output = kit.output(cell)

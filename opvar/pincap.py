@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opvar import nldm
+from opvar.logic import side_states
 from opvar.measure import MeasureError, Wave, deck_time, levels, vector
 from opvar.model import NldmError, PinCapacitance
 from opvar.raw import read_raw
@@ -58,13 +58,13 @@ def deck(kit, cell: str, pin: str, hold_edges: int = HOLD_EDGES, load_value: flo
         raise RenderError(f"{cell} has no input {pin}")
     if not isinstance(hold_edges, int) or isinstance(hold_edges, bool) or hold_edges < 1:
         raise RenderError(f"hold must be a positive count of edges, not {hold_edges!r}")
-    side, sense = nldm.side_states(kit.function(cell), inputs, pin)[0]
+    side, sense = side_states(kit.function(cell), inputs, pin)[0]
     slews, _ = kit.grid(cell)
     slew = slews[len(slews) // 2]
     capacitance = exact(load(kit, cell) if load_value is None else load_value)
     if not capacitance > 0:
         raise RenderError(f"load must be positive, not {capacitance}")
-    step = exact(nldm.nldm_step(kit) if step is None else step)
+    step = exact(render.nldm_step(kit) if step is None else step)
     model_lines = list(kit.model_lines("nominal"))
 
     # Time both edges

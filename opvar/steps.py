@@ -199,7 +199,8 @@ def nldm_set(kit, step: float, method: str, workers: int, cache) -> tuple[dict[s
     """
     from types import SimpleNamespace
 
-    from opvar.nldm import heaviest_edge, run_settled, side_states
+    from opvar.logic import side_states
+    from opvar.nldm import heaviest_edge, run_settled
 
     cell = kit.cell_name(NLDM_CELL)
     pin = kit.stage(MC_STAGE).input

@@ -117,7 +117,7 @@ def test_log_slope_does_not_depend_on_order():
     ([7, 13], [1.0, -0.9]), ([0, 13], [1.0, 0.9]), ([-7, 13], [1.0, 0.9]), ([7, 13], [1.0, "0.9"]),
     ([7, 13], [True, 0.9])])
 def test_log_slope_with_garbled_inputs_fails(lengths, sigmas):
-    with pytest.raises(ArrayCheckError):
+    with pytest.raises(decompose.DecompositionError):
         checks.log_slope(lengths, sigmas)
 
 
@@ -125,7 +125,7 @@ def test_scaling_with_a_zero_sigma_fails():
     for values in ((power(-0.5), (1.0, 0.8, 0.0, 0.5, 0.4), power(-0.5)),
                    (power(-0.5), power(-0.5), (1.0, 0.8, 0.7, math.nan, 0.4))):
         item = Scaling("sky130", "inv", "paper", LENGTHS, *values)
-        with pytest.raises(ArrayCheckError):
+        with pytest.raises(decompose.DecompositionError):
             item.passed
 
 
@@ -140,7 +140,7 @@ def test_spread_does_not_depend_on_order(values):
 @pytest.mark.parametrize("values", [(0.6,), (), (0.6, math.nan), (math.nan, 0.6), (0.6, math.inf), (0.6, None),
                                     (0.6, False)])
 def test_spread_with_garbled_inputs_fails(values):
-    with pytest.raises(ArrayCheckError):
+    with pytest.raises(decompose.DecompositionError):
         checks.spread(values)
 
 
@@ -171,7 +171,7 @@ def test_flatness_limits(corrected_spread, plain_spread, passed, figure, reverse
 
 def test_flatness_with_a_garbled_figure_fails():
     item = Flatness("sky130", "inv", LENGTHS, (0.8, 0.7, 0.7, 0.7, 0.7), (0.6, math.nan, 0.6, 0.6, 0.6))
-    with pytest.raises(ArrayCheckError):
+    with pytest.raises(decompose.DecompositionError):
         item.passed
 
 

@@ -5,9 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from opvar import nldm
+from opvar import logic, nldm
 from opvar.model import PinCapacitance
 from opvar.nldm import Check, NldmError, Table
+from opvar.spice import render
 
 PS = 1e-12
 NS = 1e-9
@@ -31,48 +32,48 @@ FF = 1e-15
     ("A+B*C", {"A": 0, "B": 1, "C": 1}, 1),
 ])
 def test_function_values(text, values, expected):
-    evaluate, _ = nldm.parse_function(text)
+    evaluate, _ = logic.parse_function(text)
     assert evaluate(values) == expected
 
 
 @pytest.mark.parametrize("text", ["", "A &", "(A&B", "A$B", "A)"])
 def test_garbled_function_fails(text):
     with pytest.raises(NldmError):
-        nldm.parse_function(text)
+        logic.parse_function(text)
 
 
 def test_function_without_pin_value_fails():
-    evaluate, pins = nldm.parse_function("!(A&B)")
+    evaluate, pins = logic.parse_function("!(A&B)")
     assert pins == ["A", "B"]
     with pytest.raises(NldmError, match="no value for B"):
         evaluate({"A": 1})
 
 
 def test_side_states_of_unate_cells():
-    assert nldm.side_states("!A", ["A"], "A") == [({}, "negative_unate")]
-    assert nldm.side_states("!(A&B)", ["A", "B"], "A") == [({"B": 1}, "negative_unate")]
-    assert nldm.side_states("!(A&B)", ["A", "B"], "B") == [({"A": 1}, "negative_unate")]
-    assert nldm.side_states("!(A|B|C)", ["A", "B", "C"], "B") == [({"A": 0, "C": 0}, "negative_unate")]
+    assert logic.side_states("!A", ["A"], "A") == [({}, "negative_unate")]
+    assert logic.side_states("!(A&B)", ["A", "B"], "A") == [({"B": 1}, "negative_unate")]
+    assert logic.side_states("!(A&B)", ["A", "B"], "B") == [({"A": 1}, "negative_unate")]
+    assert logic.side_states("!(A|B|C)", ["A", "B", "C"], "B") == [({"A": 0, "C": 0}, "negative_unate")]
 
 
 def test_side_states_of_binate_cells():
-    assert nldm.side_states("(A^B)", ["A", "B"], "A") == [
+    assert logic.side_states("(A^B)", ["A", "B"], "A") == [
         ({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
-    assert nldm.side_states("!((A0&!S)|(A1&S))", ["A0", "A1", "S"], "S") == [
+    assert logic.side_states("!((A0&!S)|(A1&S))", ["A0", "A1", "S"], "S") == [
         ({"A0": 0, "A1": 1}, "negative_unate"), ({"A0": 1, "A1": 0}, "positive_unate")]
 
 
 def test_side_states_errors():
     with pytest.raises(NldmError, match="does not depend"):
-        nldm.side_states("A", ["A", "B"], "B")
+        logic.side_states("A", ["A", "B"], "B")
     with pytest.raises(NldmError, match="not an input"):
-        nldm.side_states("!A", ["A"], "Z")
+        logic.side_states("!A", ["A"], "Z")
     with pytest.raises(NldmError, match="not inputs"):
-        nldm.side_states("!(A&C)", ["A", "B"], "A")
+        logic.side_states("!(A&C)", ["A", "B"], "A")
 
 
 def test_when_string():
-    assert nldm.when_string({"A0": 0, "A1": 1}) == "!A0&A1"
+    assert logic.when_string({"A0": 0, "A1": 1}) == "!A0&A1"
 
 
 # Tables and interpolation
@@ -377,7 +378,7 @@ class StepKit:
 
 @pytest.mark.parametrize("steps, expected", [({}, 1e-12), ({"nldm_ps": 0.5, "mc_ps": 5}, 0.5e-12)])
 def test_nldm_step(steps, expected):
-    assert nldm.nldm_step(StepKit(steps)) == pytest.approx(expected)
+    assert render.nldm_step(StepKit(steps)) == pytest.approx(expected)
 
 
 class SmallGrid:

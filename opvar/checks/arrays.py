@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from opvar import arrays, decompose
+from opvar.decompose import log_slope, spread
 from opvar.checks import pending
 
 RECOVERY_LIMIT_PP = 0.1
@@ -68,19 +69,6 @@ class Recovery:
                 f"({self.error_pp:+.4f} pp){clipped}, limit {RECOVERY_LIMIT_PP} pp: {'pass' if self.passed else 'MISS'}")
 
 
-def log_slope(lengths, sigmas):
-    """Least-squares slope of log sigma against log N."""
-    if len(lengths) != len(sigmas) or len(set(lengths)) < 2:
-        raise ArrayCheckError(f"{len(lengths)} lengths and {len(sigmas)} sigmas; need two or more distinct lengths")
-    _finite(*lengths, *sigmas)
-    if min(sigmas) <= 0 or min(lengths) <= 0:
-        raise ArrayCheckError(f"sigmas {list(sigmas)} and lengths {list(lengths)} must be positive for a log slope")
-    xs = [math.log(n) for n in lengths]
-    ys = [math.log(s) for s in sigmas]
-    x_mean, y_mean = sum(xs) / len(xs), sum(ys) / len(ys)
-    return sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / sum((x - x_mean) ** 2 for x in xs)
-
-
 @dataclass(frozen=True)
 class Scaling:
     kit: str
@@ -139,13 +127,6 @@ class Scaling:
                 f"recovered {self.recovered_slope:+.4f}, planted {self.planted_slope:+.4f} "
                 f"({self.error:+.4f}), ring prediction {self.predicted_slope:+.4f} (planted minus predicted "
                 f"{self.composition_error:+.4f}), limit {SLOPE_LIMIT} on each: {'pass' if self.passed else 'MISS'}")
-
-
-def spread(values):
-    if len(values) < 2:
-        raise ArrayCheckError(f"{len(values)} values; a spread needs two or more")
-    _finite(*values)
-    return max(values) - min(values)
 
 
 @dataclass(frozen=True)

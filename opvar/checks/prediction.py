@@ -1,31 +1,16 @@
 # Ring prediction check
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
+from opvar import montecarlo
 from opvar.checks import pending, registry
+from opvar.montecarlo import PREDICTION_LIMIT_PP as LIMIT_PP, PredictionError, judge_prediction as judge
 
-LIMIT_PP = 0.25
 LENGTHS = (7, 19)
 ROUNDING = 2e-4            # the files give percentages and points to 4 decimals
 ROOT = Path(__file__).resolve().parents[2]
-
-
-class PredictionError(Exception):
-    pass
-
-
-def judge(direct_pct, predicted_pct, limit_pp=LIMIT_PP):
-    """Difference predicted minus direct in percentage points, and whether it is within the limit."""
-    values = (direct_pct, predicted_pct, limit_pp)
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-               for value in values):
-        raise PredictionError(f"direct {direct_pct!r} %, predicted {predicted_pct!r} % or limit {limit_pp!r} pp "
-                              "is not a finite number")
-    difference = predicted_pct - direct_pct
-    return difference, abs(difference) <= limit_pp
 
 
 def key(kit, stage):
@@ -95,8 +80,6 @@ def main(argv=None):
     parser.add_argument("--results", type=Path, default=ROOT / "results")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     args = parser.parse_args(argv)
-
-    from opvar import montecarlo
 
     problems = []
     try:

@@ -105,6 +105,11 @@ def edge_pairs(sense: str) -> tuple[tuple[str, str], tuple[str, str]]:
     raise RenderError(f"unknown timing sense {sense!r}")
 
 
+def nldm_step(kit) -> float:
+    """Transient step of NLDM decks: [steps] nldm_ps of the kit configuration, else 1 ps."""
+    return _step(kit, None, "nldm_ps")
+
+
 def _step(kit, step, key: str) -> float:
     if step is None:
         steps = getattr(kit, "steps", None) or {}
