@@ -77,17 +77,19 @@ def corrected(raw_variance, chips, sites):
     """Corrected sigmas from the raw lot-level variances, clipped at zero where the correction overshoots.
 
     The random residual has lost the share 1/N that equation (1) put into the
-    location map and the three degrees of freedom of the plane. The plane fit
-    holds two of the random term's degrees of freedom beyond the chip mean,
-    and the location map holds its chip average. The mean plane over chips
-    belongs to the location map, so the systematic term adds nothing to it.
+    location map and the three degrees of freedom of the plane. Equation (1)
+    has already taken the chip mean of the noise out of every site, so the
+    plane's two slopes hold 2 (N - 1) / (N n) of the random variance, and the
+    location map holds the chip mean of the noise less its own mean over
+    sites, (n - 1) / (N n). The mean plane over chips belongs to the location
+    map, so the systematic term adds nothing to it.
     """
     if chips < 2 or sites < 4:
         raise DecompositionError(f"{chips} chips and {sites} sites; the corrections need 2 chips and 4 sites")
     rand = raw_variance["rand"] * chips / (chips - 1) * sites / (sites - 3)
     variances = {"rand": rand,
-                 "sys": raw_variance["sys"] - rand * 2 / sites,
-                 "det": raw_variance["det"] - rand / chips}
+                 "sys": raw_variance["sys"] - rand * 2 * (chips - 1) / (chips * sites),
+                 "det": raw_variance["det"] - rand * (sites - 1) / (chips * sites)}
     clipped = tuple(term for term in TERMS if variances[term] < 0)
     return Estimates(*(math.sqrt(max(variances[term], 0.0)) for term in TERMS), clipped=clipped)
 
@@ -153,6 +155,7 @@ def single_stage_fit(lengths, sigmas, stages_per_ring=1):
     sigma_1 = float(basis @ sigmas / (basis @ basis))
     residual = float(np.sqrt(np.mean((sigmas - sigma_1 * basis) ** 2)))
     return StageFit(sigma_1, stages_per_ring, residual)
+
 
 # Trends over ring length
 
