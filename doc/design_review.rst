@@ -522,6 +522,13 @@ with the 13-stage ring equal to the pool ring.
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the
-parts it waits on. Findings 13 and 14 ask for new checks, so their rows are
-those of the checks. A row is removed when the test or run that covers its
-finding is named in this table.
+parts it waits on, and its Covered by cell names that row. Findings 13, 14 and
+21 wait on new checks or a new method, so their cells name the rows of those
+instead.
+
+The unmet-list reader takes the covered findings from this table. A finding
+is open while its Covered by cell names its own row (opvar:review:finding_N),
+or names no test file, no ``make`` run and no signoff check. Every other
+finding is covered, and a row of a covered finding fails the reader, so the
+row must be removed when the test or run that covers its finding is named
+here.

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
+from opvar.checks import review
+
 CONFIG = Path(__file__).resolve().parents[2] / "config"
 KITS = ("sky130", "ihp")
 COMMITTED_CELLS = ("inv_2", "nand2_1")
@@ -20,8 +22,9 @@ PREDICTIONS_MET = (("sky130", "inv"), ("sky130", "nand"), ("ihp", "inv"), ("ihp"
 
 ARRAY_CASES = ("paper", "stress", "flatness")
 
-# Design review findings whose test or run is named in doc/design_review.rst
-COVERED_FINDINGS = (6, 7, 9, 10, 11)
+# Covered design review findings, from the table in doc/design_review.rst. The table is
+# read at import, so that a garbled or missing table stops every reader of the unmet list.
+COVERED_FINDINGS = review.covered_findings()
 
 
 @dataclass(frozen=True)
@@ -30,6 +33,11 @@ class Entry:
     what: str
     gate: bool = False
     words: tuple[str, ...] = ()
+
+
+def review_entries(numbers) -> tuple[Entry, ...]:
+    return tuple(Entry(f"opvar:review:finding_{number}", f"design review finding {number}, covered in "
+                       "doc/design_review.rst") for number in numbers)
 
 
 def _per_kit(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
@@ -91,8 +99,7 @@ BUILT = (
     Entry("opvar:faults:eq3_plain_subtraction", "planted fault of equation (3) by plain subtraction, caught by "
           "array recovery"),
     Entry("opvar:faults:eq1_bare_sum", "planted fault of equation (1) as a bare sum, caught by array recovery"),
-    *(Entry(f"opvar:review:finding_{number}", f"design review finding {number}, covered in doc/design_review.rst")
-      for number in COVERED_FINDINGS),
+    *review_entries(COVERED_FINDINGS),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
     Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
     Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
