@@ -55,6 +55,25 @@ case at 3% and 32 lots separates the estimators (corrected 0.014 to 0.027 pp,
 plain 0.246 to 0.271 pp), and the composed rings have N stages at every length
 with the 13-stage ring equal to the pool ring.
 
+Findings 41 to 44 came from a third review, which read the Monte Carlo, array
+and unmet-list code after the fixes of findings 20 to 40 and worked numpy
+probes on the committed files. Finding 41 is a fault of the plan itself, and
+42 to 44 are faults of the code against the plan. Cases that held and are not
+findings: the ring prediction and its covariance indexing, the pool
+statistics, D2D, the composed-ring positions, the lap and settle checks, the
+cache keys and the three fault patches, and an independent recomputation of
+every committed prediction, direct sigma, lag covariance and D2D figure from
+the results files agreed to the printed digits.
+
+Findings 45 to 49 came from a review of the derates as planned in full (the
+edge-level covariance, the path sigma, one D2D, the side files, the nor3_1
+chain check and the OpenSTA Tcl), before any of them was built. A fresh
+reviewer who had only the requirements and the plan worked numpy probes of the
+committed pools. Cases that held and are not findings: the corrected-variance
+formulas of finding 41, the Fig. 8 arithmetic (4.8%, 2.2% and 12% at depth 2)
+and the bootstrap standard errors (0.057 to 0.062 pp at N = 7 and 0.027 to
+0.040 pp at N = 19, as sigma over sqrt(2(n - 1))).
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -370,8 +389,9 @@ with the 13-stage ring equal to the pool ring.
        corrected estimators while it passed the plain ones.
      - high
      - The flatness case plants 3% at N = 7 and has 32 lots, and the check
-       takes the spread of the det sigma averaged over the lots. The corrected
-       spread is now 0.017 to 0.030 pp and the plain one 0.21 to 0.26 pp.
+       takes the spread of the det sigma averaged over the lots. In the run
+       ``make arrays`` with config/array.toml, the corrected spread is 0.008
+       to 0.021 pp and the plain one 0.215 to 0.264 pp.
      - tests/test_array_checks.py (test_flatness_limits) and ``make
        arrays-check`` (results/KIT/decomposition.md)
    * - 27
@@ -519,6 +539,111 @@ with the 13-stage ring equal to the pool ring.
        than the base.
      - tests/test_arrays.py (test_ring_indices_of_every_length,
        test_compose_windows_by_hand)
+   * - 41
+     - Equation (1) already takes the mean of the random term over the chips
+       out of each site, so over N chips of n sites the noise left for the
+       plane has variance sigma^2 (N - 1) / N, and the two slopes hold
+       2 sigma^2 (N - 1) / (N n) of it, not 2 sigma^2 / n. On 2000 Gaussian
+       arrays of the flatness case (sys 0.15%, random 3%), the corrected sys
+       variance came out 23% below the planted one (0.0052 against 0.0225 in
+       squared percent). On the committed first flatness lot, the IHP inv sys
+       miss of the 7-stage rings moves from -0.122 to -0.067 pp with the fix,
+       and sky130 nand sys becomes a new miss at +0.102 pp.
+     - medium
+     - The sys correction subtracts the random variance times
+       2 (N - 1) / (N n), and the det correction subtracts it times
+       (n - 1) / (N n). A unit test at sys 0.15% and random 3% holds the mean
+       error over seeds.
+     - tests/test_decompose.py
+       (test_corrections_hold_a_faint_plane_under_strong_noise) and the run
+       ``make arrays`` (results/KIT/decomposition.md)
+   * - 42
+     - The enable-stage, recovery and prediction rows of the unmet list were
+       held only to contain the figures that their check prints now, so a row
+       that still quotes a miss that has gone passes. With both N = 19 enable
+       stages of sky130 inv inside the bound, the committed row, which quotes
+       them, raises no problem.
+     - medium
+     - The figures of a row are parsed with the check's own print format and
+       must equal the set that the check prints.
+     - tests/test_consistency.py, tests/test_array_checks.py and
+       tests/test_prediction.py (test_row_figures_must_equal_the_printed_set in
+       each)
+   * - 43
+     - The registry of built checks held findings 6, 7, 9, 10 and 11, while
+       this table named a covering test or run for 1, 3, 8, 12, 15 to 17, 19,
+       20, 22 to 29 and 32 to 40, so a row "opvar:review:finding_36 not built
+       yet" passed the unmet-list reader.
+     - low
+     - The registry reads the covered findings from this table by the rule
+       given below it, and a garbled or missing table fails every reader of
+       the unmet list.
+     - tests/test_registry.py (test_committed_table_gives_the_covered_findings,
+       test_named_test_makes_a_finding_built,
+       test_own_row_keeps_a_finding_open, test_garbled_table_fails,
+       test_review_rows_of_the_unmet_list_match_the_table)
+   * - 44
+     - The user guide says that one more output edge time of 200 ps must add
+       under 0.1% of the charge, while the code stepped by the measured edge
+       (30 to 118 ps), a test two to seven times shorter on a slowly creeping
+       stack.
+     - low
+     - The step is the larger of the measured edge and the documented time,
+       and the user guide states the rule that the code applies.
+     - tests/test_pincap.py (test_charge_converges_over_the_documented_step)
+   * - 45
+     - At depth 7 the late derates of rise and fall differ by 0.31% on sky130
+       inv, 0.03% on IHP inv and 0.0002% on IHP nand, so a rise and fall swap
+       moves the whole arrival by 0.0002 to 0.098% and stays inside the 0.1%
+       limit of the AOCV check in OpenSTA.
+     - high
+     - Every arc's derated delay is held to its nominal delay times the derate
+       of its own output edge, at depths 1 and 7, within 0.01%.
+     - opvar:review:finding_45
+   * - 46
+     - A POCV tool adds arc sigmas root-sum-square. With the uncorrelated
+       coefficient, IHP inv at depth 8 gives 0.744% where the edge covariance
+       gives 0.966% (-23%), and the error reaches -25% at depth 64, past the
+       plan's own 21%, while nothing was checked above depth 1.
+     - high
+     - The coefficient is the in-chain sigma_eff, and the uncorrelated value
+       stays in the CSV. The chain check holds the chain's sigma at depths 2,
+       4 and 8 to the coefficient over sqrt(d).
+     - opvar:review:finding_46
+   * - 47
+     - A path of even depth holds as many rise as fall arcs (sky130 inv rise
+       over fall 0.83, 0.91 and 0.96 at depths 2, 4 and 8), so the chain check
+       saw a swap only at depth 1, where a ramp drives the arc. The arc after
+       the enable has a fall sigma of 4.74% against 3.71% inside (+28%, 3.9
+       standard errors) from its input edge alone, and the 21% limit also left
+       out the written figure's own noise.
+     - medium
+     - Two shaping stages come first, and depths are counted from the third.
+       The limit is three times the combined bootstrap standard error of the
+       chain and the written figure.
+     - opvar:review:finding_47
+   * - 48
+     - In the paper case of IHP inv, the planted slope is -0.558 against a
+       predicted -0.506 (0.052). The bootstrap standard error of the
+       prediction slope over the pool samples is 0.020 to 0.030, so the 0.05
+       limit of the second stage-scaling limb is under two standard errors,
+       and it fails from noise.
+     - medium
+     - The limit is kept, with its misses listed. The bootstrap standard error
+       is printed beside the difference, so that a reader can tell noise from
+       a fault.
+     - opvar:review:finding_48
+   * - 49
+     - inv_2 is a stage of its own, and also the second cell of the buf stage
+       (both kits) and of the IHP mux stage, each time with another driver and
+       load. Another driver alone moved the sigma by 28% (finding 47), and the
+       side files would hold two or three rows for one key, of which
+       set_timing_derate keeps the last.
+     - medium
+     - inv_2 takes its rows from the inverter ring, two-cell stages write rows
+       for their other cell only, and the derate writer fails on a repeated
+       key.
+     - opvar:review:finding_49
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the
