@@ -161,7 +161,8 @@ and the bootstrap standard errors (0.057 to 0.062 pp at N = 7 and 0.027 to
      - medium
      - The recovered slope is held to the planted slope within 0.05.
      - tests/test_array_checks.py (test_scaling_limit) and ``make
-       arrays-check``, whose planted slopes run from -0.45 to -0.56
+       arrays-check``, whose planted slopes run from -0.47 to -0.56 in
+       the committed results/KIT/decomposition.md
    * - 8
      - A fix in the measurement code left every deck unchanged, so every run
        hit the cache and the old figures came back. The ``.spiceinit`` and the
@@ -460,9 +461,10 @@ and the bootstrap standard errors (0.057 to 0.062 pp at N = 7 and 0.027 to
        noise-free array with det 0.3% and sys 2% is recovered at -0.171 pp
        by that formula and exactly by the project's.
      - low
-     - The project subtracts the corrected random variance over N alone.
+     - The project subtracts a share of the corrected random variance alone,
+       and the architecture now does the same. Finding 41 later changed the
+       share from 1 / N to (n - 1) / (N n).
      - tests/test_decompose.py (test_noise_free_array_is_recovered_exactly)
-       and opvar:design:decomposition, which holds the architecture's text
    * - 34
      - The planted random sigma was taken over sites with ddof=0, while the
        corrected estimator recovers the variance of the distribution, so it
