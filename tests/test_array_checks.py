@@ -231,6 +231,114 @@ def test_row_problems_name_every_absent_figure():
     assert len(problems) == 1 and "N=7 det +0.200 pp" in problems[0] and "N=13" not in problems[0]
 
 
+
+def changed(figure):
+    """The figure with its last digit one higher."""
+    index = max(position for position, char in enumerate(figure) if char.isdigit())
+    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
+
+
+def two_figure_misses():
+    """Misses of each kind that print two figures, and a third figure of each kind that they do not print."""
+    recoveries = [Recovery("sky130", "inv", "flatness", 7, "det", 1.0, 0.9, 0.899),
+                  Recovery("sky130", "inv", "flatness", 13, "sys", 0.15, 0.0, 0.0, clipped=True)]
+    scalings = [Scaling("sky130", "inv", "paper", LENGTHS, power(-0.558), power(-0.658), power(-0.506))]
+    flatnesses = [flat(0.12, 0.095)]
+    extra = {"opvar:recovery:sky130/inv/flatness": "N=19 det +0.120 pp",
+             "opvar:scaling:sky130/inv/paper": "slope -0.600 against planted -0.500 (-0.100)",
+             "opvar:flatness:sky130/inv": "corrected spread 0.110 pp"}
+    return checks.expected_rows(recoveries, scalings, flatnesses), extra
+
+
+FREE_TEXT = ("unmet on a self-made case; the random term is 3% at N = 7 and misses the 0.1 pp limit "
+             "(corrected minus planted sigma, make arrays-check): {figures}; one lot moves by about 0.07 pp from "
+             "noise alone, past the 0.05 limit, and the covariance beyond lag 2 sums to -1.6 ps2 "
+             "(design review finding 27)")
+
+
+@pytest.mark.parametrize("key", ["opvar:recovery:sky130/inv/flatness", "opvar:scaling:sky130/inv/paper",
+                                 "opvar:flatness:sky130/inv"])
+@pytest.mark.parametrize("variant", ["exact", "another order", "one too many", "one too few", "last digit changed",
+                                     "repeated"])
+@pytest.mark.parametrize("layout", ["list", "free text"])
+def test_row_figures_must_equal_the_printed_set(key, variant, layout):
+    expected, extra = two_figure_misses()
+    printed = expected[key]
+    assert len(printed) == 2
+    quoted, missing, stale = {
+        "exact": (printed, [], []),
+        "another order": (printed[::-1], [], []),
+        "one too many": (printed + [extra[key]], [], [extra[key]]),
+        "one too few": (printed[:1], printed[1:], []),
+        "last digit changed": ([printed[0], changed(printed[1])], printed[1:], [changed(printed[1])]),
+        "repeated": (printed + printed[:1], [], printed[:1]),
+    }[variant]
+    if layout == "list":
+        reason = "; ".join(quoted)
+    else:
+        reason = FREE_TEXT.format(figures=" (corrected variance clipped at zero), then ".join(quoted))
+    print(f"{key} {variant}, {layout}: {reason}")
+
+    # Give every other key its exact figures, so only this row can fail
+    listed = {other: "; ".join(figures) for other, figures in expected.items()}
+    listed[key] = reason
+    problems = checks.row_problems(expected, listed, SCOPES)
+    print(problems)
+    if not missing and not stale:
+        assert problems == []
+        return
+    assert len(problems) == 1 and problems[0].startswith(key)
+    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
+    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+
+
+def test_two_figure_misses_print_each_form():
+    expected, _ = two_figure_misses()
+    assert expected == {
+        "opvar:recovery:sky130/inv/flatness": ["N=7 det -0.101 pp", "N=13 sys -0.150 pp"],
+        "opvar:scaling:sky130/inv/paper": ["slope -0.658 against planted -0.558 (-0.100)",
+                                           "planted slope -0.558 against predicted -0.506 (-0.052)"],
+        "opvar:flatness:sky130/inv": ["corrected spread 0.120 pp", "plain spread 0.095 pp"]}
+
+
+@pytest.mark.parametrize("key, quoted", [
+    ("opvar:recovery:sky130/inv/flatness", "N=13 sys -0.15 pp"),
+    ("opvar:recovery:sky130/inv/flatness", "N = 13 sys -0.150 pp"),
+    ("opvar:scaling:sky130/inv/paper", "planted slope -0.558 against predicted -0.506 (-0.0520)"),
+    ("opvar:flatness:sky130/inv", "plain spread 0.0950 pp"),
+])
+def test_figure_in_another_form_fails(key, quoted):
+    expected, _ = two_figure_misses()
+    listed = {other: "; ".join(figures) for other, figures in expected.items()}
+    listed[key] += "; " + quoted
+    problems = checks.row_problems(expected, listed, SCOPES)
+    print(problems)
+    assert len(problems) == 1 and f"quotes {quoted}, which is not in the printed form" in problems[0]
+
+
+def test_row_of_a_gone_scaling_figure_fails():
+    # The composition still misses, the recovered slope is now within its limit
+    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.558), power(-0.6), power(-0.506))
+    expected = checks.expected_rows([], [item], [])
+    key = "opvar:scaling:sky130/inv/paper"
+    reason = FREE_TEXT.format(figures="slope -0.658 against planted -0.558 (-0.100), " + item.figure)
+    problems = checks.row_problems(expected, {key: reason}, SCOPES)
+    assert problems == [f"{key}: the unmet row quotes slope -0.658 against planted -0.558 (-0.100), "
+                        f"which this run does not print"]
+
+
+@pytest.mark.parametrize("form, values", [
+    (checks.RECOVERY_FIGURE, {"length": 59, "term": "rand", "error": -0.0004}),
+    (checks.RECOVERY_FIGURE, {"length": 7, "term": "det", "error": 12.3456}),
+    (checks.RECOVERED_SLOPE_FIGURE, {"recovered": -0.658, "planted": -0.558, "error": -0.1}),
+    (checks.PREDICTED_SLOPE_FIGURE, {"planted": -0.558, "predicted": -0.506, "error": -0.052}),
+    (checks.CORRECTED_SPREAD_FIGURE, {"spread": 0.1001}),
+    (checks.PLAIN_SPREAD_FIGURE, {"spread": 0.0}),
+])
+def test_array_figures_read_back_as_themselves(form, values):
+    text = form.format(**values)
+    assert form.format(**form.parse(text)) == text
+
 # Judging arrays
 
 @pytest.fixture(scope="module")

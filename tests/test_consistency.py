@@ -247,6 +247,95 @@ def test_enable_rows_of_the_unmet_list():
     assert len(extra) == 1 and extra[0].startswith("opvar:enable_stages:ihp/nand") and "no stage" in extra[0]
 
 
+
+def changed(figure):
+    """The figure with its last digit one higher."""
+    index = max(position for position, char in enumerate(figure) if char.isdigit())
+    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
+
+
+def sky130_enable_rows(both_lengths_miss=False):
+    """sky130 inv stages next to the enable, with the N = 7 misses of the committed row."""
+    fall, rise = ((38.434e-12, 39.91e-12) if both_lengths_miss else (37.0e-12, 42.0e-12))
+    return [stage(38.47e-12, 36.43e-12, position=0, edge="fall", gated=False, kit="sky130"),
+            stage(40.39e-12, 43.43e-12, position=1, gated=False, kit="sky130"),
+            stage(fall, 36.43e-12, position=0, edge="fall", gated=False, length=19, kit="sky130"),
+            stage(rise, 42.96e-12, position=1, gated=False, length=19, kit="sky130")]
+
+
+ENABLE_FIGURES = ["N=7 stage 0 fall +2.04 ps (+5.6%)", "N=7 stage 1 rise -3.04 ps (-7.0%)"]
+EXTRA_ENABLE_FIGURE = "N=19 stage 0 fall +2.00 ps (+5.5%)"
+
+
+@pytest.mark.parametrize("quoted, missing, stale", [
+    (ENABLE_FIGURES, [], []),
+    (ENABLE_FIGURES[::-1], [], []),
+    (ENABLE_FIGURES + [EXTRA_ENABLE_FIGURE], [], [EXTRA_ENABLE_FIGURE]),
+    (ENABLE_FIGURES[:1], ENABLE_FIGURES[1:], []),
+    ([ENABLE_FIGURES[0], changed(ENABLE_FIGURES[1])], ENABLE_FIGURES[1:], [changed(ENABLE_FIGURES[1])]),
+    (ENABLE_FIGURES + ENABLE_FIGURES[:1], [], ENABLE_FIGURES[:1]),
+], ids=["exact", "another order", "one too many", "one too few", "last digit changed", "repeated"])
+@pytest.mark.parametrize("layout", ["list", "free text"])
+def test_row_figures_must_equal_the_printed_set(quoted, missing, stale, layout):
+    key = "opvar:enable_stages:sky130/inv"
+    rows = sky130_enable_rows()
+    assert consistency.enable_figure_list(rows) == ENABLE_FIGURES
+    if layout == "list":
+        reason = "unmet; " + ", ".join(quoted)
+    else:
+        reason = ("unmet; misses by more than 5% or 2 ps (Liberty minus ring, make consistency) at N = 7 and 19: "
+                  + " against a 36.43 ps ring stage, ".join(quoted)
+                  + "; about 0.07 pp from noise alone, the 0.05 limit (design review finding 27)")
+    print(f"{layout}: {reason}")
+    problems = consistency.enable_row_problems(rows, {key: reason})
+    print(problems)
+    if not missing and not stale:
+        assert problems == []
+        return
+    assert len(problems) == 1 and problems[0].startswith(key)
+    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
+    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+
+
+@pytest.mark.parametrize("quoted", ["N=7 stage 1 rise -3.0 ps (-7.0%)", "N = 7 stage 1 rise -3.04 ps (-7.0%)",
+                                    "N=7 stage 1 rising -3.04 ps (-7.0%)", "N=7 stage 1 rise -3.04 ps (-7%)"])
+def test_enable_figure_in_another_form_fails(quoted):
+    key = "opvar:enable_stages:sky130/inv"
+    problems = consistency.enable_row_problems(sky130_enable_rows(), {key: f"unmet; {ENABLE_FIGURES[0]}, {quoted}"})
+    print(problems)
+    assert len(problems) == 1
+    assert f"quotes {quoted}, which is not in the printed form" in problems[0]
+
+
+# Reason of the sky130 inv row as the unmet list first gave it
+SKY130_ENABLE_REASON = (
+    "unmet; the written NLDM misses the nominal in-ring delay of the stages that touch the enable by more than 5% "
+    "or 2 ps (Liberty minus ring, make consistency): N=7 stage 0 fall +2.04 ps (+5.6%), N=7 stage 1 rise -3.04 ps "
+    "(-7.0%), N=19 stage 0 fall +2.00 ps (+5.5%), N=19 stage 1 rise -3.05 ps (-7.1%); in ngspice probes of the "
+    "7-stage ring, a capacitor of the whole-charge pin value loads the driver more than the real receiver does "
+    "during its edge and a straight ramp has a shorter tail than the real edge, and next to the enable the two "
+    "terms do not cancel; neither a pin capacitance over the input ramp alone nor an inverter-shaped input edge "
+    "brought every such stage inside the bound")
+
+
+def test_row_with_a_miss_that_has_gone_fails():
+    key = "opvar:enable_stages:sky130/inv"
+    gone = ["N=19 stage 0 fall +2.00 ps (+5.5%)", "N=19 stage 1 rise -3.05 ps (-7.1%)"]
+    problems = consistency.enable_row_problems(sky130_enable_rows(), {key: SKY130_ENABLE_REASON})
+    print(problems)
+    assert problems == [f"{key}: the unmet row quotes {'; '.join(gone)}, which this run does not print"]
+
+    # With the N = 19 stages missing as the row says, it passes
+    rows = sky130_enable_rows(both_lengths_miss=True)
+    assert consistency.enable_figure_list(rows) == ENABLE_FIGURES + gone
+    assert consistency.enable_row_problems(rows, {key: SKY130_ENABLE_REASON}) == []
+
+
+@pytest.mark.parametrize("figure", ENABLE_FIGURES + [EXTRA_ENABLE_FIGURE, "N=59 stage 12 fall -0.00 ps (-0.0%)"])
+def test_enable_figure_reads_back_as_itself(figure):
+    values = consistency.ENABLE_FIGURE.parse(figure)
+    assert consistency.ENABLE_FIGURE.format(**values) == figure
+
 # Interpolation
 
 # Corners that all differ and a table that is not bilinear, in ps

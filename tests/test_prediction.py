@@ -177,6 +177,70 @@ def test_missed_prediction_stands_on_the_list_with_its_error():
     assert "lists it as built" in problems[0]
 
 
+
+def changed(figure):
+    """The figure with its last digit one higher."""
+    index = max(position for position, char in enumerate(figure) if char.isdigit())
+    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
+
+
+PREDICTION_FIGURES = ["N = 7: +0.301 pp", "N = 19: -0.251 pp"]
+EXTRA_PREDICTION_FIGURE = "N = 13: +0.260 pp"
+
+
+@pytest.mark.parametrize("quoted, missing, stale", [
+    (PREDICTION_FIGURES, [], []),
+    (PREDICTION_FIGURES[::-1], [], []),
+    (PREDICTION_FIGURES + [EXTRA_PREDICTION_FIGURE], [], [EXTRA_PREDICTION_FIGURE]),
+    (PREDICTION_FIGURES[:1], PREDICTION_FIGURES[1:], []),
+    ([PREDICTION_FIGURES[0], changed(PREDICTION_FIGURES[1])], PREDICTION_FIGURES[1:],
+     [changed(PREDICTION_FIGURES[1])]),
+    (PREDICTION_FIGURES + PREDICTION_FIGURES[1:], [], PREDICTION_FIGURES[1:]),
+], ids=["exact", "another order", "one too many", "one too few", "last digit changed", "repeated"])
+@pytest.mark.parametrize("layout", ["list", "free text"])
+def test_row_figures_must_equal_the_printed_set(quoted, missing, stale, layout):
+    key = "opvar:ring:ihp/nand/prediction"
+    missed = rows(first=0.3012, second=-0.2513)
+    assert [prediction.figure(row) for row in missed] == PREDICTION_FIGURES
+    if layout == "list":
+        reason = "; ".join(quoted)
+    else:
+        reason = ("unmet; pool prediction with covariance against direct MC at N = 7 and 19, within 0.25 pp "
+                  "(make mc-check): " + " against 0.87 % direct, ".join(quoted)
+                  + "; about 0.07 pp from noise alone, the 0.05 limit (design review finding 27)")
+    print(f"{layout}: {reason}")
+    _, problems = prediction.verdict("ihp", "nand", missed, [pending.Row(key, reason, 9)], entries())
+    print(problems)
+    if not missing and not stale:
+        assert problems == []
+        return
+    assert len(problems) == 1 and problems[0].startswith(f"{key}: the unmet row (line 9)")
+    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
+    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+
+
+def test_row_of_a_prediction_that_now_passes_at_one_length_fails():
+    key = "opvar:ring:ihp/nand/prediction"
+    reason = "pool prediction misses: " + ", ".join(PREDICTION_FIGURES)
+    _, problems = prediction.verdict("ihp", "nand", rows(first=0.10, second=-0.2513), [pending.Row(key, reason, 9)],
+                                     entries())
+    assert problems == [f"{key}: the unmet row (line 9) quotes N = 7: +0.301 pp, which this run does not print"]
+
+
+@pytest.mark.parametrize("quoted", ["N = 19: -0.25 pp", "N=19: -0.251 pp", "N = 19: -0.2513 pp"])
+def test_prediction_figure_in_another_form_fails(quoted):
+    key = "opvar:ring:ihp/nand/prediction"
+    reason = f"pool prediction misses: {PREDICTION_FIGURES[1]}, {quoted}"
+    _, problems = prediction.verdict("ihp", "nand", rows(second=-0.2513), [pending.Row(key, reason, 9)], entries())
+    print(problems)
+    assert len(problems) == 1 and f"quotes {quoted}, which is not in the printed form" in problems[0]
+
+
+@pytest.mark.parametrize("length, difference", [(7, 0.3012), (19, -0.2513), (59, -0.0001), (13, 1.0)])
+def test_prediction_figure_reads_back_as_itself(length, difference):
+    text = prediction.FIGURE.format(length=length, difference=difference)
+    assert prediction.FIGURE.format(**prediction.FIGURE.parse(text)) == text
+
 def test_prediction_file_that_disagrees_or_lacks_a_length_fails():
     key = "opvar:ring:sky130/inv/prediction"
     wrong = rows()

@@ -9,6 +9,7 @@ from pathlib import Path
 from opvar import arrays, decompose
 from opvar.decompose import log_slope, spread
 from opvar.checks import pending
+from opvar.checks.figures import Figure, FigureError, mismatch
 
 RECOVERY_LIMIT_PP = 0.1
 SLOPE_LIMIT = 0.05
@@ -17,6 +18,16 @@ TERMS = ("det", "sys", "rand")
 ROUNDING = 1e-9            # a figure exactly at its limit passes despite floating-point subtraction
 TERM_NAMES = {"det": "deterministic", "sys": "systematic", "rand": "random"}
 ROOT = Path(__file__).resolve().parents[2]
+
+# Figures that the unmet rows quote, by the kind of their key
+RECOVERY_FIGURE = Figure("N={length} {term} {error:+.3f} pp", term=TERMS)
+RECOVERED_SLOPE_FIGURE = Figure("slope {recovered:+.3f} against planted {planted:+.3f} ({error:+.3f})")
+PREDICTED_SLOPE_FIGURE = Figure("planted slope {planted:+.3f} against predicted {predicted:+.3f} ({error:+.3f})")
+CORRECTED_SPREAD_FIGURE = Figure("corrected spread {spread:.3f} pp")
+PLAIN_SPREAD_FIGURE = Figure("plain spread {spread:.3f} pp")
+FIGURES = {"recovery": (RECOVERY_FIGURE,),
+           "scaling": (RECOVERED_SLOPE_FIGURE, PREDICTED_SLOPE_FIGURE),
+           "flatness": (CORRECTED_SPREAD_FIGURE, PLAIN_SPREAD_FIGURE)}
 
 
 class ArrayCheckError(Exception):
@@ -59,8 +70,12 @@ class Recovery:
         return abs(self.error_pp) <= RECOVERY_LIMIT_PP + ROUNDING
 
     @property
+    def figures(self):
+        return [RECOVERY_FIGURE.format(length=self.length, term=self.term, error=self.error_pp)]
+
+    @property
     def figure(self):
-        return f"N={self.length} {self.term} {self.error_pp:+.3f} pp"
+        return ", ".join(self.figures)
 
     def line(self):
         clipped = ", corrected variance clipped at zero" if self.clipped else ""
@@ -112,15 +127,19 @@ class Scaling:
         return self.recovered_passed and self.composition_passed
 
     @property
-    def figure(self):
+    def figures(self):
         figures = []
         if not self.recovered_passed:
-            figures.append(f"slope {self.recovered_slope:+.3f} against planted {self.planted_slope:+.3f} "
-                           f"({self.error:+.3f})")
+            figures.append(RECOVERED_SLOPE_FIGURE.format(recovered=self.recovered_slope, planted=self.planted_slope,
+                                                         error=self.error))
         if not self.composition_passed:
-            figures.append(f"planted slope {self.planted_slope:+.3f} against predicted {self.predicted_slope:+.3f} "
-                           f"({self.composition_error:+.3f})")
-        return ", ".join(figures)
+            figures.append(PREDICTED_SLOPE_FIGURE.format(planted=self.planted_slope, predicted=self.predicted_slope,
+                                                         error=self.composition_error))
+        return figures
+
+    @property
+    def figure(self):
+        return ", ".join(self.figures)
 
     def line(self):
         return (f"{self.kit} {self.stage} {self.case}: random sigma slope over N = {', '.join(map(str, self.lengths))} "
@@ -158,13 +177,17 @@ class Flatness:
         return self.corrected_passed and self.plain_failed
 
     @property
-    def figure(self):
+    def figures(self):
         figures = []
         if not self.corrected_passed:
-            figures.append(f"corrected spread {self.corrected_spread:.3f} pp")
+            figures.append(CORRECTED_SPREAD_FIGURE.format(spread=self.corrected_spread))
         if not self.plain_failed:
-            figures.append(f"plain spread {self.plain_spread:.3f} pp")
-        return ", ".join(figures)
+            figures.append(PLAIN_SPREAD_FIGURE.format(spread=self.plain_spread))
+        return figures
+
+    @property
+    def figure(self):
+        return ", ".join(self.figures)
 
     def line(self):
         if self.passed:
@@ -189,18 +212,18 @@ def expected_rows(recoveries, scalings, flatnesses):
     rows = {}
     for item in recoveries:
         if not item.passed:
-            rows.setdefault(row_key("recovery", item.kit, item.stage, item.case), []).append(item.figure)
+            rows.setdefault(row_key("recovery", item.kit, item.stage, item.case), []).extend(item.figures)
     for item in scalings:
         if not item.passed:
-            rows.setdefault(row_key("scaling", item.kit, item.stage, item.case), []).append(item.figure)
+            rows.setdefault(row_key("scaling", item.kit, item.stage, item.case), []).extend(item.figures)
     for item in flatnesses:
         if not item.passed:
-            rows.setdefault(row_key("flatness", item.kit, item.stage), []).append(item.figure)
+            rows.setdefault(row_key("flatness", item.kit, item.stage), []).extend(item.figures)
     return rows
 
 
 def row_problems(expected, listed, scopes):
-    """Misses without a row, rows without the figures, and rows of judged scopes without a miss.
+    """Misses without a row, rows whose figures differ from the printed ones, and rows of judged scopes without a miss.
 
     `listed` maps keys of the unmet list to their reasons. `scopes` are the key
     prefixes that this run judged in full, so a row under one of them whose
@@ -212,10 +235,12 @@ def row_problems(expected, listed, scopes):
         if key.lower() not in folded:
             problems.append(f"{key} misses and has no row on the unmet list; add one that quotes {'; '.join(figures)}")
             continue
-        reason = folded[key.lower()][1]
-        absent = [figure for figure in figures if figure not in reason]
-        if absent:
-            problems.append(f"{key}: the unmet row does not quote the measured {'; '.join(absent)}")
+        kind = key.split(":")[1] if key.count(":") == 2 else None
+        if kind not in FIGURES:
+            raise ArrayCheckError(f"{key} is not a recovery, scaling or flatness key")
+        wrong = mismatch(figures, folded[key.lower()][1], FIGURES[kind])
+        if wrong:
+            problems.append(f"{key}: the unmet row {wrong}")
     wanted = {key.lower() for key in expected}
     for lowered, (key, _) in sorted(folded.items()):
         inside = any(lowered == scope.lower() or lowered.startswith(scope.lower() + "/") for scope in scopes)
@@ -275,12 +300,17 @@ def main(argv=None):
             recoveries += items[0]
             scalings += items[1]
             flatnesses += items[2]
-    except (arrays.ArrayError, decompose.DecompositionError, ArrayCheckError, pending.PendingError) as error:
+
+        # Hold the misses to the unmet list
+        expected = expected_rows(recoveries, scalings, flatnesses)
+        scopes = [row_key(kind, args.kit, stage) for kind in FIGURES for stage in args.stages]
+        problems = row_problems(expected, listed, scopes) if args.pending is not None else []
+    except (arrays.ArrayError, decompose.DecompositionError, ArrayCheckError, pending.PendingError,
+            FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         print(f"FAILED to run: array checks of {args.kit}", file=sys.stderr)
         return 2
 
-    expected = expected_rows(recoveries, scalings, flatnesses)
     misses = [item for item in recoveries + scalings + flatnesses if not item.passed]
     for item in misses:
         if isinstance(item, Recovery):
@@ -293,8 +323,6 @@ def main(argv=None):
         print(f"array checks of {args.kit}: every selected item passes")
         return 0
 
-    scopes = [row_key(kind, args.kit, stage) for kind in ("recovery", "scaling", "flatness") for stage in args.stages]
-    problems = row_problems(expected, listed, scopes)
     for problem in problems:
         print(f"error: {problem}", file=sys.stderr)
     if problems:

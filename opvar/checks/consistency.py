@@ -13,6 +13,7 @@ import numpy as np
 
 from opvar import model
 from opvar.checks import pending
+from opvar.checks.figures import Figure, FigureError, mismatch
 from opvar.checks.pending import PendingError
 from opvar.kits import CAP_PREFIX, TIME_PREFIX, KitError, load_kit
 from opvar.measure import MeasureError
@@ -38,6 +39,7 @@ HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
 MISS_WORDS = "outside both 5% and 2 ps"
 ENABLE_KEY = "opvar:enable_stages:{kit}/{stage}"
+ENABLE_FIGURE = Figure("N={length} stage {position} {edge} {error:+.2f} ps ({percent:+.1f}%)", edge=EDGES)
 
 
 class ConsistencyError(Exception):
@@ -521,30 +523,37 @@ def enable_verdict(rows: list[StageRow]) -> str:
             f"{bad.relative * 100:+.3f} %, {misses} of {len(reported)} edges outside 5% or 2 ps")
 
 
-def enable_figures(rows: list[StageRow]) -> str:
-    """Misses of the stages next to the enable, as the unmet list must give them."""
+def enable_figure_list(rows: list[StageRow]) -> list[str]:
+    """Misses of the stages next to the enable in ring order, as the unmet list must give them."""
     misses = sorted((row for row in rows if not row.gated and not row.passed),
                     key=lambda row: (row.length, row.position, row.edge != "rise"))
-    return ", ".join(f"N={row.length} stage {row.position} {row.edge} {row.error * 1e12:+.2f} ps "
-                     f"({row.relative * 100:+.1f}%)" for row in misses)
+    return [ENABLE_FIGURE.format(length=row.length, position=row.position, edge=row.edge, error=row.error * 1e12,
+                                 percent=row.relative * 100) for row in misses]
+
+
+def enable_figures(rows: list[StageRow]) -> str:
+    return ", ".join(enable_figure_list(rows))
 
 
 def enable_row_problems(rows: list[StageRow], listed: dict[str, str]) -> list[str]:
     """Compare the enable-stage misses of every checked ring with the rows of the unmet list.
 
     `listed` maps row keys, in lower case, to their reasons. A miss needs a row
-    that gives its figures, and a row with no miss under it must go.
+    whose figures equal the printed ones, and a row with no miss under it must go.
     """
     problems = []
     for kit, stage in sorted({(row.kit, row.stage) for row in rows}):
         key = ENABLE_KEY.format(kit=kit, stage=stage)
-        figures = enable_figures([row for row in rows if (row.kit, row.stage) == (kit, stage)])
+        figures = enable_figure_list([row for row in rows if (row.kit, row.stage) == (kit, stage)])
         reason = listed.get(key.lower())
         if figures and reason is None:
-            problems.append(f"{key}: the stages next to the enable miss ({figures}) and the unmet list has no row")
-        elif figures and figures not in reason:
-            problems.append(f"{key}: the unmet list's row does not give the measured misses, which are: {figures}")
-        elif not figures and reason is not None:
+            problems.append(f"{key}: the stages next to the enable miss ({', '.join(figures)}) and the unmet list "
+                            f"has no row")
+        elif figures:
+            wrong = mismatch(figures, reason, [ENABLE_FIGURE])
+            if wrong:
+                problems.append(f"{key}: the unmet row {wrong}")
+        elif reason is not None:
             problems.append(f"{key}: the unmet list has a row, but no stage next to the enable misses")
     return problems
 
@@ -603,21 +612,24 @@ def main(argv=None) -> int:
                      root=BUILD / "run", out=lambda line: print(line, flush=True))
         gated = [row for row in rows if row.gated]
         bad = worst(gated)
+
+        # Hold the stages next to the enable to the unmet list
+        missed = sorted({(row.kit, row.stage) for row in rows if not row.gated and not row.passed})
+        reported = {ENABLE_KEY.format(kit=kit, stage=stage):
+                    enable_figures([row for row in rows if (row.kit, row.stage) == (kit, stage)])
+                    for kit, stage in missed}
+        problems = [] if listed is None else enable_row_problems(rows, listed)
     except (ConsistencyError, PendingError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError,
-            CacheError, OSError) as error:
+            CacheError, FigureError, OSError) as error:
         print(f"consistency: FAILED to run: {error}", file=sys.stderr)
         return 2
 
-    # Report the stages next to the enable and hold them to the unmet list
-    status = 0
-    figures = {(row.kit, row.stage) for row in rows if not row.gated and not row.passed}
-    for kit, stage in sorted(figures):
-        text = enable_figures([row for row in rows if (row.kit, row.stage) == (kit, stage)])
-        print(f"consistency: {ENABLE_KEY.format(kit=kit, stage=stage)} reported, not gated: {text}")
-    if listed is not None:
-        for problem in enable_row_problems(rows, listed):
-            print(f"consistency: {problem}", file=sys.stderr)
-            status = 1
+    # Report the stages next to the enable
+    for key, text in reported.items():
+        print(f"consistency: {key} reported, not gated: {text}")
+    for problem in problems:
+        print(f"consistency: {problem}", file=sys.stderr)
+    status = 1 if problems else 0
 
     misses = [row for row in gated if not row.passed]
     print(f"consistency: worst gated {bad.kit} {bad.stage} {bad.length}-stage ring stage {bad.position} "

@@ -6,11 +6,13 @@ from pathlib import Path
 
 from opvar import montecarlo
 from opvar.checks import pending, registry
+from opvar.checks.figures import Figure, FigureError, mismatch
 from opvar.montecarlo import PREDICTION_LIMIT_PP as LIMIT_PP, PredictionError, judge_prediction as judge
 
 LENGTHS = (7, 19)
 ROUNDING = 2e-4            # the files give percentages and points to 4 decimals
 ROOT = Path(__file__).resolve().parents[2]
+FIGURE = Figure("N = {length}: {difference:+.3f} pp")
 
 
 def key(kit, stage):
@@ -19,7 +21,7 @@ def key(kit, stage):
 
 def figure(row):
     """Text of a row's measured error, which the unmet row of a miss must quote."""
-    return f"N = {row['length']}: {row['difference_pp']:+.3f} pp"
+    return FIGURE.format(length=row["length"], difference=row["difference_pp"])
 
 
 def verdict(kit, stage, rows, pending_rows, entries=registry.BUILT):
@@ -64,10 +66,9 @@ def verdict(kit, stage, rows, pending_rows, entries=registry.BUILT):
     if not listed:
         problems.append(f"{name} misses and has no row on the unmet list; add one that quotes {'; '.join(figures)}")
     else:
-        absent = [text for text in figures if text not in listed[0].reason]
-        if absent:
-            problems.append(f"{name}: the unmet row (line {listed[0].line}) does not quote the measured "
-                            f"error {'; '.join(absent)}")
+        wrong = mismatch(figures, listed[0].reason, [FIGURE])
+        if wrong:
+            problems.append(f"{name}: the unmet row (line {listed[0].line}) {wrong}")
     lines.append(f"{kit} {stage}: prediction misses ({'; '.join(figures)}), listed on the unmet list as {name}")
     return lines, problems
 
@@ -93,7 +94,7 @@ def main(argv=None):
             try:
                 rows = montecarlo.read_prediction(path)
                 lines, found = verdict(kit, stage, rows, pending_rows)
-            except (montecarlo.MonteCarloError, PredictionError) as error:
+            except (montecarlo.MonteCarloError, PredictionError, FigureError) as error:
                 lines, found = [], [str(error)]
             for line in lines:
                 print(line)
