@@ -148,12 +148,16 @@ Pin capacitance is measured on a deck of its own for each input pin. It holds
 one copy of the cell with the smallest load of its grid, driven by the ramp at
 the middle grid slew. The charge that the ramp source delivers is integrated
 from the start of the ramp until the input and the output are within 1% of
-their rails and one more output edge time (200 ps) adds less than 0.1% of the
-charge. Internal nodes of series stacks are not waited for, because they stop
-short of a rail (a stack node of sky130 nand2_1 sits near 1.15 V after B falls).
-A pin that has not settled is run again with its hold doubled, up to three
-times. ``rise_capacitance`` and ``fall_capacitance`` are that charge over the
-swing for a rising and a falling input, and ``capacitance`` is their mean.
+their rails and one more step adds less than 0.1% of the charge. The step is
+the measured rail-to-rail output edge time or 200 ps, whichever is longer,
+because at the smallest load the output edges take only 30 to 118 ps, which is
+too short to catch the charge that still creeps into a stack. Internal nodes of
+series stacks are not waited for, because they stop short of a rail (a stack
+node of sky130 nand2_1 sits near 1.15 V after B falls). A pin that has not
+settled, or whose hold ends before one step fits, is run again with its hold
+doubled, up to three times. ``rise_capacitance`` and ``fall_capacitance`` are
+that charge over the swing for a rising and a falling input, and
+``capacitance`` is their mean.
 
 .. list-table::
    :header-rows: 1

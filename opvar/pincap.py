@@ -21,11 +21,17 @@ EDGES = ("rise", "fall")
 RAIL_BAND = 0.01
 CHARGE_STEP = 1e-3
 
-# Deck timing. Each input edge is held for HOLD_EDGES guessed output edges,
-# and a deck that has not settled is run again with the hold doubled, at most
-# MAX_GROWTHS times. At the smallest grid load the output edges of inv_2 and
-# nand2_1 took 30 to 118 ps from rail to rail on both kits, and every pin
-# settled within 900 ps of its ramp start.
+# Convergence is tested over the measured output edge or SHORTEST_STEP,
+# whichever is longer, because an output edge of 30 to 118 ps (inv_2 and
+# nand2_1 at the smallest grid load, both kits) is too short a look at a stack
+# node that is still creeping.
+SHORTEST_STEP = 200e-12
+
+# Deck timing. Each input edge is held for its ramp and HOLD_EDGES guessed
+# output edges, which leaves room for four or five shortest steps once the
+# input and output have settled. The slowest pin, nand2_1 B falling, converges
+# on its third step on sky130 and its fourth on IHP. A deck that has not
+# settled is run again with the hold doubled, at most MAX_GROWTHS times.
 START = 100e-12
 EDGE_GUESS = 200e-12
 HOLD_EDGES = 5
@@ -44,7 +50,7 @@ def load(kit, cell: str) -> float:
     The charge drawn between two settled states depends on the node voltages
     at either end, not on the load, so the lightest load gives the shortest
     deck. On inv_2 and nand2_1 of both kits, the middle grid load moved the
-    result by at most 0.4 % (IHP nand2_1 B falling, whose stack node creeps).
+    result by at most 0.2 % (IHP nand2_1 B falling, whose stack node creeps).
     """
     return min(kit.grid(cell)[1])
 
@@ -191,17 +197,23 @@ def _edge(raw, meta, vdd, found, edge, start, stop, source, vin, vout, current) 
     record["edge_time"] = edge_time
     end = max(input_settled, output_settled, out_time)
 
-    # Step on by output edges until one adds less than CHARGE_STEP
-    steps = int((stop - end) // edge_time)
+    # Step on until one step adds less than CHARGE_STEP
+    step = max(edge_time, SHORTEST_STEP)
+    record["step"] = step
+    steps = int((stop - end) // step)
+    if not steps:
+        record["reason"] = (f"window after the input {edge} closes {(stop - end) * 1e12:.1f} ps after "
+                            f"settling, short of one step of {step * 1e12:.2f} ps")
+        return record
     for _ in range(steps):
         total = charge(raw.time, current, start, end)
-        added = charge(raw.time, current, end, end + edge_time)
+        added = charge(raw.time, current, end, end + step)
         if abs(added) < CHARGE_STEP * abs(total):
             break
-        end += edge_time
+        end += step
     else:
         record["reason"] = (f"charge after the input {edge} has not converged within its window "
-                            f"({steps} output edges of {edge_time * 1e12:.2f} ps after settling)")
+                            f"({steps} steps of {step * 1e12:.2f} ps after settling)")
         return record
 
     swing = float(np.interp(end, raw.time, vin) - np.interp(start, raw.time, vin))
@@ -251,7 +263,8 @@ class PinMeasure:
         self.vdd = kit.vdd
         self.header = kit.header
         self.settings = {"measure": "pincap", "vdd": kit.vdd, "header": dataclasses.asdict(kit.header),
-                         "rail_band": RAIL_BAND, "charge_step": CHARGE_STEP}
+                         "rail_band": RAIL_BAND, "charge_step": CHARGE_STEP,
+                         "shortest_step": SHORTEST_STEP}
         self.version = pool.code_version("opvar.raw", "opvar.measure", "opvar.pincap")
 
     def __call__(self, raw_path, deck):

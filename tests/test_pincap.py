@@ -31,8 +31,8 @@ META = {"name": "ideal-pincap", "input": "in", "output": "y", "source": "vin", "
         "t_rise_start": 100 * PS, "t_fall_start": 1100 * PS}
 
 
-def synthetic(cap=3 * FF, tail=0.0, out_end=None, out_level=0.0, input_late=0.0, stop=2100 * PS):
-    """Inverter-like run: 50 ps input ramps drawing cap, outputs switching over 40 ps.
+def synthetic(cap=3 * FF, tail=0.0, out_end=None, out_level=0.0, input_late=0.0, stop=2100 * PS, edge=40 * PS):
+    """Inverter-like run: 50 ps input ramps drawing cap, outputs switching over edge.
 
     tail is a constant charging current in A after each output edge, out_end
     moves the end of the falling output edge, out_level leaves it that far
@@ -44,11 +44,12 @@ def synthetic(cap=3 * FF, tail=0.0, out_end=None, out_level=0.0, input_late=0.0,
     if input_late:
         ramp = ramp[:2] + [(150 * PS, 0.98 * VDD), (150 * PS + 2 * input_late, VDD)] + ramp[3:]
     vin = np.interp(grid, *zip(*ramp))
-    fall_end = out_end or 180 * PS
+    fall_end = out_end or 140 * PS + edge
+    rise_end = 1130 * PS + edge
     vout = np.interp(grid, *zip(*[(0.0, VDD), (140 * PS, VDD), (fall_end, out_level), (1130 * PS, out_level),
-                                 (1170 * PS, VDD), (stop, VDD)]))
+                                 (rise_end, VDD), (stop, VDD)]))
     current = -cap * np.gradient(vin, grid)
-    after = ((grid > fall_end) & (grid < 1100 * PS)) | (grid > 1170 * PS)
+    after = ((grid > fall_end) & (grid < 1100 * PS)) | (grid > rise_end)
     current = current - np.where(after, tail, 0.0) * np.where(grid > 1100 * PS, -1, 1)
     return Raw(time=grid, vectors={"time": grid, "v(in)": vin, "v(y)": vout, "i(vin)": current})
 
@@ -99,28 +100,61 @@ def test_settled_from(values, expected):
     assert pincap.settled_from(t, np.array(values), 1.0, 0.01, 0.0, 4.0) == expected
 
 
-@pytest.mark.parametrize("input_late", [0.0, 500 * PS])
-def test_later_of_input_and_output_sets_the_end(input_late):
-    # The output settles at 180 ps, the input at 150 ps or, creeping slowly to its rail, 500 ps later
+@pytest.mark.parametrize("input_late, steps", [(0.0, 0), (300 * PS, 2)])
+def test_later_of_input_and_output_sets_the_end(input_late, steps):
+    # The output settles at 180 ps, the input at 150 ps or, creeping slowly to its rail, 300 ps later
     found = pincap.measure(synthetic(input_late=input_late), META, VDD, header())["rise"]
     assert found["output_settled"] == pytest.approx(180 * PS, abs=1 * PS)
     assert found["input_settled"] == pytest.approx(150 * PS + input_late, abs=1 * PS)
-    assert found["end"] == pytest.approx(max(found["input_settled"], found["output_settled"]), abs=1e-18)
+
+    # Check that the creeping input holds the charge open for whole steps
+    later = max(found["input_settled"], found["output_settled"])
+    assert found["end"] == pytest.approx(later + steps * found["step"], abs=1e-18)
 
 
 # Charge convergence
 
-@pytest.mark.parametrize("fraction, settled", [(1.01e-3, False), (0.99e-3, True)])
-def test_charge_step_limit(fraction, settled):
-    # A tail that adds fraction of the edge charge in every output edge time (40 ps)
-    tail = fraction * 3 * FF * VDD / (40 * PS)
-    found = pincap.measure(synthetic(tail=tail, stop=1400 * PS), dict(META, t_fall_start=1100 * PS), VDD,
-                           header())
-    assert found["fall"]["settled"] is settled
-    if not settled:
-        assert "has not converged" in found["fall"]["reason"]
-    else:
-        assert found["fall"]["added"] / found["fall"]["charge"] == pytest.approx(fraction, rel=0.02)
+CONVERGENCE = [
+    # Output edges shorter than the documented step
+    pytest.param(40 * PS, 0.9e-3, 200 * PS, 2100 * PS, True, id="edge-40ps-creep-0.09%"),
+    pytest.param(40 * PS, 1.1e-3, 200 * PS, 2100 * PS, False, id="edge-40ps-creep-0.11%"),
+
+    # Output edges longer than the documented step
+    pytest.param(300 * PS, 0.9e-3, 300 * PS, 2100 * PS, True, id="edge-300ps-creep-0.09%"),
+    pytest.param(300 * PS, 1.1e-3, 300 * PS, 2100 * PS, False, id="edge-300ps-creep-0.11%"),
+    pytest.param(300 * PS, 1.2e-3, 300 * PS, 2100 * PS, False, id="edge-300ps-creep-0.08%-per-200ps"),
+
+    # Windows that close just short of one step and just after it
+    pytest.param(40 * PS, 0.0, 200 * PS, 1300 * PS, False, id="edge-40ps-window-130ps"),
+    pytest.param(40 * PS, 0.0, 200 * PS, 1400 * PS, True, id="edge-40ps-window-230ps"),
+    pytest.param(300 * PS, 0.0, 300 * PS, 1700 * PS, False, id="edge-300ps-window-272ps"),
+    pytest.param(300 * PS, 0.0, 300 * PS, 1750 * PS, True, id="edge-300ps-window-322ps"),
+]
+
+
+@pytest.mark.parametrize("edge, creep, step, stop, settled", CONVERGENCE)
+def test_charge_converges_over_the_documented_step(edge, creep, step, stop, settled):
+    # Set a tail current that adds creep of the edge charge (3 fC) over each step
+    tail = creep * 3 * FF * VDD / step
+    print(f"output edge {edge / PS:g} ps, creep {creep:.2%} per {step / PS:g} ps, run ends at {stop / PS:g} ps")
+    found = pincap.measure(synthetic(tail=tail, stop=stop, edge=edge), META, VDD, header())
+
+    # Check the step and the outcome of each input edge
+    edges = ("rise", "fall") if stop == 2100 * PS else ("fall",)
+    for name in edges:
+        record = found[name]
+        print(f"input {name}: settled {record['settled']}, {record.get('reason', 'converged')}")
+        assert record["edge_time"] == pytest.approx(edge, rel=1e-6)
+        assert record["step"] == pytest.approx(max(edge, pincap.SHORTEST_STEP), rel=1e-12)
+        assert record["step"] == pytest.approx(step, rel=1e-12)
+        assert record["settled"] is settled
+        if settled:
+            assert abs(record["added"] / record["charge"]) == pytest.approx(creep, rel=0.01, abs=1e-5)
+            assert record["end"] == pytest.approx(record["output_settled"], abs=1 * PS)
+        elif creep:
+            assert "has not converged" in record["reason"]
+        else:
+            assert "short of one step" in record["reason"]
 
 
 # Missing or garbled inputs
@@ -196,6 +230,7 @@ def test_deck_holds_one_copy_at_the_middle_slew_and_smallest_load(kits, name):
     assert len(copies) == 1 and copies[0].endswith(kit.cell_name("nand2_1"))
     assert found.meta["t_fall_start"] - found.meta["t_rise_start"] == pytest.approx(
         found.meta["ramp"] + pincap.HOLD_EDGES * pincap.EDGE_GUESS, rel=1e-9)
+    assert pincap.HOLD_EDGES * pincap.EDGE_GUESS >= 4 * pincap.SHORTEST_STEP
     longer = pincap.deck(kit, "nand2_1", "B", 2 * pincap.HOLD_EDGES)
     assert longer.name != found.name
 
