@@ -172,8 +172,8 @@ that charge over the swing for a rising and a falling input, and
      - 2.056, 2.056
      - 3.749, 3.749
    * - nand2_1 B
-     - 2.022, 1.991
-     - 3.693, 3.605
+     - 2.022, 1.995
+     - 3.693, 3.610
 
 The first landing integrated only until one ramp time after the ramp, which cut
 off the Miller charge of its heavy load copies, and gave 2.1% to 7.8% less
