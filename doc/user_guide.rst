@@ -207,7 +207,8 @@ before any deck runs; it is never skipped. On sky130 the ``mc`` section varies
 only sw_polycd, sw_activecd and a few resistor and junction terms for the core
 devices. Its Vth and oxide ``_mc`` parameters are fixed at 0, because their
 ``vary`` lines in models_global.spice are comments, so the sky130 D2D sigma
-comes out small (about 0.2%) against about 7 to 8% on IHP.
+comes out small (0.21% on the inv ring and 0.27% on the nand ring) against
+7.4% and 8.2% on IHP.
 
 The ring prediction builds the covariance matrix of the stage period
 contributions (rise plus fall) of an N-stage ring from the pool. The enable
@@ -227,11 +228,16 @@ its measured error, while one that passes is in the registry and has no row.
 ``python -m opvar.checks.prediction`` holds the committed prediction files, the
 registry and the unmet list to that.
 
-The table below was made by ``make mc`` with config/sky130.toml and
-config/ihp.toml at the recorded Monte Carlo step and integration method
-(``MC_STAGES`` inv and nand, ``--lengths 7 19``). Sigma is over the interior
-mean of the same arc. The widest lap difference of any arc in any of these runs
-was 0.036 ps on sky130 and 0.021 ps on IHP.
+The table below comes from the committed files of ``make mc`` with
+config/sky130.toml and config/ihp.toml at the recorded Monte Carlo step and
+integration method, and with the Makefile's ``MC_STAGES`` (inv and nand) and
+``MC_LENGTHS`` (7 and 19). Every figure is rounded from the full-precision value
+in the files. Because prediction_STAGE.csv keeps only four decimals, the
+predictions are rounded from the values that ``make mc-check`` recomputes from
+the committed samples. Sigma is over the interior mean of the same arc.
+The widest lap difference of any arc in any of these runs was 0.036 ps on
+sky130 and 0.021 ps on IHP. Lap differences are checked as each sample is
+measured and are not written to results/.
 
 .. list-table::
    :header-rows: 1
@@ -258,10 +264,10 @@ was 0.036 ps on sky130 and 0.021 ps on IHP.
      - 1.63%
      - 1.75%
    * - Stage covariance at lag 0, 1 and 2
-     - 0.923, 0.090, -0.039 ps\ :sup:`2`
+     - 0.922, 0.090, -0.039 ps\ :sup:`2`
      - 2.577, 0.272, 0.057 ps\ :sup:`2`
      - 0.543, 0.189, 0.026 ps\ :sup:`2`
-     - 1.951, 0.640, 0.233 ps\ :sup:`2`
+     - 1.950, 0.639, 0.233 ps\ :sup:`2`
    * - Nominal period, 7, 13, 19, 29 and 59 stages (ps)
      - 409.84, 727.72, 1045.49, 1575.11, 3163.96
      - 495.40, 920.14, 1344.82, 2052.63, 4176.05
@@ -273,7 +279,7 @@ was 0.036 ps on sky130 and 0.021 ps on IHP.
      - 0.794%
      - 0.758%
    * - Predicted at N = 7 with covariance, independent, difference
-     - 0.802%, 0.755%, -0.068 pp
+     - 0.801%, 0.755%, -0.068 pp
      - 0.948%, 0.863%, -0.041 pp
      - 0.840%, 0.620%, +0.045 pp
      - 0.876%, 0.651%, +0.118 pp
@@ -283,7 +289,7 @@ was 0.036 ps on sky130 and 0.021 ps on IHP.
      - 0.568%
      - 0.543%
    * - Predicted at N = 19 with covariance, independent, difference
-     - 0.460%, 0.435%, +0.079 pp
+     - 0.459%, 0.434%, +0.079 pp
      - 0.580%, 0.522%, -0.023 pp
      - 0.506%, 0.376%, -0.061 pp
      - 0.546%, 0.400%, +0.003 pp
@@ -295,9 +301,12 @@ was 0.036 ps on sky130 and 0.021 ps on IHP.
 
 Every prediction meets the 0.25 pp limit. On IHP the independent-stage figure
 falls 0.11 to 0.19 pp below the direct one, which is the covariance share that
-finding 2 of the design review named; on sky130, whose lag-1 covariance is
-small, the two differ by less than 0.12 pp. On IHP the global section also
-moves the mean: the chips run about 1.8% faster than the typical section.
+finding 2 of the design review named. The lag-1 covariance of sky130 is about a
+tenth of its lag-0 covariance, against a third on IHP, but its
+independent-stage figure still falls 0.08 to 0.13 pp below the direct one,
+except on the 19-stage inv ring, where it lies 0.05 pp above. On IHP the global
+section also moves the mean, and the chips run about 1.8% faster than the
+typical section.
 
 The figures are in results/KIT/pool_STAGE_summary.csv,
 direct_STAGE_N_summary.csv, nominal_STAGE.csv, process_STAGE_summary.csv and
@@ -637,23 +646,28 @@ ones, with N chips and n sites, are as follows.
    * - random
      - raw random variance times N / (N - 1) times n / (n - 3)
    * - systematic
-     - raw systematic variance minus the corrected random variance times 2 / n
+     - raw systematic variance minus the corrected random variance times
+       2 (N - 1) / (N n)
    * - deterministic
-     - raw det variance minus the corrected random variance over N
+     - raw det variance minus the corrected random variance times
+       (n - 1) / (N n)
    * - D2D
      - standard deviation (ddof=1) of the chip means over their mean (the
        process summary's D2D sigma is taken over the nominal period instead,
        and differs by the mean shift, 1.8% on IHP)
 
 The random residual loses the share 1/N that went into the map and the three
-degrees of freedom of the plane. The plane holds two of the random term's
-degrees of freedom beyond the chip mean, and the map holds the chip average of
-the random term. Note that the det correction subtracts the random term alone.
-The architecture's text also subtracts the systematic variance over N, but the
-mean plane over chips is counted in the planted det, so the chip average of
-what is left of each plane is zero and adds nothing to the map. A corrected
-variance below zero is clipped to zero and marked ``clipped`` in the results,
-and a non-finite figure fails the run.
+degrees of freedom of the plane. Equation (1) has already taken the chip mean
+of the noise out of every site, so the noise that reaches the plane has the
+random variance times (N - 1) / N, and the plane's two slopes hold
+2 (N - 1) / (N n) of the random variance. The map holds the chip mean of the
+noise less its own mean over sites, which is (n - 1) / (N n) of the random
+variance. The mean plane over chips is counted in the planted det, so the chip
+average of what is left of each plane is zero and the det correction subtracts
+the random term alone. These are the corrections of design review finding 41,
+which replaced 2 / n for sys and 1 / N for det. A corrected variance below
+zero is clipped to zero and marked ``clipped`` in the results, and a
+non-finite figure fails the run.
 
 The single-stage random sigma is fitted by least squares as sigma_rand(N) =
 sigma_1 / sqrt(N) over the five lengths, and against 2N (one cell arc a stage)
@@ -695,19 +709,47 @@ for every stage, case and length.
        it, or the case cannot tell them apart
      - 0.1 pp
 
-One lot of the flatness case moves the corrected det at N = 7 by about
-0.07 pp from noise alone, which is why the flatness check averages 32 lots. A
-2% random term at N = 7 gives a 32-lot plain spread of only 0.103 to 0.131 pp,
-so the case would fail the plain estimators by a few thousandths of a point on
-IHP nand, and 3% is used (``make arrays`` with the flatness case set to 2%).
-The recovery of the first flatness lot misses 0.1 pp at a few lengths for the
-same reason.
+Noise alone moves one lot's corrected det at N = 7 by about 0.07 pp (design
+review finding 27), so the flatness check averages 32 lots, and the recovery
+of the first flatness lot misses 0.1 pp at a few lengths. In the committed run
+(``make arrays`` with config/array.toml as committed) the 32-lot det spread is
+0.008 to 0.021 pp corrected and 0.215 to 0.264 pp plain. A 2% random term at
+N = 7 gives a plain spread of only 0.103 to 0.131 pp, so on IHP nand the plain
+estimators would clear the limit by just 0.003 pp, and 3% is used. Those 2%
+figures come from ``make arrays`` with ``random_at_7_pct = 2.0`` in the
+flatness case of config/array.toml and the corrections above.
 
 The cases are self-made, so a miss does not fail CI. It must stand on the
 unmet list under opvar:recovery:KIT/STAGE/CASE, opvar:scaling:KIT/STAGE/CASE
-or opvar:flatness:KIT/STAGE, quoting the figure exactly as the check prints it
-(for example ``N=19 sys -0.113 pp``). The check fails on a miss without its
-row, on a row without the figure and on a row under which nothing misses.
+or opvar:flatness:KIT/STAGE, quoting the figure in the form that the check
+gives it (for example ``N=7 det -0.101 pp``). The check fails on a miss
+without its row, on a row without the figure and on a row under which nothing
+misses. ``make arrays-check`` on the committed files of ``make arrays`` (with
+config/array.toml as committed) gives the misses below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Unmet row
+     - Figure
+   * - opvar:recovery:sky130/inv/flatness
+     - N=7 det -0.101 pp
+   * - opvar:recovery:sky130/nand/flatness
+     - N=7 sys +0.102 pp, N=13 sys -0.150 pp (corrected variance clipped at
+       zero)
+   * - opvar:recovery:ihp/nand/flatness
+     - N=7 det -0.114 pp
+   * - opvar:scaling:ihp/inv/paper
+     - planted slope -0.558 against predicted -0.506 (-0.052)
+   * - opvar:scaling:ihp/inv/stress
+     - planted slope -0.558 against predicted -0.506 (-0.051)
+
+The IHP inv misses are between the planted slope and the ring prediction,
+and the recovered slope follows the planted one within 0.002. The gap comes
+from the composed rings, which resample the 100 pool samples, whose covariance
+beyond lag 2 sums to -1.6 ps\ :sup:`2` over the interior window, while the
+prediction stops at lag 2 (design review finding 35).
 
 A run of fewer lengths than the five, as in the fault commands below, judges
 recovery alone and prints that stage scaling and det flatness were not
@@ -718,11 +760,12 @@ missing or wrong correction whatever the self-made cases show.
 The two planted faults of the decomposer, equation (3) by plain subtraction
 and equation (1) as a bare sum, are checked on the stress case of sky130 inv_2
 at N = 7 (``python -m opvar.checks.arrays --kit sky130 --stages inv --cases
-stress --lengths 7``). There the clean random sigma is recovered within
-0.01 pp, plain subtraction misses by about +0.3 pp and the bare sum by tens of
-percentage points. The stress shifts and det map are scaled to exactly their
-planted magnitudes, so the plain-subtraction error does not depend on a lucky
-seed.
+stress --lengths 7``). With the committed results/sky130 files and
+config/array.toml, that command recovers the clean random sigma within
+0.001 pp, and with each patch of tests/faults applied in turn it finds plain
+subtraction off by +0.386 pp and the bare sum by +97.7 pp. The stress shifts
+and det map are scaled to exactly their planted magnitudes, so the
+plain-subtraction error does not depend on a lucky seed.
 
 Steps
 -----
