@@ -250,7 +250,8 @@ and the bootstrap standard errors (0.057 to 0.062 pp at N = 7 and 0.027 to
      - high
      - Charge is integrated until the input and output are within 1% of their
        rails and one more output edge time adds under 0.1% of it. Internal
-       nodes are not tested.
+       nodes are not tested. Finding 44 later set the step to the longer of
+       the output edge time and 200 ps.
      - tests/test_pincap.py and tests/test_pin_capacitance.py (a window that
        closes while an output still moves, a stacked cell whose internal node
        never reaches its rail)

@@ -61,7 +61,11 @@ It fails when a line cannot be read, when a key repeats (keys are compared
 without regard to case), and when a row names a check that is built or a cell
 whose files are committed, whatever its reason says. The built checks and
 cells are listed once, with their keys, in opvar/checks/registry.py. The
-accuracy gates among them are signoff's arcs and reference checks, the
+design review findings that count as built are read from the table in
+doc/design_review.rst when the registry is loaded. A finding whose "Covered by"
+cell names a test file, a ``make`` run or a signoff check, and not its own row
+opvar:review:finding_N, is covered, and a row under its key fails the reader.
+The accuracy gates among them are signoff's arcs and reference checks, the
 project's timed paths, the stage consistency of the inv and nand rings (its
 stages between test cells) and the
 NLDM midpoints at the specification's bound. A gate that runs and misses on a
@@ -69,6 +73,14 @@ written part fails CI, and a part that misses is left out and stands on the
 list as its presence row. Gates that are not built yet (stage consistency of
 the other rings, statistical timed paths, the LVF unseen points) stand on the
 list as parts until they are built.
+
+Three checks hold a row to the figures of its misses: the ring prediction, the
+stages next to the enable and the array checks. Each reads a row's reason with
+its own print format and compares the figures it finds, repeats counted, with
+the ones it prints. A row that lacks a printed figure, quotes one that is no
+longer printed, or quotes one in another form (``N=13 sys -0.15 pp`` for
+``N=13 sys -0.150 pp``) fails the check, and the rest of the reason is free
+text.
 
 Some rows are written by the build. ``make lib`` merges the presence and
 refinement rows of the cells it characterised (see NLDM characterisation), and
@@ -227,8 +239,9 @@ the square root of the sum of all entries over the nominal period of the
 N-stage ring, and the prediction for independent stages (the square root of the
 trace) is printed beside it. It must agree with the direct sigma over mean
 within 0.25 percentage point at N = 7 and 19. A prediction that misses is not a
-CI failure: it stands on the unmet list as opvar:ring:KIT/STAGE/prediction with
-its measured error, while one that passes is in the registry and has no row.
+CI failure: it stands on the unmet list as opvar:ring:KIT/STAGE/prediction,
+quoting the misses as the check prints them (for example ``N = 19: -0.251 pp``),
+while one that passes is in the registry and has no row.
 ``python -m opvar.checks.prediction`` holds the committed prediction files, the
 registry and the unmet list to that.
 
@@ -449,8 +462,8 @@ to N - 2) gate: a miss there fails ``make check``. The three arcs that touch the
 enable (the enable itself, the stage that it drives and the stage that drives
 it) are compared and printed the same way, marked "reported", but they do not
 gate. Each of their misses must stand in signoff/pending under
-``opvar:enable_stages:KIT/STAGE``, and the row must give the misses as the check
-prints them, so ``--pending signoff/pending`` fails on a miss with no row, on a
+``opvar:enable_stages:KIT/STAGE``, and the row must quote exactly the misses
+that the check prints, so ``--pending signoff/pending`` fails on a miss with no row, on a
 row whose figures are out of date and on a row with no miss under it.
 
 Next to the enable, the library misses the ring for two reasons that ngspice
@@ -713,10 +726,12 @@ for every stage, case and length.
        it, or the case cannot tell them apart
      - 0.1 pp
 
-Noise alone moves one lot's corrected det at N = 7 by about 0.07 pp (design
-review finding 27), so the flatness check averages 32 lots, and the recovery
-of the first flatness lot misses 0.1 pp at a few lengths. In the committed run
-(``make arrays`` with config/array.toml as committed) the 32-lot det spread is
+Noise alone scatters one lot's corrected det at N = 7 by 0.065 to 0.075 pp and
+its sys by 0.085 to 0.102 pp (standard deviation over the 32 lots of each kit
+and stage), so the flatness check averages 32 lots, and the recovery of the
+first flatness lot misses 0.1 pp at a few lengths (design review finding 27).
+In the committed run (``make arrays`` with config/array.toml as committed) the
+32-lot det spread is
 0.008 to 0.021 pp corrected and 0.215 to 0.264 pp plain. A 2% random term at
 N = 7 gives a plain spread of only 0.103 to 0.131 pp, so on IHP nand the plain
 estimators would clear the limit by just 0.003 pp, and 3% is used. Those 2%
@@ -727,8 +742,8 @@ The cases are self-made, so a miss does not fail CI. It must stand on the
 unmet list under opvar:recovery:KIT/STAGE/CASE, opvar:scaling:KIT/STAGE/CASE
 or opvar:flatness:KIT/STAGE, quoting the figure in the form that the check
 gives it (for example ``N=7 det -0.101 pp``). The check fails on a miss
-without its row, on a row without the figure and on a row under which nothing
-misses. ``make arrays-check`` on the committed files of ``make arrays`` (with
+without its row, on a row that lacks a printed figure or quotes one that the
+check no longer prints, and on a row under which nothing misses. ``make arrays-check`` on the committed files of ``make arrays`` (with
 config/array.toml as committed) gives the misses below.
 
 .. list-table::
