@@ -727,8 +727,8 @@ for every stage, case and length.
      - 0.1 pp
 
 Noise alone scatters one lot's corrected det at N = 7 by 0.065 to 0.075 pp and
-its sys by 0.085 to 0.102 pp (standard deviation over the 32 lots of each kit
-and stage), so the flatness check averages 32 lots, and the recovery of the
+its sys by 0.085 to 0.102 pp (standard deviation over the 32 lots that
+``make arrays`` draws for each kit and stage with config/array.toml), so the flatness check averages 32 lots, and the recovery of the
 first flatness lot misses 0.1 pp at a few lengths (design review finding 27).
 In the committed run (``make arrays`` with config/array.toml as committed) the
 32-lot det spread is
