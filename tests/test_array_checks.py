@@ -322,11 +322,14 @@ def miss_rows():
     outcome = arrays.run("sky130", "inv", list(cases), list(geometry.lengths), geometry, cases)
     rows = checks.expected_rows(*checks.judge(outcome, geometry))
 
-    # Check the det term at N = 59 is quoted as measured
-    array, result = outcome[("flatness", 59)]
-    error = 100 * (result.corrected.det - array.planted["det"])
-    assert abs(error) > 0.1
-    assert f"N=59 det {error:+.3f} pp" in rows["opvar:recovery:sky130/inv/flatness"]
+    # Check the worst flatness term is quoted as measured
+    errors = {(term, length): 100 * (result.corrected[term] - array.planted[term])
+              for (case, length), (array, result) in outcome.items() if case == "flatness" for term in checks.TERMS}
+    term, length = max(errors, key=lambda key: abs(errors[key]))
+    error = errors[(term, length)]
+    print(f"misses case: flatness {term} at N={length} is off by {error:+.4f} pp")
+    assert abs(error) > checks.RECOVERY_LIMIT_PP
+    assert f"N={length} {term} {error:+.3f} pp" in rows["opvar:recovery:sky130/inv/flatness"]
     return rows
 
 

@@ -21,6 +21,9 @@ HAND = np.array([[[11.0, 9.0], [10.0, 10.0]],
                  [[26.0, 18.0], [18.0, 18.0]]])
 SADDLE = np.array([[1.0, -1.0], [-1.0, 1.0]])
 
+# Sites and chips of the Gaussian lots, those of test structure (a)
+GAUSSIAN_GEOMETRY = arrays.Geometry(7, 20, 20, (7,))
+
 # Random column of Table III (a)
 TABLE_LENGTHS = [7, 13, 19, 29, 59]
 TABLE_RANDOM = [1.32, 0.96, 0.83, 0.69, 0.53]
@@ -50,6 +53,10 @@ def patched_module(tmp_path, monkeypatch, fault):
     return module
 
 
+def standard_error(values):
+    return float(np.std(values, ddof=1) / math.sqrt(len(values)))
+
+
 def centred_grid(rows, columns):
     x, y = decompose.site_grid(rows, columns)
     return x - x.mean(), y - y.mean()
@@ -70,6 +77,17 @@ def planted_array(seed, chips=6, rows=4, columns=5, det_sigma=0.02, slope_mean=0
     mu = 500e-12 * (1 + rng.normal(0.0, 0.05, chips))
     data = mu[:, None, None] * (1 + det + planes + rand)
     return data, mu, det, planes, slopes
+
+
+def gaussian_lot(seed, sys_sigma, random_sigma):
+    """One lot of 20 chips of 7 by 20 sites with a 0.6% map, Gaussian noise and 5% chip shifts, decomposed."""
+    geometry = GAUSSIAN_GEOMETRY
+    rng = np.random.default_rng(seed)
+    det = arrays.location_map(geometry, 0.006, rng)
+    planes = arrays.gradients(geometry, sys_sigma, rng)
+    rand = rng.normal(0.0, random_sigma, (geometry.chips, geometry.rows, geometry.columns))
+    mu = 500e-12 * (1 + rng.normal(0.0, 0.05, geometry.chips))
+    return det, planes, rand, decompose.decompose(mu[:, None, None] * (1 + det[None] + planes + rand))
 
 
 # Noise-free recovery
@@ -128,16 +146,10 @@ def test_pure_noise_random_sigma_is_recovered_without_bias():
 
 
 def test_corrections_remove_the_noise_bias_of_every_term():
-    geometry = arrays.Geometry(7, 20, 20, (7,))
     corrected, plain = [], []
     for seed in range(100):
-        rng = np.random.default_rng(2000 + seed)
-        det = arrays.location_map(geometry, 0.006, rng)
-        planes = arrays.gradients(geometry, 0.005, rng)
-        rand = rng.normal(0.0, 0.02, (20, 20, 7))
-        mu = 500e-12 * (1 + rng.normal(0.0, 0.05, 20))
+        det, planes, rand, result = gaussian_lot(2000 + seed, 0.005, 0.02)
         planted = arrays.planted_sigmas(det, planes, rand)
-        result = decompose.decompose(mu[:, None, None] * (1 + det[None] + planes + rand))
         corrected.append([100 * (result.corrected[term] - planted[term]) for term in decompose.TERMS])
         plain.append([100 * (result.plain[term] - planted[term]) for term in decompose.TERMS])
     corrected, plain = np.mean(corrected, axis=0), np.mean(plain, axis=0)
@@ -146,6 +158,59 @@ def test_corrections_remove_the_noise_bias_of_every_term():
     # 0.004 and 0.0007 pp; without its correction each term would miss by far more
     assert abs(corrected[0]) < 0.02 and abs(corrected[1]) < 0.02 and abs(corrected[2]) < 0.003
     assert plain[0] > 0.1 and plain[1] > 0.03 and plain[2] < -0.05
+
+
+def test_corrections_hold_a_faint_plane_under_strong_noise():
+    geometry, sigma = GAUSSIAN_GEOMETRY, 0.03
+    chips, sites = geometry.chips, geometry.sites
+    x, y = centred_grid(geometry.rows, geometry.columns)
+    shares = {"new": {"sys": 2 * (chips - 1) / (chips * sites), "det": (sites - 1) / (chips * sites)},
+              "old": {"sys": 2 / sites, "det": 1 / chips}}
+
+    # Bound each mean error at half the difference the two formulas make, in %^2
+    bounds = {term: 1e4 * sigma**2 * (shares["old"][term] - shares["new"][term]) / 2 for term in ("sys", "det")}
+    errors = {(formula, term): [] for formula in shares for term in bounds}
+    unadjusted = {term: [] for term in bounds}
+    for seed in range(400):
+        det, planes, rand, result = gaussian_lot(4000 + seed, 0.0015, sigma)
+        planted = arrays.planted_sigmas(det, planes, rand)
+        raw = result.raw_variance
+        noise = result.corrected.rand ** 2
+
+        # Check the decomposer takes the new shares, clipped at zero
+        for term, share in shares["new"].items():
+            assert result.corrected[term] ** 2 == pytest.approx(max(raw[term] - share * noise, 0.0), abs=1e-15)
+            unadjusted[term].append(1e4 * (raw[term] - share * noise - planted[term] ** 2))
+
+        # One lot's error moves by about 0.03 (sys) and 0.09 (det) %^2 with the noise alone,
+        # far more than the formulas differ by. Take out how far the planted noise strayed
+        # from its known means, which leaves the mean error as it is: its mean square from
+        # sigma^2, the mean square of its chip average from sigma^2 / N, and the variance
+        # of its planes from 2 sigma^2 / n, each with the planted det and sys added
+        square = np.mean(rand**2) - sigma**2
+        location = det + planes.mean(axis=0)
+        chip_planes = planes - planes.mean(axis=0) + rand
+        plane_variance = sum((chip_planes * axis).sum(axis=(1, 2)) ** 2 / (axis**2).sum() for axis in (x, y)) / sites
+        stray = {"det": np.mean((location + rand.mean(axis=0)) ** 2) - np.mean(location**2) - sigma**2 / chips,
+                 "sys": np.mean(plane_variance) - planted["sys"] ** 2 - 2 * sigma**2 / sites}
+
+        # Work out each formula's error less the stray
+        for (formula, term), values in errors.items():
+            estimate = raw[term] - stray[term] - shares[formula][term] * (noise - square)
+            values.append(1e4 * (estimate - planted[term] ** 2))
+
+    # Check the new shares meet each bound and the old ones miss it
+    for term, bound in bounds.items():
+        print(f"{term}: new shares {np.mean(unadjusted[term]):+.5f} +- {standard_error(unadjusted[term]):.5f} %^2 "
+              "with the stray left in")
+        for formula in shares:
+            values = errors[(formula, term)]
+            mean, error = np.mean(values), standard_error(values)
+            side = "inside" if abs(mean) < bound else "outside"
+            print(f"{term}: {formula} shares {mean:+.5f} +- {error:.5f} %^2, {abs(bound - abs(mean)) / error:.1f} "
+                  f"standard errors {side} the bound of {bound:.5f} %^2")
+        assert abs(np.mean(errors[("new", term)])) < bound
+        assert abs(np.mean(errors[("old", term)])) > bound
 
 
 # Clipping
@@ -168,7 +233,7 @@ def test_negative_corrected_variance_is_clipped_to_zero(term):
     # Check the raw figures make the variance negative
     raw = result.raw_variance
     rand = raw["rand"] * chips / (chips - 1) * sites / (sites - 3)
-    share = rand / chips if term == "det" else rand * 2 / sites
+    share = rand * (sites - 1) / (chips * sites) if term == "det" else rand * 2 * (chips - 1) / (chips * sites)
     assert raw[term] - share < 0
 
     # Check the clipped term and the rest
@@ -183,16 +248,22 @@ def test_negative_corrected_variance_is_clipped_to_zero(term):
 def test_corrections_by_hand():
     raw = {"det": 0.01375, "sys": 0.003125, "rand": 0.000625}
 
-    # Apply N = 2 chips and n = 4 sites
+    # Apply N = 2 chips and n = 4 sites; sys loses 2 (N - 1) / (N n) = 1 / 4 of the
+    # random variance and det (n - 1) / (N n) = 3 / 8
     estimates = decompose.corrected(raw, 2, 4)
     rand = 0.000625 * 2 / 1 * 4 / 1
+    sys_share, det_share = rand * 2 * (2 - 1) / (2 * 4), rand * (4 - 1) / (2 * 4)
     assert estimates.rand == pytest.approx(math.sqrt(rand), rel=1e-12)
-    assert estimates.sys == pytest.approx(math.sqrt(0.003125 - rand * 2 / 4), rel=1e-12)
-    assert estimates.det == pytest.approx(math.sqrt(0.01375 - rand / 2), rel=1e-12)
+    assert estimates.sys == pytest.approx(math.sqrt(0.003125 - sys_share), rel=1e-12)
+    assert estimates.det == pytest.approx(math.sqrt(0.01375 - det_share), rel=1e-12)
     assert estimates.clipped == ()
 
-    # Push sys and det below zero
-    estimates = decompose.corrected({"det": 0.0024, "sys": 0.0024, "rand": 0.000625}, 2, 4)
+    # Check sys and det just above and just below their shares
+    estimates = decompose.corrected({"det": 1.001 * det_share, "sys": 1.001 * sys_share, "rand": 0.000625}, 2, 4)
+    assert estimates.clipped == ()
+    assert estimates.det == pytest.approx(math.sqrt(0.001 * det_share), rel=1e-9)
+    assert estimates.sys == pytest.approx(math.sqrt(0.001 * sys_share), rel=1e-9)
+    estimates = decompose.corrected({"det": 0.999 * det_share, "sys": 0.999 * sys_share, "rand": 0.000625}, 2, 4)
     assert estimates.clipped == ("det", "sys")
     assert estimates.det == 0.0 and estimates.sys == 0.0
 
@@ -236,8 +307,8 @@ def test_equations_by_hand():
     assert result.plain.sys == pytest.approx(math.sqrt(0.003125), rel=1e-12)
     assert result.plain.rand == pytest.approx(0.025, rel=1e-12)
     assert result.corrected.rand == pytest.approx(math.sqrt(0.005), rel=1e-12)
-    assert result.corrected.sys == pytest.approx(math.sqrt(0.003125 - 0.005 / 2), rel=1e-12)
-    assert result.corrected.det == pytest.approx(math.sqrt(0.01375 - 0.005 / 2), rel=1e-12)
+    assert result.corrected.sys == pytest.approx(math.sqrt(0.003125 - 0.005 * 2 * (2 - 1) / (2 * 4)), rel=1e-12)
+    assert result.corrected.det == pytest.approx(math.sqrt(0.01375 - 0.005 * (4 - 1) / (2 * 4)), rel=1e-12)
 
     # Check D2D and WID
     assert result.d2d == pytest.approx(math.sqrt(25 + 25) / 15, rel=1e-12)
