@@ -13,6 +13,7 @@ from opvar.checks import pending
 from opvar.checks.arrays import ArrayCheckError, Flatness, Recovery, Scaling
 
 from test_decompose import patched_module
+from test_figures import assert_row_problems, changed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "arrays"
@@ -232,12 +233,6 @@ def test_row_problems_name_every_absent_figure():
 
 
 
-def changed(figure):
-    """The figure with its last digit one higher."""
-    index = max(position for position, char in enumerate(figure) if char.isdigit())
-    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
-
-
 def two_figure_misses():
     """Misses of each kind that print two figures, and a third figure of each kind that they do not print."""
     recoveries = [Recovery("sky130", "inv", "flatness", 7, "det", 1.0, 0.9, 0.899),
@@ -284,12 +279,7 @@ def test_row_figures_must_equal_the_printed_set(key, variant, layout):
     listed[key] = reason
     problems = checks.row_problems(expected, listed, SCOPES)
     print(problems)
-    if not missing and not stale:
-        assert problems == []
-        return
-    assert len(problems) == 1 and problems[0].startswith(key)
-    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
-    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+    assert_row_problems(problems, key, missing, stale)
 
 
 def test_two_figure_misses_print_each_form():

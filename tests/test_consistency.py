@@ -19,6 +19,8 @@ from opvar.spice import pool as spice_pool
 from opvar.spice import render
 from opvar.spice.pool import RunError
 
+from test_figures import assert_row_problems, changed
+
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = {"sky130": ROOT / "liberty" / "opvar_sky130_tt_025C_1v80.lib",
              "ihp": ROOT / "liberty" / "opvar_ihp_tt_025C_1v20.lib"}
@@ -248,12 +250,6 @@ def test_enable_rows_of_the_unmet_list():
 
 
 
-def changed(figure):
-    """The figure with its last digit one higher."""
-    index = max(position for position, char in enumerate(figure) if char.isdigit())
-    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
-
-
 def sky130_enable_rows(both_lengths_miss=False):
     """sky130 inv stages next to the enable, with the N = 7 misses of the committed row."""
     fall, rise = ((38.434e-12, 39.91e-12) if both_lengths_miss else (37.0e-12, 42.0e-12))
@@ -289,12 +285,7 @@ def test_row_figures_must_equal_the_printed_set(quoted, missing, stale, layout):
     print(f"{layout}: {reason}")
     problems = consistency.enable_row_problems(rows, {key: reason})
     print(problems)
-    if not missing and not stale:
-        assert problems == []
-        return
-    assert len(problems) == 1 and problems[0].startswith(key)
-    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
-    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+    assert_row_problems(problems, key, missing, stale)
 
 
 @pytest.mark.parametrize("quoted", ["N=7 stage 1 rise -3.0 ps (-7.0%)", "N = 7 stage 1 rise -3.04 ps (-7.0%)",

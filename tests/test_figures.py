@@ -11,6 +11,24 @@ DELAY = Figure("N={length} stage {position} {edge} {error:+.2f} ps", edge=("rise
 SPREAD = Figure("spread {spread:.3f} pp")
 
 
+# Helpers shared by the row tests of the three checks
+
+def changed(figure):
+    """The figure with its last digit one higher."""
+    index = max(position for position, char in enumerate(figure) if char.isdigit())
+    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
+
+
+def assert_row_problems(problems, start, missing, stale):
+    """One problem that starts as given and names exactly the missing and the stale figures, or none."""
+    if not missing and not stale:
+        assert problems == []
+        return
+    assert len(problems) == 1 and problems[0].startswith(start)
+    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
+    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+
+
 @pytest.mark.parametrize("template, words", [
     ("N={length:d} pp", {}),
     ("N={length:5} pp", {}),

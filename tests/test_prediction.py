@@ -11,6 +11,7 @@ from opvar.checks import pending, prediction, registry
 from opvar.montecarlo import MonteCarloError
 
 from test_montecarlo import KEY, synthetic_pool
+from test_figures import assert_row_problems, changed
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -178,12 +179,6 @@ def test_missed_prediction_stands_on_the_list_with_its_error():
 
 
 
-def changed(figure):
-    """The figure with its last digit one higher."""
-    index = max(position for position, char in enumerate(figure) if char.isdigit())
-    return figure[:index] + str((int(figure[index]) + 1) % 10) + figure[index + 1:]
-
-
 PREDICTION_FIGURES = ["N = 7: +0.301 pp", "N = 19: -0.251 pp"]
 EXTRA_PREDICTION_FIGURE = "N = 13: +0.260 pp"
 
@@ -211,12 +206,7 @@ def test_row_figures_must_equal_the_printed_set(quoted, missing, stale, layout):
     print(f"{layout}: {reason}")
     _, problems = prediction.verdict("ihp", "nand", missed, [pending.Row(key, reason, 9)], entries())
     print(problems)
-    if not missing and not stale:
-        assert problems == []
-        return
-    assert len(problems) == 1 and problems[0].startswith(f"{key}: the unmet row (line 9)")
-    assert (f"does not quote the printed {'; '.join(missing)}" in problems[0]) is bool(missing)
-    assert (f"quotes {'; '.join(stale)}, which this run does not print" in problems[0]) is bool(stale)
+    assert_row_problems(problems, f"{key}: the unmet row (line 9)", missing, stale)
 
 
 def test_row_of_a_prediction_that_now_passes_at_one_length_fails():
