@@ -339,9 +339,8 @@ A fresh ``make mc WORKERS=4`` of both kits and both stages, with an empty cache,
 took 0.72 CPU hours (13.5 minutes) and wrote files equal to the committed ones.
 ``make mc-check`` with an empty cache, pinned to 2 cores, took 633 s against
 184 s for the inv pool and 7-stage ring that it ran before. A whole ``.ci/run``
-on a fresh clone with an empty HOME, pinned to 2 cores, took 1060 s with the
-nand files, the 19-stage rings, the process samples and stage consistency,
-against 794 s for the clean run below.
+on a fresh clone with an empty HOME, pinned to 2 cores, took 1612 s (the run
+below).
 
 Checks
 ------
@@ -409,8 +408,8 @@ file or report line counts as a failure).
        names a built check or committed cell (opvar/checks/registry.py)
      - no fault
 
-A clean CI run (``.ci/run`` on a fresh clone, pinned to 2 cores, 794 s) gave
-these figures. The sign-off columns come from build/signoff/KIT/report.json of
+A clean CI run (``.ci/run`` on a fresh clone with an empty HOME, pinned to
+2 cores, 1612 s) gave these figures. The sign-off columns come from build/signoff/KIT/report.json of
 the same run.
 
 .. list-table::
