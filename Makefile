@@ -2,6 +2,9 @@
 
 KITS ?= sky130 ihp
 LIB_CELLS ?= inv_2 nand2_1
+# Cells characterised by make cells and committed with their records in liberty/cells/KIT
+RECORD_CELLS_sky130 ?= nor3_1 xor2_1 mux2i_1 buf_8
+RECORD_CELLS_ihp ?= nor3_1 xor2_1 mux2_1 buf_8
 MC_STAGES ?= inv nand
 MC_LENGTHS ?= 7 19
 # Stages whose Monte Carlo make mc-check runs again; the others are checked by
@@ -17,7 +20,7 @@ PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv lib liberty mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
+.PHONY: all venv lib cells liberty mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
 
 all: venv lib mc arrays timed-paths consistency mapping pending
 
@@ -31,12 +34,19 @@ $(VENV)/.done: pyproject.toml constraints.txt
 
 venv: $(VENV)/.done
 
-# NLDM libraries, with the build's presence and refinement rows merged into the unmet list
+# NLDM libraries of the fresh and the committed cells, with the presence and refinement
+# rows of every cell merged into the unmet list
 lib: venv
 	for kit in $(KITS); do \
-	  $(PY) -m opvar.nldm --kit $$kit --cells $(LIB_CELLS) --workers $(WORKERS) || exit 1; \
+	  $(PY) -m opvar.nldm --kit $$kit --cells $(LIB_CELLS) --committed liberty/cells/$$kit \
+	    --workers $(WORKERS) || exit 1; \
 	  $(PY) -m opvar.checks.pending --merge build/lib/$$kit/unmet.rows signoff/pending || exit 1; \
 	done
+
+# Characterise the committed cells again and rewrite their records and cell files
+cells: venv
+	$(foreach kit,$(KITS),$(PY) -m opvar.nldm --kit $(kit) --cells $(RECORD_CELLS_$(kit)) \
+	  --record liberty/cells/$(kit) --workers $(WORKERS) &&) true
 
 # Copy the merged libraries into liberty/ for commit
 liberty: lib
@@ -74,8 +84,11 @@ arrays-check: venv
 steps: venv
 	for kit in $(KITS); do $(PY) -m opvar.steps --kit $$kit --workers $(WORKERS) || exit 1; done
 
+# Time one sample of every ring and arc deck, then split the NLDM time of the last make lib and
+# of the committed cells by share
 bench: venv
 	$(PY) -m opvar.bench --kits $(KITS)
+	$(PY) -m opvar.bench --split --kits $(KITS)
 
 timed-paths: venv
 	for kit in $(KITS); do \

@@ -14,9 +14,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from opvar import records
 from opvar.spice import BUILD
 
 RESULTS = Path(__file__).resolve().parents[1] / "results"
+LIBERTY_CELLS = Path(__file__).resolve().parents[1] / "liberty" / "cells"
+NLDM_BUDGET_HOURS = 1.6
 ROOT = BUILD / "bench"
 
 RING_LENGTHS = (7, 13, 19)
@@ -263,6 +266,60 @@ def print_budget(rows: list[dict], ci_stage: str = "inv") -> None:
           f"{ci / 3600:.2f} CPU hours, {ci / 2 / 60:.0f} min on 2 cores")
 
 
+# NLDM time by share
+
+SPLIT_COLUMNS = ("kit", "cell", "decks", *(share.replace(" ", "_") + "_s" for share in records.ROLES), "total_s")
+
+
+def record_files(kits, build: Path = BUILD, committed: Path = LIBERTY_CELLS) -> list[Path]:
+    """Records of the cells that make lib characterised and of the committed cells, per kit."""
+    files = []
+    for kit_name in kits:
+        found = sorted((Path(build) / "lib" / kit_name / "cells").glob("*.json"))
+        found += sorted((Path(committed) / kit_name).glob("*.json"))
+        if not found:
+            raise BenchError(f"{kit_name}: no cell records; run make lib first")
+        files += found
+    return files
+
+
+def split_rows(files) -> list[tuple]:
+    """CPU seconds of every cell's decks by share, from the cell records."""
+    rows = []
+    seen = set()
+    for file in files:
+        try:
+            record = records.read(file)
+            shares = record.seconds()
+        except records.RecordError as error:
+            raise BenchError(str(error)) from None
+        if (record.kit, record.cell) in seen:
+            raise BenchError(f"{file}: a second record of {record.kit} {record.cell}")
+        seen.add((record.kit, record.cell))
+        rows.append((record.kit, record.cell, len(record.decks),
+                     *(f"{shares[share]:.1f}" for share in records.ROLES), f"{sum(shares.values()):.1f}"))
+    return rows
+
+
+def print_split(rows, budget_hours: float = NLDM_BUDGET_HOURS) -> None:
+    names = [share for share in records.ROLES]
+    print("\nNLDM CPU seconds by share, from the cell records")
+    print(f"{'kit':7} {'cell':28} {'decks':>5} " + " ".join(f"{name[:10]:>10}" for name in names) + f" {'total':>8}")
+    for row in rows:
+        print(f"{row[0]:7} {row[1]:28} {row[2]:>5} " + " ".join(f"{value:>10}" for value in row[3:-1])
+              + f" {row[-1]:>8}")
+    totals = {}
+    for row in rows:
+        totals[row[0]] = totals.get(row[0], 0.0) + float(row[-1])
+    for kit_name, seconds in totals.items():
+        print(f"{kit_name}: NLDM {seconds / 3600:.2f} CPU hours")
+    whole = sum(totals.values())
+    shares = {name: sum(float(row[3 + k]) for row in rows) for k, name in enumerate(names)}
+    largest = max(shares, key=shares.get)
+    print(f"all kits: NLDM {whole / 3600:.2f} CPU hours against a budget of {budget_hours:g}; largest share "
+          f"{largest} ({shares[largest] / 3600:.2f} h, {100 * shares[largest] / whole:.0f} %)")
+
+
 def write_csv(path: Path, columns, rows, command: str = "make bench (python -m opvar.bench --kits sky130 ihp)") -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -281,7 +338,18 @@ def main(argv=None) -> int:
                         help="print the budget from results/bench.csv and results/bench_nldm.csv without running")
     parser.add_argument("--nldm-only", action="store_true",
                         help="time the arc decks only and keep the ring samples of results/bench.csv")
+    parser.add_argument("--split", action="store_true",
+                        help="write the NLDM time of every cell by share from the cell records, and run nothing")
     arguments = parser.parse_args(argv)
+    if arguments.split:
+        if not arguments.kits:
+            parser.error("--kits is required")
+        rows = split_rows(record_files(arguments.kits))
+        command = "make bench (python -m opvar.bench --split --kits " + " ".join(arguments.kits) + ")"
+        write_csv(RESULTS / "bench_nldm_split.csv", SPLIT_COLUMNS, rows, command)
+        print(f"wrote {RESULTS / 'bench_nldm_split.csv'}")
+        print_split(rows)
+        return 0
     if arguments.budget_only:
         print_budget(budget(read_csv(RESULTS / "bench.csv", CSV_COLUMNS),
                             read_csv(RESULTS / "bench_nldm.csv", NLDM_COLUMNS)))

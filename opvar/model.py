@@ -51,6 +51,7 @@ class Check:
     failing: int                    # centres over their bound
     added_slews: list[float] = field(default_factory=list)
     added_loads: list[float] = field(default_factory=list)
+    worst_value: float | None = None  # s, the simulated value at the worst centre
 
     @property
     def passed(self) -> bool:

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import sys
 import time
 from dataclasses import dataclass, field
@@ -11,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from opvar import measure, pincap
+from opvar import pincap, records
+from opvar.arc_measure import ArcMeasure
 from opvar.logic import side_states, when_string
 from opvar.model import SOURCE, TABLES, Arc, CellModel, Check, NldmError, Table, bilinear
-from opvar.raw import read_raw
 from opvar.spice import pool, render
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +30,11 @@ DIGITS = 6
 
 # Specification's midpoint bound, 5 % or 2 ps, so exactly twice the own target
 SPEC_FACTOR = 2.0
+
+# Load groups. The loads of one slew are split into decks where a copy's output
+# edge falls under half the edge of the heaviest copy of its deck, because every
+# copy is simulated over the window of the heaviest one.
+GROUP_RATIO = 2.0
 
 # Counts of window doublings: one rerun for an arc deck, more for the edge probe
 RERUNS = 1
@@ -110,7 +114,8 @@ def judge(table: Table, simulated: np.ndarray, slew_scale: float, load_scale: fl
     i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
     failing = ratio > 1
     check = Check(index=index, worst_miss=float(misses[i, j]), worst_limit=float(limits[i, j]),
-                  worst_point=(slew_centres[i], load_centres[j]), failing=int(failing.sum()))
+                  worst_point=(slew_centres[i], load_centres[j]), failing=int(failing.sum()),
+                  worst_value=float(simulated[i, j]))
     slew_intervals, load_intervals = choose_axes(failing)
     check.added_slews = [slew_centres[i] for i in slew_intervals]
     check.added_loads = [load_centres[j] for j in load_intervals]
@@ -130,6 +135,49 @@ def slowest(tables: list[Table]) -> Table:
 
 # Characterisation
 
+@dataclass(frozen=True)
+class EdgeCurve:
+    """Output edge against load at the grid's largest slew, from the edge probe."""
+    loads: tuple[float, ...]
+    edges: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.loads) != len(self.edges) or not self.loads:
+            raise NldmError(f"edge curve has {len(self.loads)} loads and {len(self.edges)} edges")
+        if any(b <= a for a, b in zip(self.loads, self.loads[1:])):
+            raise NldmError(f"edge curve loads are not increasing: {self.loads}")
+        if not all(np.isfinite(edge) and edge > 0 for edge in self.edges):
+            raise NldmError(f"edge curve holds an edge that is not a positive time: {self.edges}")
+
+    @property
+    def heaviest(self) -> float:
+        return max(self.edges)
+
+    def at(self, load: float) -> float:
+        """Edge at a load, linear between probe loads and never under that of a lighter one."""
+        envelope = np.maximum.accumulate(np.asarray(self.edges, dtype=float))
+        return float(np.interp(load, self.loads, envelope))
+
+
+def load_groups(curve: EdgeCurve | None, loads) -> list[list[float]]:
+    """Loads of one deck request split by output edge, heaviest group first."""
+    loads = sorted(loads)
+    if curve is None:
+        return [loads] if loads else []
+    groups = []
+    while loads:
+        limit = curve.at(loads[-1]) / GROUP_RATIO
+        groups.append([load for load in loads if curve.at(load) >= limit])
+        loads = [load for load in loads if curve.at(load) < limit]
+    return groups
+
+
+def deck_edge(sweep, loads) -> float:
+    """Window edge of one deck: the curve at its heaviest copy, or the arc's heaviest edge."""
+    curve = getattr(sweep, "curve", None)
+    return sweep.edge if curve is None else curve.at(max(loads))
+
+
 @dataclass
 class _Sweep:
     pin: str
@@ -141,6 +189,7 @@ class _Sweep:
     checks: dict = field(default_factory=lambda: {kind: [] for kind in TABLES})
     done: bool = False
     edge: float | None = None                         # heaviest output edge, s
+    curve: "EdgeCurve | None" = None                  # output edge at every grid load, largest slew
 
     def label(self) -> str:
         side = " ".join(f"{name}={level}" for name, level in self.side.items())
@@ -159,19 +208,6 @@ class _Sweep:
         return [(s, c) for s in slews for c in loads if (s, c) not in self.points]
 
 
-class ArcMeasure:
-    """Measure one arc raw file with the kit's thresholds; keyed for the cache."""
-
-    def __init__(self, kit):
-        self.vdd = kit.vdd
-        self.header = kit.header
-        self.settings = {"measure": "arc", "vdd": kit.vdd, "header": dataclasses.asdict(kit.header)}
-        self.version = pool.code_version("opvar.raw", "opvar.measure")
-
-    def __call__(self, raw_path, deck):
-        return measure.arc(read_raw(raw_path), deck.meta, self.vdd, self.header)
-
-
 def _unsettled(result) -> bool:
     settled = result.get("settled")
     if settled not in (True, False):
@@ -187,7 +223,8 @@ def run_settled(kit, cell, requests, step, workers, cache, label, log, reruns: i
     times, and fails when it still has not.
     """
     decks = [render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side, slew, loads,
-                             step=step, edge=sweep.edge, method=method) for sweep, slew, loads in requests]
+                             step=step, edge=deck_edge(sweep, loads), method=method)
+             for sweep, slew, loads in requests]
     log(f"{label}: {len(decks)} decks")
     results = pool.run(decks, ArcMeasure(kit), workers=workers, cache=cache, label=label, kit=kit)
     if len(results) != len(decks):
@@ -202,7 +239,8 @@ def run_settled(kit, cell, requests, step, workers, cache, label, log, reruns: i
             log(f"{decks[k].name} has not settled: {'; '.join(results[k]['unsettled'])}")
             sweep, slew, loads = requests[k]
             decks[k] = render.arc_deck(kit, cell, sweep.pin, render.edge_pairs(sweep.sense), sweep.side, slew,
-                                       loads, step=step, edge=sweep.edge, stretch=2 ** rerun, method=method)
+                                       loads, step=step, edge=deck_edge(sweep, loads), stretch=2 ** rerun,
+                                       method=method)
         again = pool.run([decks[k] for k in late], ArcMeasure(kit), workers=workers, cache=cache,
                          label=f"{label} rerun {rerun}", kit=kit)
         if len(again) != len(late):
@@ -239,24 +277,34 @@ def _simulate(kit, cell, requests, step, workers, cache, label, log) -> None:
                 for edge in ("rise", "fall")}
 
 
-def heaviest(kit, result) -> float:
-    """Full-swing ramp time of the slower output edge of one measured copy."""
-    slews = []
+def copy_edges(kit, result) -> list[float]:
+    """Full-swing ramp time of the slower output edge of every measured copy."""
+    found = {}
     for edge in ("rise", "fall"):
         try:
             values = [float(value) for value in result[edge]["slew"]]
         except (KeyError, TypeError, ValueError):
             raise NldmError(f"probe result has no usable {edge} slew") from None
-        if len(values) != 1 or not np.isfinite(values[0]) or not values[0] > 0:
-            raise NldmError(f"probe {edge} slew is {values}, expected one positive value")
-        slews += values
-    return render.ramp_time(kit, max(slews))
+        if not values or not all(np.isfinite(value) and value > 0 for value in values):
+            raise NldmError(f"probe {edge} slews are {values}, expected positive values")
+        found[edge] = values
+    if len(found["rise"]) != len(found["fall"]):
+        raise NldmError(f"probe has {len(found['rise'])} rise and {len(found['fall'])} fall slews")
+    return [render.ramp_time(kit, max(rise, fall)) for rise, fall in zip(found["rise"], found["fall"])]
 
 
-def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=print) -> list[float]:
-    """Heaviest output edge of each (pin, side, sense) arc of a cell.
+def heaviest(kit, result) -> float:
+    """Full-swing ramp time of the slower output edge of a probe of one copy."""
+    edges = copy_edges(kit, result)
+    if len(edges) != 1:
+        raise NldmError(f"probe has {len(edges)} copies, expected one")
+    return edges[0]
 
-    One deck per arc holds the grid's largest load at its largest slew, in the probe
+
+def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=print) -> list[EdgeCurve]:
+    """Output edge against load of each (pin, side, sense) arc of a cell.
+
+    One deck per arc holds every load of the grid at its largest slew, in the probe
     window, which is doubled up to PROBE_DOUBLINGS times until the deck settles.
     """
     step = render.nldm_step(kit) if step is None else step
@@ -266,7 +314,7 @@ def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=pri
     pending = list(range(len(arcs)))
     for doubling in range(PROBE_DOUBLINGS + 1):
         decks = [render.arc_deck(kit, cell, arcs[k][0], render.edge_pairs(arcs[k][2]), arcs[k][1], max(slews),
-                                 [max(loads)], step=step, stretch=2 ** doubling) for k in pending]
+                                 list(loads), step=step, stretch=2 ** doubling) for k in pending]
         label = f"{cell} edge probe" + (f" doubled {doubling} times" if doubling else "")
         found = pool.run(decks, ArcMeasure(kit), workers=workers, cache=cache, label=label, kit=kit)
         if len(found) != len(decks):
@@ -285,24 +333,27 @@ def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=pri
         names = ", ".join(arcs[k][0] for k in pending)
         raise NldmError(f"{cell}: edge probe of {names} has not settled after {PROBE_DOUBLINGS} doublings")
 
-    # Take the slower edge of every probe
-    edges = [heaviest(kit, result) for result in results]
-    for (pin, side, _), edge in zip(arcs, edges):
+    # Take the slower edge of every copy
+    curves = [EdgeCurve(tuple(loads), tuple(copy_edges(kit, result))) for result in results]
+    for (pin, side, _), curve in zip(arcs, curves):
         state = " ".join(f"{name}={level}" for name, level in side.items())
-        log(f"{cell} {pin}{f' ({state})' if state else ''}: heaviest output edge {edge * 1e12:.1f} ps")
-    return edges
+        edges = ", ".join(f"{edge * 1e12:.0f}" for edge in curve.edges)
+        log(f"{cell} {pin}{f' ({state})' if state else ''}: output edges {edges} ps from the lightest to "
+            f"the heaviest load")
+    return curves
 
 
 def heaviest_edge(kit, cell, pin, side, sense, step=None, workers=None, cache=None, log=print) -> float:
-    """Heaviest output edge of one arc, as heaviest_edges gives it."""
-    return heaviest_edges(kit, cell, [(pin, side, sense)], step, workers, cache, log)[0]
+    """Heaviest output edge of one arc, from the curve that heaviest_edges gives it."""
+    return heaviest_edges(kit, cell, [(pin, side, sense)], step, workers, cache, log)[0].heaviest
 
 
 def _requests(sweep: _Sweep, points) -> list:
     by_slew: dict[float, list[float]] = {}
     for slew, load in points:
         by_slew.setdefault(slew, []).append(load)
-    return [(sweep, slew, sorted(set(loads))) for slew, loads in sorted(by_slew.items())]
+    return [(sweep, slew, group) for slew, loads in sorted(by_slew.items())
+            for group in load_groups(sweep.curve, set(loads))]
 
 
 def _describe(check: Check) -> str:
@@ -320,12 +371,13 @@ def _refine(kit, cell, sweeps, step, workers, cache, log) -> None:
             return
 
         # Simulate the grid points and centres still missing
-        requests = []
+        grid, middle = [], []
         for sweep in active:
-            grid = sweep.missing(sweep.slews, sweep.loads)
-            middle = sweep.missing(centres(sweep.slews, time_scale), centres(sweep.loads, cap_scale))
-            requests += _requests(sweep, grid) + _requests(sweep, middle)
-        _simulate(kit, cell, requests, step, workers, cache, f"{cell} pass {index}", log)
+            grid += _requests(sweep, sweep.missing(sweep.slews, sweep.loads))
+            middle += _requests(sweep, sweep.missing(centres(sweep.slews, time_scale),
+                                                     centres(sweep.loads, cap_scale)))
+        _simulate(kit, cell, grid, step, workers, cache, f"{cell} pass {index} grid", log)
+        _simulate(kit, cell, middle, step, workers, cache, f"{cell} pass {index} centres", log)
 
         # Judge every table at its centres
         for sweep in active:
@@ -374,11 +426,12 @@ def _combine(kit, cell, pin, sweeps, step, workers, cache, log) -> list[Arc]:
 
         # Bring every state onto the grid and its centres
         slew_centres, load_centres = centres(slews, time_scale), centres(loads, cap_scale)
-        requests = []
+        grid, middle = [], []
         for sweep in sweeps:
-            requests += _requests(sweep, sweep.missing(slews, loads))
-            requests += _requests(sweep, sweep.missing(slew_centres, load_centres))
-        _simulate(kit, cell, requests, step, workers, cache, f"{cell} {pin} states pass {index}", log)
+            grid += _requests(sweep, sweep.missing(slews, loads))
+            middle += _requests(sweep, sweep.missing(slew_centres, load_centres))
+        _simulate(kit, cell, grid, step, workers, cache, f"{cell} {pin} states pass {index} grid", log)
+        _simulate(kit, cell, middle, step, workers, cache, f"{cell} {pin} states pass {index} centres", log)
 
         # Judge the slowest state at the centres
         tables = {}
@@ -423,10 +476,11 @@ def characterise(kit, cell, workers=None, cache=None, step=None, log=print) -> C
         for side, sense in side_states(function, inputs, pin):
             sweeps.append(_Sweep(pin, side, sense, list(slews), list(loads)))
 
-    # Size every deck of a sweep from its heaviest output edge
-    edges = heaviest_edges(kit, cell, [(s.pin, s.side, s.sense) for s in sweeps], step, workers, cache, log)
-    for sweep, edge in zip(sweeps, edges):
-        sweep.edge = edge
+    # Size every deck from the output edge of its heaviest copy
+    curves = heaviest_edges(kit, cell, [(s.pin, s.side, s.sense) for s in sweeps], step, workers, cache, log)
+    for sweep, curve in zip(sweeps, curves):
+        sweep.curve = curve
+        sweep.edge = curve.heaviest
     _refine(kit, cell, sweeps, step, workers, cache, log)
 
     capacitance = pincap.capacitances(kit, cell, workers=workers, cache=cache, log=log)
@@ -553,6 +607,109 @@ def summary(model: CellModel) -> list[str]:
     return lines
 
 
+# Committed cells
+
+CELLS_COMMAND = "make cells"
+
+
+def kit_cells(kit) -> list[str]:
+    """Every stage cell of a kit, once, in stage order."""
+    cells = []
+    for stage in kit.stages:
+        cells += [cell for cell in stage.cells if cell not in cells]
+    return cells
+
+
+def record_path(kit, cell: str, directory) -> Path:
+    return Path(directory) / f"{cell}.json"
+
+
+def midpoint_entries(model: CellModel) -> list[dict]:
+    return [records.midpoint_entry(v.arc, v.kind, v.check, v.passes) for v in verdicts(model)]
+
+
+def capacitance_entries(model: CellModel) -> dict[str, dict[str, float]]:
+    return {pin: {"rise": cap.rise, "fall": cap.fall} for pin, cap in model.capacitance.items()}
+
+
+def record_cell(kit, cell, directory, command, workers=None, cache=None, log=print):
+    """Characterise a cell and write its record; the model and whether it may be written."""
+    recorder = records.Recorder(cache)
+    model = characterise(kit, cell, workers=workers, cache=recorder, log=log)
+    written, _ = unmet_rows(kit, model)
+    record = records.Record(record_path(kit, model.cell, directory), command, kit.name, model.cell, written,
+                            midpoint_entries(model), capacitance_entries(model), recorder.decks)
+    records.write(record)
+    log(f"wrote {record.path} with {len(record.decks)} decks")
+    return model, written
+
+
+def replay_cell(kit, path, log=print) -> tuple[CellModel, records.Record]:
+    """Characterise a cell again from its record, without running ngspice.
+
+    Every deck that the current code renders must be in the record under its key,
+    every recorded deck must be rendered, and the midpoint figures must come out
+    as recorded.
+    """
+    record = records.read(path)
+    if record.kit != kit.name:
+        raise records.RecordError(f"{path}: recorded for {record.kit}, not {kit.name}")
+    if Path(path).name != f"{record.cell}.json":
+        raise records.RecordError(f"{path}: holds the record of {record.cell}")
+    replay = records.Replay(record)
+    try:
+        model = characterise(kit, record.cell, workers=1, cache=replay, log=log)
+    except records.RecordError:
+        raise
+    except Exception as error:
+        raise records.RecordError(f"{path}: replay of {record.cell} failed: {type(error).__name__}: "
+                                  f"{str(error).splitlines()[0] if str(error) else ''}") from error
+    unused = replay.unused()
+    if unused:
+        raise records.RecordError(f"{path}: {len(unused)} recorded decks are not rendered by the current "
+                                  f"code: {', '.join(unused[:5])}")
+    if midpoint_entries(model) != record.midpoints:
+        raise records.RecordError(f"{path}: the midpoint figures of the replay differ from the recorded ones")
+    if capacitance_entries(model) != record.capacitance:
+        raise records.RecordError(f"{path}: the pin capacitance of the replay differs from the recorded one")
+    written, _ = unmet_rows(kit, model)
+    over = records.midpoint_misses(record.midpoints)
+    if written != (not over) or written != record.written:
+        raise records.RecordError(f"{path}: recorded as {'written' if record.written else 'left out'}, "
+                                  f"but {len(over)} tables are over the specification's bound")
+    return model, record
+
+
+def committed_cell(kit, record_file, cell_file, build, log=print):
+    """Rows of a committed cell, and its rewritten file when it is written.
+
+    The cell file is written again from the recorded measurements with the current
+    writer and must equal the committed one; a cell left out must have no file.
+    """
+    from opvar.writers import liberty
+
+    model, record = replay_cell(kit, record_file, log=log)
+    written, rows = unmet_rows(kit, model)
+    cell_file = Path(cell_file)
+    path = liberty.cell_path(kit, model.cell, build)
+    if not written:
+        if cell_file.exists():
+            raise records.RecordError(f"{cell_file}: committed, but its record leaves {model.cell} out")
+        path.unlink(missing_ok=True)
+        return model, rows, None
+    liberty.write_cell(kit, model, path, command=CELLS_COMMAND)
+    if not cell_file.is_file():
+        raise records.RecordError(f"{cell_file}: missing, but the record {record_file} writes {model.cell}")
+    if path.read_text() != cell_file.read_text():
+        raise records.RecordError(f"{cell_file} differs from the file that the current writer makes from "
+                                  f"{record_file} ({path})")
+    return model, rows, path
+
+
+def missing_cells(expected: list[str], library_cells: list[str]) -> list[str]:
+    return [cell for cell in expected if cell not in library_cells]
+
+
 def main(argv=None) -> int:
     from opvar.kits import KitError, load_kit
     from opvar.spice.cache import Cache
@@ -560,11 +717,19 @@ def main(argv=None) -> int:
 
     parser = argparse.ArgumentParser(prog="python -m opvar.nldm", description="Characterise NLDM tables")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--cells", nargs="+", required=True, help="short cell names, e.g. inv_2")
+    parser.add_argument("--cells", nargs="*", default=[], help="short cell names to characterise, e.g. inv_2")
+    parser.add_argument("--record", type=Path, metavar="DIR",
+                        help="write each cell's record and file into DIR instead of the library")
+    parser.add_argument("--committed", type=Path, metavar="DIR",
+                        help="replay the committed cells of DIR and merge them with the characterised ones")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--no-cache", action="store_true")
     args = parser.parse_args(argv)
+    if args.record and args.committed:
+        parser.error("--record and --committed do not go together")
+    if not args.cells and not args.committed:
+        parser.error("give --cells, --committed or both")
 
     try:
         kit = load_kit(args.kit)
@@ -573,7 +738,7 @@ def main(argv=None) -> int:
         return 2
     cache = None if args.no_cache else Cache(args.build / "cache")
 
-    # Characterise each cell and write those that meet the specification
+    # Characterise each cell, and write or record those that meet the specification
     files = []
     lines = []
     cells = []
@@ -581,20 +746,71 @@ def main(argv=None) -> int:
     left_out = []
     for short in args.cells:
         cell = kit.cell_name(short)
-        model = characterise(kit, cell, workers=args.workers, cache=cache)
+        if args.record:
+            command = f"{CELLS_COMMAND} (python -m opvar.nldm --kit {kit.name} --record {args.record})"
+            path = Path(args.record) / f"{cell}.lib"
+        else:
+            command = f"{liberty.COMMAND} (python -m opvar.nldm --kit {kit.name})"
+            path = liberty.cell_path(kit, cell, args.build)
+        model, _ = record_cell(kit, cell, path.parent, command, workers=args.workers, cache=cache)
         cells.append(cell)
         lines += summary(model)
         written, found = unmet_rows(kit, model)
         rows += found
-        path = liberty.cell_path(kit, cell, args.build)
         if not written:
             path.unlink(missing_ok=True)
             left_out.append(cell)
             print(f"left out {cell}: {found[0][1]}")
             continue
-        liberty.write_cell(kit, model, path)
+        liberty.write_cell(kit, model, path, command=CELLS_COMMAND if args.record else liberty.COMMAND)
         print(f"wrote {path}")
         files.append(path)
+
+    # Check that every record just written replays to its cell file
+    if args.record:
+        for cell in cells:
+            try:
+                committed_cell(kit, record_path(kit, cell, args.record), Path(args.record) / f"{cell}.lib",
+                               args.build, log=lambda line: None)
+            except records.RecordError as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            print(f"replayed {record_path(kit, cell, args.record)}")
+        for line in lines:
+            print(f"  {line}")
+        return 0
+
+    # Replay the committed cells
+    if args.committed:
+        found_records = sorted(Path(args.committed).glob("*.json"))
+        if not found_records:
+            print(f"error: {args.committed} holds no cell records", file=sys.stderr)
+            return 1
+        for record_file in found_records:
+            cell = record_file.stem
+            if cell in cells:
+                print(f"error: {cell} is characterised and committed at once", file=sys.stderr)
+                return 1
+            try:
+                model, found, path = committed_cell(kit, record_file, record_file.with_suffix(".lib"), args.build,
+                                                    log=lambda line: None)
+            except records.RecordError as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            print(f"replayed {record_file}: {'written' if path else 'left out'}")
+            cells.append(model.cell)
+            lines += summary(model)
+            rows += found
+            if path is None:
+                left_out.append(model.cell)
+                print(f"left out {model.cell}: {found[0][1]}")
+            else:
+                files.append(path)
+        absent = [cell for cell in kit_cells(kit) if cell not in cells]
+        if absent:
+            print(f"error: {', '.join(absent)} of {kit.name} is neither characterised nor committed",
+                  file=sys.stderr)
+            return 1
 
     # Write the unmet rows, then merge what was written
     path = write_rows(rows_path(kit, args.build), cells, rows)
@@ -610,7 +826,12 @@ def main(argv=None) -> int:
         print(f"error: every cell was left out, so no library was written for {kit.name}", file=sys.stderr)
         return 1
     path = liberty.merge(kit, files, library)
-    print(f"wrote {path}" + (f", without {' '.join(left_out)}" if left_out else ""))
+    merged = liberty.cell_names(path)
+    absent = missing_cells([file.stem for file in files], merged)
+    if absent:
+        print(f"error: {path} lacks {', '.join(absent)}", file=sys.stderr)
+        return 1
+    print(f"wrote {path} with {len(merged)} cells" + (f", without {' '.join(left_out)}" if left_out else ""))
     return 0
 
 

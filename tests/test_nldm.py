@@ -294,7 +294,7 @@ def test_refine_adds_slews_where_the_knee_is(monkeypatch, bend, passes):
     if passes:
         assert len(sweep.slews) > len(slews) and checks[0].added_slews
     else:
-        assert sweep.slews == slews and calls == [12 + 6]
+        assert sweep.slews == slews and calls == [12, 6]
 
 
 def test_refine_stops_after_the_last_pass(monkeypatch):
@@ -343,7 +343,8 @@ def test_characterise_binate_cell_takes_the_slowest_state(monkeypatch):
 
     monkeypatch.setattr(nldm, "_simulate", simulate)
     monkeypatch.setattr(nldm.pincap, "capacitances", capacitances)
-    monkeypatch.setattr(nldm, "heaviest_edges", lambda kit, cell, arcs, *rest: [100 * PS] * len(arcs))
+    monkeypatch.setattr(nldm, "heaviest_edges",
+                        lambda kit, cell, arcs, *rest: [nldm.EdgeCurve((1 * FF,), (100 * PS,))] * len(arcs))
     model = nldm.characterise(XorKit(), "fake_xor", log=lambda line: None)
     assert [(a.pin, a.sense, a.when) for a in model.arcs] == [
         ("A", "non_unate", None), ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
@@ -582,7 +583,8 @@ def test_slowest_state_is_refined_where_the_states_cross(monkeypatch):
 
     monkeypatch.setattr(nldm, "_simulate", simulate)
     monkeypatch.setattr(nldm.pincap, "capacitances", capacitances)
-    monkeypatch.setattr(nldm, "heaviest_edges", lambda kit, cell, arcs, *rest: [100 * PS] * len(arcs))
+    monkeypatch.setattr(nldm, "heaviest_edges",
+                        lambda kit, cell, arcs, *rest: [nldm.EdgeCurve((1 * FF,), (100 * PS,))] * len(arcs))
     lines = []
     model = nldm.characterise(WideXor(), "fake_xor", log=lines.append)
     slowest, low, high = model.arcs[:3]
@@ -593,3 +595,90 @@ def test_slowest_state_is_refined_where_the_states_cross(monkeypatch):
     assert checks[-1].passed and len(checks) > 1
     assert len(slowest.tables["cell_rise"].slews) > 2 and len(low.tables["cell_rise"].slews) == 2
     assert nldm.unmet_rows(type("Kit", (), {"name": "ihp", "prefix": "", "corner": "tt"})(), model)[0]
+
+
+# Load groups
+
+NOR3_LOADS = (0.5 * FF, 1.08 * FF, 2.35 * FF, 5.1 * FF, 11.1 * FF, 24.0 * FF, 52.2 * FF)
+NOR3_EDGES = (317 * PS, 348 * PS, 414 * PS, 549 * PS, 827 * PS, 1422 * PS, 2810 * PS)
+
+
+def test_edge_curve_interpolates_between_probe_loads():
+    curve = nldm.EdgeCurve(NOR3_LOADS, NOR3_EDGES)
+    assert curve.heaviest == 2810 * PS
+    assert curve.at(24.0 * FF) == pytest.approx(1422 * PS)
+    assert curve.at(38.1 * FF) == pytest.approx(1422 * PS + (38.1 - 24.0) / (52.2 - 24.0) * 1388 * PS)
+    assert curve.at(0.7 * FF) == pytest.approx(317 * PS + 0.2 / 0.58 * 31 * PS)
+
+    # Hold the ends outside the probe loads
+    assert curve.at(0.1 * FF) == pytest.approx(317 * PS)
+    assert curve.at(60 * FF) == pytest.approx(2810 * PS)
+
+
+def test_edge_curve_never_falls_with_load():
+    curve = nldm.EdgeCurve((1 * FF, 2 * FF, 3 * FF, 4 * FF), (300 * PS, 250 * PS, 280 * PS, 500 * PS))
+    assert [curve.at(load) for load in (2 * FF, 2.5 * FF, 3 * FF)] == pytest.approx([300 * PS] * 3)
+    assert curve.at(3.5 * FF) == pytest.approx(400 * PS)
+
+
+@pytest.mark.parametrize("loads, edges", [
+    ((1 * FF, 2 * FF), (100 * PS,)),
+    ((2 * FF, 1 * FF), (100 * PS, 200 * PS)),
+    ((1 * FF, 2 * FF), (100 * PS, 0.0)),
+    ((1 * FF, 2 * FF), (100 * PS, float("nan"))),
+    ((), ()),
+])
+def test_garbled_edge_curve_fails(loads, edges):
+    with pytest.raises(NldmError):
+        nldm.EdgeCurve(loads, edges)
+
+
+def test_nor3_grid_splits_into_three_decks():
+    curve = nldm.EdgeCurve(NOR3_LOADS, NOR3_EDGES)
+    groups = nldm.load_groups(curve, NOR3_LOADS)
+    print(f"groups in fF: {[[round(load / FF, 2) for load in group] for group in groups]}")
+    assert groups == [list(NOR3_LOADS[5:]), list(NOR3_LOADS[2:5]), list(NOR3_LOADS[:2])]
+    assert nldm.load_groups(curve, NOR3_LOADS[::-1]) == groups
+    assert nldm.load_groups(None, NOR3_LOADS[::-1]) == [list(NOR3_LOADS)]
+    assert nldm.load_groups(curve, []) == []
+
+
+@pytest.mark.parametrize("light, together", [(0.501, True), (0.499, False)])
+def test_group_splits_just_under_half_the_heaviest_edge(light, together):
+    curve = nldm.EdgeCurve((1 * FF, 2 * FF), (light * 1000 * PS, 1000 * PS))
+    groups = nldm.load_groups(curve, [2 * FF, 1 * FF])
+    assert groups == ([[1 * FF, 2 * FF]] if together else [[2 * FF], [1 * FF]])
+
+
+def test_deck_window_follows_its_heaviest_copy():
+    sweep = nldm._Sweep("A", {}, "negative_unate", [], [])
+    sweep.edge = 2810 * PS
+    assert nldm.deck_edge(sweep, [1 * FF]) == 2810 * PS
+    sweep.curve = nldm.EdgeCurve(NOR3_LOADS, NOR3_EDGES)
+    assert nldm.deck_edge(sweep, [1.08 * FF, 11.1 * FF, 2.35 * FF]) == pytest.approx(827 * PS)
+
+
+def _probe(rise, fall):
+    return {"rise": {"slew": rise}, "fall": {"slew": fall}}
+
+
+def test_copy_edges_take_the_slower_edge_of_every_copy():
+    from opvar.kits import load_kit
+
+    kit = load_kit("sky130")
+    edges = nldm.copy_edges(kit, _probe([100 * PS, 300 * PS], [200 * PS, 250 * PS]))
+    assert edges == pytest.approx([render.ramp_time(kit, 200 * PS), render.ramp_time(kit, 300 * PS)])
+
+
+@pytest.mark.parametrize("result", [
+    _probe([100 * PS], [200 * PS, 250 * PS]),
+    _probe([], []),
+    _probe([100 * PS], [-1.0]),
+    _probe(["x"], [200 * PS]),
+    {"rise": {"slew": [1e-10]}},
+])
+def test_garbled_probe_fails(result):
+    from opvar.kits import load_kit
+
+    with pytest.raises(NldmError):
+        nldm.copy_edges(load_kit("sky130"), result)

@@ -9,7 +9,12 @@ from opvar.checks import review
 
 CONFIG = Path(__file__).resolve().parents[2] / "config"
 KITS = ("sky130", "ihp")
-COMMITTED_CELLS = ("inv_2", "nand2_1")
+# Cells of every written library: inv_2 and nand2_1 characterised afresh, the others
+# replayed from their committed records
+LIBRARY_CELLS = {
+    "sky130": ("inv_2", "nand2_1", "nor3_1", "xor2_1", "mux2i_1", "buf_8"),
+    "ihp": ("inv_2", "nand2_1", "nor3_1", "xor2_1", "mux2_1", "buf_8"),
+}
 CONSISTENCY_STAGES = ("inv", "nand")
 
 # Monte Carlo stages built on both kits, with their stage cell
@@ -51,7 +56,7 @@ def _per_stage(key: str, what: str) -> tuple[Entry, ...]:
 
 def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
     return tuple(Entry(key.format(kit=kit, cell=cell), what.format(kit=kit, cell=cell), gate)
-                 for kit in KITS for cell in COMMITTED_CELLS)
+                 for kit in KITS for cell in LIBRARY_CELLS[kit])
 
 
 def _per_ring(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
@@ -101,6 +106,7 @@ BUILT = (
     Entry("opvar:faults:eq1_bare_sum", "planted fault of equation (1) as a bare sum, caught by array recovery"),
     *review_entries(COVERED_FINDINGS),
     Entry("opvar:mapping", "Yosys mapping onto each written library, simulated against the RTL"),
+    Entry("opvar:records", "committed cell files replayed from their records, keys, files and midpoints checked"),
     Entry("opvar:pin_capacitance", "pin capacitance by charge against a second simulation"),
     Entry("opvar:steps", "step rules of the Monte Carlo and NLDM decks"),
     Entry("opvar:bench", "run bench of every stage on both kits"),

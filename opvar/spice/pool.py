@@ -146,8 +146,8 @@ class Worker:
             lock.close()
         self.locks = []
 
-    def simulate(self, deck) -> tuple[Path, str]:
-        """Run ngspice on one deck and return its raw file and log tail."""
+    def simulate(self, deck) -> tuple[Path, str, float]:
+        """Run ngspice on one deck and return its raw file, log tail and CPU seconds."""
         folder = self.folder(deck.kit)
         deck_path = folder / "deck.sp"
         log_path = folder / "deck.log"
@@ -163,14 +163,7 @@ class Worker:
                 process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
                                            stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
                                            start_new_session=True)
-                try:
-                    code = process.wait(timeout=limit)
-                except subprocess.TimeoutExpired:
-                    code = None
-                finally:
-                    if process.poll() is None:
-                        os.killpg(process.pid, signal.SIGKILL)
-                        process.wait()
+                code, seconds = _wait(process, limit)
         except OSError as error:
             raise RunError(deck.name, "", f"cannot start ngspice: {error}") from error
         text = log_path.read_text(errors="replace")
@@ -184,7 +177,34 @@ class Worker:
             raise RunError(deck.name, tail(text), f"ngspice reported '{line}'")
         if not raw_path.is_file() or raw_path.stat().st_size == 0:
             raise RunError(deck.name, tail(text), f"ngspice wrote no {raw_path.name}")
-        return raw_path, tail(text)
+        return raw_path, tail(text), seconds
+
+
+def _wait(process: subprocess.Popen, limit: float) -> tuple[int | None, float]:
+    """Exit code (None after a time-out) and user plus system CPU seconds of one run.
+
+    The child is reaped with os.wait4 to read its own resource usage, which the
+    process-wide RUSAGE_CHILDREN cannot give while other workers run.
+    """
+    expired = threading.Event()
+
+    def stop() -> None:
+        expired.set()
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+    timer = threading.Timer(limit, stop)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        return None, usage.ru_utime + usage.ru_stime
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def _load_kits(decks, kit) -> dict:
@@ -202,7 +222,11 @@ def _load_kits(decks, kit) -> dict:
 
 
 def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None) -> list[dict]:
-    """Simulate and measure every deck, in parallel, and return the measurements in deck order."""
+    """Simulate and measure every deck, in parallel, and return the measurements in deck order.
+
+    A cache that is closed (a replay of recorded decks) must hold every deck, and one
+    with a note method is told the key, measurement, CPU seconds and label of each.
+    """
     decks = list(decks)
     names = [deck.name for deck in decks]
     if len(set(names)) != len(names):
@@ -216,6 +240,7 @@ def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None)
     prefix = f"{label} " if label else ""
     total = len(decks)
     results: list = [None] * total
+    spent: list = [None] * total
     done = 0
 
     def report(name: str, note: str) -> None:
@@ -236,11 +261,14 @@ def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None)
                 if "measurement" not in entry:
                     raise spice_cache.CacheError(f"cache entry of {deck.name} has no measurement")
                 results[index] = entry["measurement"]
+                spent[index] = entry.get("seconds")
                 report(deck.name, "cached")
                 continue
+            if getattr(cache, "closed", False):
+                raise spice_cache.CacheError(f"{deck.name}: deck key {keys[index]} is not in {cache}")
         pending.append(index)
     if not pending:
-        return results
+        return _noted(cache, decks, keys, results, spent, label)
 
     jobs: queue.Queue = queue.Queue()
     for index in pending:
@@ -259,7 +287,7 @@ def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None)
                 deck = decks[index]
                 start = time.perf_counter()
                 try:
-                    raw_path, log_tail = worker.simulate(deck)
+                    raw_path, log_tail, seconds = worker.simulate(deck)
                     try:
                         value = measure(raw_path, deck)
                     finally:
@@ -267,14 +295,15 @@ def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None)
                     if not isinstance(value, dict):
                         raise TypeError(f"{deck.name}: measurement returned {type(value).__name__}, not dict")
                     if cache is not None:
-                        cache.put(keys[index], {"measurement": value, "log": log_tail.splitlines()})
+                        cache.put(keys[index], {"measurement": value, "log": log_tail.splitlines(),
+                                                "seconds": seconds})
                 except BaseException as error:
                     if not isinstance(error, RunError):
                         error.add_note(f"while measuring deck {deck.name}")
                     stop.set()
-                    finished.put((index, error, 0.0))
+                    finished.put((index, error, 0.0, 0.0))
                     return
-                finished.put((index, value, time.perf_counter() - start))
+                finished.put((index, value, time.perf_counter() - start, seconds))
         finally:
             worker.release()
 
@@ -286,13 +315,14 @@ def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None)
     errors = []
     while any(thread.is_alive() for thread in threads) or not finished.empty():
         try:
-            index, value, seconds = finished.get(timeout=0.5)
+            index, value, seconds, cpu = finished.get(timeout=0.5)
         except queue.Empty:
             continue
         if isinstance(value, BaseException):
             errors.append(value)
             continue
         results[index] = value
+        spent[index] = cpu
         report(decks[index].name, f"{seconds:.1f} s")
     for thread in threads:
         thread.join()
@@ -301,4 +331,12 @@ def run(decks, measure, workers=None, cache=None, label="", kit=None, root=None)
     missing = [decks[index].name for index in pending if results[index] is None]
     if missing:
         raise RuntimeError(f"{len(missing)} decks were not run: {', '.join(missing[:5])}")
+    return _noted(cache, decks, keys, results, spent, label)
+
+
+def _noted(cache, decks, keys, results, spent, label) -> list[dict]:
+    note = getattr(cache, "note", None)
+    if note is not None:
+        for deck, key, result, seconds in zip(decks, keys, results, spent):
+            note(deck, key, result, seconds, label)
     return results

@@ -261,6 +261,16 @@ def merge(kit, cell_files, path, command: str = COMMAND) -> Path:
     return path
 
 
+def cell_names(path) -> list[str]:
+    """Cells of a library file, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error}") from None
+    return [name for kind, name, _ in _top_groups(text, str(path)) if kind == "cell"]
+
+
 def _write(path: Path, text: str) -> None:
     temporary = path.with_name(path.name + ".tmp")
     temporary.write_text(text)
