@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
 from dataclasses import dataclass, field
@@ -644,7 +645,7 @@ def record_cell(kit, cell, directory, command, workers=None, cache=None, log=pri
     return model, written
 
 
-def replay_cell(kit, path, log=print) -> tuple[CellModel, records.Record]:
+def replay_cell(kit, path, log=print, spot=False) -> tuple[CellModel, records.Record]:
     """Characterise a cell again from its record, without running ngspice.
 
     Every deck that the current code renders must be in the record under its key,
@@ -677,10 +678,18 @@ def replay_cell(kit, path, log=print) -> tuple[CellModel, records.Record]:
     if written != (not over) or written != record.written:
         raise records.RecordError(f"{path}: recorded as {'written' if record.written else 'left out'}, "
                                   f"but {len(over)} tables are over the specification's bound")
+
+    # Run one recorded deck again, which must measure exactly as recorded
+    if spot:
+        deck, recorded = replay.spot_deck()
+        fresh = pool.run([deck], ArcMeasure(kit), workers=1, label=f"{record.cell} spot check", kit=kit)[0]
+        if json.loads(json.dumps(fresh)) != recorded:
+            raise records.RecordError(f"{path}: deck {deck.name} run again measures otherwise than recorded")
+        print(f"{record.cell}: {deck.name} run again measures as recorded")
     return model, record
 
 
-def committed_cell(kit, record_file, cell_file, build, log=print):
+def committed_cell(kit, record_file, cell_file, build, log=print, spot=False):
     """Rows of a committed cell, and its rewritten file when it is written.
 
     The cell file is written again from the recorded measurements with the current
@@ -688,7 +697,7 @@ def committed_cell(kit, record_file, cell_file, build, log=print):
     """
     from opvar.writers import liberty
 
-    model, record = replay_cell(kit, record_file, log=log)
+    model, record = replay_cell(kit, record_file, log=log, spot=spot)
     written, rows = unmet_rows(kit, model)
     cell_file = Path(cell_file)
     path = liberty.cell_path(kit, model.cell, build)
@@ -793,7 +802,7 @@ def main(argv=None) -> int:
                 return 1
             try:
                 model, found, path = committed_cell(kit, record_file, record_file.with_suffix(".lib"), args.build,
-                                                    log=lambda line: None)
+                                                    log=lambda line: None, spot=True)
             except records.RecordError as error:
                 print(f"error: {error}", file=sys.stderr)
                 return 1

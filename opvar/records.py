@@ -81,6 +81,7 @@ class Replay:
         self.record = record
         self.entries = {deck["key"]: deck for deck in record.decks}
         self.used: set[str] = set()
+        self.rendered: dict[str, object] = {}
 
     def __str__(self) -> str:
         return f"the record {self.record.path}"
@@ -99,6 +100,15 @@ class Replay:
         if recorded["name"] != deck.name:
             raise RecordError(f"{self}: deck {deck.name} has the key recorded for {recorded['name']}")
         self.used.add(key)
+        self.rendered[key] = deck
+
+    def spot_deck(self):
+        """Grid deck with the fewest loads, the first such in the record, as the replay rendered it."""
+        grid = [deck for deck in self.record.decks if deck["role"] == "grid" and deck["key"] in self.rendered]
+        if not grid:
+            raise RecordError(f"{self}: no grid deck to run again")
+        chosen = min(grid, key=lambda deck: len(deck["measurement"].get("loads", [])) or float("inf"))
+        return self.rendered[chosen["key"]], chosen["measurement"]
 
     def unused(self) -> list[str]:
         return [deck["name"] for deck in self.record.decks if deck["key"] not in self.used]

@@ -364,8 +364,8 @@ def test_ring_through_ngspice(tmp_path):
 
 # Arc measurement
 
-ARC_META = {"name": "ideal-arc", "loads": [1e-15, 2e-15], "slew": 30e-12, "inputs": "a",
-            "outputs": ["y0", "y1"], "t_rise_start": 100e-12, "t_fall_start": 600e-12}
+ARC_META = {"name": "ideal-arc", "loads": [1e-15, 2e-15], "slew": 30e-12, "inputs": {"rise": "a", "fall": "b"},
+            "outputs": {"rise": ["y0", "y1"], "fall": ["z0", "z1"]}, "t_start": 100e-12}
 
 
 def test_arc_ideal_deck(raw_cases):
@@ -385,11 +385,10 @@ def test_arc_slew_derate(raw_cases):
 
 
 def synthetic_arc(output_points):
-    # Input ramp of 50 ps each way
-    grid = np.arange(0.0, 1000e-12 + 0.5e-12, 0.5e-12)
-    ramp = [(0.0, 0.0), (100e-12, 0.0), (150e-12, VDD), (600e-12, VDD), (650e-12, 0.0), (1000e-12, 0.0)]
-    times, values = zip(*ramp)
-    vectors = {"time": grid, "v(a)": np.interp(grid, times, values)}
+    # Input ramps of 50 ps, a rising and b falling
+    grid = np.arange(0.0, 500e-12 + 0.5e-12, 0.5e-12)
+    vectors = {"time": grid, "v(a)": np.interp(grid, [0.0, 100e-12, 150e-12, 500e-12], [0.0, 0.0, VDD, VDD]),
+               "v(b)": np.interp(grid, [0.0, 100e-12, 150e-12, 500e-12], [VDD, VDD, 0.0, 0.0])}
     for name, points in output_points.items():
         times, values = zip(*points)
         vectors[f"v({name})"] = np.interp(grid, times, values)
@@ -397,9 +396,9 @@ def synthetic_arc(output_points):
 
 
 def test_arc_positive_unate():
-    raw = synthetic_arc({"y0": [(0.0, 0.0), (140e-12, 0.0), (170e-12, VDD), (660e-12, VDD), (700e-12, 0.0),
-                                (1000e-12, 0.0)]})
-    meta = dict(ARC_META, outputs=["y0"], loads=[1e-15])
+    raw = synthetic_arc({"y0": [(0.0, 0.0), (140e-12, 0.0), (170e-12, VDD), (500e-12, VDD)],
+                         "z0": [(0.0, VDD), (160e-12, VDD), (200e-12, 0.0), (500e-12, 0.0)]})
+    meta = dict(ARC_META, outputs={"rise": ["y0"], "fall": ["z0"]}, loads=[1e-15])
     result = arc(raw, meta, VDD, header())
     assert result["sense"] == "positive_unate"
     assert result["rise"]["delay"] == pytest.approx([30e-12], abs=1e-17)
@@ -412,22 +411,26 @@ def test_arc_failures(raw_cases):
     raw = read_raw(raw_cases / "arc.raw")
 
     # Missing deck facts
-    for key in ("loads", "outputs", "t_rise_start"):
+    for key in ("loads", "outputs", "t_start"):
         meta = dict(ARC_META)
         del meta[key]
         with pytest.raises(MeasureError, match=f"ideal-arc: .*{key}"):
             arc(raw, meta, VDD, header())
     with pytest.raises(MeasureError, match="'y7'"):
-        arc(raw, dict(ARC_META, outputs=["y0", "y7"]), VDD, header())
+        arc(raw, dict(ARC_META, outputs={"rise": ["y0", "y7"], "fall": ["z0", "z1"]}), VDD, header())
 
     # Copies that switch in opposite senses
     with pytest.raises(MeasureError, match="disagree"):
-        arc(raw, dict(ARC_META, outputs=["y0", "a"]), VDD, header())
+        arc(raw, dict(ARC_META, outputs={"rise": ["y0", "a"], "fall": ["z0", "b"]}), VDD, header())
+
+    # Both copies of one load switching the same way
+    with pytest.raises(MeasureError, match="switch fall for both"):
+        arc(raw, dict(ARC_META, outputs={"rise": ["y0", "y1"], "fall": ["y1", "z1"]}), VDD, header())
 
     # An output that never switches
-    flat = synthetic_arc({"y0": [(0.0, VDD), (1000e-12, VDD)]})
+    flat = synthetic_arc({"y0": [(0.0, VDD), (500e-12, VDD)], "z0": [(0.0, 0.0), (500e-12, 0.0)]})
     with pytest.raises(MeasureError, match="y0 crosses 0 times"):
-        arc(flat, dict(ARC_META, outputs=["y0"], loads=[1e-15]), VDD, header())
+        arc(flat, dict(ARC_META, outputs={"rise": ["y0"], "fall": ["z0"]}, loads=[1e-15]), VDD, header())
 
 
 # IHP ring period against ngspice's own measurement

@@ -196,7 +196,7 @@ def test_missing_variable_line_fails(tmp_path):
     ("edges_two.raw", "Transient Analysis", ["time", "v(a)", "v(b)", "i(va)"], [172, 103]),
     ("edges_ac.raw", "AC Analysis", ["frequency", "v(a)"], [3]),
     ("edges_op.raw", "Operating Point", ["v(a)", "v(a)", "v(b)"], [1, 172]),
-    ("arc.raw", "Transient Analysis", ["time", "v(a)", "v(y0)", "v(y1)", "i(vin)"], [241]),
+    ("arc.raw", "Transient Analysis", ["time", "v(a)", "v(b)", "v(y0)", "v(y1)", "v(z0)", "v(z1)", "i(vin)"], [135]),
 ])
 def test_cases_written(raw_cases, name, plotname, names, points):
     # Read the headers directly, because the reader refuses the AC and operating point plots

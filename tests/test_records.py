@@ -270,3 +270,24 @@ def test_kit_cell_without_a_file_or_record_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert code == 1 and "sky130_fd_sc_hd__nor3_1" in error and "neither characterised nor committed" in error
+
+
+def test_spot_deck_runs_again_as_recorded(committed_copy, tmp_path, capsys):
+    from opvar.kits import load_kit
+
+    kit = load_kit("sky130")
+    nldm.replay_cell(kit, committed_copy, log=lambda line: None, spot=True)
+    assert "run again measures as recorded" in capsys.readouterr().out
+
+    # Change a figure of the chosen deck that nothing else reads, its count of timepoints
+    replay = records.Replay(records.read(committed_copy))
+    nldm.characterise(kit, replay.record.cell, workers=1, cache=replay, log=lambda line: None)
+    deck, recorded = replay.spot_deck()
+    text = committed_copy.read_text()
+    line = next(line for line in text.splitlines() if deck.name in line)
+    points = f'"points": {recorded["points"]},'
+    assert line.count(points) == 1
+    committed_copy.write_text(text.replace(line, line.replace(points, f'"points": {recorded["points"] + 1},')))
+    nldm.replay_cell(kit, committed_copy, log=lambda line: None)
+    with pytest.raises(records.RecordError, match="run again measures otherwise"):
+        nldm.replay_cell(kit, committed_copy, log=lambda line: None, spot=True)

@@ -16,9 +16,9 @@ from test_nldm import SmallGrid
 PS = 1e-12
 FF = 1e-15
 VDD = 1.2
-RISE, FALL = 100 * PS, 600 * PS
-META = {"name": "settle-arc", "loads": [1 * FF], "slew": 30 * PS, "inputs": "a", "outputs": ["y0"],
-        "t_rise_start": RISE, "t_fall_start": FALL, "source": "vin", "copies": 1}
+START, END = 100 * PS, 600 * PS
+META = {"name": "settle-arc", "loads": [1 * FF], "slew": 30 * PS, "inputs": {"rise": "a", "fall": "b"},
+        "outputs": {"rise": ["y0"], "fall": ["z0"]}, "t_start": START, "copies": 2}
 
 
 def header():
@@ -30,15 +30,14 @@ def header():
         slew_derate_from_library=1.0)
 
 
-def arc_raw(before_fall=0.0, at_end=VDD, input_at_fall=VDD):
-    """Inverter-like waves that end each edge at the given levels."""
-    grid = np.arange(0.0, 1000 * PS + 0.25 * PS, 0.5 * PS)
-    vin = np.interp(grid, [0, RISE, RISE + 50 * PS, FALL, FALL + 50 * PS, 1000 * PS],
-                    [0, 0, VDD, input_at_fall, 0, 0])
-    vout = np.interp(grid, [0, 140 * PS, 180 * PS, FALL, 660 * PS, 700 * PS, 1000 * PS],
-                     [VDD, VDD, before_fall + 0.05, before_fall, before_fall, at_end - 0.05, at_end])
-    current = -3 * FF * np.gradient(vin, grid)
-    return Raw(time=grid, vectors={"time": grid, "v(a)": vin, "v(y0)": vout, "i(vin)": current})
+def arc_raw(at_start=VDD, at_end=VDD, input_at_start=0.0):
+    """Inverter-like copies: y0 falls after a rises, z0 rises after b falls, to the given levels."""
+    grid = np.arange(0.0, END + 0.25 * PS, 0.5 * PS)
+    rising = np.interp(grid, [0, START, START + 50 * PS, END], [input_at_start, input_at_start, VDD, VDD])
+    falling = np.interp(grid, [0, START, START + 50 * PS, END], [VDD, VDD, 0, 0])
+    falls = np.interp(grid, [0, START, 140 * PS, 180 * PS, END], [at_start, at_start, VDD, 0.0, 0.0])
+    rises = np.interp(grid, [0, 160 * PS, 200 * PS, END], [0.0, 0.0, at_end - 0.05, at_end])
+    return Raw(time=grid, vectors={"time": grid, "v(a)": rising, "v(b)": falling, "v(y0)": falls, "v(z0)": rises})
 
 
 # Settle check of the measurement
@@ -47,7 +46,8 @@ def test_settled_arc_is_measured():
     result = measure.arc(arc_raw(), META, VDD, header())
     print(f"settled {result['settled']}, rail error {result['rail_error']:.2e}")
     assert result["settled"] is True
-    assert result["fall"]["delay"] and result["rise"]["delay"]
+    assert result["fall"]["delay"] == pytest.approx([35 * PS])
+    assert result["rise"]["delay"] == pytest.approx([55.5 * PS], abs=0.5 * PS)
 
 
 def test_output_still_moving_at_the_end():
@@ -55,15 +55,15 @@ def test_output_still_moving_at_the_end():
     print(result["unsettled"])
     assert result["settled"] is False
     assert "rise" not in result
-    assert len(result["unsettled"]) == 1 and "y0" in result["unsettled"][0]
+    assert len(result["unsettled"]) == 1 and "z0" in result["unsettled"][0]
     assert "at the end" in result["unsettled"][0]
 
 
-@pytest.mark.parametrize("where", ["before the fall", "at the end"])
+@pytest.mark.parametrize("where", ["before the input edges", "at the end"])
 @pytest.mark.parametrize("fraction, settled", [(0.0099, True), (0.0101, False)])
 def test_just_past_the_band_from_either_rail(where, fraction, settled):
-    if where == "before the fall":
-        raw = arc_raw(before_fall=fraction * VDD)
+    if where == "before the input edges":
+        raw = arc_raw(at_start=(1 - fraction) * VDD)
     else:
         raw = arc_raw(at_end=(1 - fraction) * VDD)
     result = measure.arc(raw, META, VDD, header())
@@ -73,17 +73,17 @@ def test_just_past_the_band_from_either_rail(where, fraction, settled):
         assert where in result["unsettled"][0]
 
 
-def test_input_off_its_rail_before_the_fall():
-    result = measure.arc(arc_raw(input_at_fall=0.98 * VDD), META, VDD, header())
+def test_input_off_its_rail_before_the_edges():
+    result = measure.arc(arc_raw(input_at_start=0.02 * VDD), META, VDD, header())
     assert result["settled"] is False
     assert result["unsettled"][0].startswith("a is at")
 
 
 def test_rail_misses_report_the_larger_error_in_both_orders():
-    raw = arc_raw(before_fall=0.02 * VDD, at_end=0.97 * VDD)
-    moments = {"before the fall": FALL, "at the end": 1000 * PS}
+    raw = arc_raw(at_start=0.98 * VDD, at_end=0.97 * VDD)
+    moments = {"before the input edges": START, "at the end": END}
     for order in (moments, dict(reversed(list(moments.items())))):
-        misses, worst = measure.rail_misses(raw, ["y0"], order, VDD)
+        misses, worst = measure.rail_misses(raw, ["y0", "z0"], order, VDD)
         assert len(misses) == 2
         assert worst == pytest.approx(0.03, rel=1e-6)
 
@@ -91,7 +91,11 @@ def test_rail_misses_report_the_larger_error_in_both_orders():
 def test_missing_or_garbled_node_fails():
     raw = arc_raw()
     with pytest.raises(MeasureError, match="'y9'"):
-        measure.arc(raw, dict(META, outputs=["y9"]), VDD, header())
+        measure.arc(raw, dict(META, outputs={"rise": ["y9"], "fall": ["z0"]}), VDD, header())
+    with pytest.raises(MeasureError, match="outputs after the input fall"):
+        measure.arc(raw, dict(META, outputs={"rise": ["y0"], "fall": []}), VDD, header())
+    with pytest.raises(MeasureError, match="one node per input edge"):
+        measure.arc(raw, dict(META, inputs="a"), VDD, header())
     raw.vectors["v(y0)"] = raw.vectors["v(y0)"].copy()
     raw.vectors["v(y0)"][10] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
@@ -99,7 +103,7 @@ def test_missing_or_garbled_node_fails():
     with pytest.raises(MeasureError, match="outside the run"):
         measure.rail_misses(arc_raw(), ["y0"], {"late": 2000 * PS}, VDD)
     with pytest.raises(MeasureError, match="band"):
-        measure.rail_misses(arc_raw(), ["y0"], {"end": FALL}, VDD, band=0.0)
+        measure.rail_misses(arc_raw(), ["y0"], {"end": END}, VDD, band=0.0)
 
 
 # Deck windows
@@ -118,7 +122,7 @@ def test_window_is_the_ramp_plus_a_multiple_of_the_edge(ihp):
     deck = render.arc_deck(ihp, cell, "A", pairs, {}, slew, [1 * FF, 5 * FF], edge=edge)
     window = render.ramp_time(ihp, slew) + render.EDGE_MULTIPLE * edge
     assert deck.meta["window"] == pytest.approx(window, rel=1e-9)
-    assert deck.meta["tstop"] == pytest.approx(render.ARC_START + 2 * window, rel=1e-9)
+    assert deck.meta["tstop"] == pytest.approx(render.ARC_START + window, rel=1e-9)
     assert deck.meta["edge"] == edge and deck.meta["stretch"] == 1
 
     # Double the window on a rerun
@@ -258,3 +262,39 @@ def test_ihp_deck_settles_on_its_rerun_or_fails(ihp, share, settles):
             nldm._simulate(kit, cell, requests, 1 * PS, 1, None, "shrunk", lines.append)
     print("\n".join(lines))
     assert any("has not settled" in line for line in lines)
+
+
+# Window rule
+
+@pytest.mark.parametrize("kit_name, cell, pin, side", [
+    ("sky130", "nand2_1", "B", {"A": 1}),
+    ("ihp", "xor2_1", "A", {"B": 0}),
+])
+def test_doubled_window_moves_no_figure(tmp_path, kit_name, cell, pin, side):
+    from opvar.arc_measure import ArcMeasure
+    from opvar.kits import load_kit
+    from opvar.logic import side_states
+    from opvar.spice import pool
+
+    kit = load_kit(kit_name)
+    full = kit.cell_name(cell)
+    sense = dict((tuple(sorted(state.items())), found) for state, found in
+                 side_states(kit.function(full), kit.inputs(full), pin))[tuple(sorted(side.items()))]
+    slews, loads = kit.grid(full)
+
+    # Run the lightest load at both slew ends with its own short window, then doubled
+    decks = []
+    for slew in (slews[0], slews[-1]):
+        for stretch in (1, 2):
+            decks.append(render.arc_deck(kit, full, pin, render.edge_pairs(sense), side, slew, [loads[0]],
+                                         edge=3 * slew, stretch=stretch))
+    results = pool.run(decks, ArcMeasure(kit), workers=2, root=tmp_path / "run")
+    for index in (0, 2):
+        short, long = results[index], results[index + 1]
+        assert short["settled"] and long["settled"]
+        for edge in ("rise", "fall"):
+            for kind in ("delay", "slew"):
+                a, b = short[edge][kind][0], long[edge][kind][0]
+                print(f"{kit_name} {cell} {pin} slew {decks[index].meta['slew'] * 1e12:.4g} ps {edge} {kind}: "
+                      f"{a * 1e12:.4f} and {b * 1e12:.4f} ps")
+                assert abs(a - b) <= max(1e-3 * abs(b), 0.1 * PS)

@@ -159,31 +159,33 @@ def test_arc_deck(sky130):
     deck = render.arc_deck(sky130, "sky130_fd_sc_hd__nand2_1", "B", pairs, {"A": 1}, slews[2], loads[:3])
     meta = deck.meta
     assert render.arc_deck(sky130, "sky130_fd_sc_hd__nand2_1", "B", pairs, {"A": 1}, slews[2], loads[:3]) == deck
-    assert meta["copies"] == 3 and meta["outputs"] == ["y0", "y1", "y2"]
-    assert meta["source"] == "vin" and meta["inputs"] == "in"
+    assert meta["copies"] == 6
+    assert meta["outputs"] == {"rise": ["yr0", "yr1", "yr2"], "fall": ["yf0", "yf1", "yf2"]}
+    assert meta["sources"] == {"rise": "vin", "fall": "vinf"} and meta["inputs"] == {"rise": "in", "fall": "inf"}
     assert meta["loads"] == loads[:3] and meta["slew"] == slews[2]
     assert meta["edge_pairs"] == [["rise", "fall"], ["fall", "rise"]]
 
-    # One copy per load (ports A B VGND VNB VPB VPWR Y), each with its own capacitor
+    # Two copies per load (ports A B VGND VNB VPB VPWR Y), each with its own capacitor
     lines = instance_lines(deck.text)
-    assert lines[1] == ["xl1", "vdd", "in", "0", "0", "vdd", "vdd", "y1", "sky130_fd_sc_hd__nand2_1"]
-    assert re.search(rf"^cl2 y2 0 {loads[2]:.10g}$", deck.text, re.M)
-    assert "save v(in) v(y0) v(y1) v(y2)" in deck.text
+    assert lines[1] == ["xr1", "vdd", "in", "0", "0", "vdd", "vdd", "yr1", "sky130_fd_sc_hd__nand2_1"]
+    assert lines[4] == ["xf1", "vdd", "inf", "0", "0", "vdd", "vdd", "yf1", "sky130_fd_sc_hd__nand2_1"]
+    assert re.search(rf"^cr2 yr2 0 {loads[2]:.10g}$", deck.text, re.M)
+    assert re.search(rf"^cf2 yf2 0 {loads[2]:.10g}$", deck.text, re.M)
+    assert "save v(in) v(inf) v(yr0) v(yr1) v(yr2) v(yf0) v(yf1) v(yf2)" in deck.text
 
-    # The ramp is straight with its 20-80 % time equal to the slew
-    ramp = re.search(r"^vin in 0 pwl\((.*)\)$", deck.text, re.M).group(1).split()
-    times = [float(value) for value in ramp[0::2]]
-    levels = [float(value) for value in ramp[1::2]]
-    assert levels == [0, 0, 1.8, 1.8, 0]
-    assert times[2] - times[1] == pytest.approx(slews[2] / 0.6)
-    assert times[4] - times[3] == pytest.approx(slews[2] / 0.6)
-    assert times[1] == meta["t_rise_start"] and times[3] == meta["t_fall_start"]
-    assert meta["t_fall_start"] - meta["t_rise_start"] > slews[2] / 0.6 + 1e-9
-    assert meta["tstop"] > meta["t_fall_start"] + slews[2] / 0.6
+    # The ramps are straight with their 20-80 % time equal to the slew, both from the operating point
+    for source, net, first, last in (("vin", "in", 0, 1.8), ("vinf", "inf", 1.8, 0)):
+        ramp = re.search(rf"^{source} {net} 0 pwl\((.*)\)$", deck.text, re.M).group(1).split()
+        times = [float(value) for value in ramp[0::2]]
+        levels = [float(value) for value in ramp[1::2]]
+        assert levels == [first, first, last]
+        assert times[2] - times[1] == pytest.approx(slews[2] / 0.6)
+        assert times[0] == 0 and times[1] == meta["t_start"]
+    assert meta["tstop"] > meta["t_start"] + slews[2] / 0.6 + 1e-9
 
-    # Heavier loads wait longer before the opposite edge
+    # Heavier loads take a longer window
     heavy = render.arc_deck(sky130, "sky130_fd_sc_hd__nand2_1", "B", pairs, {"A": 1}, slews[2], loads[-1:])
-    assert heavy.meta["t_fall_start"] > meta["t_fall_start"]
+    assert heavy.meta["tstop"] > meta["tstop"]
     assert heavy.name != deck.name
 
 

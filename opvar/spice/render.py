@@ -298,11 +298,13 @@ def ramp_time(kit, slew: float) -> float:
 
 def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None, stretch=1,
              method=None) -> Deck:
-    """Deck of one arc at one input slew, with one cell copy per load.
+    """Deck of one arc at one input slew, with two cell copies per load.
 
-    Each input edge has its ramp plus EDGE_MULTIPLE times `edge`, the arc's heaviest
-    output edge, before the next one, and the whole window is multiplied by `stretch`.
-    Without `edge` the window is the generous probe window.
+    One copy of each pair sees a rising ramp and the other a falling one, both
+    from the operating point, so no edge inherits the state that another left.
+    The ramp is followed by EDGE_MULTIPLE times `edge`, the output edge of the
+    heaviest copy, and the window is multiplied by `stretch`. Without `edge`
+    the window is the generous probe window.
     """
     cell = kit.cell_name(cell)
     inputs = kit.inputs(cell)
@@ -341,7 +343,7 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
     if not isinstance(stretch, int) or isinstance(stretch, bool) or stretch < 1:
         raise RenderError(f"stretch must be a whole number of at least 1, not {stretch!r}")
 
-    # Time the ramp and its settle window
+    # Time the ramps and their settle window
     ramp = ramp_time(kit, slew)
     if edge is None:
         grid_slews, grid_loads = kit.grid(cell)
@@ -349,19 +351,23 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         window = SETTLE_EDGES * guess
     else:
         window = EDGE_MULTIPLE * edge
-    settle = stretch * (ramp + window)
-    rise_start = exact(ARC_START)
-    fall_start = exact(rise_start + settle)
-    tstop = exact(fall_start + settle)
+    start = exact(ARC_START)
+    stop = exact(start + ramp)
+    tstop = exact(start + stretch * (ramp + window))
 
-    # Place one copy per load
+    # Place one copy per load and input edge
+    nets = {"rise": "in", "fall": "inf"}
     instances = []
-    outputs = []
-    for index, load in enumerate(loads):
-        node = f"y{index}"
-        nets = {pin: "in", output: node, **tied}
-        instances.append(Instance(f"xl{index}", connect(kit, cell, nets), cell, node, f"cl{index}", number(load)))
-        outputs.append(node)
+    outputs = {"rise": [], "fall": []}
+    for edge_name, prefix in (("rise", "r"), ("fall", "f")):
+        for index, load in enumerate(loads):
+            node = f"y{prefix}{index}"
+            pins = {pin: nets[edge_name], output: node, **tied}
+            instances.append(Instance(f"x{prefix}{index}", connect(kit, cell, pins), cell, node,
+                                      f"c{prefix}{index}", number(load)))
+            outputs[edge_name].append(node)
+    sources = [{"name": "vin", "net": "in", "first": "0", "last": number(kit.vdd)},
+               {"name": "vinf", "net": "inf", "first": number(kit.vdd), "last": "0"}]
 
     # Name the deck
     short = cell.removeprefix(kit.prefix)
@@ -382,14 +388,11 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         options=option_line,
         temp=number(kit.temp),
         vdd=number(kit.vdd),
-        source="vin",
-        input="in",
-        rise_start=number(rise_start),
-        rise_stop=number(rise_start + ramp),
-        fall_start=number(fall_start),
-        fall_stop=number(fall_start + ramp),
+        sources=sources,
+        start=number(start),
+        stop=number(stop),
         instances=instances,
-        saves=["v(in)"] + [f"v({node})" for node in outputs],
+        saves=["v(in)", "v(inf)"] + [f"v({node})" for edge_name in EDGES for node in outputs[edge_name]],
         step=number(step),
         tstop=number(tstop),
     )
@@ -403,17 +406,16 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         "slew": slew,
         "ramp": ramp,
         "loads": loads,
-        "copies": len(loads),
+        "copies": 2 * len(loads),
         "vdd": kit.vdd,
         "step": step,
         "tstop": tstop,
         "edge": edge,
         "stretch": stretch,
-        "window": fall_start - rise_start,
-        "t_rise_start": rise_start,
-        "t_fall_start": fall_start,
-        "source": "vin",
-        "inputs": "in",
+        "window": tstop - start,
+        "t_start": start,
+        "sources": {"rise": "vin", "fall": "vinf"},
+        "inputs": dict(nets),
         "outputs": outputs,
     }
     return Deck(name, kit.name, text, deck_includes(kit, model_lines), meta)

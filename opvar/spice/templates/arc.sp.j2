@@ -6,11 +6,13 @@
 .option {{ options }}
 .temp {{ temp }}
 
-* supply and input ramp
+* supply and input ramps, one rising and one falling, each from the operating point
 vdd vdd 0 {{ vdd }}
-{{ source }} {{ input }} 0 pwl(0 0 {{ rise_start }} 0 {{ rise_stop }} {{ vdd }} {{ fall_start }} {{ vdd }} {{ fall_stop }} 0)
+{% for source in sources %}
+{{ source.name }} {{ source.net }} 0 pwl(0 {{ source.first }} {{ start }} {{ source.first }} {{ stop }} {{ source.last }})
+{% endfor %}
 
-* one cell copy per load
+* one cell copy per load and input edge
 {% for instance in instances %}
 {{ instance.name }} {{ instance.nets | join(" ") }} {{ instance.cell }}
 {{ instance.load_name }} {{ instance.output }} 0 {{ instance.load }}
