@@ -243,3 +243,41 @@ def test_slow_run_inside_the_limit_passes(kit, tmp_path, monkeypatch):
 
 def test_time_limit_is_generous():
     assert pool.TIME_LIMIT >= 600
+
+
+# CPU seconds
+
+class Noting(Cache):
+    def __init__(self, root):
+        super().__init__(root)
+        self.notes = []
+
+    def note(self, deck, key, measurement, seconds, label):
+        self.notes.append((deck.name, key, seconds, label))
+
+
+def test_cpu_seconds_reach_the_cache_and_its_notes(kit, tmp_path):
+    decks = [short_ring(kit, 3), short_ring(kit, 7, tstop=6e-9)]
+    store = Noting(tmp_path / "cache")
+    pool.run(decks, Points(), workers=2, cache=store, label="first", root=tmp_path / "run")
+    first = {name: seconds for name, _, seconds, _ in store.notes}
+    print(f"CPU seconds of the runs: {first}")
+    assert [name for name, *_ in store.notes] == [deck.name for deck in decks]
+    assert all(0 < seconds < 60 for seconds in first.values())
+    assert first[decks[1].name] > first[decks[0].name]
+    for deck, (_, key, seconds, label) in zip(decks, store.notes):
+        assert store.get(key)["seconds"] == seconds and label == "first"
+
+    # Served from the cache, the notes keep the seconds of the runs
+    store.notes.clear()
+    pool.run(decks, Points(), workers=2, cache=store, label="again", root=tmp_path / "run")
+    assert {name: seconds for name, _, seconds, _ in store.notes} == first
+
+
+def test_closed_cache_runs_nothing(kit, tmp_path):
+    class Closed(Cache):
+        closed = True
+
+    with pytest.raises(CacheError, match="is not in"):
+        pool.run([short_ring(kit, 3)], Points(), workers=1, cache=Closed(tmp_path / "cache"), root=tmp_path / "run")
+    assert not (tmp_path / "run").exists()
