@@ -74,6 +74,16 @@ formulas of finding 41, the Fig. 8 arithmetic (4.8%, 2.2% and 12% at depth 2)
 and the bootstrap standard errors (0.057 to 0.062 pp at N = 7 and 0.027 to
 0.040 pp at N = 19, as sigma over sqrt(2(n - 1))).
 
+Findings 50 to 60 came from a review of the NLDM decks as changed to cut the
+run time (each deck's window from the output edge of its heaviest copy, and the
+loads of a slew split into decks by output edge) and of the committed cell
+records that CI replays. A fresh reviewer who had only the requirements and the
+changed design worked concrete cases on paper and ran nothing. Case that held
+and is not a finding: every side state of a pin has its own edge probe, so one
+state never sizes the windows of another. Finding 50 was confirmed before the
+design was changed, on sky130 nor3_1 (see its row), and its response, one
+input edge per copy from the operating point, is the deck that is built.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -647,6 +657,112 @@ and the bootstrap standard errors (0.057 to 0.062 pp at N = 7 and 0.027 to
        for their other cell only, and the derate writer fails on a repeated
        key.
      - opvar:review:finding_49
+   * - 50
+     - Every deck switched its input twice, so the second edge started from
+       the state that the first edge's hold left in the stack nodes. Once the
+       window follows the load, that hold differs between neighbouring load
+       groups. sky130 nor3_1 A cell_rise at 53.1 ps and 0.5 fF measured
+       101.8 ps with the window of the heaviest load, 99.1 ps with its own
+       group's window and 105.2 ps from the operating point, where signoff's
+       re-simulation starts.
+     - high
+     - Every load has two copies, one driven by a rising and one by a falling
+       ramp, both from the operating point, so no edge inherits another's
+       state. Doubling a deck's window moves no delay or slew by more than
+       0.1% or 0.1 ps (both figures came out bit for bit equal).
+     - tests/test_settle.py (test_doubled_window_moves_no_figure on sky130
+       nand2_1 B and IHP xor2_1 A), tests/test_spice_render.py (test_arc_deck)
+   * - 51
+     - If the NLDM key held a version string typed by hand, an edit of the
+       measurement code would change no key, and the replay would keep the
+       committed cells of xor2_1 and the mux, which CI never simulates afresh.
+       One string for every kind of deck would instead make an edit of the
+       NLDM class change the keys of every Monte Carlo result.
+     - medium
+     - The key holds the source of opvar/raw.py and opvar/measure.py and of
+       the module that defines the measurement class. The NLDM class sits in
+       opvar/arc_measure.py and the ring class in opvar/ring_measure.py, so an
+       edit of the refinement changes no key and an edit of one kind of deck
+       leaves the other kind alone.
+     - tests/test_pool.py (test_key_follows_the_measurement_module)
+   * - 52
+     - A cell whose committed files were deleted and replaced by a presence row
+       with any figure would pass, and a cell that a later fix brings inside
+       the bound would stay out unnoticed.
+     - high
+     - Every cell of the kit is characterised afresh or has a committed record,
+       also when it is left out, and the replay writes its presence row with
+       the replayed figure. A kit cell with neither fails ``make lib``.
+     - tests/test_records.py (test_kit_cell_without_a_file_or_record_fails)
+   * - 53
+     - A measurement edited in a record together with the committed cell file
+       replays to the edited file, and the keys still match.
+     - medium
+     - ``make lib`` runs one grid deck of every committed cell again (the one
+       with the fewest loads) and requires its measurement to equal the
+       record exactly. An edit of another deck is not seen by that check and
+       is left to signoff's re-simulation of every cell at 5% or 2 ps.
+     - tests/test_records.py (test_spot_deck_runs_again_as_recorded)
+   * - 54
+     - With a model load of 0.9 s a deck, splitting the loads of one slew into
+       three decks could cost more than it saves.
+     - medium
+     - A deck of one load (two copies) takes 0.4 to 0.8 s in all on both kits,
+       so the load is a small share. The bench sums the recorded CPU seconds
+       of every cell by share, and the run time is given from those sums.
+     - ``make bench`` (python -m opvar.bench --split), tests/test_records.py
+       (test_seconds_by_share)
+   * - 55
+     - CPU seconds taken when a record is written from cached decks would be
+       either none or those of another run, counted once per role.
+     - medium
+     - The pool reads the CPU seconds of every ngspice child with os.wait4,
+       stores them in the cache entry and hands them on for a cache hit. A
+       record keeps each deck once.
+     - tests/test_pool.py (test_cpu_seconds_reach_the_cache_and_its_notes),
+       tests/test_records.py (test_recorder_keeps_each_deck_once)
+   * - 56
+     - Two uses of one deck would give one record entry under the first role.
+     - low
+     - A deck is rendered once per cell, because every sweep simulates only
+       its missing points and the decks of other side states differ. A repeat
+       would be the same run with the same measurement and is kept once.
+     - tests/test_records.py (test_recorder_keeps_each_deck_once)
+   * - 57
+     - The probe's window doubling needs a bound, and "full swing" needs
+       thresholds.
+     - low
+     - The probe is doubled at most three times and then fails, naming the
+       arc. The full-swing time is the Liberty slew over the slew thresholds
+       of the kit (20 to 80%).
+     - tests/test_settle.py (heaviest edge and probe doubling tests)
+   * - 58
+     - The largest slew is assumed to give the longest output edge. A cell
+       whose edge is longer at a smaller slew would show only as reruns.
+     - low
+     - A deck that has not settled is run again with its window doubled and
+       fails if it still has not, and every rerun is counted in the record
+       under its own share.
+     - tests/test_settle.py (test_deck_settles_first_time_or_on_its_rerun)
+   * - 59
+     - The running maximum of the edge curve, its interpolation and the half
+       edge split need limit tests.
+     - low
+     - Tests cover the edge curve off the probe loads, in its last interval
+       and past both ends, a curve that falls with load, split ratios of 0.499
+       and 0.501 of the heaviest edge, loads in both orders, and a garbled
+       probe.
+     - tests/test_nldm.py (edge curve, load group and probe tests)
+   * - 60
+     - A window printed as a float could change its last digit after a Python
+       update, and a parameter file reached through a nested include could
+       change without changing a key.
+     - low
+     - The deck prints numbers with 10 significant digits of IEEE 754 double
+       arithmetic, which Python does not change between releases. The key
+       hashes every file of the include chain, and the sky130 subset is one
+       flattened file.
+     - tests/test_cache.py (test_key_follows_included_file)
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the

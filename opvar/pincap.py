@@ -90,7 +90,7 @@ def deck(kit, cell: str, pin: str, hold_edges: int = HOLD_EDGES, load_value: flo
     when = "".join(f"{name}{level}" for name, level in sorted(side.items())) or "none"
     name = (f"{kit.name}-pincap-{short}-{pin}-{when}-s{file_safe(slew, 1e-12)}p-"
             f"c{file_safe(capacitance, 1e-15)}f-h{hold_edges}")
-    text = render_template("arc.sp.j2",
+    text = render_template("pincap.sp.j2",
         title=f"{kit.name} pin capacitance {short} {pin} with {when}, slew {slew * 1e12:.6g} ps, "
               f"load {capacitance * 1e15:.6g} fF",
         model_lines=model_lines,
