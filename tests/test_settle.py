@@ -282,12 +282,12 @@ def test_doubled_window_moves_no_figure(tmp_path, kit_name, cell, pin, side):
                  side_states(kit.function(full), kit.inputs(full), pin))[tuple(sorted(side.items()))]
     slews, loads = kit.grid(full)
 
-    # Run the lightest load at both slew ends with its own short window, then doubled
+    # Run the lightest load at both slew ends with a short window, then doubled
     decks = []
     for slew in (slews[0], slews[-1]):
         for stretch in (1, 2):
             decks.append(render.arc_deck(kit, full, pin, render.edge_pairs(sense), side, slew, [loads[0]],
-                                         edge=3 * slew, stretch=stretch))
+                                         edge=200 * PS, stretch=stretch))
     results = pool.run(decks, ArcMeasure(kit), workers=2, root=tmp_path / "run")
     for index in (0, 2):
         short, long = results[index], results[index + 1]

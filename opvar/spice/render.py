@@ -26,17 +26,15 @@ FIRST_RISE_PERIODS = 0.5
 SPARE_PERIODS = 0.5
 RING_PERIODS = FIRST_RISE_PERIODS + SETTLE_PERIODS + MEASURED_LAPS + SPARE_PERIODS
 
-# Arc deck timing. Each input edge gets its ramp plus EDGE_MULTIPLE times the
-# arc's heaviest output edge (the full-swing time of its slower output slew at
-# the grid's largest load and slew). Over every arc of the six stage cells on
-# both kits, at four slews and the largest load, the outputs were within 1 % of
-# their rails at most 1.62 edges after the ramp. At three edges the delays and
-# slews of inv_2, nand2_1, nor3_1 and buf_8 moved by at most 0.05 % against the
-# probe window, and those of xor2_1 and the mux cells by up to 0.18 % (IHP mux2_1
-# rise delay), because an internal node of theirs still drifts after the output
-# has settled. Four edges cost a third more and still left 0.15 %.
+# Arc deck timing. Every copy sees one input edge from the operating point, so
+# the window only has to hold the output edge up to its rail: the ramp plus
+# EDGE_MULTIPLE times the full-swing output edge of the deck's heaviest copy.
+# Over every arc of the six stage cells on both kits, at four slews and the
+# largest load, the outputs were within 1 % of their rails at most 1.62 edges
+# after the ramp. The window does not enter the measured figures, because no
+# later edge starts from the state it leaves.
 ARC_START = 100e-12
-EDGE_MULTIPLE = 3.0
+EDGE_MULTIPLE = 2.0
 
 # Probe window, used when no heaviest edge is given. An output edge is guessed
 # as 200 ps plus twice the cell's largest index slew, scaled by the load over
