@@ -122,21 +122,29 @@ NLDM characterisation
 ---------------------
 
 Each arc of each cell is characterised on the kit's own index grid at the
-typical corner with nominal models. One deck covers one arc and one input slew,
-with one copy of the cell for every load point, so the models load once per
-slew. The input is a straight ramp whose 20 to 80% time equals the index slew,
-and side inputs sit at the values that let the arc's input control the output.
+typical corner with nominal models. One deck covers one arc, one input slew and
+a group of loads. Every load has two copies of the cell in the deck, one driven
+by a rising and one by a falling ramp, and both ramps start from the operating
+point, as signoff's re-simulation does. No edge therefore starts from the state
+that another edge left in the cell's internal nodes. The input is a straight
+ramp whose 20 to 80% time equals the index slew, and side inputs sit at the
+values that let the arc's input control the output.
 
-Every deck holds each input edge for its own ramp plus three times the arc's
-heaviest output edge. That edge is measured once per arc, on a probe deck at the
-grid's largest slew and load, as the rail-to-rail time of the slower output
-edge. The measurement then checks that the input and every output are within 1%
-of a rail before the second input edge and at the end of the run. A deck that
-has not settled is run once more with its window doubled, and the build fails
-if it still has not. Over every arc of the six stage cells on both kits the
-outputs settled within 1.62 edges after the ramp, and a window of three edges
-moved no delay or slew by more than 0.18% against a window sized from the
-largest slew and load of the grid.
+Each deck runs for its ramp plus two output edges of its heaviest copy. The
+output edge against load is measured once per arc and side state, on a probe
+deck that holds every grid load at the grid's largest slew, as the rail-to-rail
+time of the slower output edge of each copy. An edge between probe loads is
+interpolated linearly and never falls with load. The loads that one slew needs
+are split into decks where a copy's edge falls under half the edge of the
+heaviest copy of its deck, so that light copies are not simulated over the
+window of a heavy one. On sky130 nor3_1 A, for example, the edges of 317 to
+2810 ps over the seven grid loads give three decks per slew. The measurement
+checks that both inputs and every output are within 1% of a rail before the
+input edges and at the end of the run. A deck that has not settled is run once
+more with its window doubled, and the build fails if it still has not.
+Doubling the window moves no delay or slew at all (tests/test_settle.py, on
+sky130 nand2_1 B and IHP xor2_1 A), because nothing is measured after the
+output edge.
 
 After the first pass every table is simulated at the centres of its grid
 cells. Where bilinear interpolation misses a centre by more than 2.5% or 1 ps,
@@ -193,6 +201,37 @@ off the Miller charge of its heavy load copies, and gave 2.1% to 7.8% less
 They are written to build/lib/KIT/, one file per cell under cells/ and the
 merged library beside it. The figures above come from ``make liberty`` with
 config/sky130.toml and config/ihp.toml.
+
+Committed cells
+~~~~~~~~~~~~~~~
+
+``make lib`` characterises inv_2 and nand2_1 afresh (``LIB_CELLS``) and takes
+the other four cells of each kit from liberty/cells/KIT/, where ``make cells``
+writes them. Beside each committed cell file lies its record, CELL.json, whose
+first line names the command that generated it. The record holds every deck
+that made the cell, one a line, with its share of the run (edge probe, grid,
+midpoints, refinement pass, slowest state, rerun or pin capacitance), its
+name, its cache key, the CPU seconds of its ngspice run and its measurement.
+It also holds the worst midpoint of every table and the pin capacitance of
+every pin.
+
+``make lib`` replays every record without running ngspice. The current code
+renders each deck that the characterisation needs, and the deck's key must be
+in the record, so a change to a deck, the models, the ngspice version, the
+settings or the measurement code fails. Every recorded deck must also be
+rendered, so a change to the refinement fails too. The replay writes the cell
+file again with the current writer, and it must equal the committed file. Its
+midpoint figures and pin capacitances must equal the recorded ones, and the
+midpoints must lie within the specification's 5% or 2 ps. One grid deck of
+every committed cell, the one with the fewest loads, is then run again and
+must measure exactly as recorded. A cell of the kit that is neither
+characterised nor committed fails the build. A cell whose record misses the
+specification has no committed cell file, and the replay writes its presence
+row into the unmet list.
+
+After a change that moves any of this, you run ``make cells`` and commit
+liberty/cells/ with the new records. A full run of the four cells takes
+about an hour on 8 cores.
 
 Monte Carlo
 -----------

@@ -7,9 +7,9 @@ OPVAR turns ngspice Monte Carlo runs of ring oscillators into on-chip variation 
 | command | what it does |
 |---|---|
 | `make` | sets up the virtual environment in .venv if needed, characterises the Liberty libraries, runs the Monte Carlo steps for both kits and the project's own checks |
-| `make test` | characterises the libraries afresh, runs the test suite and the project's own checks |
+| `make test` | characterises inv_2 and nand2_1 afresh, replays the committed cells, runs the test suite and the project's own checks |
 
-Other targets are `make lib`, `make liberty` (copies the built libraries into liberty/), `make mc`, `make arrays` (virtual arrays and their decomposition into results/KIT/decomposition.csv and .md), `make consistency`, `make check`, `make steps`, `make bench` and `make signoff`. Every ngspice run is single-threaded, and `WORKERS` sets how many run at once (the default is the core count).
+Other targets are `make lib`, `make cells` (characterises the cells that CI does not rebuild and writes them with their records into liberty/cells/), `make liberty` (copies the built libraries into liberty/), `make mc`, `make arrays` (virtual arrays and their decomposition into results/KIT/decomposition.csv and .md), `make consistency`, `make check`, `make steps`, `make bench` and `make signoff`. Every ngspice run is single-threaded, and `WORKERS` sets how many run at once (the default is the core count).
 
 ## Tools
 
