@@ -306,7 +306,9 @@ input edge per copy from the operating point, is the deck that is built.
        measurements and its midpoint errors. CI renders the decks and fails on
        a changed key, rewrites the file with the current writer and compares
        it, and holds the midpoint errors to the gate.
-     - opvar:review:finding_18
+     - tests/test_records.py (a changed deck key, a garbled measurement,
+       midpoints at 4.9% and 5.1%, a cell file edited by one digit, a kit
+       cell with neither file nor record), ``make lib``
    * - 19
      - Read as half a period, a lap makes the lap test compare an arc's rise
        with its fall (the enable arc alone is 84 ps), which fails. Read as a

@@ -452,7 +452,12 @@ def _combine(kit, cell, pin, sweeps, step, workers, cache, log) -> list[Arc]:
         slews = sorted(set(slews) | added_slews)
         loads = sorted(set(loads) | added_loads)
         log(f"{cell} {pin} slowest state: grid now {len(slews)} slews by {len(loads)} loads")
-    arcs = [Arc(pin, sense, None, None, tables, checks)]
+    # Give a unate pin of several states the when of the side levels they share (the mux select)
+    shared = None
+    if sense != "non_unate":
+        shared = {name: level for name, level in sweeps[0].side.items()
+                  if all(sweep.side.get(name) == level for sweep in sweeps)} or None
+    arcs = [Arc(pin, sense, when_string(shared) if shared else None, None, tables, checks)]
     if sense == "non_unate":
         for sweep in sweeps:
             arcs.append(Arc(pin, sweep.sense, when_string(sweep.side), dict(sweep.side),
@@ -522,7 +527,7 @@ class Verdict:
 
 def arc_label(arc) -> str:
     if arc.when:
-        return f"{arc.pin} when {arc.when}"
+        return f"{arc.pin} when {arc.when}" + (" slowest state" if arc.side is None else "")
     return arc.pin + (" slowest state" if arc.side is None else "")
 
 

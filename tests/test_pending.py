@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VALID = """\
 # Parts, cells, cases and faults that are not built yet
-opvar:nldm:sky130/nor3_1    not built yet; NLDM tables for nor3_1
+opvar:process:sky130/nor    not built yet; 20 chips of the 13-stage nor ring
 opvar:mc:ihp/xor\tnot built yet; 13-stage pool and direct 7-stage ring
 sky130:liberty:sky130_fd_sc_hd__xor2_1/tt/present  left out of the library
 ihp:faults  the faults check has no entry yet
@@ -32,7 +32,7 @@ def test_valid_file_passes_and_prints_rows(tmp_path, capsys):
     code, out, err = run(tmp_path, VALID, capsys)
     assert code == 0, err
     assert "4 rows" in out
-    for key in ("opvar:nldm:sky130/nor3_1", "opvar:mc:ihp/xor",
+    for key in ("opvar:process:sky130/nor", "opvar:mc:ihp/xor",
                 "sky130:liberty:sky130_fd_sc_hd__xor2_1/tt/present", "ihp:faults"):
         assert key in out
     assert "13-stage pool and direct 7-stage ring" in out
@@ -65,8 +65,8 @@ def test_wildcards_pass(tmp_path, capsys):
 
 # Unparsed lines
 @pytest.mark.parametrize("line, words", [
-    ("opvar:nldm:sky130/nor3_1", "no reason"),
-    ("opvar:nldm:sky130/nor3_1   ", "no reason"),
+    ("opvar:process:sky130/nor", "no reason"),
+    ("opvar:process:sky130/nor   ", "no reason"),
     ("   not built yet", "blank key"),
     ("\tnot built yet", "blank key"),
     ("opvar  not built yet", "not NAME:CHECK"),
@@ -183,7 +183,7 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "opvar:sta:sdf_reading",
     "opvar:derate:lvf",
     "other:sta:timed_paths",
-    "opvar:nldm:sky130/nor3_1",
+    "opvar:nldm:sky130/nor3_2",
     "opvar:nldm:ihp/inv_22",
     "opvar:ring:sky130/nor/nominal",
     "opvar:ring:sky130/inv/direct_59",
@@ -268,7 +268,7 @@ def test_cells_belong_to_their_kits():
 # Merging the build's rows
 LIST = """\
 # Unmet list
-opvar:nldm:sky130/nor3_1  not built yet
+opvar:process:sky130/nor  not built yet
 sky130:liberty:sky130_fd_sc_hd__nand2_1/tt/present  old presence row
 OPVAR:REFINE:sky130/inv_2  old refinement row
 opvar:refine:ihp/inv_2  IHP refinement row
@@ -307,7 +307,7 @@ def test_merge_replaces_the_rows_of_the_listed_cells(tmp_path):
         "opvar:refine:ihp/inv_2    IHP refinement row",
         "opvar:refine:sky130/nand2_1  centre target missed in B cell_fall (-1.2 ps at a 1.0 ps bound)",
         "sky130:liberty:sky130_fd_sc_hd__inv_2/tt/present  cell_rise midpoint 5.4% off, over the specification's 5%",
-        "opvar:nldm:sky130/nor3_1  not built yet",
+        "opvar:process:sky130/nor  not built yet",
         "opvar:mc:ihp/xor          not built yet",
     ]
 
@@ -421,7 +421,7 @@ def test_command_exit_codes(tmp_path):
         result = subprocess.run([sys.executable, "-m", "opvar.checks.pending", str(path)],
                                 cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == expected, result.stderr
-        assert "opvar:nldm:sky130/nor3_1" in result.stdout
+        assert "opvar:process:sky130/nor" in result.stdout
 
 
 def test_committed_list_passes(capsys):

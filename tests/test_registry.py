@@ -9,8 +9,8 @@ from opvar.checks import pending, registry, review
 
 ROOT = Path(__file__).resolve().parents[1]
 
-COVERED = (1, 3, *range(6, 13), 15, 16, 17, 19, 20, *range(22, 30), *range(32, 45))
-OPEN = (2, 4, 5, 13, 14, 18, 21, 30, 31, 45, 46, 47, 48, 49)
+COVERED = (1, 3, *range(6, 13), 15, 16, 17, 18, 19, 20, *range(22, 30), *range(32, 45), *range(50, 61))
+OPEN = (2, 4, 5, 13, 14, 21, 30, 31, 45, 46, 47, 48, 49)
 
 HEADER = """\
 Design review
@@ -58,7 +58,7 @@ def test_committed_table_gives_the_covered_findings():
     print("open:", tuple(finding.number for finding in findings if not finding.covered))
     assert covered == COVERED
     assert registry.COVERED_FINDINGS == COVERED
-    assert tuple(finding.number for finding in findings) == tuple(range(1, 50))
+    assert tuple(finding.number for finding in findings) == tuple(range(1, 61))
 
     # Every covered finding is a built part of the registry, and no open one is
     review_keys = {entry.key for entry in registry.BUILT if entry.key.startswith("opvar:review:")}
