@@ -26,17 +26,15 @@ FIRST_RISE_PERIODS = 0.5
 SPARE_PERIODS = 0.5
 RING_PERIODS = FIRST_RISE_PERIODS + SETTLE_PERIODS + MEASURED_LAPS + SPARE_PERIODS
 
-# Arc deck timing. Each input edge gets its ramp plus EDGE_MULTIPLE times the
-# arc's heaviest output edge (the full-swing time of its slower output slew at
-# the grid's largest load and slew). Over every arc of the six stage cells on
-# both kits, at four slews and the largest load, the outputs were within 1 % of
-# their rails at most 1.62 edges after the ramp. At three edges the delays and
-# slews of inv_2, nand2_1, nor3_1 and buf_8 moved by at most 0.05 % against the
-# probe window, and those of xor2_1 and the mux cells by up to 0.18 % (IHP mux2_1
-# rise delay), because an internal node of theirs still drifts after the output
-# has settled. Four edges cost a third more and still left 0.15 %.
+# Arc deck timing. Every copy sees one input edge from the operating point, so
+# the window only has to hold the output edge up to its rail: the ramp plus
+# EDGE_MULTIPLE times the full-swing output edge of the deck's heaviest copy.
+# Over every arc of the six stage cells on both kits, at four slews and the
+# largest load, the outputs were within 1 % of their rails at most 1.62 edges
+# after the ramp. The window does not enter the measured figures, because no
+# later edge starts from the state it leaves.
 ARC_START = 100e-12
-EDGE_MULTIPLE = 3.0
+EDGE_MULTIPLE = 2.0
 
 # Probe window, used when no heaviest edge is given. An output edge is guessed
 # as 200 ps plus twice the cell's largest index slew, scaled by the load over
@@ -298,11 +296,13 @@ def ramp_time(kit, slew: float) -> float:
 
 def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None, stretch=1,
              method=None) -> Deck:
-    """Deck of one arc at one input slew, with one cell copy per load.
+    """Deck of one arc at one input slew, with two cell copies per load.
 
-    Each input edge has its ramp plus EDGE_MULTIPLE times `edge`, the arc's heaviest
-    output edge, before the next one, and the whole window is multiplied by `stretch`.
-    Without `edge` the window is the generous probe window.
+    One copy of each pair sees a rising ramp and the other a falling one, both
+    from the operating point, so no edge inherits the state that another left.
+    The ramp is followed by EDGE_MULTIPLE times `edge`, the output edge of the
+    heaviest copy, and the window is multiplied by `stretch`. Without `edge`
+    the window is the generous probe window.
     """
     cell = kit.cell_name(cell)
     inputs = kit.inputs(cell)
@@ -341,7 +341,7 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
     if not isinstance(stretch, int) or isinstance(stretch, bool) or stretch < 1:
         raise RenderError(f"stretch must be a whole number of at least 1, not {stretch!r}")
 
-    # Time the ramp and its settle window
+    # Time the ramps and their settle window
     ramp = ramp_time(kit, slew)
     if edge is None:
         grid_slews, grid_loads = kit.grid(cell)
@@ -349,19 +349,23 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         window = SETTLE_EDGES * guess
     else:
         window = EDGE_MULTIPLE * edge
-    settle = stretch * (ramp + window)
-    rise_start = exact(ARC_START)
-    fall_start = exact(rise_start + settle)
-    tstop = exact(fall_start + settle)
+    start = exact(ARC_START)
+    stop = exact(start + ramp)
+    tstop = exact(start + stretch * (ramp + window))
 
-    # Place one copy per load
+    # Place one copy per load and input edge
+    nets = {"rise": "in", "fall": "inf"}
     instances = []
-    outputs = []
-    for index, load in enumerate(loads):
-        node = f"y{index}"
-        nets = {pin: "in", output: node, **tied}
-        instances.append(Instance(f"xl{index}", connect(kit, cell, nets), cell, node, f"cl{index}", number(load)))
-        outputs.append(node)
+    outputs = {"rise": [], "fall": []}
+    for edge_name, prefix in (("rise", "r"), ("fall", "f")):
+        for index, load in enumerate(loads):
+            node = f"y{prefix}{index}"
+            pins = {pin: nets[edge_name], output: node, **tied}
+            instances.append(Instance(f"x{prefix}{index}", connect(kit, cell, pins), cell, node,
+                                      f"c{prefix}{index}", number(load)))
+            outputs[edge_name].append(node)
+    sources = [{"name": "vin", "net": "in", "first": "0", "last": number(kit.vdd)},
+               {"name": "vinf", "net": "inf", "first": number(kit.vdd), "last": "0"}]
 
     # Name the deck
     short = cell.removeprefix(kit.prefix)
@@ -382,14 +386,11 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         options=option_line,
         temp=number(kit.temp),
         vdd=number(kit.vdd),
-        source="vin",
-        input="in",
-        rise_start=number(rise_start),
-        rise_stop=number(rise_start + ramp),
-        fall_start=number(fall_start),
-        fall_stop=number(fall_start + ramp),
+        sources=sources,
+        start=number(start),
+        stop=number(stop),
         instances=instances,
-        saves=["v(in)"] + [f"v({node})" for node in outputs],
+        saves=["v(in)", "v(inf)"] + [f"v({node})" for edge_name in EDGES for node in outputs[edge_name]],
         step=number(step),
         tstop=number(tstop),
     )
@@ -403,17 +404,16 @@ def arc_deck(kit, cell, pin, edge_pairs, side, slew, loads, step=None, edge=None
         "slew": slew,
         "ramp": ramp,
         "loads": loads,
-        "copies": len(loads),
+        "copies": 2 * len(loads),
         "vdd": kit.vdd,
         "step": step,
         "tstop": tstop,
         "edge": edge,
         "stretch": stretch,
-        "window": fall_start - rise_start,
-        "t_rise_start": rise_start,
-        "t_fall_start": fall_start,
-        "source": "vin",
-        "inputs": "in",
+        "window": tstop - start,
+        "t_start": start,
+        "sources": {"rise": "vin", "fall": "vinf"},
+        "inputs": dict(nets),
         "outputs": outputs,
     }
     return Deck(name, kit.name, text, deck_includes(kit, model_lines), meta)
