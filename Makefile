@@ -92,10 +92,11 @@ consistency: venv
 	    --workers $(WORKERS) || status=1; \
 	done; exit $$status
 
+# Every mapping design onto each written library. Every kit is run before the target fails.
 mapping: venv
-	for kit in $(KITS); do \
-	  $(PY) -m opvar.checks.mapping --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" || exit 1; \
-	done
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m opvar.checks.mapping --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" || status=1; \
+	done; exit $$status
 
 pending: venv
 	$(PY) -m opvar.checks.pending signoff/pending

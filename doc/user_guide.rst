@@ -378,10 +378,10 @@ file or report line counts as a failure).
        (part of the test suite)
      - 0.1% (written), 1% (integral)
    * - Mapping
-     - Yosys maps a 4-bit adder with compare outputs onto each library, and
-       Icarus Verilog simulates the mapped netlist against the RTL on all 512
-       input vectors
-     - every vector equal
+     - Yosys maps a 4-bit adder with compare outputs and a 4-bit carry-select
+       adder onto each library, and Icarus Verilog simulates each mapped
+       netlist against its RTL on all 512 input vectors (see Mapping)
+     - every vector equal, every required cell used
    * - Monte Carlo repeat
      - ``make mc-check`` runs the inv pool, direct, nominal and process decks
        again and compares the files with results/; for nand it compares the
@@ -535,6 +535,47 @@ On IHP the longer NMOS adds only 2.5 ps to the fall of stage 3 of the inv ring
 edge. The misses are found at inv stage 2, whose load has grown, and at nand
 stages 2 and 3 (-2.46 and -2.50 ps), so the IHP catch has a margin of 0.3 to
 0.5 ps over the 2 ps bound.
+
+Mapping
+-------
+
+The mapping check (``make mapping``) synthesises each design below onto each
+written library with Yosys and ABC. Icarus Verilog then applies every input
+vector to the mapped netlist and to the RTL side by side. A design passes when no
+vector differs and when the netlist uses each of its required cells that the
+library holds. A required cell that the library does not hold is printed as "not
+in the library", so the output shows what the run did not cover. A design can
+have at most 16 input bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - File
+     - Input bits
+     - Required cells
+   * - adder_compare
+     - tests/cases/mapping/small.v
+     - 9
+     - xor2_1, nor3_1
+   * - carry_select
+     - tests/cases/mapping/carry_select.v
+     - 9
+     - xor2_1, and mux2i_1 (sky130) or mux2_1 (IHP)
+
+The carry-select adder is written as modules: three two-bit ripple adders and
+the select stage. ABC maps each module on its own and the netlist is flattened
+afterwards. Given the flat design, ABC finds that the select stage only repeats
+the ripple sum and maps a plain ripple adder with no mux.
+
+A library without a buffer, such as the two-cell libraries, is given to ABC as a
+copy with a placeholder buffer class added. ABC refuses a library of fewer than
+three cell classes and crashes on one without a buffer. The placeholder is too
+large and slow to be picked, and the check fails if the netlist uses it.
+
+You can map one design with ``python -m opvar.checks.mapping --lib LIBRARY
+--design carry_select``. Two test libraries of the six cells of each kit,
+written by hand with constant tables, are in tests/cases/mapping/.
 
 Virtual arrays and decomposition
 --------------------------------

@@ -16,17 +16,42 @@ from pathlib import Path
 from opvar.spice import BUILD
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "tests" / "cases" / "mapping" / "small.v"
-TOP = "adder_compare"
-MAPPED_TOP = "adder_compare_mapped"
+CASES = ROOT / "tests" / "cases" / "mapping"
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    top: str
+    required: tuple[tuple[str, ...], ...]
+
+    @property
+    def name(self) -> str:
+        return self.top
+
+    @property
+    def mapped_top(self) -> str:
+        return f"{self.top}_mapped"
+
+
+# Designs and the cells each must use. A requirement names the cell (or
+# alternative cells, such as the two kits' muxes) by the name after the kit
+# prefix, and applies where the library holds one of them.
+DESIGNS = (
+    Design(CASES / "small.v", "adder_compare", (("xor2_1",), ("nor3_1",))),
+    Design(CASES / "carry_select.v", "carry_select", (("xor2_1",), ("mux2i_1", "mux2_1"))),
+)
+DESIGN = DESIGNS[0]
 
 # Every input vector is applied, so the design must stay small
 MAX_INPUTS = 16
 
-# ABC's read_lib refuses a Liberty file with fewer than three cell classes,
-# and inv_2 plus nand2_1 are only two. ABC therefore reads a copy of the
-# library with one extra buffer class added. Its area and delays are so large
-# that the mapper has no reason to pick it, and the check fails if it does.
+# ABC refuses a Liberty file with fewer than three cell classes, and the ABC
+# built into Yosys 0.69 crashes on one without a buffer (Yosys reports "ABC
+# failed with status B"). A library without a buffer, such as inv_2 with
+# nand2_1, is therefore given to ABC as a copy with one buffer class added. Its
+# area and delays are so large that the mapper has no reason to pick it, and
+# the check fails if it does. A library that holds buf_8 is read as it is.
 PLACEHOLDER = "opvar_mapping_placeholder"
 PLACEHOLDER_CELL = f"""
   cell ({PLACEHOLDER}) {{
@@ -76,6 +101,13 @@ class MappingError(Exception):
 
 
 @dataclass(frozen=True)
+class Library:
+    models: Path
+    cells: frozenset[str]
+    buffers: frozenset[str]
+
+
+@dataclass(frozen=True)
 class Mapping:
     liberty: Path
     netlist: Path
@@ -93,15 +125,24 @@ class Result:
     area: float
     vectors: int
     mismatches: int
+    design: str = DESIGN.name
+    unused: tuple[str, ...] = ()
+    absent: tuple[str, ...] = ()
 
     @property
     def passed(self) -> bool:
-        return self.vectors > 0 and self.mismatches == 0
+        return self.vectors > 0 and self.mismatches == 0 and not self.unused
 
     def line(self) -> str:
         used = ", ".join(f"{count} {cell}" for cell, count in sorted(self.cells.items()))
-        return (f"mapping: {self.library}: {used} (area {self.area:.3f}), {self.vectors} vectors, "
-                f"{self.mismatches} mismatches, {'pass' if self.passed else 'FAIL'}")
+        notes = ""
+        if self.unused:
+            notes += f", required but not used: {', '.join(self.unused)}"
+        if self.absent:
+            notes += f", not in the library: {', '.join(self.absent)}"
+        return (f"mapping: {self.library}: {self.design}: {used} (area {self.area:.3f}), "
+                f"{self.vectors} vectors, {self.mismatches} mismatches{notes}, "
+                f"{'pass' if self.passed else 'FAIL'}")
 
 
 # Tools
@@ -191,8 +232,10 @@ def quoted(path: Path) -> str:
 
 # Library side
 
-def abc_library(liberty: Path, path: Path) -> Path:
-    """Write the copy of `liberty` that ABC reads, with the placeholder class added."""
+def abc_library(liberty: Path, path: Path, placeholder: bool = True) -> Path:
+    """Liberty file that ABC reads: `liberty` itself, or a copy with the placeholder class added."""
+    if not placeholder:
+        return Path(liberty)
     text = Path(liberty).read_text()
     if re.search(rf"\bcell\s*\(\s*\"?{PLACEHOLDER}\"?\s*\)", text):
         raise MappingError(f"{liberty} already has a cell named {PLACEHOLDER}")
@@ -204,21 +247,47 @@ def abc_library(liberty: Path, path: Path) -> Path:
     return path
 
 
-def cell_models(liberty: Path, folder: Path) -> tuple[Path, set[str]]:
-    """Verilog models built by Yosys from the cell functions, and the library's cell names."""
+def is_buffer(module: dict) -> bool:
+    """True for a cell module that Yosys built as a plain wire from its one input to its one output."""
+    ports = module["ports"].values()
+    inputs = [port["bits"] for port in ports if port["direction"] == "input"]
+    outputs = [port["bits"] for port in ports if port["direction"] == "output"]
+    return len(inputs) == len(outputs) == 1 and inputs == outputs and not module["cells"]
+
+
+def cell_models(liberty: Path, folder: Path) -> Library:
+    """Verilog models built by Yosys from the cell functions, with the library's cell names and buffers."""
     models = folder / "cells.v"
     listing = folder / "cells.json"
     yosys(f"read_liberty {quoted(liberty)}\n"
           f"write_verilog -noattr {quoted(models)}\n"
           f"write_json {quoted(listing)}\n", folder, "cells")
-    names = set(json.loads(listing.read_text())["modules"])
-    if not names:
+    modules = json.loads(listing.read_text())["modules"]
+    if not modules:
         raise MappingError(f"Yosys found no cells in {liberty}")
-    return models, names
+    buffers = frozenset(name for name, module in modules.items() if is_buffer(module))
+    return Library(models, frozenset(modules), buffers)
 
 
 def foreign_cells(cells: dict[str, int], library: set[str]) -> list[str]:
     return sorted(cell for cell in cells if cell not in library)
+
+
+def kit_cells(short: str, library: set[str]) -> list[str]:
+    """Library cells named `short` after the kit prefix."""
+    return sorted(cell for cell in library if cell == short or cell.endswith(f"_{short}"))
+
+
+def requirements(design: Design, cells: dict[str, int], library: set[str]) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """Required cells that the library holds but the netlist does not use, and those it does not hold."""
+    unused, absent = [], []
+    for alternatives in design.required:
+        held = [cell for short in alternatives for cell in kit_cells(short, library)]
+        if not held:
+            absent.append(" or ".join(alternatives))
+        elif not any(cells.get(cell, 0) > 0 for cell in held):
+            unused.append(" or ".join(held))
+    return tuple(unused), tuple(absent)
 
 
 # Synthesis
@@ -238,30 +307,36 @@ def ports(module: dict) -> tuple[list[tuple[str, int]], list[tuple[str, int]]]:
     return inputs, outputs
 
 
-def map_design(liberty: Path, folder: Path, design: Path = DESIGN, top: str = TOP) -> Mapping:
+def map_design(liberty: Path, folder: Path, design: Design = DESIGN, placeholder: bool = True) -> Mapping:
     """Synthesise `design` onto the cells of `liberty` and write the mapped netlist."""
-    liberty, design = Path(liberty), Path(design)
-    for label, path in (("Liberty file", liberty), ("design", design)):
-        if not path.is_file():
+    liberty = Path(liberty)
+    for label, path in (("Liberty file", liberty), ("design", design.path)):
+        if not Path(path).is_file():
             raise MappingError(f"{label} {path} does not exist")
     netlist = folder / "mapped.v"
     listing = folder / "mapped.json"
-    library = abc_library(liberty, folder / f"abc_{liberty.name}")
+    library = abc_library(liberty, folder / f"abc_{liberty.name}", placeholder)
+    mapped_top = design.mapped_top
 
-    output = yosys(f"read_verilog {quoted(design)}\n"
-                   f"synth -top {top}\n"
+    # Map each module on its own and flatten afterwards. Flattened first, ABC
+    # finds that the carry-select mux only repeats the ripple sum, and maps the
+    # adder with no mux at all.
+    output = yosys(f"read_verilog {quoted(design.path)}\n"
+                   f"synth -top {design.top}\n"
                    f"abc -liberty {quoted(library)}\n"
                    "opt_clean\n"
-                   f"rename -top {MAPPED_TOP}\n"
+                   "flatten -noscopeinfo\n"
+                   "opt_clean\n"
+                   f"rename -top {mapped_top}\n"
                    f"stat -liberty {quoted(liberty)}\n"
                    f"write_verilog -noattr {quoted(netlist)}\n"
                    f"write_json {quoted(listing)}\n", folder, "map")
 
     # Read the cells and ports back
     modules = json.loads(listing.read_text())["modules"]
-    if list(modules) != [MAPPED_TOP]:
-        raise MappingError(f"the mapped design holds modules {sorted(modules)}, expected only {MAPPED_TOP}")
-    module = modules[MAPPED_TOP]
+    if list(modules) != [mapped_top]:
+        raise MappingError(f"the mapped design holds modules {sorted(modules)}, expected only {mapped_top}")
+    module = modules[mapped_top]
     cells: dict[str, int] = {}
     for cell in module["cells"].values():
         cells[cell["type"]] = cells.get(cell["type"], 0) + 1
@@ -271,9 +346,9 @@ def map_design(liberty: Path, folder: Path, design: Path = DESIGN, top: str = TO
 
     # Take the area from stat
     areas = [(name, float(value)) for name, value in AREA.findall(output)]
-    if len(areas) != 1 or areas[0][0] != MAPPED_TOP:
-        raise MappingError(f"Yosys stat printed {len(areas)} chip areas, expected one for {MAPPED_TOP}")
-    return Mapping(liberty, netlist, MAPPED_TOP, cells, areas[0][1], inputs, outputs)
+    if len(areas) != 1 or areas[0][0] != mapped_top:
+        raise MappingError(f"Yosys stat printed {len(areas)} chip areas, expected one for {mapped_top}")
+    return Mapping(liberty, netlist, mapped_top, cells, areas[0][1], inputs, outputs)
 
 
 # Simulation
@@ -359,19 +434,19 @@ def parse_simulation(text: str, vectors: int) -> tuple[int, int]:
     return applied, mismatches
 
 
-def simulate(mapping: Mapping, models: Path, folder: Path, design: Path = DESIGN, top: str = TOP) -> tuple[int, int]:
+def simulate(mapping: Mapping, models: Path, folder: Path, design: Design = DESIGN) -> tuple[int, int]:
     """Run the RTL and the mapped netlist side by side in Icarus Verilog."""
-    for label, path in (("design", design), ("mapped netlist", mapping.netlist), ("cell models", models)):
+    for label, path in (("design", design.path), ("mapped netlist", mapping.netlist), ("cell models", models)):
         if not Path(path).is_file():
             raise MappingError(f"{label} {path} does not exist")
     bench = folder / "bench.v"
-    bench.write_text(bench_verilog(top, mapping.top, mapping.inputs, mapping.outputs))
+    bench.write_text(bench_verilog(design.top, mapping.top, mapping.inputs, mapping.outputs))
     program = folder / "bench.vvp"
     if program.exists():
         program.unlink()
 
     # Compile, where any message counts as a failure
-    sources = [str(Path(path).resolve()) for path in (design, mapping.netlist, models, bench)]
+    sources = [str(Path(path).resolve()) for path in (design.path, mapping.netlist, models, bench)]
     output = run([tool("iverilog"), "-g2005", "-s", "mapping_bench", "-o", program.name, *sources],
                  folder, folder / "iverilog.log", "iverilog")
     if output.strip():
@@ -384,37 +459,47 @@ def simulate(mapping: Mapping, models: Path, folder: Path, design: Path = DESIGN
 
 # Check
 
-def check(liberty, folder=None, design: Path = DESIGN, top: str = TOP) -> Result:
-    """Map the design onto one library and compare the netlist with the RTL on every vector."""
+def check(liberty, folder=None, design: Design = DESIGN) -> Result:
+    """Map one design onto one library and compare the netlist with the RTL on every vector."""
     liberty = Path(liberty)
     if not liberty.is_file():
         raise MappingError(f"Liberty file {liberty} does not exist")
-    folder = Path(folder) if folder else BUILD / "mapping" / liberty.stem
+    folder = Path(folder) if folder else BUILD / "mapping" / liberty.stem / design.name
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("yosys", "iverilog", "vvp"):
         tool(name)
+    label = f"{liberty.name}: {design.name}"
+
+    # Read the library
+    library = cell_models(liberty, folder)
+    if not library.buffers:
+        print(f"mapping: {label}: no buffer in the library, so ABC reads it with {PLACEHOLDER} added",
+              flush=True)
 
     # Map the design
-    print(f"mapping: {liberty.name}: synthesising {Path(design).name} in Yosys", flush=True)
-    mapping = map_design(liberty, folder, design, top)
-    models, library = cell_models(liberty, folder)
-    foreign = foreign_cells(mapping.cells, library)
+    print(f"mapping: {label}: synthesising {design.path.name} in Yosys", flush=True)
+    mapping = map_design(liberty, folder, design, placeholder=not library.buffers)
+    foreign = foreign_cells(mapping.cells, library.cells)
     if foreign:
         raise MappingError(f"the mapped netlist uses cells that are not in {liberty.name}: {', '.join(foreign)}")
-    print(f"mapping: {liberty.name}: {sum(mapping.cells.values())} cells in {mapping.netlist}", flush=True)
+    unused, absent = requirements(design, mapping.cells, library.cells)
+    print(f"mapping: {label}: {sum(mapping.cells.values())} cells in {mapping.netlist}", flush=True)
 
     # Simulate both
-    print(f"mapping: {liberty.name}: simulating RTL and netlist in Icarus Verilog", flush=True)
-    vectors, mismatches = simulate(mapping, models, folder, design, top)
-    return Result(liberty.stem, mapping.cells, mapping.area, vectors, mismatches)
+    print(f"mapping: {label}: simulating RTL and netlist in Icarus Verilog", flush=True)
+    vectors, mismatches = simulate(mapping, library.models, folder, design)
+    return Result(liberty.stem, mapping.cells, mapping.area, vectors, mismatches, design.name, unused, absent)
 
 
 def main(argv=None) -> int:
+    names = [design.name for design in DESIGNS]
     parser = argparse.ArgumentParser(
         prog="python -m opvar.checks.mapping",
-        description="Map a small combinational design onto a written library in Yosys and compare the "
-                    "mapped netlist with the RTL on every input vector in Icarus Verilog.")
+        description="Map small combinational designs onto a written library in Yosys and compare each "
+                    "mapped netlist with its RTL on every input vector in Icarus Verilog.")
     parser.add_argument("--lib", required=True, type=Path, action="append", help="written Liberty library")
+    parser.add_argument("--design", choices=names, action="append",
+                        help=f"design to map (default every design: {', '.join(names)})")
     parser.add_argument("--work", type=Path, default=BUILD / "mapping", help="folder for the run folders")
     parser.add_argument("--time-limit", type=float, default=TIME_LIMIT,
                         help=f"seconds after which a hung tool is stopped (default {TIME_LIMIT})")
@@ -422,18 +507,20 @@ def main(argv=None) -> int:
     if not args.time_limit > 0:
         parser.error(f"--time-limit must be positive, not {args.time_limit}")
     set_time_limit(args.time_limit)
+    designs = [design for design in DESIGNS if not args.design or design.name in args.design]
 
     failed = 0
     for liberty in args.lib:
-        try:
-            result = check(liberty, args.work / liberty.stem)
-        except (MappingError, OSError, ValueError, KeyError) as error:
-            print(f"mapping: {liberty.name}: FAILED to run: {error}", file=sys.stderr)
-            failed = max(failed, 2)
-            continue
-        print(result.line(), flush=True)
-        if not result.passed:
-            failed = max(failed, 1)
+        for design in designs:
+            try:
+                result = check(liberty, args.work / liberty.stem / design.name, design)
+            except (MappingError, OSError, ValueError, KeyError) as error:
+                print(f"mapping: {liberty.name}: {design.name}: FAILED to run: {error}", file=sys.stderr)
+                failed = max(failed, 2)
+                continue
+            print(result.line(), flush=True)
+            if not result.passed:
+                failed = max(failed, 1)
     return failed
 
 
