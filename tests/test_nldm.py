@@ -245,6 +245,90 @@ def test_slowest_on_different_grids_fails():
         nldm.slowest([])
 
 
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("other", [(SLEWS, (10.0, 20.0, 41.0)), ((1.0, 2.5, 4.0), LOADS)], ids=["loads", "slews"])
+def test_slowest_on_different_grids_fails_in_both_orders(other, swap):
+    tables = [Table(SLEWS, LOADS, VALUES), Table(*other, VALUES)]
+    with pytest.raises(NldmError, match="different grids"):
+        nldm.slowest(tables[::-1] if swap else tables)
+
+
+# Slowest state of several side states
+
+STATE_SLEWS = [10 * PS, 40 * PS, 160 * PS, 640 * PS]
+STATE_LOADS = [1 * FF, 4 * FF, 16 * FF]
+
+
+def _state_point(side, slew, load):
+    """Planar delay and slew of one side state; the state with a high side input is the
+    slower at small slews for the delays and at small loads for the slews, the other
+    one elsewhere."""
+    high = sum(side.values()) % 2 == 1
+    delay = 30 * PS + 4e3 * load + (0.2 * slew if high else 10 * PS + 0.1 * slew)
+    out = 20 * PS + 9e3 * load + 0.05 * slew + (15 * PS if high else 3e3 * load)
+    return {"rise": {"delay": delay, "slew": out}, "fall": {"delay": 0.9 * delay, "slew": 1.1 * out}}
+
+
+def _state_simulate(kit, cell, requests, step, workers, cache, label, log):
+    for sweep, slew, loads in requests:
+        for load in loads:
+            sweep.points[(slew, load)] = _state_point(sweep.side, slew, load)
+
+
+def _combined(monkeypatch, states, swap):
+    monkeypatch.setattr(nldm, "_simulate", _state_simulate)
+    sweeps = [nldm._Sweep("A", side, sense, list(STATE_SLEWS), list(STATE_LOADS)) for side, sense in states]
+    if swap:
+        sweeps.reverse()
+    lines = []
+    arcs = nldm._combine(FakeKit(), "fake", "A", sweeps, 1 * PS, 1, None, lines.append)
+    print("\n".join(line for line in lines if "cell_rise" in line or "grid now" in line))
+    return arcs, sweeps
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_combine_binate_states_gives_the_pointwise_greatest_in_both_orders(monkeypatch, swap):
+    states = [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
+    arcs, sweeps = _combined(monkeypatch, states, swap)
+    assert [(arc.sense, arc.when) for arc in arcs[:1]] == [("non_unate", None)]
+    assert sorted((arc.sense, arc.when) for arc in arcs[1:]) == [("negative_unate", "B"), ("positive_unate", "!B")]
+    slowest = arcs[0]
+    for kind in nldm.TABLES:
+        table = slowest.tables[kind]
+        low, high = (sweep.table(kind, table.slews, table.loads).values
+                     for sweep in sorted(sweeps, key=lambda s: s.side["B"]))
+        assert np.any(low > high) and np.any(high > low)
+        assert np.array_equal(table.values, np.maximum(low, high))
+
+    # Check that the when arcs keep their own state's tables
+    for arc in arcs[1:]:
+        sweep = next(s for s in sweeps if s.side == arc.side)
+        assert np.array_equal(arc.tables["cell_rise"].values, sweep.table("cell_rise").values)
+
+
+def test_combine_gives_the_same_tables_in_both_orders(monkeypatch):
+    states = [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
+    forward, _ = _combined(monkeypatch, states, False)
+    backward, _ = _combined(monkeypatch, states, True)
+    for kind in nldm.TABLES:
+        assert forward[0].tables[kind].slews == backward[0].tables[kind].slews
+        assert forward[0].tables[kind].loads == backward[0].tables[kind].loads
+        assert np.array_equal(forward[0].tables[kind].values, backward[0].tables[kind].values)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_combine_states_of_one_sense_keep_it_without_when_arcs(monkeypatch, swap):
+    # A mux data pin: both states of the other data input invert, so the pin stays unate
+    states = [({"A1": 0, "S": 0}, "negative_unate"), ({"A1": 1, "S": 0}, "negative_unate")]
+    arcs, sweeps = _combined(monkeypatch, states, swap)
+    assert [(arc.sense, arc.when, arc.side) for arc in arcs] == [("negative_unate", None, None)]
+    for kind in nldm.TABLES:
+        table = arcs[0].tables[kind]
+        values = [sweep.table(kind, table.slews, table.loads).values for sweep in sweeps]
+        assert np.any(values[0] > values[1]) and np.any(values[1] > values[0])
+        assert np.array_equal(table.values, np.maximum(*values))
+
+
 # Refinement loop on a made-up cell
 
 class FakeHeader:
