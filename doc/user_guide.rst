@@ -573,6 +573,23 @@ copy with a placeholder buffer class added. ABC refuses a library of fewer than
 three cell classes and crashes on one without a buffer. The placeholder is too
 large and slow to be picked, and the check fails if the netlist uses it.
 
+Mapped onto the six-cell libraries of both kits (``make mapping``), the designs
+gave these netlists, each equal to its RTL on all 512 vectors. Areas are in
+square micrometres. Neither design uses buf_8, which no design requires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - sky130
+     - ihp
+   * - adder_compare
+     - 11 inv_2, 22 nand2_1, 4 nor3_1, 6 xor2_1 (196.4)
+     - 11 inv_2, 22 nand2_1, 4 nor3_1, 6 xor2_1 (362.9)
+   * - carry_select
+     - 3 inv_2, 3 mux2i_1, 18 nand2_1, 12 xor2_1 (214.0)
+     - 3 mux2_1, 18 nand2_1, 12 xor2_1 (359.3)
+
 You can map one design with ``python -m opvar.checks.mapping --lib LIBRARY
 --design carry_select``. Two test libraries of the six cells of each kit,
 written by hand with constant tables, are in tests/cases/mapping/.
