@@ -317,11 +317,12 @@ def test_combine_gives_the_same_tables_in_both_orders(monkeypatch):
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_combine_states_of_one_sense_keep_it_without_when_arcs(monkeypatch, swap):
-    # A mux data pin: both states of the other data input invert, so the pin stays unate
+def test_combine_states_of_one_sense_keep_it_under_the_select_when(monkeypatch, swap):
+    # A mux data pin: both states of the other data input invert, so the pin stays unate,
+    # and its one arc carries the when of the select state that the two share
     states = [({"A1": 0, "S": 0}, "negative_unate"), ({"A1": 1, "S": 0}, "negative_unate")]
     arcs, sweeps = _combined(monkeypatch, states, swap)
-    assert [(arc.sense, arc.when, arc.side) for arc in arcs] == [("negative_unate", None, None)]
+    assert [(arc.sense, arc.when, arc.side) for arc in arcs] == [("negative_unate", "!S", None)]
     for kind in nldm.TABLES:
         table = arcs[0].tables[kind]
         values = [sweep.table(kind, table.slews, table.loads).values for sweep in sweeps]
@@ -766,3 +767,10 @@ def test_garbled_probe_fails(result):
 
     with pytest.raises(NldmError):
         nldm.copy_edges(load_kit("sky130"), result)
+
+
+def test_combine_states_that_share_no_level_get_no_when(monkeypatch):
+    states = [({"A": 0, "B": 1}, "negative_unate"), ({"A": 1, "B": 0}, "negative_unate")]
+    for swap in (False, True):
+        arcs, _ = _combined(monkeypatch, states, swap)
+        assert [(arc.sense, arc.when, arc.side) for arc in arcs] == [("negative_unate", None, None)]
