@@ -20,7 +20,7 @@ PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv lib cells liberty mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
+.PHONY: all venv lib cells liberty pin-capacitance mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
 
 all: venv lib mc arrays timed-paths consistency mapping pending
 
@@ -114,7 +114,14 @@ mapping: venv
 pending: venv
 	$(PY) -m opvar.checks.pending signoff/pending
 
-check: timed-paths consistency mapping mc-check arrays-check pending
+# Written pin capacitance of every pin against ngspice's own integral of the same run
+pin-capacitance: venv
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m opvar.checks.pin_capacitance --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
+	    || status=1; \
+	done; exit $$status
+
+check: timed-paths consistency mapping pin-capacitance mc-check arrays-check pending
 
 test: venv lib
 	$(PY) -m pytest -q tests

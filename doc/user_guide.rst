@@ -160,9 +160,47 @@ the row KIT:liberty:CELL/tt/present with the arc, the table and the measured
 error into build/lib/KIT/unmet.rows. A table that meets the specification but
 misses the 2.5% or 1 ps target gives the row opvar:refine:KIT/CELL with its
 figures. ``make lib`` merges these rows into signoff/pending, where they replace
-the rows of an earlier build for the same cells. In the run behind the
-committed libraries every table of inv_2 and nand2_1 met the 2.5% or 1 ps target
-on both kits (four passes at most), so the build wrote no row.
+the rows of an earlier build for the same cells.
+
+A pin whose output sense depends on its side inputs (both xor2_1 inputs and
+the mux select) gets one arc with ``when`` for each side state that lets it
+switch the output, with that state's own timing sense, and an arc without
+``when`` that is ``non_unate`` and carries the slowest state at every point. A
+data pin of the mux has one sense, and its arc carries the ``when`` of the
+select state that passes it, with the slower of the other data input's levels.
+The table below gives the arcs written and the worst midpoint of each cell
+after its last pass, as a share of the specification's bound. Every table of
+every cell met the 2.5% or 1 ps target, so the build wrote no row. The figures
+come from the records of ``make cells`` and ``make lib`` with config/sky130.toml
+and config/ihp.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Cell
+     - Arcs (both kits)
+     - Worst midpoint, share of the 5% or 2 ps bound
+   * - inv_2
+     - A
+     - sky130 0.49 (A cell_fall), ihp 0.48 (A cell_rise)
+   * - nand2_1
+     - A, B
+     - sky130 0.46 (A fall_transition), ihp 0.49 (A cell_rise)
+   * - nor3_1
+     - A, B, C
+     - sky130 0.49 (A cell_fall), ihp 0.47 (C fall_transition)
+   * - xor2_1
+     - A and B ``non_unate``, each with ``when`` of the other input high
+       (negative_unate) and low (positive_unate)
+     - sky130 0.50 (A when !B cell_rise), ihp 0.50 (A slowest cell_fall)
+   * - mux2i_1, mux2_1
+     - A0 when !S, A1 when S, S ``non_unate`` with S when !A0&A1 and S when
+       A0&!A1
+     - sky130 0.49 (S when !A0&A1 cell_fall), ihp 0.49 (A0 rise_transition)
+   * - buf_8
+     - A (positive_unate)
+     - sky130 0.49 (A cell_rise), ihp 0.45 (A cell_rise)
 
 Pin capacitance is measured on a deck of its own for each input pin. It holds
 one copy of the cell with the smallest load of its grid, driven by the ramp at
@@ -194,6 +232,38 @@ that charge over the swing for a rising and a falling input, and
    * - nand2_1 B
      - 2.022, 1.995
      - 3.693, 3.610
+   * - nor3_1 A
+     - 2.016, 2.020
+     - 3.642, 3.645
+   * - nor3_1 B
+     - 2.021, 2.023
+     - 3.657, 3.664
+   * - nor3_1 C
+     - 2.057, 2.056
+     - 3.816, 3.816
+   * - xor2_1 A
+     - 3.841, 3.819
+     - 5.802, 5.757
+   * - xor2_1 B
+     - 3.316, 3.359
+     - 4.914, 5.058
+   * - mux A0
+     - 2.056, 2.056
+     - 3.523, 3.523
+   * - mux A1
+     - 2.057, 2.056
+     - 3.523, 3.523
+   * - mux S
+     - 4.043, 4.017
+     - 6.120, 6.042
+   * - buf_8 A
+     - 6.170, 6.168
+     - 9.689, 9.691
+
+A second calculation, ngspice's own integral of the source current over the
+whole hold of the same run (``make pin-capacitance``, every pin of both
+libraries), agreed with every figure above within 0.21% (IHP xor2_1 A rise
+5.812 against 5.802 fF, limit 1%).
 
 The first landing integrated only until one ramp time after the ramp, which cut
 off the Miller charge of its heavy load copies, and gave 2.1% to 7.8% less

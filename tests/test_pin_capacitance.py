@@ -290,3 +290,19 @@ def test_pin_capacitance_agrees(kits, tmp_path, name):
     assert pin_capacitance.failures(found) == []
     if pin_capacitance.distinct(found.first["rise"], found.first["fall"]):
         print(f"{name}: rise and fall differ, order agrees", flush=True)
+
+
+def test_command_checks_every_pin_of_a_cell(tmp_path, capsys):
+    library = pin_capacitance.LIBERTY / "opvar_ihp_tt_025C_1v20.lib"
+    code = pin_capacitance.main(["--kit", "ihp", "--lib", str(library), "--cells", "nand2_1",
+                                 "--work", str(tmp_path)])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0 and out.count("sg13g2_nand2_1 A input") == 2 and out.count("sg13g2_nand2_1 B input") == 2
+
+
+def test_command_fails_on_a_missing_library(tmp_path, capsys):
+    code = pin_capacitance.main(["--kit", "ihp", "--lib", str(tmp_path / "none.lib"), "--cells", "inv_2",
+                                 "--work", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1 and "FAIL" in captured.out and "none.lib" in captured.err

@@ -282,3 +282,52 @@ def describe(result: Result) -> list[str]:
                      f"({relative(second, first):+.4%}), written {value * 1e15:.5f} fF "
                      f"({relative(value, first):+.4%})")
     return lines
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+
+    from opvar.kits import KitError, load_kit
+    from opvar.spice import BUILD
+
+    parser = argparse.ArgumentParser(prog="python -m opvar.checks.pin_capacitance",
+                                     description="Check the written pin capacitance of every pin against a second "
+                                                 "calculation from the same ngspice run")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--lib", required=True, type=Path, help="written Liberty library")
+    parser.add_argument("--cells", nargs="+", help="short cell names; every stage cell of the kit by default")
+    parser.add_argument("--work", type=Path, default=BUILD / "pin_capacitance")
+    args = parser.parse_args(argv)
+
+    try:
+        kit = load_kit(args.kit)
+    except KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    if args.cells:
+        cells = [kit.cell_name(cell) for cell in args.cells]
+    else:
+        cells = list(dict.fromkeys(cell for stage in kit.stages for cell in stage.cells))
+
+    # Run every pin, then fail on any broken limit
+    problems = []
+    for cell in cells:
+        for pin in kit.inputs(cell):
+            try:
+                result = check(kit, cell, pin, args.work, library=args.lib, log=lambda line: None)
+            except Exception as error:
+                problems.append(f"{kit.name} {cell} {pin}: {error}")
+                print(f"error: {kit.name} {cell} {pin}: {error}", file=sys.stderr)
+                continue
+            for line in describe(result):
+                print(line, flush=True)
+            problems += failures(result)
+    for line in problems:
+        print(f"FAIL {line}")
+    print(f"{kit.name}: {'pin capacitance of every pin within its limits' if not problems else f'{len(problems)} problems'}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
