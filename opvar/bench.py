@@ -172,12 +172,12 @@ def sweep_count(kit, cell: str) -> int:
 
 def timed_arc(kit, deck) -> tuple[Timing, dict]:
     """Run one arc deck alone; a deck that has not settled fails the bench."""
-    from opvar import measure
+    from opvar import arc_measure
     from opvar.raw import read_raw
 
     timing, raw_path = simulate(deck, kit, ROOT / kit.name)
     try:
-        result = measure.arc(read_raw(raw_path), deck.meta, kit.vdd, kit.header)
+        result = arc_measure.arc(read_raw(raw_path), deck.meta, kit.vdd, kit.header)
     finally:
         raw_path.unlink(missing_ok=True)
     if not result["settled"]:

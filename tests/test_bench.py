@@ -110,14 +110,14 @@ def test_old_or_garbled_nldm_table_fails(tmp_path):
 def test_unsettled_arc_deck_fails_the_bench(monkeypatch, tmp_path):
     from types import SimpleNamespace
 
-    from opvar import measure
+    from opvar import arc_measure
 
     usage = bench.Rusage(1.0, 0.9, 1000)
     raw_path = tmp_path / "out.raw"
     raw_path.write_text("")
     monkeypatch.setattr(bench, "simulate", lambda deck, kit, folder: (bench.Timing(deck.name, 1.0, usage), raw_path))
     monkeypatch.setattr("opvar.raw.read_raw", lambda path: None)
-    monkeypatch.setattr(measure, "arc", lambda raw, meta, vdd, header: {
+    monkeypatch.setattr(arc_measure, "arc", lambda raw, meta, vdd, header: {
         "settled": False, "unsettled": ["y0 is at 0.6 V at the end"]})
     deck = SimpleNamespace(name="ihp-arc-inv_2", meta={})
     kit = SimpleNamespace(name="ihp", vdd=1.2, header=None)

@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from opvar.kits import load_kit
-from opvar.measure import MeasureError, arc, crossings, laps, levels, ring, telescope
+from opvar.arc_measure import arc
+from opvar.measure import MeasureError, crossings, laps, levels, ring, telescope
 from opvar.raw import Raw, read_raw
 from test_raw import raw_cases  # noqa: F401
 

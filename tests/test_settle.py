@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opvar import measure, nldm
+from opvar import arc_measure, measure, nldm
 from opvar.measure import MeasureError
 from opvar.model import NldmError
 from opvar.raw import Raw
@@ -43,7 +43,7 @@ def arc_raw(at_start=VDD, at_end=VDD, input_at_start=0.0):
 # Settle check of the measurement
 
 def test_settled_arc_is_measured():
-    result = measure.arc(arc_raw(), META, VDD, header())
+    result = arc_measure.arc(arc_raw(), META, VDD, header())
     print(f"settled {result['settled']}, rail error {result['rail_error']:.2e}")
     assert result["settled"] is True
     assert result["fall"]["delay"] == pytest.approx([35 * PS])
@@ -51,7 +51,7 @@ def test_settled_arc_is_measured():
 
 
 def test_output_still_moving_at_the_end():
-    result = measure.arc(arc_raw(at_end=0.9 * VDD), META, VDD, header())
+    result = arc_measure.arc(arc_raw(at_end=0.9 * VDD), META, VDD, header())
     print(result["unsettled"])
     assert result["settled"] is False
     assert "rise" not in result
@@ -66,7 +66,7 @@ def test_just_past_the_band_from_either_rail(where, fraction, settled):
         raw = arc_raw(at_start=(1 - fraction) * VDD)
     else:
         raw = arc_raw(at_end=(1 - fraction) * VDD)
-    result = measure.arc(raw, META, VDD, header())
+    result = arc_measure.arc(raw, META, VDD, header())
     assert result["settled"] is settled
     assert result["rail_error"] == pytest.approx(fraction, rel=1e-6)
     if not settled:
@@ -74,7 +74,7 @@ def test_just_past_the_band_from_either_rail(where, fraction, settled):
 
 
 def test_input_off_its_rail_before_the_edges():
-    result = measure.arc(arc_raw(input_at_start=0.02 * VDD), META, VDD, header())
+    result = arc_measure.arc(arc_raw(input_at_start=0.02 * VDD), META, VDD, header())
     assert result["settled"] is False
     assert result["unsettled"][0].startswith("a is at")
 
@@ -91,15 +91,15 @@ def test_rail_misses_report_the_larger_error_in_both_orders():
 def test_missing_or_garbled_node_fails():
     raw = arc_raw()
     with pytest.raises(MeasureError, match="'y9'"):
-        measure.arc(raw, dict(META, outputs={"rise": ["y9"], "fall": ["z0"]}), VDD, header())
+        arc_measure.arc(raw, dict(META, outputs={"rise": ["y9"], "fall": ["z0"]}), VDD, header())
     with pytest.raises(MeasureError, match="outputs after the input fall"):
-        measure.arc(raw, dict(META, outputs={"rise": ["y0"], "fall": []}), VDD, header())
+        arc_measure.arc(raw, dict(META, outputs={"rise": ["y0"], "fall": []}), VDD, header())
     with pytest.raises(MeasureError, match="one node per input edge"):
-        measure.arc(raw, dict(META, inputs="a"), VDD, header())
+        arc_measure.arc(raw, dict(META, inputs="a"), VDD, header())
     raw.vectors["v(y0)"] = raw.vectors["v(y0)"].copy()
     raw.vectors["v(y0)"][10] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
-        measure.arc(raw, META, VDD, header())
+        arc_measure.arc(raw, META, VDD, header())
     with pytest.raises(MeasureError, match="outside the run"):
         measure.rail_misses(arc_raw(), ["y0"], {"late": 2000 * PS}, VDD)
     with pytest.raises(MeasureError, match="band"):
