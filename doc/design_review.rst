@@ -681,11 +681,13 @@ input edge per copy from the operating point, is the deck that is built.
        One string for every kind of deck would instead make an edit of the
        NLDM class change the keys of every Monte Carlo result.
      - medium
-     - The key holds the source of opvar/raw.py and opvar/measure.py and of
-       the module that defines the measurement class. The NLDM class sits in
-       opvar/arc_measure.py and the ring class in opvar/ring_measure.py, so an
-       edit of the refinement changes no key and an edit of one kind of deck
-       leaves the other kind alone.
+     - The key holds the source of opvar/raw.py and opvar/measure.py (the
+       crossings and rail checks that both kinds share) and of the module that
+       defines the measurement class. The NLDM measurement sits whole in
+       opvar/arc_measure.py, so an edit of the refinement changes no key and
+       an edit of the NLDM measurement leaves the Monte Carlo keys alone.
+       Moving it there once renewed every key, and ``make mc`` and
+       ``make cells`` were run again.
      - tests/test_pool.py (test_key_follows_the_measurement_module)
    * - 52
      - A cell whose committed files were deleted and replaced by a presence row

@@ -415,6 +415,16 @@ def _combine(kit, cell, pin, sweeps, step, workers, cache, log) -> list[Arc]:
         return [Arc(pin, sweep.sense, None, dict(sweep.side),
                     {kind: sweep.table(kind) for kind in TABLES}, sweep.checks)]
 
+    # Give every state of a mux data pin its own arc under its select level. A slowest
+    # table would pair the rise of one state with the fall of the other, which no
+    # state gives, and OpenSTA takes the worst of all arcs whose when holds.
+    senses = {s.sense for s in sweeps}
+    shared = {name: level for name, level in sweeps[0].side.items()
+              if all(sweep.side.get(name) == level for sweep in sweeps)}
+    if len(senses) == 1 and shared:
+        return [Arc(pin, sweep.sense, when_string(sweep.side), dict(sweep.side),
+                    {kind: sweep.table(kind) for kind in TABLES}, sweep.checks) for sweep in sweeps]
+
     # Refine the slowest-state tables on the union grid, because the pointwise
     # greatest bends where the states cross even when each state interpolates well
     time_scale, cap_scale = kit.header.time_scale, kit.header.cap_scale
@@ -452,12 +462,7 @@ def _combine(kit, cell, pin, sweeps, step, workers, cache, log) -> list[Arc]:
         slews = sorted(set(slews) | added_slews)
         loads = sorted(set(loads) | added_loads)
         log(f"{cell} {pin} slowest state: grid now {len(slews)} slews by {len(loads)} loads")
-    # Give a unate pin of several states the when of the side levels they share (the mux select)
-    shared = None
-    if sense != "non_unate":
-        shared = {name: level for name, level in sweeps[0].side.items()
-                  if all(sweep.side.get(name) == level for sweep in sweeps)} or None
-    arcs = [Arc(pin, sense, when_string(shared) if shared else None, None, tables, checks)]
+    arcs = [Arc(pin, sense, None, None, tables, checks)]
     if sense == "non_unate":
         for sweep in sweeps:
             arcs.append(Arc(pin, sweep.sense, when_string(sweep.side), dict(sweep.side),

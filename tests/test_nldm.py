@@ -317,17 +317,24 @@ def test_combine_gives_the_same_tables_in_both_orders(monkeypatch):
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_combine_states_of_one_sense_keep_it_under_the_select_when(monkeypatch, swap):
+def test_combine_gives_each_state_of_a_mux_data_pin_its_own_arc(monkeypatch, swap):
     # A mux data pin: both states of the other data input invert, so the pin stays unate,
-    # and its one arc carries the when of the select state that the two share
+    # and each state keeps its own tables under a when that holds the select level
     states = [({"A1": 0, "S": 0}, "negative_unate"), ({"A1": 1, "S": 0}, "negative_unate")]
-    arcs, sweeps = _combined(monkeypatch, states, swap)
-    assert [(arc.sense, arc.when, arc.side) for arc in arcs] == [("negative_unate", "!S", None)]
-    for kind in nldm.TABLES:
-        table = arcs[0].tables[kind]
-        values = [sweep.table(kind, table.slews, table.loads).values for sweep in sweeps]
-        assert np.any(values[0] > values[1]) and np.any(values[1] > values[0])
-        assert np.array_equal(table.values, np.maximum(*values))
+    monkeypatch.setattr(nldm, "_simulate", _state_simulate)
+    sweeps = [nldm._Sweep("A0", side, sense, list(STATE_SLEWS), list(STATE_LOADS)) for side, sense in states]
+    if swap:
+        sweeps.reverse()
+    for sweep in sweeps:
+        _state_simulate(FakeKit(), "fake", [(sweep, slew, list(STATE_LOADS)) for slew in STATE_SLEWS], 1 * PS, 1,
+                        None, "grid", print)
+    arcs = nldm._combine(FakeKit(), "fake", "A0", sweeps, 1 * PS, 1, None, print)
+    assert sorted((arc.sense, arc.when) for arc in arcs) == [("negative_unate", "!A1&!S"),
+                                                             ("negative_unate", "A1&!S")]
+    for arc in arcs:
+        sweep = next(s for s in sweeps if s.side == arc.side)
+        for kind in nldm.TABLES:
+            assert np.array_equal(arc.tables[kind].values, sweep.table(kind).values)
 
 
 # Refinement loop on a made-up cell
