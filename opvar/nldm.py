@@ -264,18 +264,22 @@ def _simulate(kit, cell, requests, step, workers, cache, label, log) -> None:
         return
     decks, results = run_settled(kit, cell, requests, step, workers, cache, label, log)
 
-    # Store every load copy under its own grid point
     for (sweep, slew, loads), deck, result in zip(requests, decks, results):
-        found = [float(c) for c in result["loads"]]
-        if len(found) != len(loads) or any(abs(a - b) > 1e-9 * b for a, b in zip(found, loads)):
-            raise NldmError(f"{deck.name}: measured loads {found} differ from the requested {loads}")
-        if result.get("sense") != sweep.sense:
-            raise NldmError(f"{deck.name}: output switches {result.get('sense')}, "
-                            f"but {kit.function(cell)} gives {sweep.sense} for {sweep.label()}")
-        for k, load in enumerate(loads):
-            sweep.points[(slew, load)] = {
-                edge: {"delay": float(result[edge]["delay"][k]), "slew": float(result[edge]["slew"][k])}
-                for edge in ("rise", "fall")}
+        _store(kit, cell, sweep, slew, loads, result, deck.name)
+
+
+def _store(kit, cell, sweep, slew, loads, result, name) -> None:
+    """Keep every load copy of one measured deck under its own grid point."""
+    found = [float(c) for c in result["loads"]]
+    if len(found) != len(loads) or any(abs(a - b) > 1e-9 * b for a, b in zip(found, loads)):
+        raise NldmError(f"{name}: measured loads {found} differ from the requested {loads}")
+    if result.get("sense") != sweep.sense:
+        raise NldmError(f"{name}: output switches {result.get('sense')}, "
+                        f"but {kit.function(cell)} gives {sweep.sense} for {sweep.label()}")
+    for k, load in enumerate(loads):
+        sweep.points[(slew, load)] = {
+            edge: {"delay": float(result[edge]["delay"][k]), "slew": float(result[edge]["slew"][k])}
+            for edge in ("rise", "fall")}
 
 
 def copy_edges(kit, result) -> list[float]:
@@ -302,11 +306,13 @@ def heaviest(kit, result) -> float:
     return edges[0]
 
 
-def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=print) -> list[EdgeCurve]:
+def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=print,
+                   probes=None) -> list[EdgeCurve]:
     """Output edge against load of each (pin, side, sense) arc of a cell.
 
     One deck per arc holds every load of the grid at its largest slew, in the probe
     window, which is doubled up to PROBE_DOUBLINGS times until the deck settles.
+    The measurement of each probe is appended to `probes` when a list is given.
     """
     step = render.nldm_step(kit) if step is None else step
     slews, loads = kit.grid(cell)
@@ -335,6 +341,8 @@ def heaviest_edges(kit, cell, arcs, step=None, workers=None, cache=None, log=pri
         raise NldmError(f"{cell}: edge probe of {names} has not settled after {PROBE_DOUBLINGS} doublings")
 
     # Take the slower edge of every copy
+    if probes is not None:
+        probes.extend(results)
     curves = [EdgeCurve(tuple(loads), tuple(copy_edges(kit, result))) for result in results]
     for (pin, side, _), curve in zip(arcs, curves):
         state = " ".join(f"{name}={level}" for name, level in side.items())
@@ -488,10 +496,19 @@ def characterise(kit, cell, workers=None, cache=None, step=None, log=print) -> C
             sweeps.append(_Sweep(pin, side, sense, list(slews), list(loads)))
 
     # Size every deck from the output edge of its heaviest copy
-    curves = heaviest_edges(kit, cell, [(s.pin, s.side, s.sense) for s in sweeps], step, workers, cache, log)
+    probes: list = []
+    curves = heaviest_edges(kit, cell, [(s.pin, s.side, s.sense) for s in sweeps], step, workers, cache, log,
+                            probes)
     for sweep, curve in zip(sweeps, curves):
         sweep.curve = curve
         sweep.edge = curve.heaviest
+
+    # Take each probe as the grid row at the largest slew, because every copy starts
+    # from the operating point and its figures do not depend on the window
+    if probes and len(probes) != len(sweeps):
+        raise NldmError(f"{cell}: {len(probes)} edge probes for {len(sweeps)} sweeps")
+    for sweep, result in zip(sweeps, probes):
+        _store(kit, cell, sweep, max(slews), list(loads), result, f"{cell} edge probe of {sweep.label()}")
     _refine(kit, cell, sweeps, step, workers, cache, log)
 
     capacitance = pincap.capacitances(kit, cell, workers=workers, cache=cache, log=log)

@@ -781,3 +781,51 @@ def test_combine_states_that_share_no_level_get_no_when(monkeypatch):
     for swap in (False, True):
         arcs, _ = _combined(monkeypatch, states, swap)
         assert [(arc.sense, arc.when, arc.side) for arc in arcs] == [("negative_unate", None, None)]
+
+
+# Probe row
+
+class InvKit(XorKit):
+    def function(self, cell):
+        return "!A"
+
+    def inputs(self, cell):
+        return ["A"]
+
+
+def _probe_run(monkeypatch, sense="negative_unate", loads=(1 * FF, 4 * FF)):
+    requested = []
+
+    def heaviest_edges(kit, cell, arcs, step, workers, cache, log, probes):
+        values = [_fake_values(40 * PS, load, 0.0) for load in loads]
+        probes.append({"loads": list(loads), "sense": sense, "settled": True,
+                       **{edge: {quantity: [v[edge][quantity] * 1.01 for v in values]
+                                 for quantity in ("delay", "slew")} for edge in ("rise", "fall")}})
+        return [nldm.EdgeCurve((1 * FF,), (100 * PS,))] * len(arcs)
+
+    def simulate(kit, cell, requests, step, workers, cache, label, log):
+        for sweep, slew, group in requests:
+            requested.extend((slew, load) for load in group)
+            for load in group:
+                sweep.points[(slew, load)] = _fake_values(slew, load, 0.0)
+
+    monkeypatch.setattr(nldm, "heaviest_edges", heaviest_edges)
+    monkeypatch.setattr(nldm, "_simulate", simulate)
+    monkeypatch.setattr(nldm.pincap, "capacitances",
+                        lambda kit, cell, workers=None, cache=None, log=print: {"A": PinCapacitance(1 * FF, 1 * FF)})
+    return nldm.characterise(InvKit(), "fake_inv", log=lambda line: None), requested
+
+
+def test_probe_gives_the_grid_row_at_the_largest_slew(monkeypatch):
+    model, requested = _probe_run(monkeypatch)
+    assert (40 * PS, 1 * FF) not in requested and (40 * PS, 4 * FF) not in requested
+    assert (10 * PS, 1 * FF) in requested
+    table = model.arcs[0].tables["cell_rise"]
+    assert table.values[-1, 0] == pytest.approx(1.01 * _fake_values(40 * PS, 1 * FF, 0.0)["rise"]["delay"])
+    assert table.values[0, 0] == pytest.approx(_fake_values(10 * PS, 1 * FF, 0.0)["rise"]["delay"])
+
+
+@pytest.mark.parametrize("sense, loads", [("positive_unate", (1 * FF, 4 * FF)), ("negative_unate", (1 * FF,))])
+def test_probe_of_another_sense_or_other_loads_fails(monkeypatch, sense, loads):
+    with pytest.raises(NldmError, match="edge probe"):
+        _probe_run(monkeypatch, sense, loads)
