@@ -2,6 +2,8 @@
 
 KITS ?= sky130 ihp
 LIB_CELLS ?= inv_2 nand2_1
+# Ring stages whose first cell the timed-path check chains (mux is mux2i_1 on sky130 and mux2_1 on IHP)
+TIMED_STAGES ?= inv nand nor xor mux buf
 MC_STAGES ?= inv nand
 MC_LENGTHS ?= 7 19
 # Stages whose Monte Carlo make mc-check runs again; the others are checked by
@@ -77,11 +79,13 @@ steps: venv
 bench: venv
 	$(PY) -m opvar.bench --kits $(KITS)
 
+# Chains of every stage cell and the mixed chains against each written library.
+# Every kit is run before the target fails.
 timed-paths: venv
-	for kit in $(KITS); do \
+	status=0; for kit in $(KITS); do \
 	  $(PY) -m opvar.checks.timed_paths --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
-	    --cells $(LIB_CELLS) --lengths 7 19 --mixed || exit 1; \
-	done
+	    --stages $(TIMED_STAGES) --lengths 7 19 --mixed --workers $(WORKERS) || status=1; \
+	done; exit $$status
 
 # Nominal ring stages against each written library, with the enable's neighbours held to the unmet list.
 # Every kit is run before the target fails.

@@ -357,12 +357,17 @@ file or report line counts as a failure).
      - What it compares
      - Limit
    * - Timed paths
-     - OpenSTA arrival through an open chain of 7 and 19 cells of each cell
-       (50 ps input slew, one more cell as the load) and through three mixed
-       chains of inv_2 and nand2_1 (7, 7 and 19 stages, nand2_1 entered on A
-       and on B, some stages with a fanout of two to four), against ngspice on
-       the same chain, each input edge. The worst stage error is printed beside
-       each path and has no limit of its own.
+     - OpenSTA arrival through an open chain of 7 and 19 cells of each of the
+       six stage cells, wired as in its ring stage (50 ps input slew, one more
+       cell as the load), and through eight mixed chains of 7 or 19 stages,
+       against ngspice on the same chain, each input edge. The mixed chains
+       enter nand2_1 on A and B, nor3_1 on A, B and C, xor2_1 on A and B with
+       the other pin high (inverting) or low (non-inverting), and the mux
+       (mux2i_1 on sky130, mux2_1 on IHP) on A0, A1 and S, with S switching
+       the output in both senses. buf_8 drives four, six and eight pins. The
+       edge at every stage output must agree between the two tools. The worst
+       stage error is printed beside each path and each chain and has no limit
+       of its own.
      - 10%
    * - Stage consistency
      - nominal in-ring delay of every stage of the 7- and 19-stage inv and

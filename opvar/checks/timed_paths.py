@@ -38,9 +38,11 @@ INPUT_SLEW = 50e-12
 
 # Deck timing. Each input edge is followed by twice the guessed chain delay
 # (each stage's guess times its fanout) and a margin, and every node must then
-# be within 1 % of a rail. Halving the 1 ps step moved no arrival of the 7- and
-# 19-stage chains by more than 0.04 %, and no stage of the mixed chains by more
-# than 0.06 ps.
+# be within 1 % of a rail. Halving the 1 ps step moved no end arrival of the
+# inv_2 and nand2_1 chains by more than 0.04 % and no stage of their mixed
+# chains by more than 0.06 ps. On the chains of the other four cells and the
+# mixed chains that hold them, it moved no end arrival by more than 0.046 %
+# (IHP nor3_1) and no stage by more than 0.14 ps.
 STEP = 1e-12
 START = 100e-12
 SETTLE_GUESSES = 2
@@ -125,6 +127,10 @@ class Input:
     pin: str
     ties: tuple[tuple[str, int], ...] = ()
 
+    @property
+    def label(self) -> str:
+        return ",".join([f"{self.cell}/{self.pin}"] + [f"{pin}={level}" for pin, level in self.ties])
+
 
 @dataclass(frozen=True)
 class Link:
@@ -143,38 +149,86 @@ class Chain:
         return len(self.links)
 
 
-INV = Input("inv_2", "A")
-NAND_A = Input("nand2_1", "A", (("B", 1),))
-NAND_B = Input("nand2_1", "B", (("A", 1),))
+# Chain entries by key, each a cell, its entry pin and its tied pins. A cell
+# named by a ring stage (mux) is the cell that heads that stage in the kit,
+# mux2i_1 on sky130 and mux2_1 on IHP, whose pins have the same names.
+ENTRIES = {
+    "inv": Input("inv_2", "A"),
+    "nand_a": Input("nand2_1", "A", (("B", 1),)),
+    "nand_b": Input("nand2_1", "B", (("A", 1),)),
+    "nor_a": Input("nor3_1", "A", (("B", 0), ("C", 0))),
+    "nor_b": Input("nor3_1", "B", (("A", 0), ("C", 0))),
+    "nor_c": Input("nor3_1", "C", (("A", 0), ("B", 0))),
+    "xor_a": Input("xor2_1", "A", (("B", 1),)),
+    "xor_a_b0": Input("xor2_1", "A", (("B", 0),)),
+    "xor_b": Input("xor2_1", "B", (("A", 1),)),
+    "xor_b_a0": Input("xor2_1", "B", (("A", 0),)),
+    "mux_a0": Input("mux", "A0", (("A1", 0), ("S", 0))),
+    "mux_a1": Input("mux", "A1", (("A0", 0), ("S", 1))),
+    "mux_s": Input("mux", "S", (("A0", 1), ("A1", 0))),
+    "mux_s_a1": Input("mux", "S", (("A0", 0), ("A1", 1))),
+    "buf": Input("buf_8", "A"),
+}
+INV = ENTRIES["inv"]
+NAND_A = ENTRIES["nand_a"]
+NAND_B = ENTRIES["nand_b"]
 
 
-def _mixed(name: str, pattern: str, fanouts: dict[int, tuple[Input, ...]]) -> Chain:
-    pins = {"i": INV, "a": NAND_A, "b": NAND_B}
-    links = tuple(Link(pins[key], fanouts.get(k, ())) for k, key in enumerate(pattern, start=1))
+def _mixed(name: str, pattern: str, fanouts: dict[int, str]) -> Chain:
+    links = tuple(Link(ENTRIES[key], tuple(ENTRIES[extra] for extra in fanouts.get(k, "").split()))
+                  for k, key in enumerate(pattern.split(), start=1))
     return Chain(name, links, INV)
 
 
-# Mixed chains of inv_2 (i) and nand2_1 entered on A (a) or B (b), with the
-# added fanout pins of some stages by stage number
+# Mixed chains, each stage an entry key, with the added fanout pins of some
+# stages by stage number. The xor2_1 entries with the other pin low and the
+# select entries of the mux follow their input on one kit or both, so these
+# chains mix inverting and non-inverting stages.
 MIXED = (
-    _mixed("mixed_alternate_7", "iaibiai", {2: (INV,), 4: (NAND_A, INV), 5: (NAND_B, INV, NAND_A)}),
-    _mixed("mixed_fanout_7", "ibiaiba", {1: (NAND_A, NAND_B, INV), 2: (INV, NAND_A), 3: (NAND_B,),
-                                         4: (INV, INV, NAND_B), 5: (NAND_A, NAND_B), 6: (INV,),
-                                         7: (NAND_B, NAND_A, INV)}),
-    _mixed("mixed_interleave_19", "iiabiabaibiibaibbia", {2: (NAND_A, NAND_B), 5: (INV, NAND_A, NAND_B),
-                                                          8: (INV,), 11: (NAND_B, NAND_B, INV),
-                                                          14: (NAND_A, INV), 17: (NAND_B,)}),
+    _mixed("mixed_alternate_7", "inv nand_a inv nand_b inv nand_a inv",
+           {2: "inv", 4: "nand_a inv", 5: "nand_b inv nand_a"}),
+    _mixed("mixed_fanout_7", "inv nand_b inv nand_a inv nand_b nand_a",
+           {1: "nand_a nand_b inv", 2: "inv nand_a", 3: "nand_b", 4: "inv inv nand_b", 5: "nand_a nand_b",
+            6: "inv", 7: "nand_b nand_a inv"}),
+    _mixed("mixed_interleave_19",
+           "inv inv nand_a nand_b inv nand_a nand_b nand_a inv nand_b inv inv nand_b nand_a inv nand_b nand_b "
+           "inv nand_a",
+           {2: "nand_a nand_b", 5: "inv nand_a nand_b", 8: "inv", 11: "nand_b nand_b inv", 14: "nand_a inv",
+            17: "nand_b"}),
+    _mixed("mixed_nor_7", "inv nor_a nor_b inv nor_c nor_b nor_a", {2: "nor_c", 3: "inv nor_a", 5: "nand_b"}),
+    _mixed("mixed_xor_7", "xor_a xor_a_b0 inv xor_b xor_b_a0 xor_a_b0 xor_a", {2: "xor_b", 4: "inv xor_a_b0"}),
+    _mixed("mixed_mux_7", "mux_a0 mux_s inv mux_a1 mux_s_a1 mux_a0 mux_s", {2: "mux_a1", 5: "inv mux_s"}),
+    _mixed("mixed_buf_fanout_7", "inv buf nand_a buf xor_a buf nor_b",
+           {2: "inv nor_a mux_s", 4: "inv nand_b xor_b mux_a0 nor_c", 6: "inv inv nand_a xor_a_b0 mux_s_a1 nor_a buf"}),
+    _mixed("mixed_six_19",
+           "inv nor_c xor_a buf mux_a0 nand_b xor_b_a0 nor_a mux_s inv buf xor_b nor_b mux_a1 nand_a xor_a_b0 "
+           "mux_s_a1 buf inv",
+           {3: "nor_b", 4: "inv nand_a xor_b", 9: "inv", 11: "mux_a0 nor_c xor_a nand_b inv", 15: "xor_b"}),
 )
 
 
-def mixed(names=None) -> list[Chain]:
+def resolve(kit, entry: Input) -> Input:
+    """Entry with a cell named by a ring stage replaced by the cell that heads the stage in this kit."""
+    if entry.cell not in {stage.name for stage in kit.stages}:
+        return entry
+    return Input(kit.stage(entry.cell).cells[0].removeprefix(kit.prefix), entry.pin, entry.ties)
+
+
+def for_kit(kit, chain: Chain) -> Chain:
+    links = tuple(Link(resolve(kit, link.input), tuple(resolve(kit, entry) for entry in link.fanout))
+                  for link in chain.links)
+    return Chain(chain.name, links, resolve(kit, chain.load))
+
+
+def mixed(kit, names=None) -> list[Chain]:
+    """Mixed chains by name, every one when no name is given, with this kit's cells."""
     if names is None:
-        return list(MIXED)
+        return [for_kit(kit, chain) for chain in MIXED]
     known = {chain.name: chain for chain in MIXED}
     unknown = [name for name in names if name not in known]
     if unknown:
         raise TimedPathError(f"no mixed chain {', '.join(unknown)}; known: {', '.join(known)}")
-    return [known[name] for name in names]
+    return [for_kit(kit, known[name]) for name in names]
 
 
 def wiring(kit, cell: str) -> Input:
@@ -387,6 +441,7 @@ class Timing:
     arrival: float                              # s, at out
     out_edge: str
     stages: tuple[float, ...]                   # s, arrival at the output of every stage
+    edges: tuple[str, ...] = ()                 # edge at the output of every stage
 
 
 def parse_sta(text: str, pins: list[str]) -> dict[str, Timing]:
@@ -395,7 +450,7 @@ def parse_sta(text: str, pins: list[str]) -> dict[str, Timing]:
     if length < 1 or len(pins) != 2 * length + 2:
         raise TimedPathError(f"a chain path passes 2n + 2 pins, not {len(pins)}")
     found = {}
-    points: dict[str, list[tuple[str, float]]] = {edge: [] for edge in EDGES}
+    points: dict[str, list[tuple[str, float, str]]] = {edge: [] for edge in EDGES}
     for line in text.splitlines():
         line = line.strip()
         if not line:
@@ -405,7 +460,7 @@ def parse_sta(text: str, pins: list[str]) -> dict[str, Timing]:
             edge = point.group(1)
             if edge in found:
                 raise TimedPathError(f"OpenSTA printed a point of the {edge} input after its arrival")
-            points[edge].append((point.group(2), float(point.group(3)) * 1e-12))
+            points[edge].append((point.group(2), float(point.group(3)) * 1e-12, point.group(4)))
             continue
         match = ARRIVAL.fullmatch(line)
         if not match:
@@ -418,12 +473,22 @@ def parse_sta(text: str, pins: list[str]) -> dict[str, Timing]:
                                  f"expected {len(pins)} for {length} cells")
 
         # Check the path against the wiring
-        names = [name for name, _ in points[edge]]
+        names = [name for name, _, _ in points[edge]]
         if names != pins:
             raise TimedPathError(f"OpenSTA path from the {edge} input passes {' '.join(names) or 'no pins'}, "
                                  f"expected {' '.join(pins)}")
-        stages = tuple(arrival for _, arrival in points[edge][2::2])
-        found[edge] = Timing(value * 1e-12, out_edge, stages)
+
+        # Follow the edge along the path, which a cell may invert or not
+        edges = [point_edge for _, _, point_edge in points[edge]]
+        if edges[0] != edge or edges[-1] != out_edge:
+            raise TimedPathError(f"OpenSTA path from the {edge} input starts {edges[0]} and ends {edges[-1]}, "
+                                 f"but its arrival is out_{out_edge}")
+        for k in range(0, len(pins), 2):
+            if edges[k] != edges[k + 1]:
+                raise TimedPathError(f"OpenSTA path from the {edge} input has a {edges[k]} edge at {pins[k]} "
+                                     f"but a {edges[k + 1]} edge at {pins[k + 1]}, on the same net")
+        stages = tuple(arrival for _, arrival, _ in points[edge][2::2])
+        found[edge] = Timing(value * 1e-12, out_edge, stages, tuple(edges[2::2]))
     missing = [edge for edge in EDGES if edge not in found]
     if missing:
         raise TimedPathError(f"OpenSTA reported no arrival for the {' and '.join(missing)} input")
@@ -460,13 +525,62 @@ def sta_arrivals(liberty: Path, netlist: Path, top: str, pins: list[str], slew: 
 
 # Check
 
-def chains(kit, cells=(), lengths=(), mixed_names=None, with_mixed: bool = False) -> list[Chain]:
-    found = [uniform(kit, cell, int(length)) for cell in cells for length in lengths]
+def chains(kit, cells=(), lengths=(), mixed_names=None, with_mixed: bool = False, stages=()) -> list[Chain]:
+    """Uniform chains of the named cells and of the cells that head the named ring stages, then mixed chains."""
+    heads = []
+    for name in stages:
+        try:
+            heads.append(kit.stage(name).cells[0])
+        except KitError as error:
+            raise TimedPathError(str(error)) from None
+    found = [uniform(kit, cell, int(length)) for cell in [*cells, *heads] for length in lengths]
     if with_mixed or mixed_names:
-        found += mixed(mixed_names)
+        found += mixed(kit, mixed_names)
     if not found:
         raise TimedPathError("no chains to time")
+    names = [chain.name for chain in found]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise TimedPathError(f"chains named twice: {', '.join(repeated)}")
     return found
+
+
+def library_cells(liberty: Path) -> set[str]:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', Path(liberty).read_text(errors="replace"),
+                          re.M))
+
+
+def chain_cells(kit, chain: Chain) -> set[str]:
+    return {cell for _, cell, _, _ in placements(kit, chain)}
+
+
+def compare(kit_name: str, chain: Chain, sta: dict[str, Timing], spice: dict) -> list[Row]:
+    """One row per input edge, after the edge at every stage output agrees between the two tools."""
+    cells = tuple(link.input.label for link in chain.links)
+    rows = []
+    for edge in EDGES:
+        if edge not in sta or edge not in spice:
+            raise TimedPathError(f"{kit_name} {chain.name}: no {edge} input in "
+                                 f"{'OpenSTA' if edge not in sta else 'ngspice'}")
+        timing, measured = sta[edge], spice[edge]
+        times, spice_edges = measured["times"], tuple(measured["edges"][1:])
+        if len(timing.stages) != chain.length or len(times) != chain.length + 1 or len(spice_edges) != chain.length:
+            raise TimedPathError(f"{kit_name} {chain.name}: {len(timing.stages)} OpenSTA and {len(times) - 1} "
+                                 f"ngspice stages for {chain.length}")
+        if timing.out_edge != measured["out_edge"]:
+            raise TimedPathError(f"{kit_name} {chain.name}: the {edge} input gives a {timing.out_edge} "
+                                 f"output in OpenSTA but a {measured['out_edge']} output in ngspice")
+        if timing.edges != spice_edges:
+            stage = next(k for k, (a, b) in enumerate(zip(timing.edges, spice_edges), start=1) if a != b)
+            raise TimedPathError(f"{kit_name} {chain.name}: the {edge} input gives a {timing.edges[stage - 1]} "
+                                 f"edge at stage {stage} ({cells[stage - 1]}) in OpenSTA but a "
+                                 f"{spice_edges[stage - 1]} edge in ngspice")
+        spice_stages = tuple(float(b - a) for a, b in zip(times, times[1:]))
+        arrivals = (0.0,) + timing.stages
+        sta_stages = tuple(b - a for a, b in zip(arrivals, arrivals[1:]))
+        rows.append(Row(kit_name, chain.name, chain.length, edge, timing.out_edge, timing.arrival,
+                        measured["arrival"], sta_stages, spice_stages, cells))
+    return rows
 
 
 def check(kit, liberty, selected: list[Chain], slew: float = INPUT_SLEW, workers=None, folder=None,
@@ -480,6 +594,14 @@ def check(kit, liberty, selected: list[Chain], slew: float = INPUT_SLEW, workers
         raise TimedPathError("no chains to time")
     folder = Path(folder) if folder else BUILD / "timed_paths" / kit.name
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Check that the library holds every cell placed
+    written = library_cells(liberty)
+    lacking = {chain.name: sorted(chain_cells(kit, chain) - written) for chain in selected}
+    lacking = {name: cells for name, cells in lacking.items() if cells}
+    if lacking:
+        raise TimedPathError(f"{liberty} has no " + "; ".join(f"{', '.join(cells)} for {name}"
+                                                              for name, cells in lacking.items()))
 
     # Time every chain in OpenSTA
     timed = []
@@ -495,23 +617,13 @@ def check(kit, liberty, selected: list[Chain], slew: float = INPUT_SLEW, workers
 
     rows = []
     for chain, sta, spice in zip(selected, timed, simulated):
-        cells = tuple(f"{link.input.cell}/{link.input.pin}" for link in chain.links)
-        for edge in EDGES:
-            if sta[edge].out_edge != spice[edge]["out_edge"]:
-                raise TimedPathError(f"{kit.name} {chain.name}: the {edge} input gives a {sta[edge].out_edge} "
-                                     f"output in OpenSTA but a {spice[edge]['out_edge']} output in ngspice")
-            times = spice[edge]["times"]
-            spice_stages = tuple(float(b - a) for a, b in zip(times, times[1:]))
-            arrivals = (0.0,) + sta[edge].stages
-            sta_stages = tuple(b - a for a, b in zip(arrivals, arrivals[1:]))
-            rows.append(Row(kit.name, chain.name, chain.length, edge, sta[edge].out_edge, sta[edge].arrival,
-                            spice[edge]["arrival"], sta_stages, spice_stages, cells))
+        rows += compare(kit.name, chain, sta, spice)
     return rows
 
 
 def table(rows: list[Row]) -> str:
     lines = [f"{'kit':<8} {'chain':<20} {'stages':>6} {'input':<5} {'output':<6} "
-             f"{'OpenSTA ps':>11} {'ngspice ps':>11} {'error %':>8}  {'worst stage':<18} {'error %':>8} "
+             f"{'OpenSTA ps':>11} {'ngspice ps':>11} {'error %':>8}  {'worst stage':<24} {'error %':>8} "
              f"{'ps':>7}  result"]
     for row in rows:
         stage, error = row.worst_stage()
@@ -519,8 +631,38 @@ def table(rows: list[Row]) -> str:
         difference = row.sta_stages[stage - 1] - row.spice_stages[stage - 1]
         lines.append(f"{row.kit:<8} {row.chain:<20} {row.length:>6} {row.edge:<5} {row.out_edge:<6} "
                      f"{row.sta * 1e12:>11.3f} {row.spice * 1e12:>11.3f} {row.error * 100:>8.3f}  "
-                     f"{label:<18} {error * 100:>8.3f} {difference * 1e12:>7.3f}  "
+                     f"{label:<24} {error * 100:>8.3f} {difference * 1e12:>7.3f}  "
                      f"{'pass' if row.passed else 'MISS'}")
+    return "\n".join(lines)
+
+
+def by_chain(rows: list[Row]) -> list[tuple[Row, Row, Row, int, float]]:
+    """Rise row, fall row and the row, stage and error of the worst stage of each chain, in order."""
+    found = {}
+    for row in rows:
+        pair = found.setdefault((row.kit, row.chain), {})
+        if row.edge in pair:
+            raise TimedPathError(f"{row.kit} {row.chain}: two rows for the {row.edge} input")
+        pair[row.edge] = row
+    result = []
+    for (kit, chain), pair in found.items():
+        missing = [edge for edge in EDGES if edge not in pair]
+        if missing:
+            raise TimedPathError(f"{kit} {chain}: no row for the {' and '.join(missing)} input")
+        stage_row, stage, error = worst_stage([pair[edge] for edge in EDGES])
+        result.append((pair["rise"], pair["fall"], stage_row, stage, error))
+    return result
+
+
+def summary(rows: list[Row]) -> str:
+    """One line per chain: the end error of each input edge and the worst stage of either."""
+    lines = [f"{'kit':<8} {'chain':<20} {'stages':>6} {'rise %':>8} {'fall %':>8}  "
+             f"{'worst stage':<24} {'input':<5} {'error %':>8}  result"]
+    for rise, fall, stage_row, stage, error in by_chain(rows):
+        label = f"{stage} {stage_row.cells[stage - 1]}" if stage_row.cells else str(stage)
+        lines.append(f"{rise.kit:<8} {rise.chain:<20} {rise.length:>6} {rise.error * 100:>8.3f} "
+                     f"{fall.error * 100:>8.3f}  {label:<24} {stage_row.edge:<5} {error * 100:>8.3f}  "
+                     f"{'pass' if rise.passed and fall.passed else 'MISS'}")
     return "\n".join(lines)
 
 
@@ -531,9 +673,11 @@ def main(argv=None) -> int:
     parser.add_argument("--kit", required=True, help="kit name or configuration file")
     parser.add_argument("--lib", required=True, type=Path, help="written Liberty library")
     parser.add_argument("--cells", nargs="*", default=[], help="short cell names, e.g. inv_2 nand2_1")
+    parser.add_argument("--stages", nargs="*", default=[],
+                        help="ring stages whose first cell is chained, e.g. inv nand nor xor mux buf")
     parser.add_argument("--lengths", nargs="+", type=int, default=[7, 19], help="cells per chain")
     parser.add_argument("--mixed", nargs="*", default=None, metavar="CHAIN",
-                        help="add mixed inv_2 and nand2_1 chains, every one when no name is given "
+                        help="add mixed chains of the six cells, every one when no name is given "
                              f"({', '.join(chain.name for chain in MIXED)})")
     parser.add_argument("--slew-ps", type=float, default=INPUT_SLEW * 1e12, help="input slew, 20-80 %% in ps")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
@@ -542,10 +686,12 @@ def main(argv=None) -> int:
 
     try:
         kit = load_kit(args.kit)
-        selected = chains(kit, args.cells, args.lengths, args.mixed or None, args.mixed is not None)
+        selected = chains(kit, args.cells, args.lengths, args.mixed or None, args.mixed is not None, args.stages)
         rows = check(kit, args.lib, selected, args.slew_ps * 1e-12, workers=args.workers,
                      folder=args.work / "timed_paths" / kit.name, root=args.work / "run")
         print(table(rows))
+        print()
+        print(summary(rows))
         bad = worst(rows)
         stage_row, stage, stage_error = worst_stage(rows)
     except (TimedPathError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError, OSError) as error:
