@@ -441,7 +441,7 @@ class Timing:
     arrival: float                              # s, at out
     out_edge: str
     stages: tuple[float, ...]                   # s, arrival at the output of every stage
-    edges: tuple[str, ...] = ()                 # edge at the output of every stage
+    edges: tuple[str, ...]                      # edge at the output of every stage
 
 
 def parse_sta(text: str, pins: list[str]) -> dict[str, Timing]:
