@@ -2,6 +2,9 @@
 
 KITS ?= sky130 ihp
 LIB_CELLS ?= inv_2 nand2_1
+# Cells characterised by make cells and committed with their records in liberty/cells/KIT
+RECORD_CELLS_sky130 ?= nor3_1 xor2_1 mux2i_1 buf_8
+RECORD_CELLS_ihp ?= nor3_1 xor2_1 mux2_1 buf_8
 # Ring stages whose first cell the timed-path check chains (mux is mux2i_1 on sky130 and mux2_1 on IHP)
 TIMED_STAGES ?= inv nand nor xor mux buf
 MC_STAGES ?= inv nand
@@ -19,7 +22,7 @@ PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv lib liberty mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
+.PHONY: all venv lib cells liberty pin-capacitance mc mc-check arrays arrays-check steps bench timed-paths consistency mapping pending check test signoff clean
 
 all: venv lib mc arrays timed-paths consistency mapping pending
 
@@ -33,12 +36,19 @@ $(VENV)/.done: pyproject.toml constraints.txt
 
 venv: $(VENV)/.done
 
-# NLDM libraries, with the build's presence and refinement rows merged into the unmet list
+# NLDM libraries of the fresh and the committed cells, with the presence and refinement
+# rows of every cell merged into the unmet list
 lib: venv
 	for kit in $(KITS); do \
-	  $(PY) -m opvar.nldm --kit $$kit --cells $(LIB_CELLS) --workers $(WORKERS) || exit 1; \
+	  $(PY) -m opvar.nldm --kit $$kit --cells $(LIB_CELLS) --committed liberty/cells/$$kit \
+	    --workers $(WORKERS) || exit 1; \
 	  $(PY) -m opvar.checks.pending --merge build/lib/$$kit/unmet.rows signoff/pending || exit 1; \
 	done
+
+# Characterise the committed cells again and rewrite their records and cell files
+cells: venv
+	$(foreach kit,$(KITS),$(PY) -m opvar.nldm --kit $(kit) --cells $(RECORD_CELLS_$(kit)) \
+	  --record liberty/cells/$(kit) --workers $(WORKERS) &&) true
 
 # Copy the merged libraries into liberty/ for commit
 liberty: lib
@@ -76,8 +86,11 @@ arrays-check: venv
 steps: venv
 	for kit in $(KITS); do $(PY) -m opvar.steps --kit $$kit --workers $(WORKERS) || exit 1; done
 
+# Time one sample of every ring and arc deck, then split the NLDM time of the last make lib and
+# of the committed cells by share
 bench: venv
 	$(PY) -m opvar.bench --kits $(KITS)
+	$(PY) -m opvar.bench --split --kits $(KITS)
 
 # Chains of every stage cell and the mixed chains against each written library.
 # Every kit is run before the target fails.
@@ -96,15 +109,23 @@ consistency: venv
 	    --workers $(WORKERS) || status=1; \
 	done; exit $$status
 
+# Every mapping design onto each written library. Every kit is run before the target fails.
 mapping: venv
-	for kit in $(KITS); do \
-	  $(PY) -m opvar.checks.mapping --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" || exit 1; \
-	done
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m opvar.checks.mapping --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" || status=1; \
+	done; exit $$status
 
 pending: venv
 	$(PY) -m opvar.checks.pending signoff/pending
 
-check: timed-paths consistency mapping mc-check arrays-check pending
+# Written pin capacitance of every pin against ngspice's own integral of the same run
+pin-capacitance: venv
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m opvar.checks.pin_capacitance --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
+	    || status=1; \
+	done; exit $$status
+
+check: timed-paths consistency mapping pin-capacitance mc-check arrays-check pending
 
 test: venv lib
 	$(PY) -m pytest -q tests

@@ -122,21 +122,29 @@ NLDM characterisation
 ---------------------
 
 Each arc of each cell is characterised on the kit's own index grid at the
-typical corner with nominal models. One deck covers one arc and one input slew,
-with one copy of the cell for every load point, so the models load once per
-slew. The input is a straight ramp whose 20 to 80% time equals the index slew,
-and side inputs sit at the values that let the arc's input control the output.
+typical corner with nominal models. One deck covers one arc, one input slew and
+a group of loads. Every load has two copies of the cell in the deck, one driven
+by a rising and one by a falling ramp, and both ramps start from the operating
+point, as signoff's re-simulation does. No edge therefore starts from the state
+that another edge left in the cell's internal nodes. The input is a straight
+ramp whose 20 to 80% time equals the index slew, and side inputs sit at the
+values that let the arc's input control the output.
 
-Every deck holds each input edge for its own ramp plus three times the arc's
-heaviest output edge. That edge is measured once per arc, on a probe deck at the
-grid's largest slew and load, as the rail-to-rail time of the slower output
-edge. The measurement then checks that the input and every output are within 1%
-of a rail before the second input edge and at the end of the run. A deck that
-has not settled is run once more with its window doubled, and the build fails
-if it still has not. Over every arc of the six stage cells on both kits the
-outputs settled within 1.62 edges after the ramp, and a window of three edges
-moved no delay or slew by more than 0.18% against a window sized from the
-largest slew and load of the grid.
+Each deck runs for its ramp plus two output edges of its heaviest copy. The
+output edge against load is measured once per arc and side state, on a probe
+deck that holds every grid load at the grid's largest slew, as the rail-to-rail
+time of the slower output edge of each copy. An edge between probe loads is
+interpolated linearly and never falls with load. The loads that one slew needs
+are split into decks where a copy's edge falls under half the edge of the
+heaviest copy of its deck, so that light copies are not simulated over the
+window of a heavy one. On sky130 nor3_1 A, for example, the edges of 317 to
+2810 ps over the seven grid loads give three decks per slew. The measurement
+checks that both inputs and every output are within 1% of a rail before the
+input edges and at the end of the run. A deck that has not settled is run once
+more with its window doubled, and the build fails if it still has not.
+Doubling the window moves no delay or slew at all (tests/test_settle.py, on
+sky130 nand2_1 B and IHP xor2_1 A), because nothing is measured after the
+output edge.
 
 After the first pass every table is simulated at the centres of its grid
 cells. Where bilinear interpolation misses a centre by more than 2.5% or 1 ps,
@@ -152,9 +160,47 @@ the row KIT:liberty:CELL/tt/present with the arc, the table and the measured
 error into build/lib/KIT/unmet.rows. A table that meets the specification but
 misses the 2.5% or 1 ps target gives the row opvar:refine:KIT/CELL with its
 figures. ``make lib`` merges these rows into signoff/pending, where they replace
-the rows of an earlier build for the same cells. In the run behind the
-committed libraries every table of inv_2 and nand2_1 met the 2.5% or 1 ps target
-on both kits (four passes at most), so the build wrote no row.
+the rows of an earlier build for the same cells.
+
+A pin whose output sense depends on its side inputs (both xor2_1 inputs and
+the mux select) gets one arc with ``when`` for each side state that lets it
+switch the output, with that state's own timing sense, and an arc without
+``when`` that is ``non_unate`` and carries the slowest state at every point. A
+data pin of the mux has one sense, and its arc carries the ``when`` of the
+select state that passes it, with the slower of the other data input's levels.
+The table below gives the arcs written and the worst midpoint of each cell
+after its last pass, as a share of the specification's bound. Every table of
+every cell met the 2.5% or 1 ps target, so the build wrote no row. The figures
+come from the records of ``make cells`` and ``make lib`` with config/sky130.toml
+and config/ihp.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Cell
+     - Arcs (both kits)
+     - Worst midpoint, share of the 5% or 2 ps bound
+   * - inv_2
+     - A
+     - sky130 0.49 (A cell_fall), ihp 0.48 (A cell_rise)
+   * - nand2_1
+     - A, B
+     - sky130 0.46 (A fall_transition), ihp 0.49 (A cell_rise)
+   * - nor3_1
+     - A, B, C
+     - sky130 0.49 (A cell_fall), ihp 0.47 (C fall_transition)
+   * - xor2_1
+     - A and B ``non_unate``, each with ``when`` of the other input high
+       (negative_unate) and low (positive_unate)
+     - sky130 0.50 (A when !B cell_rise), ihp 0.50 (A slowest cell_fall)
+   * - mux2i_1, mux2_1
+     - A0 when !S, A1 when S, S ``non_unate`` with S when !A0&A1 and S when
+       A0&!A1
+     - sky130 0.49 (S when !A0&A1 cell_fall), ihp 0.49 (A0 rise_transition)
+   * - buf_8
+     - A (positive_unate)
+     - sky130 0.49 (A cell_rise), ihp 0.45 (A cell_rise)
 
 Pin capacitance is measured on a deck of its own for each input pin. It holds
 one copy of the cell with the smallest load of its grid, driven by the ramp at
@@ -186,6 +232,38 @@ that charge over the swing for a rising and a falling input, and
    * - nand2_1 B
      - 2.022, 1.995
      - 3.693, 3.610
+   * - nor3_1 A
+     - 2.016, 2.020
+     - 3.642, 3.645
+   * - nor3_1 B
+     - 2.021, 2.023
+     - 3.657, 3.664
+   * - nor3_1 C
+     - 2.057, 2.056
+     - 3.816, 3.816
+   * - xor2_1 A
+     - 3.841, 3.819
+     - 5.802, 5.757
+   * - xor2_1 B
+     - 3.316, 3.359
+     - 4.914, 5.058
+   * - mux A0
+     - 2.056, 2.056
+     - 3.523, 3.523
+   * - mux A1
+     - 2.057, 2.056
+     - 3.523, 3.523
+   * - mux S
+     - 4.043, 4.017
+     - 6.120, 6.042
+   * - buf_8 A
+     - 6.170, 6.168
+     - 9.689, 9.691
+
+A second calculation, ngspice's own integral of the source current over the
+whole hold of the same run (``make pin-capacitance``, every pin of both
+libraries), agreed with every figure above within 0.21% (IHP xor2_1 A rise
+5.812 against 5.802 fF, limit 1%).
 
 The first landing integrated only until one ramp time after the ramp, which cut
 off the Miller charge of its heavy load copies, and gave 2.1% to 7.8% less
@@ -193,6 +271,37 @@ off the Miller charge of its heavy load copies, and gave 2.1% to 7.8% less
 They are written to build/lib/KIT/, one file per cell under cells/ and the
 merged library beside it. The figures above come from ``make liberty`` with
 config/sky130.toml and config/ihp.toml.
+
+Committed cells
+~~~~~~~~~~~~~~~
+
+``make lib`` characterises inv_2 and nand2_1 afresh (``LIB_CELLS``) and takes
+the other four cells of each kit from liberty/cells/KIT/, where ``make cells``
+writes them. Beside each committed cell file lies its record, CELL.json, whose
+first line names the command that generated it. The record holds every deck
+that made the cell, one a line, with its share of the run (edge probe, grid,
+midpoints, refinement pass, slowest state, rerun or pin capacitance), its
+name, its cache key, the CPU seconds of its ngspice run and its measurement.
+It also holds the worst midpoint of every table and the pin capacitance of
+every pin.
+
+``make lib`` replays every record without running ngspice. The current code
+renders each deck that the characterisation needs, and the deck's key must be
+in the record, so a change to a deck, the models, the ngspice version, the
+settings or the measurement code fails. Every recorded deck must also be
+rendered, so a change to the refinement fails too. The replay writes the cell
+file again with the current writer, and it must equal the committed file. Its
+midpoint figures and pin capacitances must equal the recorded ones, and the
+midpoints must lie within the specification's 5% or 2 ps. One grid deck of
+every committed cell, the one with the fewest loads, is then run again and
+must measure exactly as recorded. A cell of the kit that is neither
+characterised nor committed fails the build. A cell whose record misses the
+specification has no committed cell file, and the replay writes its presence
+row into the unmet list.
+
+After a change that moves any of this, you run ``make cells`` and commit
+liberty/cells/ with the new records. A full run of the four cells takes
+about an hour on 8 cores.
 
 Monte Carlo
 -----------
@@ -383,10 +492,10 @@ file or report line counts as a failure).
        (part of the test suite)
      - 0.1% (written), 1% (integral)
    * - Mapping
-     - Yosys maps a 4-bit adder with compare outputs onto each library, and
-       Icarus Verilog simulates the mapped netlist against the RTL on all 512
-       input vectors
-     - every vector equal
+     - Yosys maps a 4-bit adder with compare outputs and a 4-bit carry-select
+       adder onto each library, and Icarus Verilog simulates each mapped
+       netlist against its RTL on all 512 input vectors (see Mapping)
+     - every vector equal, every required cell used
    * - Monte Carlo repeat
      - ``make mc-check`` runs the inv pool, direct, nominal and process decks
        again and compares the files with results/; for nand it compares the
@@ -540,6 +649,64 @@ On IHP the longer NMOS adds only 2.5 ps to the fall of stage 3 of the inv ring
 edge. The misses are found at inv stage 2, whose load has grown, and at nand
 stages 2 and 3 (-2.46 and -2.50 ps), so the IHP catch has a margin of 0.3 to
 0.5 ps over the 2 ps bound.
+
+Mapping
+-------
+
+The mapping check (``make mapping``) synthesises each design below onto each
+written library with Yosys and ABC. Icarus Verilog then applies every input
+vector to the mapped netlist and to the RTL side by side. A design passes when no
+vector differs and when the netlist uses each of its required cells that the
+library holds. A required cell that the library does not hold is printed as "not
+in the library", so the output shows what the run did not cover. A design can
+have at most 16 input bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - File
+     - Input bits
+     - Required cells
+   * - adder_compare
+     - tests/cases/mapping/small.v
+     - 9
+     - xor2_1, nor3_1
+   * - carry_select
+     - tests/cases/mapping/carry_select.v
+     - 9
+     - xor2_1, and mux2i_1 (sky130) or mux2_1 (IHP)
+
+The carry-select adder is written as modules: three two-bit ripple adders and
+the select stage. ABC maps each module on its own and the netlist is flattened
+afterwards. Given the flat design, ABC finds that the select stage only repeats
+the ripple sum and maps a plain ripple adder with no mux.
+
+A library without a buffer, such as the two-cell libraries, is given to ABC as a
+copy with a placeholder buffer class added. ABC refuses a library of fewer than
+three cell classes and crashes on one without a buffer. The placeholder is too
+large and slow to be picked, and the check fails if the netlist uses it.
+
+Mapped onto the six-cell libraries of both kits (``make mapping``), the designs
+gave these netlists, each equal to its RTL on all 512 vectors. Areas are in
+square micrometres. Neither design uses buf_8, which no design requires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - sky130
+     - ihp
+   * - adder_compare
+     - 11 inv_2, 22 nand2_1, 4 nor3_1, 6 xor2_1 (196.4)
+     - 11 inv_2, 22 nand2_1, 4 nor3_1, 6 xor2_1 (362.9)
+   * - carry_select
+     - 3 inv_2, 3 mux2i_1, 18 nand2_1, 12 xor2_1 (214.0)
+     - 3 mux2_1, 18 nand2_1, 12 xor2_1 (359.3)
+
+You can map one design with ``python -m opvar.checks.mapping --lib LIBRARY
+--design carry_select``. Two test libraries of the six cells of each kit,
+written by hand with constant tables, are in tests/cases/mapping/.
 
 Virtual arrays and decomposition
 --------------------------------
