@@ -476,7 +476,8 @@ file or report line counts as a failure).
        the output in both senses. buf_8 drives four, six and eight pins. The
        edge at every stage output must agree between the two tools. The worst
        stage error is printed beside each path and each chain and has no limit
-       of its own.
+       of its own. ``make timed-paths`` chains the first cell of each stage in
+       the Makefile's ``TIMED_STAGES`` (all six by default).
      - 10%
    * - Stage consistency
      - nominal in-ring delay of every stage of the 7- and 19-stage inv and
