@@ -711,9 +711,12 @@ input edge per copy from the operating point, is the deck that is built.
      - With a model load of 0.9 s a deck, splitting the loads of one slew into
        three decks could cost more than it saves.
      - medium
-     - A deck of one load (two copies) takes 0.4 to 0.8 s in all on both kits,
-       so the load is a small share. The bench sums the recorded CPU seconds
-       of every cell by share, and the run time is given from those sums.
+     - A deck of one load (two copies) takes a median of 0.50 s of CPU on
+       sky130 and 0.55 s on IHP in the committed records (0.32 to 1.03 s
+       between the 10th and 90th percentile), so the model load is a small
+       share. The bench sums the recorded CPU seconds of every cell by share.
+       The records of every cell sum to 1.56 CPU hours against 2.45 before
+       the change.
      - ``make bench`` (python -m opvar.bench --split), tests/test_records.py
        (test_seconds_by_share)
    * - 55

@@ -138,7 +138,9 @@ interpolated linearly and never falls with load. The loads that one slew needs
 are split into decks where a copy's edge falls under half the edge of the
 heaviest copy of its deck, so that light copies are not simulated over the
 window of a heavy one. On sky130 nor3_1 A, for example, the edges of 317 to
-2810 ps over the seven grid loads give three decks per slew. The measurement
+2810 ps over the seven grid loads give three decks per slew. The probe itself
+gives the grid row at the largest slew, because its copies also start from the
+operating point. The measurement
 checks that both inputs and every output are within 1% of a rail before the
 input edges and at the end of the run. A deck that has not settled is run once
 more with its window doubled, and the build fails if it still has not.
@@ -166,8 +168,12 @@ A pin whose output sense depends on its side inputs (both xor2_1 inputs and
 the mux select) gets one arc with ``when`` for each side state that lets it
 switch the output, with that state's own timing sense, and an arc without
 ``when`` that is ``non_unate`` and carries the slowest state at every point. A
-data pin of the mux has one sense, and its arc carries the ``when`` of the
-select state that passes it, with the slower of the other data input's levels.
+data pin of the mux has one sense in both states of the other data input, and
+it gets one arc for each, whose ``when`` holds the select level that passes the
+pin and the other input's level (A0 when !A1&!S and when A1&!S). One slowest
+table for both would pair the rise of one state with the fall of the other,
+which no state gives, and OpenSTA takes the worst of every arc whose ``when``
+holds. On sky130 such a table timed the 7-stage mux2i_1 chain 15% to 20% slow.
 The table below gives the arcs written and the worst midpoint of each cell
 after its last pass, as a share of the specification's bound. Every table of
 every cell met the 2.5% or 1 ps target, so the build wrote no row. The figures
@@ -195,8 +201,8 @@ and config/ihp.toml.
        (negative_unate) and low (positive_unate)
      - sky130 0.50 (A when !B cell_rise), ihp 0.50 (A slowest cell_fall)
    * - mux2i_1, mux2_1
-     - A0 when !S, A1 when S, S ``non_unate`` with S when !A0&A1 and S when
-       A0&!A1
+     - A0 when !A1&!S and A1&!S, A1 when !A0&S and A0&S, S ``non_unate``
+       with S when !A0&A1 and S when A0&!A1
      - sky130 0.49 (S when !A0&A1 cell_fall), ihp 0.49 (A0 rise_transition)
    * - buf_8
      - A (positive_unate)
@@ -486,11 +492,18 @@ file or report line counts as a failure).
        cells gate, and those that touch the enable are reported and listed
        (see Stage consistency)
      - 5% or 2 ps
+   * - Committed cells
+     - ``make lib`` replays the record of every committed cell: every deck
+       that the current code renders must be recorded under its key and every
+       recorded deck rendered, the rewritten cell file must equal the
+       committed one, the midpoints and pin capacitance must come out as
+       recorded, and one grid deck a cell is run again (see Committed cells)
+     - equal keys, files and figures; 5% or 2 ps
    * - Pin capacitance
-     - written ``rise_capacitance`` and ``fall_capacitance`` of inv_2 A against
-       the pin-capacitance deck run again, and that run against ngspice's own
+     - ``make pin-capacitance``: written ``rise_capacitance`` and
+       ``fall_capacitance`` of every pin of both libraries against the
+       pin-capacitance deck run again, and that run against ngspice's own
        integral of the source current over the whole hold, each input edge
-       (part of the test suite)
      - 0.1% (written), 1% (integral)
    * - Mapping
      - Yosys maps a 4-bit adder with compare outputs and a 4-bit carry-select
@@ -597,7 +610,8 @@ with the first change. The capacitor that reproduces the ring delay with a
 straight ramp ranges from 3.7 to 4.9 fF over the sky130 stages and from 5.35 to
 7.07 fF over the IHP stages, so no single pin capacitance fits every stage.
 
-A clean build gave these worst stages (``make consistency``).
+A clean build gave these worst stages (``make consistency`` on the libraries of
+``make lib`` with config/sky130.toml and config/ihp.toml).
 
 .. list-table::
    :header-rows: 1
@@ -610,19 +624,19 @@ A clean build gave these worst stages (``make consistency``).
      - stage 2 rise, +1.39 ps, +5.77%
    * - inv, 7 stages, next to the enable
      - stage 1 (inv_2) rise, -3.04 ps, -7.03%, miss
-     - stage 0 (nand2_1) fall, +5.58 ps, +12.10%, miss
+     - stage 0 (nand2_1) fall, +5.58 ps, +12.12%, miss
    * - inv, 19 stages, gated
      - stage 2 rise, +0.88 ps, +2.67%
      - stage 2 rise, +1.39 ps, +5.77%
    * - inv, 19 stages, next to the enable
-     - stage 1 (inv_2) rise, -3.05 ps, -7.05%, miss
-     - stage 0 (nand2_1) fall, +5.56 ps, +12.07%, miss
+     - stage 1 (inv_2) rise, -3.06 ps, -7.05%, miss
+     - stage 0 (nand2_1) fall, +5.57 ps, +12.08%, miss
    * - nand, 7 stages, every stage
-     - stage 2 rise, -1.85 ps, -4.63%
-     - stage 5 fall, +1.75 ps, +4.09%
+     - stage 2 rise, -1.85 ps, -4.62%
+     - stage 5 fall, +1.75 ps, +4.10%
    * - nand, 19 stages, every stage
-     - stage 11 rise, -1.86 ps, -4.64%
-     - stage 15 fall, +1.74 ps, +4.08%
+     - stage 11 rise, -1.85 ps, -4.63%
+     - stage 15 fall, +1.75 ps, +4.09%
 
 The planted fault tests/faults/nmos_length_doubled.patch renders stage 3 of
 every ring as a copy of its cell, read from the kit netlist when the deck is
@@ -1177,19 +1191,165 @@ sky130 and 3.89 on IHP), against 33.0 hours with the nine-period gear runs of
 the first landing and a budget of 13. The sky130 buf stage (1.90 hours) and the
 IHP mux stage (1.80 hours) are the largest parts.
 
-For NLDM the bench times, for the first sweep of every cell, the edge probe and
-one pass over the kit grid, and scales the pass by 13/7 for the centres and by
-the number of sweeps in the cell. By that count the tables of all six cells
-cost 0.19 CPU hours on sky130 and 0.39 on IHP, 0.58 in all, against 3.2 hours
-before the settle windows and a budget of 1.6. Refinement passes and the
-pin-capacitance decks come on top and are not in the bench. A full run of
-``python -m opvar.nldm`` with all six cells, timed with ``time -v``, took 1.18
-CPU hours on sky130 and 1.27 on IHP, 2.45 in all, because refinement adds up
-to four passes on finer grids. That figure misses the budget of 1.6 and stands
-on the unmet list (opvar:budget:nldm_every_cell). Every cell of both kits met
-the 2.5% or 1 ps target in that run. A full run of both kits is 7.39 CPU hours
-by the bench.
+For NLDM the figure comes from the cell records. Every deck of a record keeps
+the CPU seconds of its ngspice process, taken when the deck was run, and
+``make bench`` (``python -m opvar.bench --split --kits sky130 ihp``) sums them
+by share for the cells of the last ``make lib`` and the committed cells, into
+results/bench_nldm_split.csv. The table below gives CPU seconds from the
+records of ``make cells`` and ``make lib`` with config/sky130.toml and
+config/ihp.toml, run on 8 cores with other jobs. The NLDM of every cell comes
+to 1.56 CPU hours (0.66 on sky130 and 0.90 on IHP), inside the budget of 1.6.
+The refinement passes are the largest share (0.78 hours, 50%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - Edge probe
+     - Grid
+     - Midpoints
+     - Refinement
+     - Slowest state
+     - Reruns and pin capacitance
+     - Total
+   * - sky130
+     - inv_2
+     - 3
+     - 10
+     - 8
+     - 80
+     - 0
+     - 0
+     - 102
+   * - sky130
+     - nand2_1
+     - 8
+     - 21
+     - 19
+     - 149
+     - 0
+     - 0
+     - 198
+   * - sky130
+     - buf_8
+     - 63
+     - 45
+     - 34
+     - 484
+     - 0
+     - 1
+     - 627
+   * - sky130
+     - mux2i_1
+     - 66
+     - 86
+     - 76
+     - 369
+     - 27
+     - 1
+     - 625
+   * - sky130
+     - nor3_1
+     - 18
+     - 34
+     - 34
+     - 193
+     - 0
+     - 1
+     - 280
+   * - sky130
+     - xor2_1
+     - 48
+     - 63
+     - 64
+     - 156
+     - 218
+     - 2
+     - 549
+   * - ihp
+     - inv_2
+     - 7
+     - 11
+     - 10
+     - 62
+     - 0
+     - 0
+     - 90
+   * - ihp
+     - nand2_1
+     - 27
+     - 43
+     - 36
+     - 169
+     - 0
+     - 1
+     - 276
+   * - ihp
+     - buf_8
+     - 12
+     - 18
+     - 15
+     - 31
+     - 0
+     - 0
+     - 76
+   * - ihp
+     - mux2_1
+     - 236
+     - 212
+     - 187
+     - 400
+     - 82
+     - 6
+     - 1124
+   * - ihp
+     - nor3_1
+     - 65
+     - 128
+     - 108
+     - 431
+     - 0
+     - 2
+     - 734
+   * - ihp
+     - xor2_1
+     - 141
+     - 165
+     - 144
+     - 283
+     - 209
+     - 1
+     - 943
+   * - both
+     - all
+     - 694
+     - 837
+     - 736
+     - 2808
+     - 536
+     - 16
+     - 5626
+
+The first full run, with two input edges in every deck and every deck held for
+three edges of the arc's heaviest load, took 2.45 CPU hours by ``time -v``
+(1.18 on sky130 and 1.27 on IHP). The cut came from three changes. Every copy
+now sees one edge from the operating point, so a deck is held for one output
+edge instead of two. The loads of a slew are split into decks by their own
+output edge, so light copies no longer run over the window of the heaviest
+one. The probe gives the grid row at the largest slew. On IHP nor3_1 the
+record went from about 2400 s to 734 s, and on sky130 nor3_1 from about 430 s
+to 281 s (the first figures are wall seconds of the pool's lines at four
+workers, so they are rough). With the Monte Carlo of every stage (6.80 CPU
+hours), a full run of both kits comes to 8.36 CPU hours.
+
+results/bench_nldm.csv keeps the bench's own count of one sweep of every cell:
+a one-load probe and one deck per grid slew holding every load, each run alone
+(``python -m opvar.bench --nldm-only --kits sky130 ihp``). Scaled by 13/7 for
+the centres and by the sweeps of each cell, it gives 0.27 CPU hours on sky130
+and 0.52 on IHP without refinement, as a cost per deck and no budget figure.
 
 CI runs the inv Monte Carlo on both kits (pool, direct 7 and 19, nominal
 lengths and process samples), checks the nand Monte Carlo from its committed
-files and deck keys, and runs the NLDM tables of inv_2 and nand2_1.
+files and deck keys, runs the NLDM tables of inv_2 and nand2_1, and replays the
+four committed cells of each kit from their records.
