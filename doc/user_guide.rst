@@ -629,7 +629,7 @@ A clean build gave these worst stages (``make consistency`` on the libraries of
      - stage 2 rise, +0.88 ps, +2.67%
      - stage 2 rise, +1.39 ps, +5.77%
    * - inv, 19 stages, next to the enable
-     - stage 1 (inv_2) rise, -3.06 ps, -7.05%, miss
+     - stage 1 (inv_2) rise, -3.05 ps, -7.05%, miss
      - stage 0 (nand2_1) fall, +5.57 ps, +12.08%, miss
    * - nand, 7 stages, every stage
      - stage 2 rise, -1.85 ps, -4.62%
