@@ -203,7 +203,8 @@ and config/ihp.toml.
    * - mux2i_1, mux2_1
      - A0 when !A1&!S and A1&!S, A1 when !A0&S and A0&S, S ``non_unate``
        with S when !A0&A1 and S when A0&!A1
-     - sky130 0.49 (S when !A0&A1 cell_fall), ihp 0.49 (A0 rise_transition)
+     - sky130 0.49 (A0 when !A1&!S cell_fall), ihp 0.50 (A0 when !A1&!S
+       fall_transition)
    * - buf_8
      - A (positive_unate)
      - sky130 0.49 (A cell_rise), ihp 0.45 (A cell_rise)
