@@ -675,7 +675,7 @@ input edge per copy from the operating point, is the deck that is built.
      - tests/test_settle.py (test_doubled_window_moves_no_figure on sky130
        nand2_1 B and IHP xor2_1 A), tests/test_spice_render.py (test_arc_deck)
    * - 51
-     - If the NLDM key held a version string typed by hand, an edit of the
+     - If the NLDM key held a fixed version string, an edit of the
        measurement code would change no key, and the replay would keep the
        committed cells of xor2_1 and the mux, which CI never simulates afresh.
        One string for every kind of deck would instead make an edit of the

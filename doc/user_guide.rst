@@ -722,7 +722,7 @@ square micrometres. Neither design uses buf_8, which no design requires.
 
 You can map one design with ``python -m opvar.checks.mapping --lib LIBRARY
 --design carry_select``. Two test libraries of the six cells of each kit,
-written by hand with constant tables, are in tests/cases/mapping/.
+with constant tables and not characterised, are in tests/cases/mapping/.
 
 Virtual arrays and decomposition
 --------------------------------

@@ -19,8 +19,8 @@ LIBRARIES = {
     "ihp": ROOT / "liberty" / "opvar_ihp_tt_025C_1v20.lib",
 }
 SIX_CELLS = {
-    "sky130": ROOT / "tests" / "cases" / "mapping" / "hand_sky130.lib",
-    "ihp": ROOT / "tests" / "cases" / "mapping" / "hand_ihp.lib",
+    "sky130": ROOT / "tests" / "cases" / "mapping" / "constant_sky130.lib",
+    "ihp": ROOT / "tests" / "cases" / "mapping" / "constant_ihp.lib",
 }
 PREFIXES = {"sky130": "sky130_fd_sc_hd__", "ihp": "sg13g2_"}
 MUXES = {"sky130": "mux2i_1", "ihp": "mux2_1"}

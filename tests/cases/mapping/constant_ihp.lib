@@ -1,5 +1,5 @@
-/* Written by hand for the mapping tests, not characterised. Areas are the kit LEF cell sizes, and every table holds one constant value. */
-library (mapping_hand_sky130) {
+/* Written for the mapping tests with constant tables, not characterised. Areas are the kit LEF cell sizes. */
+library (mapping_constant_ihp) {
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -18,11 +18,9 @@ library (mapping_hand_sky130) {
   slew_derate_from_library : 1;
   nom_process : 1;
   nom_temperature : 25;
-  nom_voltage : 1.8;
-  voltage_map (VPWR, 1.8);
-  voltage_map (VPB, 1.8);
-  voltage_map (VGND, 0);
-  voltage_map (VNB, 0);
+  nom_voltage : 1.2;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
 
   lu_table_template (constant_2x2) {
     variable_1 : input_net_transition;
@@ -31,35 +29,27 @@ library (mapping_hand_sky130) {
     index_2 ("0.001, 0.1");
   }
 
-  cell (sky130_fd_sc_hd__inv_2) {
-    area : 3.7536;
-    pg_pin (VPWR) {
+  cell (sg13g2_inv_2) {
+    area : 7.2576;
+    pg_pin (VDD) {
       pg_type : primary_power;
-      voltage_name : VPWR;
+      voltage_name : VDD;
     }
-    pg_pin (VPB) {
-      pg_type : nwell;
-      voltage_name : VPB;
-    }
-    pg_pin (VGND) {
+    pg_pin (VSS) {
       pg_type : primary_ground;
-      voltage_name : VGND;
-    }
-    pg_pin (VNB) {
-      pg_type : pwell;
-      voltage_name : VNB;
+      voltage_name : VSS;
     }
     pin (A) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A";
@@ -81,41 +71,33 @@ library (mapping_hand_sky130) {
     }
   }
 
-  cell (sky130_fd_sc_hd__nand2_1) {
-    area : 3.7536;
-    pg_pin (VPWR) {
+  cell (sg13g2_nand2_1) {
+    area : 7.2576;
+    pg_pin (VDD) {
       pg_type : primary_power;
-      voltage_name : VPWR;
+      voltage_name : VDD;
     }
-    pg_pin (VPB) {
-      pg_type : nwell;
-      voltage_name : VPB;
-    }
-    pg_pin (VGND) {
+    pg_pin (VSS) {
       pg_type : primary_ground;
-      voltage_name : VGND;
-    }
-    pg_pin (VNB) {
-      pg_type : pwell;
-      voltage_name : VNB;
+      voltage_name : VSS;
     }
     pin (A) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (B) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (Y) {
       direction : output;
       function : "!(A&B)";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A";
@@ -154,47 +136,39 @@ library (mapping_hand_sky130) {
     }
   }
 
-  cell (sky130_fd_sc_hd__nor3_1) {
-    area : 5.0048;
-    pg_pin (VPWR) {
+  cell (sg13g2_nor3_1) {
+    area : 9.072;
+    pg_pin (VDD) {
       pg_type : primary_power;
-      voltage_name : VPWR;
+      voltage_name : VDD;
     }
-    pg_pin (VPB) {
-      pg_type : nwell;
-      voltage_name : VPB;
-    }
-    pg_pin (VGND) {
+    pg_pin (VSS) {
       pg_type : primary_ground;
-      voltage_name : VGND;
-    }
-    pg_pin (VNB) {
-      pg_type : pwell;
-      voltage_name : VNB;
+      voltage_name : VSS;
     }
     pin (A) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (B) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (C) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (Y) {
       direction : output;
       function : "!(A|B|C)";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A";
@@ -250,41 +224,33 @@ library (mapping_hand_sky130) {
     }
   }
 
-  cell (sky130_fd_sc_hd__xor2_1) {
-    area : 8.7584;
-    pg_pin (VPWR) {
+  cell (sg13g2_xor2_1) {
+    area : 14.5152;
+    pg_pin (VDD) {
       pg_type : primary_power;
-      voltage_name : VPWR;
+      voltage_name : VDD;
     }
-    pg_pin (VPB) {
-      pg_type : nwell;
-      voltage_name : VPB;
-    }
-    pg_pin (VGND) {
+    pg_pin (VSS) {
       pg_type : primary_ground;
-      voltage_name : VGND;
-    }
-    pg_pin (VNB) {
-      pg_type : pwell;
-      voltage_name : VNB;
+      voltage_name : VSS;
     }
     pin (A) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (B) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (X) {
       direction : output;
       function : "(A^B)";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A";
@@ -323,80 +289,72 @@ library (mapping_hand_sky130) {
     }
   }
 
-  cell (sky130_fd_sc_hd__mux2i_1) {
-    area : 10.0096;
-    pg_pin (VPWR) {
+  cell (sg13g2_mux2_1) {
+    area : 18.144;
+    pg_pin (VDD) {
       pg_type : primary_power;
-      voltage_name : VPWR;
+      voltage_name : VDD;
     }
-    pg_pin (VPB) {
-      pg_type : nwell;
-      voltage_name : VPB;
-    }
-    pg_pin (VGND) {
+    pg_pin (VSS) {
       pg_type : primary_ground;
-      voltage_name : VGND;
-    }
-    pg_pin (VNB) {
-      pg_type : pwell;
-      voltage_name : VNB;
+      voltage_name : VSS;
     }
     pin (A0) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (A1) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (S) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
-    pin (Y) {
+    pin (X) {
       direction : output;
-      function : "!((A0&!S)|(A1&S))";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      function : "((A0&!S)|(A1&S))";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A0";
-        timing_sense : negative_unate;
+        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (constant_2x2) {
-          values ("0.08, 0.08", "0.08, 0.08");
+          values ("0.1, 0.1", "0.1, 0.1");
         }
         cell_fall (constant_2x2) {
-          values ("0.08, 0.08", "0.08, 0.08");
+          values ("0.1, 0.1", "0.1, 0.1");
         }
         rise_transition (constant_2x2) {
-          values ("0.06, 0.06", "0.06, 0.06");
+          values ("0.05, 0.05", "0.05, 0.05");
         }
         fall_transition (constant_2x2) {
-          values ("0.06, 0.06", "0.06, 0.06");
+          values ("0.05, 0.05", "0.05, 0.05");
         }
       }
       timing () {
         related_pin : "A1";
-        timing_sense : negative_unate;
+        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (constant_2x2) {
-          values ("0.08, 0.08", "0.08, 0.08");
+          values ("0.1, 0.1", "0.1, 0.1");
         }
         cell_fall (constant_2x2) {
-          values ("0.08, 0.08", "0.08, 0.08");
+          values ("0.1, 0.1", "0.1, 0.1");
         }
         rise_transition (constant_2x2) {
-          values ("0.06, 0.06", "0.06, 0.06");
+          values ("0.05, 0.05", "0.05, 0.05");
         }
         fall_transition (constant_2x2) {
-          values ("0.06, 0.06", "0.06, 0.06");
+          values ("0.05, 0.05", "0.05, 0.05");
         }
       }
       timing () {
@@ -404,50 +362,42 @@ library (mapping_hand_sky130) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (constant_2x2) {
-          values ("0.08, 0.08", "0.08, 0.08");
+          values ("0.1, 0.1", "0.1, 0.1");
         }
         cell_fall (constant_2x2) {
-          values ("0.08, 0.08", "0.08, 0.08");
+          values ("0.1, 0.1", "0.1, 0.1");
         }
         rise_transition (constant_2x2) {
-          values ("0.06, 0.06", "0.06, 0.06");
+          values ("0.05, 0.05", "0.05, 0.05");
         }
         fall_transition (constant_2x2) {
-          values ("0.06, 0.06", "0.06, 0.06");
+          values ("0.05, 0.05", "0.05, 0.05");
         }
       }
     }
   }
 
-  cell (sky130_fd_sc_hd__buf_8) {
-    area : 15.0144;
-    pg_pin (VPWR) {
+  cell (sg13g2_buf_8) {
+    area : 23.5872;
+    pg_pin (VDD) {
       pg_type : primary_power;
-      voltage_name : VPWR;
+      voltage_name : VDD;
     }
-    pg_pin (VPB) {
-      pg_type : nwell;
-      voltage_name : VPB;
-    }
-    pg_pin (VGND) {
+    pg_pin (VSS) {
       pg_type : primary_ground;
-      voltage_name : VGND;
-    }
-    pg_pin (VNB) {
-      pg_type : pwell;
-      voltage_name : VNB;
+      voltage_name : VSS;
     }
     pin (A) {
       direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
     }
     pin (X) {
       direction : output;
       function : "A";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A";
