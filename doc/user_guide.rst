@@ -455,8 +455,8 @@ A fresh ``make mc WORKERS=4`` of both kits and both stages, with an empty cache,
 took 0.72 CPU hours (13.5 minutes) and wrote files equal to the committed ones.
 ``make mc-check`` with an empty cache, pinned to 2 cores, took 633 s against
 184 s for the inv pool and 7-stage ring that it ran before. A whole ``.ci/run``
-on a fresh clone with an empty HOME, pinned to 2 cores, took 1612 s (the run
-below).
+on a fresh clone with an empty HOME, pinned to 2 cores, took 1712 s with the
+six-cell libraries (the run below).
 
 Checks
 ------
@@ -538,8 +538,9 @@ file or report line counts as a failure).
      - no fault
 
 A clean CI run (``.ci/run`` on a fresh clone with an empty HOME, pinned to
-2 cores, 1612 s) gave these figures. The sign-off columns come from build/signoff/KIT/report.json of
-the same run.
+2 cores, 1712 s) gave these figures. The sign-off columns come from
+build/signoff/KIT/report.json of the same run, where a table without ``when``
+is compared with the slowest state that ngspice gives.
 
 .. list-table::
    :header-rows: 1
@@ -551,20 +552,29 @@ the same run.
      - SIGNOFF PASS
      - SIGNOFF PASS
    * - Median error against the kit's own tables
-     - 6.30%
-     - 5.94%
+     - 9.31% (buf_8 14.76%, nor3_1 10.08%, xor2_1 9.47%, mux2i_1 8.46%,
+       nand2_1 6.64%, inv_2 5.63%)
+     - 2.67% (inv_2 7.43%, buf_8 6.16%, nand2_1 5.17%, nor3_1 3.52%, xor2_1
+       1.92%, mux2_1 1.80%)
    * - Worst arc at a point between grid points
-     - 1.99% (inv_2 fall slew, 0.28 ps)
-     - -1.96% (nand2_1 A rise delay, -2.32 ps)
+     - +2.08% (inv_2 fall slew, +0.29 ps)
+     - +2.47% (xor2_1 A fall delay, slowest state, +4.40 ps)
    * - Worst timed path
-     - +2.30% (inv_2, 7 stages, rising input)
-     - +5.45% (mixed chain of 7 stages, falling input)
+     - +5.78% (nor3_1, 7 stages, falling input)
+     - +8.36% (mixed nor3_1 chain of 7 stages, falling input)
    * - Worst stage of a timed path (no limit)
-     - +15.7% (stage 2 of a mixed chain, nand2_1 A)
-     - +22.1% (stage 2 of a mixed chain, nand2_1 A)
+     - +84.1% (stage 4 of the mixed nor3_1 chain, inv_2 driving nor3_1 C,
+       13 ps)
+     - +26.6% (stage 3 of the mixed xor2_1 chain, inv_2)
    * - Mapping
-     - 67 cells, 0 of 512 vectors differ
-     - 67 cells, 0 of 512 vectors differ
+     - 43 and 36 cells (adder with compare, carry-select adder), 0 of 512
+       vectors differ in each
+     - 43 and 33 cells, 0 of 512 vectors differ in each
+
+The per-cell medians are the median of |own - kit| / kit over that cell's
+entries of models/reference.tt.csv in the same run, which gives the kit figure
+back to the printed digits. sky130 buf_8 and nor3_1 stand over signoff's 10% on
+their own, and the kit median leaves 0.69 pp.
 
 Stage consistency
 -----------------
