@@ -489,6 +489,12 @@ def test_library_that_lacks_a_placed_cell_fails_before_timing(kit, tmp_path, mon
     with pytest.raises(TimedPathError, match="no sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 for mixed_six_19"):
         timed_paths.check(kit, partial, [chain], folder=tmp_path, root=tmp_path / "run")
 
+    # A library whose groups do not close cannot list its cells
+    partial.write_text(text[:text.index("  cell (sg13g2_xor2_1)")])
+    with pytest.raises(TimedPathError, match="cannot read the cells"):
+        timed_paths.check(kit, partial, [chain], folder=tmp_path, root=tmp_path / "run")
+
+
 def test_missing_liberty_fails(kit, tmp_path, capsys):
     chain = timed_paths.uniform(kit, "inv_2", 3)
     with pytest.raises(TimedPathError, match="does not exist"):

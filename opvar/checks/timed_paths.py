@@ -22,6 +22,7 @@ from opvar.spice.pool import RunError
 from opvar.spice.render import (Deck, Instance, RenderError, connect, deck_includes, exact, file_safe, number,
                                 ramp_time, render_template)
 from opvar.spice.subset import SubsetError
+from opvar.writers.liberty import LibertyError, cell_names
 
 ROOT = Path(__file__).resolve().parents[2]
 TCL = ROOT / "sta" / "chain_arrival.tcl"
@@ -546,8 +547,10 @@ def chains(kit, cells=(), lengths=(), mixed_names=None, with_mixed: bool = False
 
 
 def library_cells(liberty: Path) -> set[str]:
-    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', Path(liberty).read_text(errors="replace"),
-                          re.M))
+    try:
+        return set(cell_names(liberty))
+    except LibertyError as error:
+        raise TimedPathError(f"cannot read the cells of {liberty}: {error}") from None
 
 
 def chain_cells(kit, chain: Chain) -> set[str]:
