@@ -314,6 +314,8 @@ def print_split(rows, budget_hours: float = NLDM_BUDGET_HOURS) -> None:
     for kit_name, seconds in totals.items():
         print(f"{kit_name}: NLDM {seconds / 3600:.2f} CPU hours")
     whole = sum(totals.values())
+    if not whole > 0:
+        raise BenchError("the cell records hold no CPU time")
     shares = {name: sum(float(row[3 + k]) for row in rows) for k, name in enumerate(names)}
     largest = max(shares, key=shares.get)
     print(f"all kits: NLDM {whole / 3600:.2f} CPU hours against a budget of {budget_hours:g}; largest share "

@@ -124,3 +124,56 @@ def test_unsettled_arc_deck_fails_the_bench(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="ihp-arc-inv_2 has not settled: y0 is at 0.6 V"):
         bench.timed_arc(kit, deck)
     assert not raw_path.exists()
+
+
+# NLDM split from the cell records
+
+def _record(folder, cell, seconds):
+    from opvar import records
+
+    decks = [{"role": role, "name": f"{cell}-{k}", "key": f"{k:064x}", "seconds": value, "measurement": {}}
+             for k, (role, value) in enumerate(seconds)]
+    midpoints = [{"arc": "A", "table": "cell_rise", "passes": 1, "miss": 1e-13, "value": 1e-10, "slew": 1e-11,
+                  "load": 1e-15}]
+    return records.write(records.Record(Path(folder) / f"{cell}.json", "make cells (test)", "sky130", cell, True,
+                                        midpoints, {"A": {"rise": 1e-15, "fall": 1e-15}}, decks))
+
+
+def test_split_sums_each_share_of_every_cell(tmp_path):
+    first = _record(tmp_path, "sky130_fd_sc_hd__inv_2", [("grid", 2.0), ("grid", 3.0), ("midpoints", 1.5)])
+    second = _record(tmp_path, "sky130_fd_sc_hd__nor3_1", [("refinement 1", 7.0), ("pin capacitance", 0.5)])
+    rows = bench.split_rows([first, second])
+    columns = dict(zip(bench.SPLIT_COLUMNS, rows[0]))
+    assert columns["grid_s"] == "5.0" and columns["midpoints_s"] == "1.5" and columns["total_s"] == "6.5"
+    assert dict(zip(bench.SPLIT_COLUMNS, rows[1]))["refinement_1_s"] == "7.0"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_split_names_the_largest_share_in_either_order(tmp_path, capsys, order):
+    files = [_record(tmp_path, "sky130_fd_sc_hd__inv_2", [("grid", 4.0), ("midpoints", 1.0)]),
+             _record(tmp_path, "sky130_fd_sc_hd__nor3_1", [("midpoints", 3.5), ("refinement 2", 2.0)])]
+    bench.print_split(bench.split_rows([files[k] for k in order]))
+    last = capsys.readouterr().out.splitlines()[-1]
+    print(last)
+    assert "largest share midpoints" in last and "(0.00 h, 43 %)" in last
+
+
+@pytest.mark.parametrize("seconds, words", [
+    ([("grid", None)], "no recorded time"),
+    ([("grid", 0.0)], "no CPU time"),
+])
+def test_split_without_time_fails(tmp_path, seconds, words):
+    path = _record(tmp_path, "sky130_fd_sc_hd__inv_2", seconds)
+    with pytest.raises(BenchError, match=words):
+        bench.print_split(bench.split_rows([path]))
+
+
+def test_split_of_a_garbled_or_repeated_record_fails(tmp_path):
+    path = _record(tmp_path, "sky130_fd_sc_hd__inv_2", [("grid", 1.0)])
+    with pytest.raises(BenchError, match="a second record"):
+        bench.split_rows([path, path])
+    path.write_text(path.read_text().replace('"role": "grid"', '"role": "warm-up"'))
+    with pytest.raises(BenchError, match="role"):
+        bench.split_rows([path])
+    with pytest.raises(BenchError, match="no cell records"):
+        bench.record_files(["sky130"], build=tmp_path / "build", committed=tmp_path / "none")
