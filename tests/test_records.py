@@ -291,3 +291,21 @@ def test_spot_deck_runs_again_as_recorded(committed_copy, tmp_path, capsys):
     nldm.replay_cell(kit, committed_copy, log=lambda line: None)
     with pytest.raises(records.RecordError, match="run again measures otherwise"):
         nldm.replay_cell(kit, committed_copy, log=lambda line: None, spot=True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spot_deck_is_the_grid_deck_with_fewest_loads_in_either_order(tmp_path, order):
+    decks = [dict(_deck("three", "a" * 64), measurement={"loads": [1e-15, 2e-15, 3e-15]}),
+             dict(_deck("one", "b" * 64), measurement={"loads": [2e-15]}),
+             dict(_deck("probe", "c" * 64, role="edge probe"), measurement={"loads": [1e-15]})]
+    replay = records.Replay(_record(tmp_path, [decks[k] for k in order] + [decks[2]]))
+    for deck in decks:
+        replay.note(_Deck(deck["name"]), deck["key"], {}, 1.0, "cell pass 0 grid")
+    chosen, measured = replay.spot_deck()
+    assert chosen.name == "one" and measured == {"loads": [2e-15]}
+
+
+def test_spot_deck_needs_a_rendered_grid_deck(tmp_path):
+    replay = records.Replay(_record(tmp_path, [_deck("probe", "c" * 64, role="edge probe")]))
+    with pytest.raises(records.RecordError, match="no grid deck"):
+        replay.spot_deck()
