@@ -98,6 +98,7 @@ class Kit:
     cell_table: dict[str, dict]
     steps: dict[str, float] = field(default_factory=dict)
     method: str = ""
+    ring_reltol: dict[str, float] = field(default_factory=dict)
     _files: dict = field(default_factory=dict, init=False, repr=False, compare=False)
     _pins: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
@@ -265,8 +266,11 @@ def load_kit(name_or_path) -> Kit:
             print(message)
 
     # Put the integration method on the options line
-    steps, method = _steps(data.get("steps", {}), config)
+    steps, method, ring_reltol = _steps(data.get("steps", {}), config)
     options, method = _options(_key(spice, "options", config), method, config)
+    unknown = sorted(set(ring_reltol) - {stage.name for stage in stages})
+    if unknown:
+        raise KitError(f"{config}: [steps] ring_reltol names {', '.join(unknown)}, which are not stages")
 
     # Read the Liberty header
     header = read_header(paths["liberty"])
@@ -300,15 +304,26 @@ def load_kit(name_or_path) -> Kit:
         cell_table=cell_table,
         steps=steps,
         method=method,
+        ring_reltol=ring_reltol,
     )
 
 
-def _steps(table: dict, config: Path) -> tuple[dict[str, float], str | None]:
+def _steps(table: dict, config: Path) -> tuple[dict[str, float], str | None, dict[str, float]]:
     if not isinstance(table, dict):
         raise KitError(f"{config}: [steps] must be a table")
     steps = {}
     method = None
+    ring_reltol = {}
     for key, value in table.items():
+        if key == "ring_reltol":
+            if not isinstance(value, dict):
+                raise KitError(f"{config}: [steps] ring_reltol must be a table of stage names")
+            for stage, reltol in value.items():
+                if isinstance(reltol, bool) or not isinstance(reltol, (int, float)) or not 0 < reltol < 1:
+                    raise KitError(f"{config}: [steps] ring_reltol of {stage} must lie between 0 and 1, "
+                                   f"not {reltol!r}")
+                ring_reltol[stage] = float(reltol)
+            continue
         if key == "method":
             if value not in METHODS:
                 raise KitError(f"{config}: [steps] method must be one of {', '.join(METHODS)}, not {value!r}")
@@ -319,7 +334,7 @@ def _steps(table: dict, config: Path) -> tuple[dict[str, float], str | None]:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise KitError(f"{config}: [steps] {key} must be a positive number of ps, not {value!r}")
         steps[key] = float(value)
-    return steps, method
+    return steps, method, ring_reltol
 
 
 def _options(line, method: str | None, config: Path) -> tuple[str, str]:

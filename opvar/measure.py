@@ -196,8 +196,12 @@ def laps(deck, arcs, tolerance: float = LAP_TOLERANCE) -> float:
 
 
 def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = SETTLE_PERIODS,
-         periods: int = MEASURED_LAPS) -> dict:
-    """Period and every arc delay and slew of each measured lap of a ring run."""
+         periods: int = MEASURED_LAPS, lap_limit: float | None = LAP_TOLERANCE) -> dict:
+    """Period and every arc delay and slew of each measured lap of a ring run.
+
+    With lap_limit None the widest lap spread is returned without a verdict, so that a
+    caller that judges many runs can report every spread before it fails.
+    """
     deck = meta.get("name")
     for name, value, least in (("skip", skip, 0), ("periods", periods, 2)):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
@@ -282,7 +286,7 @@ def ring(raw: Raw, meta: dict, vdd: float, header, skip: int = SETTLE_PERIODS,
         entry.update(records[j])
         results.append(entry)
     telescope_error = telescope(deck, lengths, results)
-    spread = laps(deck, results)
+    spread = laps(deck, results, np.inf if lap_limit is None else lap_limit)
     return {"period": float(np.mean(lengths)), "periods": lengths, "arcs": results,
             "lap_spread": spread, "telescope_error": telescope_error, "points": int(len(raw.time))}
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opvar import kits
+from opvar import kits, measure
 from opvar.ring_measure import RingMeasure
 from opvar.spice import cache as spice_cache
 from opvar.spice import pool as spice_pool
@@ -762,11 +762,39 @@ def _load(kit):
     return kits.load_kit(kit) if isinstance(kit, (str, Path)) else kit
 
 
+def lap_spreads(decks, records):
+    """Widest spread of any arc delay between the measured laps of every run, in deck order."""
+    if len(decks) != len(records):
+        raise MonteCarloError(f"{len(records)} results for {len(decks)} decks")
+    spreads = []
+    for deck, record in zip(decks, records):
+        arcs = record.get("arcs") if isinstance(record, dict) else None
+        if not isinstance(arcs, list) or not arcs or not all(isinstance(arc, dict) for arc in arcs):
+            raise MonteCarloError(f"{deck.name}: the measurement holds no arcs")
+        try:
+            spreads.append(measure.laps(deck.name, arcs, math.inf))
+        except measure.MeasureError as error:
+            raise MonteCarloError(str(error)) from None
+    return spreads
+
+
+def check_laps(decks, records, label, limit=measure.LAP_TOLERANCE):
+    """Fail, naming every run, when an arc differs between laps by more than the limit."""
+    misses = [(deck.name, spread) for deck, spread in zip(decks, lap_spreads(decks, records)) if not spread <= limit]
+    if misses:
+        named = ", ".join(f"{name} {spread * 1e12:.4f} ps" for name, spread in misses[:10])
+        more = f" and {len(misses) - 10} more" if len(misses) > 10 else ""
+        raise MonteCarloError(
+            f"{label}: {len(misses)} of {len(decks)} runs have an arc whose laps differ by more than "
+            f"{limit * 1e12:.2f} ps, so they have not settled: {named}{more}")
+
+
 def _run(kit, decks, workers, cache, label):
     ring_measure = RingMeasure(kit)
     records = spice_pool.run(decks, ring_measure, workers=workers, cache=cache, label=label, kit=kit)
     if len(records) != len(decks):
         raise MonteCarloError(f"{label}: {len(records)} results for {len(decks)} decks")
+    check_laps(decks, records, label)
     return records, [spice_pool.deck_key(deck, kit, ring_measure) for deck in decks]
 
 

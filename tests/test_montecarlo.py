@@ -161,7 +161,8 @@ def fake_decks(samples, cells=("inv_2",), length=LENGTH):
 def fake_record(deck, delay=50e-12):
     arcs = []
     for number, arc in enumerate(deck.meta["arcs"]):
-        measured = {name: [delay + 1e-15 * (number + deck.meta["seed"] % 7), delay] for name in montecarlo.QUANTITIES}
+        measured = {name: [delay + 1e-15 * ((number + (deck.meta["seed"] or 0) % 7) % 40), delay]
+                    for name in montecarlo.QUANTITIES}
         arcs.append(dict(arc, **measured))
     return {"period": 2 * delay * len(arcs), "periods": [], "arcs": arcs}
 
@@ -289,7 +290,7 @@ class FakeRunner:
         self.decks += decks
         if self.fail is not None:
             raise RunError(decks[self.fail].name, "tail of the log")
-        return [fake_record(deck) if deck.meta["seed"] else {"period": 400e-12} for deck in decks]
+        return [fake_record(deck) if deck.meta["seed"] else dict(fake_record(deck), period=400e-12) for deck in decks]
 
     def deck_key(self, deck, kit, measure):
         return KEY

@@ -17,7 +17,7 @@ from opvar.checks.figures import Figure, FigureError, mismatch
 from opvar.checks.pending import PendingError
 from opvar.kits import CAP_PREFIX, TIME_PREFIX, KitError, load_kit
 from opvar.measure import MeasureError
-from opvar.montecarlo import RingMeasure
+from opvar.montecarlo import MonteCarloError, RingMeasure, check_laps
 from opvar.raw import RawError
 from opvar.spice import BUILD
 from opvar.spice import cache as spice_cache
@@ -484,9 +484,14 @@ def ring_decks(kit, stages, lengths) -> list:
 
 
 def run_rings(kit, decks, workers=None, cache=None, root=None) -> list[dict]:
-    """Nominal ring records, keyed as the Monte Carlo step keys them."""
-    return spice_pool.run(decks, RingMeasure(kit), workers=workers, cache=cache, label=f"{kit.name} consistency",
-                          kit=kit, root=root)
+    """Nominal ring records, keyed as the Monte Carlo step keys them, each held to the lap rule."""
+    label = f"{kit.name} consistency"
+    records = spice_pool.run(decks, RingMeasure(kit), workers=workers, cache=cache, label=label, kit=kit, root=root)
+    try:
+        check_laps(decks, records, label)
+    except MonteCarloError as error:
+        raise ConsistencyError(str(error)) from None
+    return records
 
 
 # Report

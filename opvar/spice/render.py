@@ -118,14 +118,42 @@ def _step(kit, step, key: str) -> float:
     return step
 
 
-def options(kit, method=None) -> str:
-    """The kit's .option line, with the integration method replaced when one is given."""
-    if method is None:
-        return kit.options
-    if method not in METHODS:
-        raise RenderError(f"unknown integration method {method!r}; methods are {', '.join(METHODS)}")
-    words = [word for word in kit.options.split() if not word.lower().startswith("method=")]
-    return " ".join(words + [f"method={method}"])
+def options(kit, method=None, reltol=None) -> str:
+    """The kit's .option line, with the integration method and reltol replaced when given.
+
+    A reltol equal to the kit's own leaves the line as it is, so that the decks of a
+    stage that keeps the kit's error control do not change.
+    """
+    line = kit.options
+    if method is not None:
+        if method not in METHODS:
+            raise RenderError(f"unknown integration method {method!r}; methods are {', '.join(METHODS)}")
+        words = [word for word in line.split() if not word.lower().startswith("method=")]
+        line = " ".join(words + [f"method={method}"])
+    if reltol is None:
+        return line
+    if isinstance(reltol, bool) or not isinstance(reltol, (int, float)) or not 0 < reltol < 1:
+        raise RenderError(f"reltol must lie between 0 and 1, not {reltol!r}")
+    words = line.split()
+    named = [index for index, word in enumerate(words) if word.lower().startswith("reltol=")]
+    if len(named) != 1:
+        raise RenderError(f"{kit.name}: the options line names reltol {len(named)} times, expected once")
+    try:
+        own = float(words[named[0]].split("=", 1)[1])
+    except ValueError:
+        raise RenderError(f"{kit.name}: cannot read {words[named[0]]!r} on the options line") from None
+    if own != reltol:
+        words[named[0]] = f"reltol={reltol:g}"
+    return " ".join(words)
+
+
+def ring_reltol(kit, stage) -> float:
+    """Error control chosen by make steps for the rings of one stage."""
+    chosen = getattr(kit, "ring_reltol", None) or {}
+    if stage.name not in chosen:
+        raise RenderError(f"{kit.name}: no reltol is chosen for {stage.name} rings; run make steps and record "
+                          f"it in [steps] ring_reltol")
+    return chosen[stage.name]
 
 
 def connect(kit, cell: str, nets: dict[str, str]) -> list[str]:
@@ -164,8 +192,11 @@ def deck_includes(kit, model_lines: list[str]) -> list[Path]:
     return files + ([netlist] if netlist not in files else [])
 
 
-def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method=None) -> Deck:
-    """Deck of one ring of `length` stages: the enable and length - 1 copies of the stage."""
+def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method=None, reltol=None) -> Deck:
+    """Deck of one ring of `length` stages: the enable and length - 1 copies of the stage.
+
+    Without reltol the deck takes the error control chosen for its stage.
+    """
     stage = kit.stage(stage) if isinstance(stage, str) else stage
     if mode not in MODES:
         raise RenderError(f"unknown mode {mode!r}; modes are {', '.join(MODES)}")
@@ -180,7 +211,9 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method
     model_lines = _models(kit, mode)
     given_step = step
     step = _step(kit, step, "mc_ps")
-    option_line = options(kit, method)
+    given_reltol = reltol
+    reltol = ring_reltol(kit, stage) if reltol is None else reltol
+    option_line = options(kit, method, reltol)
 
     # Wire the enable stage
     last = f"n{length - 1}"
@@ -244,6 +277,8 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method
         name += f"-step{file_safe(step, 1e-12)}p"
     if method is not None:
         name += f"-{method}"
+    if given_reltol is not None:
+        name += f"-reltol{reltol:g}"
     title = f"{kit.name} ring of {stage.name}, {length} stages, {mode}"
     if seed is not None:
         title += f", seed {seed}"
@@ -273,6 +308,7 @@ def ring_deck(kit, stage, length, mode, seed=None, step=None, tstop=None, method
         "vdd": kit.vdd,
         "step": step,
         "method": method,
+        "reltol": reltol,
         "tstop": tstop,
         "t_enable": t_enable,
         "nodes": nodes,
