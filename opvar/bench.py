@@ -322,6 +322,79 @@ def print_split(rows, budget_hours: float = NLDM_BUDGET_HOURS) -> None:
           f"{largest} ({shares[largest] / 3600:.2f} h, {100 * shares[largest] / whole:.0f} %)")
 
 
+# Monte Carlo time of each stage, from the cached runs
+
+MC_BUDGET_HOURS = 13.0
+MC_GROUPS = ("pool", "direct_7", "direct_19", "nominal", "process")
+MC_SPLIT_COLUMNS = ("kit", "stage", "decks", *(f"{group}_s" for group in MC_GROUPS), "total_s", "bench_estimate_s")
+
+
+def mc_group(file: str) -> str:
+    """Group of a planned Monte Carlo deck from the results file that stores its key."""
+    stem = file.removesuffix(".csv").removesuffix("_summary")
+    kind, _, rest = stem.partition("_")
+    if kind in ("pool", "nominal", "process"):
+        return kind
+    if kind == "direct":
+        return f"direct_{rest.rsplit('_', 1)[-1]}"
+    raise BenchError(f"no Monte Carlo group for {file}")
+
+
+def mc_split_rows(kits, stages=None, cache=None, estimates=None) -> list[tuple]:
+    """Recorded CPU seconds of every planned Monte Carlo deck, by kit, stage and group.
+
+    Every deck must be in the cache with its seconds, so a stage that was not run
+    (or was run before the seconds were recorded) fails instead of counting as zero.
+    """
+    from opvar import montecarlo
+    from opvar.kits import load_kit
+    from opvar.ring_measure import RingMeasure
+    from opvar.spice.cache import Cache
+    from opvar.spice.pool import deck_key
+
+    cache = cache or Cache()
+    rows = []
+    for kit_name in kits:
+        kit = load_kit(kit_name)
+        measure = RingMeasure(kit)
+        for stage in stages or [stage.name for stage in kit.stages]:
+            seconds = dict.fromkeys(MC_GROUPS, 0.0)
+            plan = montecarlo.planned_decks(kit, stage)
+            for file, item, deck in plan:
+                entry = cache.get(deck_key(deck, kit, measure))
+                spent = entry.get("seconds") if isinstance(entry, dict) else None
+                if entry is None:
+                    raise BenchError(f"{kit_name} {stage}: {deck.name} ({file} {item}) is not in the cache; "
+                                     "run make mc first")
+                if isinstance(spent, bool) or not isinstance(spent, (int, float)) or not 0 < spent < math.inf:
+                    raise BenchError(f"{kit_name} {stage}: the cached run of {deck.name} holds no CPU seconds "
+                                     f"({spent!r})")
+                seconds[mc_group(file)] += float(spent)
+            estimate = "" if estimates is None else f"{estimates[(kit_name, stage)]:.1f}"
+            rows.append((kit_name, stage, len(plan), *(f"{seconds[group]:.1f}" for group in MC_GROUPS),
+                         f"{sum(seconds.values()):.1f}", estimate))
+    return rows
+
+
+def bench_estimates(path: Path = RESULTS / "bench.csv") -> dict:
+    """The bench's Monte Carlo estimate of each kit and stage, in CPU seconds."""
+    return {(row["kit"], row["part"]): row["total"] for row in budget(read_csv(path, CSV_COLUMNS), [])}
+
+
+def print_mc_split(rows, budget_hours: float = MC_BUDGET_HOURS) -> None:
+    print("\nMonte Carlo CPU hours by stage, from the cached runs (bench estimate without the nominal rings)")
+    print(f"{'kit':7} {'stage':6} {'decks':>5} " + " ".join(f"{group:>9}" for group in MC_GROUPS)
+          + f" {'total':>8} {'bench':>8}")
+    for row in rows:
+        print(f"{row[0]:7} {row[1]:6} {row[2]:>5} " + " ".join(f"{float(value) / 3600:>9.3f}" for value in row[3:-2])
+              + f" {float(row[-2]) / 3600:>8.3f} " + (f"{float(row[-1]) / 3600:>8.3f}" if row[-1] != "" else ""))
+    whole = sum(float(row[-2]) for row in rows)
+    if not whole > 0:
+        raise BenchError("the cached runs hold no CPU time")
+    print(f"Monte Carlo of {len(rows)} kit and stage pairs: {whole / 3600:.2f} CPU hours (budget {budget_hours:g} "
+          "for every stage of both kits)")
+
+
 def write_csv(path: Path, columns, rows, command: str = "make bench (python -m opvar.bench --kits sky130 ihp)") -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -342,7 +415,24 @@ def main(argv=None) -> int:
                         help="time the arc decks only and keep the ring samples of results/bench.csv")
     parser.add_argument("--split", action="store_true",
                         help="write the NLDM time of every cell by share from the cell records, and run nothing")
+    parser.add_argument("--mc-split", action="store_true",
+                        help="write the Monte Carlo time of every stage from the cached runs, and run nothing")
+    parser.add_argument("--stages", nargs="+", help="with --mc-split: the stages to sum (default: every stage)")
     arguments = parser.parse_args(argv)
+    if arguments.mc_split:
+        if not arguments.kits:
+            parser.error("--kits is required")
+        try:
+            rows = mc_split_rows(arguments.kits, arguments.stages, estimates=bench_estimates())
+        except KeyError as error:
+            raise BenchError(f"results/bench.csv has no samples of {error.args[0]}") from None
+        command = "python -m opvar.bench --mc-split --kits " + " ".join(arguments.kits)
+        if arguments.stages:
+            command += " --stages " + " ".join(arguments.stages)
+        write_csv(RESULTS / "bench_mc_split.csv", MC_SPLIT_COLUMNS, rows, command)
+        print(f"wrote {RESULTS / 'bench_mc_split.csv'}")
+        print_mc_split(rows)
+        return 0
     if arguments.split:
         if not arguments.kits:
             parser.error("--kits is required")

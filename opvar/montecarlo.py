@@ -958,6 +958,18 @@ def key_differences(kit, plan, results):
     return differences, len(planned), equal
 
 
+def layout_problems(data, deck):
+    """Differences between the arcs of a pool and the arcs of its rendered deck, one cell arc each."""
+    expected = [Arc(int(item["position"]), 0, item["cell"]) for item in deck.meta["arcs"]]
+    for k, arc in enumerate(expected):
+        expected[k] = Arc(arc.position, sum(1 for other in expected[:k] if other.position == arc.position), arc.cell)
+    if data.arcs == expected:
+        return []
+    return [f"pool_{data.stage}.csv: {len(data.arcs)} arcs ({', '.join(f'{a.position}.{a.index} {a.cell}' for a in data.arcs[:4])}, ...), "
+            f"the rendered {deck.meta['length']}-stage deck has {len(expected)} cell arcs "
+            f"({', '.join(f'{a.position}.{a.index} {a.cell}' for a in expected[:4])}, ...)"]
+
+
 def _period(deck, record):
     value = record.get("period") if isinstance(record, dict) else None
     if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -1056,6 +1068,11 @@ def check_committed(kit, stage, lengths, plan, folder, header):
     print(report(results))
     differences, count, equal = key_differences(kit, plan, results)
     print(f"{kit.name} {stage}: {equal} of {count} rendered deck keys equal the committed ones")
+    pool_decks_planned = [deck for file, _, deck in plan if file == f"pool_{stage}.csv"]
+    if not pool_decks_planned:
+        differences.append(f"{kit.name} {stage}: no pool deck was rendered")
+    else:
+        differences += layout_problems(results.pool.data, pool_decks_planned[0])
     differences += consistency(results)
     with tempfile.TemporaryDirectory() as scratch:
         differences += _compare(write_results(results, scratch, header), folder)

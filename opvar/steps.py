@@ -29,7 +29,13 @@ NLDM_CELL = "inv_2"
 
 METHODS = ("gear", "trap")
 
-CSV_HEADER = ("rule", "method", "step_ps", "half_step_ps", "figure", "value", "limit", "passed")
+RELTOL_CANDIDATES = (1e-3, 3e-4, 1e-4)
+RING_LAP_LIMIT = 0.05e-12
+RING_STEP_LENGTH = 7
+
+# The layout before the ring kinds had their own error control; it holds no ring rows
+FIRST_CSV_HEADER = ("rule", "method", "step_ps", "half_step_ps", "figure", "value", "limit", "passed")
+CSV_HEADER = ("rule", "stage", "reltol", "method", "step_ps", "half_step_ps", "figure", "value", "limit", "passed")
 
 
 class StepError(Exception):
@@ -333,6 +339,168 @@ def choose_method(choices: Mapping[str, tuple[Choice, Choice]]) -> str:
     return min(passing, key=lambda method: sum(choice.points for choice in choices[method]))
 
 
+# Error control of each ring kind
+
+@dataclass(frozen=True)
+class Trial:
+    reltol: float
+    step_passed: bool
+    laps: tuple             # (group, widest lap spread in s), in the order run
+
+    @property
+    def laps_passed(self) -> bool:
+        return bool(self.laps) and all(spread <= RING_LAP_LIMIT for _, spread in self.laps)
+
+
+def choose_reltol(trials: Sequence[Trial]) -> float | None:
+    """Loosest reltol whose trial passes the step rule and keeps every run's laps within the limit.
+
+    Trials come loosest first. A spread that is not a finite number fails the choice,
+    because a comparison written as "fail when over the limit" would pass NaN.
+    """
+    if not trials:
+        raise StepError("no error control was tried")
+    reltols = [trial.reltol for trial in trials]
+    if any(not 0 < reltol < 1 for reltol in reltols) or reltols != sorted(reltols, reverse=True) \
+            or len(set(reltols)) != len(reltols):
+        raise StepError(f"reltol candidates {reltols} must be distinct, between 0 and 1 and loosest first")
+    for trial in trials:
+        for group, spread in trial.laps:
+            if not math.isfinite(spread) or spread < 0:
+                raise StepError(f"reltol {trial.reltol:g}: lap spread of {group} is {spread!r}")
+        if trial.step_passed and trial.laps_passed:
+            return trial.reltol
+    return None
+
+
+def ring_groups(kit, stage: str, half_step: float) -> list[tuple[str, list]]:
+    """Every ring of one kind at the kit's settings, in the order the lap rule judges them.
+
+    The decks are the Monte Carlo step's own, so the runs of the chosen reltol are
+    cached for it; only the half-step set is extra.
+    """
+    from opvar import montecarlo
+    from opvar.spice import render
+
+    seeds = montecarlo.direct_seeds(RING_STEP_LENGTH)
+    process_seeds = range(montecarlo.PROCESS_FIRST_SEED, montecarlo.PROCESS_FIRST_SEED + montecarlo.PROCESS_SAMPLES)
+    groups = [
+        (f"direct_{RING_STEP_LENGTH}", montecarlo.direct_decks(kit, stage, RING_STEP_LENGTH, seeds)),
+        (f"direct_{RING_STEP_LENGTH}_half_step",
+         [render.ring_deck(kit, stage, RING_STEP_LENGTH, "mismatch", seed=seed, step=half_step) for seed in seeds]),
+        ("pool", montecarlo.pool_decks(kit, stage)),
+        ("process", montecarlo.process_decks(kit, stage, process_seeds)),
+    ]
+    groups += [(f"direct_{length}", montecarlo.direct_decks(kit, stage, length, montecarlo.direct_seeds(length)))
+               for length in montecarlo.DIRECT_LENGTHS if length != RING_STEP_LENGTH]
+    groups.append(("nominal", montecarlo.nominal_decks(kit, stage)))
+    return groups
+
+
+def ring_trial(kit, stage: str, reltol: float, workers, cache) -> tuple[Trial, list]:
+    """Step rule and lap rule of one ring kind at one reltol; stops at the first group with a lap miss."""
+    from dataclasses import replace
+
+    from opvar import montecarlo
+    from opvar.ring_measure import RingMeasure
+    from opvar.spice import pool
+
+    trial_kit = replace(kit, ring_reltol={**kit.ring_reltol, stage: reltol})
+    step = trial_kit.steps["mc_ps"] * 1e-12
+    method = trial_kit.method
+    measure = RingMeasure(trial_kit)
+    prefix = ("ring", stage, reltol, method, ps(step), ps(step / 2))
+    rows, laps, periods = [], [], {}
+    for group, decks in ring_groups(trial_kit, stage, step / 2):
+        label = f"{kit.name} {stage} reltol {reltol:g} {group}"
+        records = pool.run(decks, measure, workers=workers, cache=cache, label=label, kit=trial_kit)
+        try:
+            spreads = montecarlo.lap_spreads(decks, records)
+        except montecarlo.MonteCarloError as error:
+            raise StepError(f"{label}: {error}") from None
+        worst = int(np.argmax(spreads))
+        laps.append((group, spreads[worst]))
+        over = sum(not spread <= RING_LAP_LIMIT for spread in spreads)
+        passed = over == 0
+        rows += [
+            (*prefix, f"worst_lap_spread_ps ({group}, {decks[worst].name})", ps(spreads[worst]),
+             ps(RING_LAP_LIMIT), passed),
+            (*prefix, f"runs_over_lap_limit ({group})", over, 0, passed),
+            (*prefix, f"timepoints ({group})", points_of(records, label), "", ""),
+        ]
+        print(f"{label}: {len(decks)} runs, widest lap spread {ps(spreads[worst]):.4f} ps ({decks[worst].name}), "
+              f"{over} over {ps(RING_LAP_LIMIT):.2f} ps: {'pass' if passed else 'fail'}", flush=True)
+        if group.startswith(f"direct_{RING_STEP_LENGTH}"):
+            values = np.array([record["period"] for deck, record in zip(decks, records) if deck.meta["seed"]])
+            if len(values) != len(montecarlo.direct_seeds(RING_STEP_LENGTH)) or not np.all(np.isfinite(values)):
+                raise StepError(f"{label}: {len(values)} periods, some not finite")
+            periods[group] = values
+        if not passed:
+            break
+
+    # Judge the step rule on the 7-stage set
+    at_step = periods.get(f"direct_{RING_STEP_LENGTH}")
+    at_half = periods.get(f"direct_{RING_STEP_LENGTH}_half_step")
+    step_passed = False
+    if at_step is not None and at_half is not None:
+        sigma_h, sigma_half = at_step.std(ddof=1) / at_step.mean(), at_half.std(ddof=1) / at_half.mean()
+        step_passed, figures = mc_rule(sigma_h, sigma_half, at_step.mean(), at_half.mean())
+        sigma_figure, mean_figure = figures["sigma_over_mean"], figures["mean_period"]
+        rows += [
+            (*prefix, "sigma_over_mean_pct_at_step", 100 * sigma_h, "", ""),
+            (*prefix, "sigma_over_mean_pct_at_half_step", 100 * sigma_half, "", ""),
+            (*prefix, "mean_period_ps_at_step", ps(at_step.mean()), "", ""),
+            (*prefix, "mean_period_ps_at_half_step", ps(at_half.mean()), "", ""),
+            (*prefix, "sigma_over_mean_change_pct", 100 * sigma_figure.value, 100 * sigma_figure.limit,
+             sigma_figure.passed),
+            (*prefix, "mean_period_change_pct", 100 * mean_figure.value, 100 * mean_figure.limit, mean_figure.passed),
+        ]
+        print(f"{kit.name} {stage} reltol {reltol:g}: step rule, sigma/mean {100 * sigma_h:.4f} % against "
+              f"{100 * sigma_half:.4f} % at half the step (change {100 * sigma_figure.value:.3f} %, limit 1 %), "
+              f"mean {ps(at_step.mean()):.3f} ps against {ps(at_half.mean()):.3f} ps (change "
+              f"{100 * mean_figure.value:.4f} %, limit 0.3 %): {'pass' if step_passed else 'fail'}", flush=True)
+    return Trial(reltol, bool(step_passed), tuple(laps)), rows
+
+
+def choose_ring(kit, stage: str, workers, cache) -> tuple[float | None, list]:
+    """Try the candidates loosest first and keep the first that passes both rules."""
+    trials, rows = [], []
+    chosen = None
+    for reltol in RELTOL_CANDIDATES:
+        trial, trial_rows = ring_trial(kit, stage, reltol, workers, cache)
+        trials.append(trial)
+        rows += trial_rows
+        chosen = choose_reltol(trials)
+        if chosen is not None:
+            break
+    method, step = kit.method, kit.steps["mc_ps"]
+    if chosen is None:
+        rows.append(("ring", stage, "", method, step, step / 2, "chosen_reltol (no candidate passes)", "", "", False))
+    else:
+        rows.append(("ring", stage, chosen, method, step, step / 2, "chosen_reltol", chosen, "", True))
+    return chosen, rows
+
+
+def read_rows(path: Path) -> list[tuple]:
+    """Rows of an existing steps.csv, to keep those that a partial run does not measure again."""
+    if not path.is_file():
+        return []
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if tuple(header or ()) == FIRST_CSV_HEADER:
+        return []
+    if tuple(header or ()) != CSV_HEADER:
+        raise StepError(f"{path}: header {header} is not {list(CSV_HEADER)}; run make steps for every stage")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        if len(row) != len(CSV_HEADER):
+            raise StepError(f"{path}: line {number} has {len(row)} fields, expected {len(CSV_HEADER)}")
+        rows.append(tuple(row))
+    return rows
+
+
 def cell(value) -> str:
     if isinstance(value, bool):
         return "yes" if value else "no"
@@ -351,6 +519,16 @@ def write_csv(path: Path, kit_name: str, rows: list[tuple]) -> None:
             writer.writerow([cell(value) for value in row])
 
 
+def _ring_errors() -> tuple:
+    from opvar.kits import KitError
+    from opvar.montecarlo import MonteCarloError
+    from opvar.spice.cache import CacheError
+    from opvar.spice.pool import RunError
+    from opvar.spice.render import RenderError
+
+    return (StepError, KitError, MonteCarloError, CacheError, RunError, RenderError)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m opvar.steps",
                                      description="Measure the step rules with each integration method and choose "
@@ -358,13 +536,56 @@ def main(argv=None) -> int:
     parser.add_argument("--kit", required=True)
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+    parser.add_argument("--stages", nargs="+", default=None,
+                        help="ring kinds whose error control is chosen (default: every stage of the kit)")
+    parser.add_argument("--rings-only", action="store_true",
+                        help="choose the error control of the ring kinds only, keeping the kit's method and step rows")
     arguments = parser.parse_args(argv)
 
-    from opvar.kits import load_kit
+    from opvar.kits import KitError, load_kit
     from opvar.spice.cache import Cache
 
     kit = load_kit(arguments.kit)
     cache = None if arguments.no_cache else Cache()
+    path = RESULTS / kit.name / "steps.csv"
+    RING_ERRORS = _ring_errors()
+    stages = arguments.stages or [stage.name for stage in kit.stages]
+    try:
+        for stage in stages:
+            kit.stage(stage)
+        existing = read_rows(path)
+        kept = [row for row in existing if row[0] == "ring" and row[1] not in stages]
+        if arguments.rings_only:
+            if not any(row[0] == "method" for row in existing):
+                raise StepError(f"{path} holds no chosen method; run make steps for the whole kit first")
+            kept = [row for row in existing if row[0] != "ring"] + kept
+    except (KitError, StepError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Choose the error control of every ring kind at the recorded method and step
+    def rings() -> tuple[list, dict]:
+        rows, chosen = [], {}
+        for stage in stages:
+            print(f"{kit.name} {stage}: error control by the step and lap rules, reltol "
+                  f"{', '.join(f'{value:g}' for value in RELTOL_CANDIDATES)}", flush=True)
+            chosen[stage], stage_rows = choose_ring(kit, stage, arguments.workers, cache)
+            rows += stage_rows
+        return rows, chosen
+
+    def failed(error) -> int:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"FAIL {kit.name}: the error control of the ring kinds could not be chosen", file=sys.stderr)
+        return 1
+
+    if arguments.rings_only:
+        try:
+            ring_rows, chosen = rings()
+        except RING_ERRORS as error:
+            return failed(error)
+        write_csv(path, kit.name, kept + ring_rows)
+        print(f"wrote {path}")
+        return report_rings(kit, chosen)
 
     # Measure both rules with each method
     choices = {}
@@ -392,15 +613,48 @@ def main(argv=None) -> int:
     if method is not None:
         rows.append(("method", method, "", "", "chosen_method", method, "", True))
 
-    # Write the figures
-    path = RESULTS / kit.name / "steps.csv"
-    write_csv(path, kit.name, rows)
-    print(f"wrote {path}")
-    if method is None:
+    # The ring kinds are judged at the recorded method and step, so they wait for those
+    rows = [kit_row(row, kit) for row in rows]
+    if method is None or (method, choices[method][0].step * 1e-12) != (kit.method, kit.steps.get("mc_ps", 0) * 1e-12):
+        write_csv(path, kit.name, rows + kept)
+        print(f"wrote {path}")
+        print(f"{kit.name}: record the chosen method and steps, then run make steps again for the ring kinds")
         return 1
+    try:
+        ring_rows, chosen = rings()
+    except RING_ERRORS as error:
+        write_csv(path, kit.name, rows + kept)
+        return failed(error)
+    write_csv(path, kit.name, rows + kept + ring_rows)
+    print(f"wrote {path}")
     mc, nldm = choices[method]
-    print(f"{kit.name}: record in [steps] method = \"{method}\", mc_ps = {mc.step:g}, nldm_ps = {nldm.step:g}")
-    return 0
+    print(f"{kit.name}: [steps] method = \"{method}\", mc_ps = {mc.step:g}, nldm_ps = {nldm.step:g} as recorded")
+    return report_rings(kit, chosen)
+
+
+def kit_row(row: tuple, kit) -> tuple:
+    """A kit-wide row with its stage (the Monte Carlo rule's ring, none for NLDM) and the kit's reltol."""
+    rule = row[0]
+    stage = MC_STAGE if rule == "mc" else ""
+    return (rule, stage, kit_reltol(kit), *row[1:])
+
+
+def kit_reltol(kit) -> float:
+    found = [word for word in kit.options.split() if word.lower().startswith("reltol=")]
+    if len(found) != 1:
+        raise StepError(f"{kit.name}: the options line names reltol {len(found)} times")
+    return float(found[0].split("=", 1)[1])
+
+
+def report_rings(kit, chosen: dict) -> int:
+    failed = sorted(stage for stage, value in chosen.items() if value is None)
+    for stage in failed:
+        print(f"FAIL {kit.name} {stage}: no reltol candidate passes both the step rule and the lap rule",
+              file=sys.stderr)
+    found = ", ".join(f"{stage} = {value:g}" for stage, value in chosen.items() if value is not None)
+    if found:
+        print(f"{kit.name}: record in [steps] ring_reltol: {found}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -177,3 +177,40 @@ def test_split_of_a_garbled_or_repeated_record_fails(tmp_path):
         bench.split_rows([path])
     with pytest.raises(BenchError, match="no cell records"):
         bench.record_files(["sky130"], build=tmp_path / "build", committed=tmp_path / "none")
+
+
+# Monte Carlo time from the cached runs
+
+class SecondsCache:
+    """Answers every key with one CPU second, except the keys it is told to garble."""
+
+    def __init__(self, garble=None, value=None):
+        self.garble = garble
+        self.value = value
+        self.asked = []
+
+    def get(self, key):
+        self.asked.append(key)
+        if self.garble is not None and len(self.asked) == self.garble:
+            return None if self.value == "missing" else {"measurement": {}, "seconds": self.value}
+        return {"measurement": {}, "seconds": 1.0}
+
+
+def test_mc_group_of_every_results_file():
+    assert [bench.mc_group(name) for name in ("pool_buf.csv", "direct_buf_7.csv", "direct_buf_19_summary.csv",
+                                              "nominal_buf.csv", "process_buf_summary.csv")] == \
+        ["pool", "direct_7", "direct_19", "nominal", "process"]
+    with pytest.raises(bench.BenchError):
+        bench.mc_group("prediction_buf.csv")
+
+
+def test_mc_split_counts_every_planned_deck():
+    print("ihp inv: 100 pool, 101 + 101 direct, 5 nominal and 21 process decks at one second each")
+    rows = bench.mc_split_rows(["ihp"], ["inv"], cache=SecondsCache(), estimates={("ihp", "inv"): 7.0})
+    assert rows == [("ihp", "inv", 328, "100.0", "101.0", "101.0", "5.0", "21.0", "328.0", "7.0")]
+
+
+@pytest.mark.parametrize("value", ["missing", None, 0.0, float("nan"), "1.0", True])
+def test_mc_split_fails_on_a_run_without_cpu_seconds(value):
+    with pytest.raises(bench.BenchError, match="not in the cache|holds no CPU seconds"):
+        bench.mc_split_rows(["ihp"], ["inv"], cache=SecondsCache(garble=17, value=value))

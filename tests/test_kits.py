@@ -391,3 +391,23 @@ def test_bad_method_fails(tmp_path, options, steps, message):
     config.write_text(config.read_text() + f"\n[steps]\n{steps}\n")
     with pytest.raises(KitError, match=message):
         load_kit(config)
+
+
+@pytest.mark.parametrize("table, message", [
+    ("ring_reltol = { inv = 1e-4 }\n", None),
+    ("ring_reltol = { nand = 1e-4 }\n", "ring_reltol names nand, which are not stages"),
+    ("ring_reltol = { inv = 0 }\n", "must lie between 0 and 1"),
+    ("ring_reltol = { inv = 1.5 }\n", "must lie between 0 and 1"),
+    ("ring_reltol = { inv = true }\n", "must lie between 0 and 1"),
+    ("ring_reltol = { inv = \"1e-4\" }\n", "must lie between 0 and 1"),
+    ("ring_reltol = 1e-4\n", "must be a table of stage names"),
+])
+def test_ring_error_control_per_stage(tmp_path, table, message):
+    folder = copy_case(tmp_path, {})
+    path = folder / "nokit.toml"
+    path.write_text(path.read_text() + "\n[steps]\n" + table)
+    if message is None:
+        assert load_kit(path).ring_reltol == {"inv": 1e-4}
+    else:
+        with pytest.raises(KitError, match=message):
+            load_kit(path)

@@ -697,3 +697,47 @@ def test_render_only_check_finds_a_changed_key(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "327 of 328 rendered deck keys equal" in captured.out
     assert "process_inv.csv seed 5003: committed key" in captured.err and "FAIL ihp inv" in captured.err
+
+
+# Lap rule over a batch of runs
+
+def lap_record(first, second):
+    arcs = [{"from": "n2", "to": "n0", "rise": [40e-12, 40e-12], "fall": [50e-12, 50e-12]},
+            {"from": "n0", "to": "n1", "rise": [first, second], "fall": [35e-12, 35e-12]},
+            {"from": "n1", "to": "n2", "rise": [30e-12, 30e-12], "fall": [36e-12, 36e-12]}]
+    return {"period": 231e-12, "arcs": arcs}
+
+
+@pytest.mark.parametrize("spread, passed", [(0.049e-12, True), (0.051e-12, False)])
+@pytest.mark.parametrize("order", ["second lap slower", "first lap slower"])
+def test_lap_rule_just_inside_and_outside_in_both_orders(spread, passed, order):
+    print(f"one arc whose laps differ by {spread * 1e12:.3f} ps, {order}")
+    laps = (30e-12, 30e-12 + spread) if order == "second lap slower" else (30e-12 + spread, 30e-12)
+    decks = [SimpleNamespace(name="ring-a"), SimpleNamespace(name="ring-b")]
+    records = [lap_record(30e-12, 30e-12), lap_record(*laps)]
+    assert montecarlo.lap_spreads(decks, records) == pytest.approx([0.0, spread], abs=1e-18)
+    if passed:
+        montecarlo.check_laps(decks, records, "batch")
+    else:
+        with pytest.raises(MonteCarloError, match=r"batch: 1 of 2 runs .* ring-b 0\.0510 ps"):
+            montecarlo.check_laps(decks, records, "batch")
+
+
+def test_lap_rule_names_every_run_over_the_limit():
+    decks = [SimpleNamespace(name=f"ring-{k}") for k in range(3)]
+    records = [lap_record(30e-12, 30.06e-12), lap_record(30e-12, 30e-12), lap_record(30.07e-12, 30e-12)]
+    with pytest.raises(MonteCarloError, match=r"2 of 3 runs .* ring-0 0\.0600 ps, ring-2 0\.0700 ps"):
+        montecarlo.check_laps(decks, records, "batch")
+
+
+@pytest.mark.parametrize("record", [{"period": 1e-10}, {"arcs": []}, {"arcs": "x"}, None,
+                                    {"arcs": [{"from": "a", "to": "b", "rise": [1e-11], "fall": [1e-11, 1e-11]}]},
+                                    {"arcs": [{"from": "a", "to": "b", "rise": [1e-11, float("nan")],
+                                               "fall": [1e-11, 1e-11]}]}])
+def test_lap_rule_fails_on_a_missing_or_garbled_record(record):
+    with pytest.raises(MonteCarloError):
+        montecarlo.check_laps([SimpleNamespace(name="ring-a")], [record], "batch")
+
+    # One record for two decks
+    with pytest.raises(MonteCarloError, match="1 results for 2 decks"):
+        montecarlo.lap_spreads([SimpleNamespace(name="ring-a"), SimpleNamespace(name="ring-b")], [lap_record(3e-11, 3e-11)])

@@ -291,3 +291,38 @@ def test_ramp_time_unequal_spans_fail(spans):
 def test_ramp_time_bad_derate_fails(derate):
     with pytest.raises(RenderError, match="nokit: slew_derate_from_library"):
         render.ramp_time(ramp_kit(derate=derate), 50e-12)
+
+
+def option_line(text):
+    return re.search(r"^\.option (?!seed).*$", text, re.M).group(0)
+
+
+def test_ring_takes_the_error_control_of_its_kind(sky130):
+    from dataclasses import replace
+
+    print("inv keeps the kit's reltol word; nor at 1e-4 replaces it; a kind without a choice fails")
+    kit = replace(sky130, ring_reltol={"inv": 1e-3, "nor": 1e-4})
+    inv = render.ring_deck(kit, "inv", 7, "nominal")
+    assert option_line(inv.text) == ".option " + sky130.options
+    assert inv.text == render.ring_deck(sky130, "inv", 7, "nominal").text
+    nor = render.ring_deck(kit, "nor", 7, "nominal")
+    assert "reltol=0.0001" in option_line(nor.text).split()
+    assert option_line(nor.text).replace("reltol=0.0001", "reltol=1e-3") == option_line(inv.text)
+    assert nor.meta["reltol"] == 1e-4 and nor.name == "sky130-ring-nor-7-nom"
+
+    # An explicit reltol names the deck, so a trial never shares a name with another setting
+    tried = render.ring_deck(kit, "nor", 7, "nominal", reltol=3e-4)
+    assert tried.name == "sky130-ring-nor-7-nom-reltol0.0003" and "reltol=0.0003" in tried.text
+    with pytest.raises(RenderError, match="no reltol is chosen for xor rings"):
+        render.ring_deck(kit, "xor", 7, "nominal")
+    for value in (0, 1, -1e-3, True, "1e-3"):
+        with pytest.raises(RenderError, match="reltol must lie between 0 and 1"):
+            render.ring_deck(kit, "nor", 7, "nominal", reltol=value)
+
+
+def test_options_line_needs_one_reltol(sky130):
+    from dataclasses import replace
+
+    for line in ("noinit method=trap", "reltol=1e-3 reltol=1e-4 method=trap", "reltol=x method=trap"):
+        with pytest.raises(RenderError):
+            render.options(replace(sky130, options=line), reltol=1e-4)

@@ -178,8 +178,83 @@ def test_steps_csv_names_the_method(tmp_path):
     from opvar.steps import write_csv
 
     path = tmp_path / "steps.csv"
-    write_csv(path, "nokit", [("mc", "trap", 5.0, 2.5, "chosen_step_ps", 5.0, "", True),
-                              ("method", "trap", "", "", "chosen_method", "trap", "", True)])
+    write_csv(path, "nokit", [("mc", "inv", 1e-3, "trap", 5.0, 2.5, "chosen_step_ps", 5.0, "", True),
+                              ("method", "", 1e-3, "trap", "", "", "chosen_method", "trap", "", True)])
     lines = path.read_text().splitlines()
-    assert lines[1] == "rule,method,step_ps,half_step_ps,figure,value,limit,passed"
-    assert lines[2:] == ["mc,trap,5,2.5,chosen_step_ps,5,,yes", "method,trap,,,chosen_method,trap,,yes"]
+    assert lines[1] == "rule,stage,reltol,method,step_ps,half_step_ps,figure,value,limit,passed"
+    assert lines[2:] == ["mc,inv,0.001,trap,5,2.5,chosen_step_ps,5,,yes", "method,,0.001,trap,,,chosen_method,trap,,yes"]
+
+
+# Error control of the ring kinds
+
+def trial(reltol, *spreads_ps, step=True):
+    from opvar.steps import Trial
+
+    return Trial(reltol, step, tuple((f"group {k}", spread * PS) for k, spread in enumerate(spreads_ps)))
+
+
+@pytest.mark.parametrize("spreads, expected", [
+    ((0.049, 0.02), 1e-3),
+    ((0.051, 0.02), 1e-4),
+    ((0.02, 0.049), 1e-3),
+    ((0.02, 0.051), 1e-4),
+])
+def test_reltol_with_the_lap_figure_just_inside_and_outside(spreads, expected):
+    from opvar.steps import choose_reltol
+
+    print(f"reltol 1e-3 laps {spreads} ps, reltol 1e-4 laps 0.009 ps: expect {expected:g}")
+    assert choose_reltol([trial(1e-3, *spreads), trial(1e-4, 0.009)]) == expected
+
+
+def test_reltol_takes_the_loosest_passing_candidate_in_both_orders_of_the_figures():
+    from opvar.steps import choose_reltol
+
+    assert choose_reltol([trial(1e-3, 0.051), trial(3e-4, 0.049), trial(1e-4, 0.009)]) == 3e-4
+    assert choose_reltol([trial(1e-3, 0.049), trial(3e-4, 0.051), trial(1e-4, 0.009)]) == 1e-3
+    assert choose_reltol([trial(1e-3, 0.051), trial(3e-4, 0.051), trial(1e-4, 0.049)]) == 1e-4
+
+
+def test_reltol_needs_the_step_rule_too():
+    from opvar.steps import choose_reltol
+
+    assert choose_reltol([trial(1e-3, 0.01, step=False), trial(1e-4, 0.009)]) == 1e-4
+    assert choose_reltol([trial(1e-3, 0.01, step=False), trial(1e-4, 0.009, step=False)]) is None
+    assert choose_reltol([trial(1e-3, 0.051), trial(1e-4, 0.052)]) is None
+
+
+def test_reltol_without_lap_figures_is_not_chosen():
+    from opvar.steps import choose_reltol
+
+    assert choose_reltol([trial(1e-3), trial(1e-4, 0.009)]) == 1e-4
+
+
+@pytest.mark.parametrize("trials", [
+    [],
+    [trial(1e-4, 0.01), trial(1e-3, 0.01)],
+    [trial(1e-3, 0.01), trial(1e-3, 0.01)],
+    [trial(0.0, 0.01)],
+    [trial(1e-3, math.nan)],
+    [trial(1e-3, -0.01)],
+])
+def test_reltol_choice_fails_on_garbled_trials(trials):
+    from opvar.steps import choose_reltol
+
+    with pytest.raises(StepError):
+        choose_reltol(trials)
+
+
+def test_steps_rows_of_an_older_layout_or_a_garbled_file(tmp_path):
+    from opvar.steps import read_rows, write_csv
+
+    path = tmp_path / "steps.csv"
+    path.write_text("# generated\nrule,method,step_ps,half_step_ps,figure,value,limit,passed\nmc,trap,5,2.5,x,1,,\n")
+    assert read_rows(path) == []
+    write_csv(path, "nokit", [("ring", "nor", 1e-4, "trap", 5.0, 2.5, "chosen_reltol", 1e-4, "", True)])
+    assert read_rows(path) == [("ring", "nor", "0.0001", "trap", "5", "2.5", "chosen_reltol", "0.0001", "", "yes")]
+    path.write_text(path.read_text() + "ring,nor,0.0001\n")
+    with pytest.raises(StepError, match="line 3 has 3 fields"):
+        read_rows(path)
+    path.write_text("# generated\nrule,stage\n")
+    with pytest.raises(StepError, match="header"):
+        read_rows(path)
+    assert read_rows(tmp_path / "missing.csv") == []
