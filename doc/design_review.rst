@@ -374,9 +374,10 @@ input edge per copy from the operating point, is the deck that is built.
        its load and its own measured input slew, the inner node included, and
        only the enable arc, the arc it drives and the arc that drives it are
        left out of the gate.
-     - tests/test_consistency.py (test_arcs_that_touch_the_enable, 13 arcs of
-       a 7-stage ring of two-cell stages); the rings themselves wait on
-       opvar:consistency:KIT/buf and opvar:consistency:KIT/mux
+     - tests/test_consistency.py (test_arcs_that_touch_the_enable,
+       test_two_cell_stage_has_an_arc_per_cell, 13 arcs of a 7-stage ring of
+       two-cell stages, and test_two_cell_rows_take_the_load_of_the_driven_pin);
+       the buf and mux rings run in ``make consistency``
    * - 24
      - One row per kit and position would be shared by six cell kinds, two
        lengths and two edges, so a miss of any size in another ring could
@@ -391,10 +392,13 @@ input edge per copy from the operating point, is the deck that is built.
        did not say which one the ring with B high is compared against.
      - low
      - The check takes the group whose ``when`` equals the ring's tied side
-       inputs, or the group without ``when`` where none does, and fails when
-       that leaves none or several.
-     - tests/test_consistency.py (test_timing_group_of_the_tied_side_state);
-       the xor ring itself waits on opvar:consistency:KIT/xor
+       inputs. Where the pin has groups with ``when`` and none matches, the
+       check fails and does not read the default group, which can hold the
+       delays of another state. A pin without such groups must have one group.
+     - tests/test_consistency.py (test_timing_group_of_the_tied_side_state,
+       test_side_state_without_its_when_group_fails and
+       test_ring_arc_without_its_when_group_fails); the xor and mux rings run
+       in ``make consistency``
    * - 26
      - With the random term at 2% at N = 7 and one lot, the det flatness
        verdict came down to the seed. Over 60 seeds, the corrected spread

@@ -32,6 +32,12 @@ LINEAR = {
     ("sg13g2_inv_2", "cell_fall"): (3.0, 0.1, 3.0),
     ("sg13g2_nand2_1", "cell_rise"): (8.0, 0.3, 5.0),
     ("sg13g2_nand2_1", "cell_fall"): (6.0, 0.25, 6.0),
+    ("sg13g2_buf_8", "cell_rise"): (30.0, 0.15, 0.5),
+    ("sg13g2_buf_8", "cell_fall"): (35.0, 0.2, 0.4),
+    ("sg13g2_mux2_1", "cell_rise"): (40.0, 0.3, 2.0),
+    ("sg13g2_mux2_1", "cell_fall"): (45.0, 0.25, 2.5),
+    ("sg13g2_xor2_1", "cell_rise"): (50.0, 0.35, 3.0),
+    ("sg13g2_xor2_1", "cell_fall"): (48.0, 0.3, 3.5),
 }
 SLEWS_PS = (10.0, 30.0, 90.0)
 LOADS_FF = (1.0, 4.0, 16.0)
@@ -39,6 +45,12 @@ PIN_CAPS_FF = {
     ("sg13g2_inv_2", "A"): {"capacitance": 2.5, "rise_capacitance": 2.0, "fall_capacitance": 3.0},
     ("sg13g2_nand2_1", "A"): {"capacitance": 2.0, "rise_capacitance": 1.5, "fall_capacitance": 2.5},
     ("sg13g2_nand2_1", "B"): {"capacitance": 2.0},
+    ("sg13g2_buf_8", "A"): {"capacitance": 9.5, "rise_capacitance": 9.0, "fall_capacitance": 10.0},
+    ("sg13g2_mux2_1", "A0"): {"capacitance": 3.5, "rise_capacitance": 3.25, "fall_capacitance": 3.75},
+    ("sg13g2_mux2_1", "A1"): {"capacitance": 3.5},
+    ("sg13g2_mux2_1", "S"): {"capacitance": 6.0},
+    ("sg13g2_xor2_1", "A"): {"capacitance": 5.5, "rise_capacitance": 5.75, "fall_capacitance": 5.25},
+    ("sg13g2_xor2_1", "B"): {"capacitance": 5.0},
 }
 
 
@@ -63,16 +75,36 @@ def pin_text(cell, pin):
     return f"    pin ({pin}) {{\n      direction : input;\n{caps}    }}\n"
 
 
-def cell_text(cell, inputs, constant_ps=None):
-    timings = "".join(f'      timing () {{\n        related_pin : "{pin}";\n        timing_sense : negative_unate;\n'
-                      + table_text(cell, "cell_rise", constant_ps) + table_text(cell, "cell_fall", constant_ps)
-                      + "      }\n" for pin in inputs)
+def timing_text(cell, pin, sense, when, constant_ps=None):
+    condition = "" if when is None else f'        when : "{when}";\n'
+    return (f'      timing () {{\n        related_pin : "{pin}";\n        timing_sense : {sense};\n{condition}'
+            + table_text(cell, "cell_rise", constant_ps) + table_text(cell, "cell_fall", constant_ps) + "      }\n")
+
+
+def cell_text(cell, inputs, constant_ps=None, timings=None, output="Y"):
+    """Cell with one timing group per entry of (pin, sense, when), by default a plain inverting one per input."""
+    timings = [(pin, "negative_unate", None) for pin in inputs] if timings is None else timings
+    groups = "".join(timing_text(cell, pin, sense, when, constant_ps) for pin, sense, when in timings)
     pins = "".join(pin_text(cell, pin) for pin in inputs)
-    return (f"  cell ({cell}) {{\n    area : 1;\n{pins}    pin (Y) {{\n      direction : output;\n"
-            f"{timings}    }}\n  }}\n")
+    return (f"  cell ({cell}) {{\n    area : 1;\n{pins}    pin ({output}) {{\n      direction : output;\n"
+            f"{groups}    }}\n  }}\n")
 
 
-def library_text(derate=1.0, lower=20, constant_ps=None):
+# Timing groups of the IHP mux2_1 and xor2_1, one per side state as in the written library
+MUX_TIMINGS = [("A0", "positive_unate", "!A1&!S"), ("A0", "positive_unate", "A1&!S"),
+               ("A1", "positive_unate", "!A0&S"), ("A1", "positive_unate", "A0&S"),
+               ("S", "non_unate", None), ("S", "positive_unate", "!A0&A1"), ("S", "negative_unate", "A0&!A1")]
+XOR_TIMINGS = [("A", "non_unate", None), ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+               ("B", "non_unate", None), ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")]
+
+
+def stage_cells_text(mux=MUX_TIMINGS, xor=XOR_TIMINGS):
+    return (cell_text("sg13g2_buf_8", ["A"], timings=[("A", "positive_unate", None)], output="X")
+            + cell_text("sg13g2_mux2_1", ["A0", "A1", "S"], timings=mux, output="X")
+            + cell_text("sg13g2_xor2_1", ["A", "B"], timings=xor, output="X"))
+
+
+def library_text(derate=1.0, lower=20, constant_ps=None, extra=""):
     return ("/* small library for the stage consistency tests */\n"
             "library (small) {\n"
             '  time_unit : "1ns";\n'
@@ -83,7 +115,7 @@ def library_text(derate=1.0, lower=20, constant_ps=None):
             "  slew_upper_threshold_pct_rise : 80;\n  slew_upper_threshold_pct_fall : 80;\n"
             f"  slew_derate_from_library : {derate:g};\n"
             + cell_text("sg13g2_inv_2", ["A"], constant_ps) + cell_text("sg13g2_nand2_1", ["A", "B"], constant_ps)
-            + "}\n")
+            + extra + "}\n")
 
 
 def write(tmp_path, text, name="small.lib"):
@@ -196,20 +228,47 @@ def test_timing_group_of_the_tied_side_state():
     def timing(when, tag):
         return consistency.Timing("A", "negative_unate", when, {"cell_rise": tag})
 
-    state_high, state_low, plain = timing("B", "high"), timing("!B", "low"), timing(None, "slowest")
+    state_high, state_low, plain = timing("B", "high"), timing("!B", "low"), timing(None, "default")
     for order in ([state_high, state_low, plain], [plain, state_low, state_high]):
         cell = consistency.Cell("xor2_1", {}, order)
         assert cell.timing("A", {"B": 1}).tables["cell_rise"] == "high"
         assert cell.timing("A", {"B": 0}).tables["cell_rise"] == "low"
 
-    # Without a matching when the group without one stands, and none or two of them fail
-    assert consistency.Cell("xor2_1", {}, [state_low, plain]).timing("A", {"B": 1}) is plain
-    with pytest.raises(ConsistencyError, match="0 timing groups"):
-        consistency.Cell("xor2_1", {}, [state_low]).timing("A", {"B": 1})
-    with pytest.raises(ConsistencyError, match="2 timing groups"):
-        consistency.Cell("xor2_1", {}, [state_high, timing("B", "again")]).timing("A", {"B": 1})
+    # Read the levels of a when in any order and spacing
+    mux = consistency.Cell("mux2_1", {}, [timing("A1 & !S", "other"), timing("!S&!A1", "ring")])
+    assert mux.timing("A", {"S": 0, "A1": 0}).tables["cell_rise"] == "ring"
+    assert mux.timing("A", {"S": 0, "A1": 1}).tables["cell_rise"] == "other"
+
+    # Take the one default group of a pin without when groups
+    assert consistency.Cell("nand2_1", {}, [plain]).timing("A", {"B": 1}) is plain
+    with pytest.raises(ConsistencyError, match="2 timing groups for pin A"):
+        consistency.Cell("nand2_1", {}, [plain, timing(None, "again")]).timing("A", {"B": 1})
     with pytest.raises(ConsistencyError, match="no timing group for pin C"):
         consistency.Cell("xor2_1", {}, [plain]).timing("C", {})
+
+
+@pytest.mark.parametrize("groups, side, words", [
+    (["!B"], {"B": 1}, "0 timing groups with when for pin A at side state B"),
+    (["B", "B"], {"B": 1}, "2 timing groups with when"),
+    (["A1&!S"], {"A1": 0, "S": 0}, "0 timing groups with when for pin A at side state !A1&!S"),
+    (["!S"], {"A1": 0, "S": 0}, "0 timing groups with when"),
+    (["!A1&!S&B"], {"A1": 0, "S": 0}, "0 timing groups with when"),
+    (["B"], {}, "at side state none"),
+])
+def test_side_state_without_its_when_group_fails(groups, side, words):
+    # Keep the default group in, which must not stand in for the missing state
+    timings = [consistency.Timing("A", "non_unate", None, {})]
+    timings += [consistency.Timing("A", "negative_unate", when, {}) for when in groups]
+    for order in (timings, timings[::-1]):
+        with pytest.raises(ConsistencyError, match=words):
+            consistency.Cell("cell", {}, order).timing("A", side)
+
+
+@pytest.mark.parametrize("when", ["!(A1|S)", "A1'", "!A1&&!S", "A1&!A1", "", "!"])
+def test_garbled_when_fails(when):
+    cell = consistency.Cell("mux2_1", {}, [consistency.Timing("A0", "positive_unate", when, {})])
+    with pytest.raises(ConsistencyError, match="cannot read when"):
+        cell.timing("A0", {"A1": 0, "S": 0})
 
 
 @pytest.mark.parametrize("count, touching", [(7, {0, 1, 6}), (13, {0, 1, 12}), (25, {0, 1, 24})])
@@ -444,6 +503,171 @@ def test_rows_take_the_load_of_the_driven_pin(kit, deck, tmp_path):
         assert row.slew == pytest.approx(slew_ps * 1e-12)
         assert row.liberty == pytest.approx(expected * 1e-12)
         assert row.ring == pytest.approx(DELAYS[row.position][0 if row.edge == "rise" else 1] * 1e-12)
+
+
+# Two-cell stages and when groups
+
+@pytest.fixture(scope="module")
+def chosen_kit(kit):
+    """IHP kit with an error control for every ring kind, which rendering needs and the tests do not run."""
+    return dataclasses.replace(kit, ring_reltol={stage.name: 1e-3 for stage in kit.stages})
+
+
+SENSES = {"sg13g2_buf_8": "positive_unate", "sg13g2_mux2_1": "positive_unate"}
+
+
+def ring_record(deck, delays_ps=None, slew_ps=(20.0, 24.0), default_ps=(40.0, 42.0)):
+    """Record of any ring: delays_ps maps an arc index to its (rise, fall) delay, the others take default_ps."""
+    delays_ps = delays_ps or {}
+    arcs = []
+    for index, arc in enumerate(deck.meta["arcs"]):
+        entry = {key: arc[key] for key in ("cell", "pin", "from", "to", "position")}
+        entry["sense"] = SENSES.get(arc["cell"], "negative_unate")
+        for edge, delay, slew in zip(("rise", "fall"), delays_ps.get(index, default_ps), slew_ps):
+            entry[edge] = [(delay - 0.01) * 1e-12, (delay + 0.01) * 1e-12]
+            entry[f"slew_in_{edge}"] = [slew * 1e-12] * 2
+            entry[f"slew_out_{edge}"] = [slew * 1e-12] * 2
+        arcs.append(entry)
+    period = sum(sum(delays_ps.get(index, default_ps)) for index in range(len(arcs))) * 1e-12
+    return {"period": period, "periods": [period, period], "arcs": arcs}
+
+
+def stage_library(tmp_path, **cells):
+    return consistency.read_library(write(tmp_path, library_text(extra=stage_cells_text(**cells)), "stages.lib"))
+
+
+def test_two_cell_stage_has_an_arc_per_cell(chosen_kit):
+    deck = render.ring_deck(chosen_kit, "buf", 7, "nominal")
+    layout = deck.meta["arcs"]
+    cells = [arc["cell"].removeprefix("sg13g2_") for arc in layout]
+    print(" ".join(f"{arc['position']}:{cell}" for arc, cell in zip(layout, cells)))
+    assert len(layout) == 2 * (7 - 1) + 1 == 13
+    assert cells == ["nand2_1"] + ["buf_8", "inv_2"] * 6
+    assert [arc["position"] for arc in layout] == [0] + [k for k in range(1, 7) for _ in range(2)]
+    assert [arc["to"] for arc in layout[1:3]] == ["m1", "n1"]
+
+    # Find the enable, the buf_8 that it drives and the inv_2 that drives it
+    touching = [index for index in range(13) if consistency.touches_enable(index, layout)]
+    assert touching == [0, 1, 12]
+    assert [(layout[i]["position"], cells[i]) for i in touching] == [(0, "nand2_1"), (1, "buf_8"), (6, "inv_2")]
+    gated = [index for index in range(13) if index not in touching]
+    assert len(gated) == 10 and cells[2] == "inv_2" and cells[11] == "buf_8"
+
+
+@pytest.mark.parametrize("name, cells", [("buf", ("buf_8", "inv_2")), ("mux", ("mux2_1", "inv_2"))])
+def test_two_cell_rows_take_the_load_of_the_driven_pin(chosen_kit, tmp_path, name, cells):
+    deck = render.ring_deck(chosen_kit, name, 7, "nominal")
+    library = stage_library(tmp_path)
+    rows = consistency.compare(chosen_kit, library, deck, ring_record(deck))
+    assert len(rows) == 2 * 13
+    first, second = (f"sg13g2_{cell}" for cell in cells)
+    pin = {"buf": "A", "mux": "A0"}[name]
+
+    # Load the first cell with the inner inv_2, and the inv_2 with the next stage or the enable
+    for index, arc in enumerate(deck.meta["arcs"]):
+        driven = ((first, pin) if index in range(0, 12, 2) else ("sg13g2_inv_2", "A") if index % 2
+                  else ("sg13g2_nand2_1", "A"))
+        for row in rows[2 * index:2 * index + 2]:
+            load_ff = PIN_CAPS_FF[driven].get(f"{row.edge}_capacitance", PIN_CAPS_FF[driven]["capacitance"])
+            slew_ps = 20.0 if row.edge == "rise" else 24.0
+            expected = linear(arc["cell"], f"cell_{row.edge}", slew_ps, load_ff)
+            assert (row.cell, row.position) == (arc["cell"], arc["position"])
+            assert row.load == pytest.approx(load_ff * 1e-15), (index, row)
+            assert row.liberty == pytest.approx(expected * 1e-12), (index, row)
+            assert row.gated is (index not in (0, 1, 12))
+    print(f"{name}: {first} at stage 3 {rows[10].load * 1e15:.2f} fF, {second} at stage 3 "
+          f"{rows[12].load * 1e15:.2f} fF, {second} at stage 6 {rows[-1].load * 1e15:.2f} fF")
+    assert rows[10].cell == first and rows[12].cell == second
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("relative, passed", [(0.0501, False), (0.0499, True)])
+def test_gated_inner_arc_of_a_buf_stage_at_the_limit(chosen_kit, tmp_path, sign, relative, passed):
+    deck = render.ring_deck(chosen_kit, "buf", 7, "nominal")
+    library = stage_library(tmp_path)
+
+    # Set every ring delay to the library's but that of the inner inv_2 of stage 3
+    base = consistency.compare(chosen_kit, library, deck, ring_record(deck))
+    delays = {index: (base[2 * index].liberty * 1e12, base[2 * index + 1].liberty * 1e12) for index in range(13)}
+    target = 6
+    assert deck.meta["arcs"][target]["cell"] == "sg13g2_inv_2" and deck.meta["arcs"][target]["position"] == 3
+    liberty_ps = linear("sg13g2_inv_2", "cell_rise", 20.0, 9.0)
+    assert delays[target][0] == pytest.approx(liberty_ps)
+    ring_ps = liberty_ps / (1 + sign * relative)
+    delays[target] = (ring_ps, delays[target][1])
+    assert abs(liberty_ps - ring_ps) > 2.0
+
+    rows = consistency.compare(chosen_kit, library, deck, ring_record(deck, delays))
+    row = rows[2 * target]
+    text = consistency.verdict(rows)
+    print(f"Liberty {liberty_ps:.3f} ps, ring {ring_ps:.3f} ps: {row.relative:+.4%}; {text}")
+    assert row.gated and row.cell == "sg13g2_inv_2" and row.edge == "rise"
+    assert row.relative == pytest.approx(sign * relative)
+    assert row.passed is passed
+    assert all(other.passed for other in rows if other is not row)
+    assert "worst gated stage 3 (sg13g2_inv_2 rise)" in text
+    assert text.endswith(": pass") is passed
+    if not passed:
+        assert f"MISS, 1 of 20 stage edges {consistency.MISS_WORDS}" in text
+
+
+@pytest.mark.parametrize("name, cells, words", [
+    ("mux", {"mux": [timing for timing in MUX_TIMINGS if timing[2] != "!A1&!S"]},
+     "sg13g2_mux2_1 has 0 timing groups with when for pin A0 at side state !A1&!S"),
+    ("mux", {"mux": [("A0", "positive_unate", None)] + [t for t in MUX_TIMINGS if t[2] != "!A1&!S"]},
+     "sg13g2_mux2_1 has 0 timing groups with when for pin A0"),
+    ("xor", {"xor": [timing for timing in XOR_TIMINGS if timing[2] != "B"]},
+     "sg13g2_xor2_1 has 0 timing groups with when for pin A at side state B"),
+])
+def test_ring_arc_without_its_when_group_fails(chosen_kit, tmp_path, name, cells, words):
+    deck = render.ring_deck(chosen_kit, name, 7, "nominal")
+    with pytest.raises(ConsistencyError, match=words):
+        consistency.compare(chosen_kit, stage_library(tmp_path, **cells), deck, ring_record(deck))
+
+
+def test_ring_arc_takes_the_group_of_its_side_state(chosen_kit, tmp_path):
+    # Read the xor group of B high, not the non-unate default
+    deck = render.ring_deck(chosen_kit, "xor", 7, "nominal")
+    rows = consistency.compare(chosen_kit, stage_library(tmp_path), deck, ring_record(deck))
+    assert {row.cell for row in rows[2:]} == {"sg13g2_xor2_1"}
+
+    # Give the ring's groups tables of their own to see which group is read
+    text = library_text(extra=stage_cells_text()).replace(
+        'when : "B";\n' + table_text("sg13g2_xor2_1", "cell_rise"),
+        'when : "B";\n' + table_text("sg13g2_xor2_1", "cell_rise", constant_ps=77.0))
+    assert text != library_text(extra=stage_cells_text())
+    rows = consistency.compare(chosen_kit, consistency.read_library(write(tmp_path, text)), deck,
+                               ring_record(deck))
+    assert [row.liberty * 1e12 for row in rows[2:] if row.edge == "rise"] == pytest.approx([77.0] * 6)
+    mux = render.ring_deck(chosen_kit, "mux", 7, "nominal")
+    text = library_text(extra=stage_cells_text()).replace(
+        'when : "!A1&!S";\n' + table_text("sg13g2_mux2_1", "cell_rise"),
+        'when : "!A1&!S";\n' + table_text("sg13g2_mux2_1", "cell_rise", constant_ps=66.0))
+    assert text != library_text(extra=stage_cells_text())
+    rows = consistency.compare(chosen_kit, consistency.read_library(write(tmp_path, text)), mux, ring_record(mux))
+    assert [row.liberty * 1e12 for row in rows if row.cell == "sg13g2_mux2_1" and row.edge == "rise"] == \
+        pytest.approx([66.0] * 6)
+
+
+def test_worst_of_two_cell_rows_in_either_order():
+    # 2.2 ps at 60 ps is 3.7 %, 0.73 of its bound; 1.4 ps at 30 ps is 4.7 %, 0.70 of its bound
+    def row(cell, liberty_ps, ring_ps, gated=True, position=3):
+        return StageRow("ihp", "buf", 7, position, cell, "rise", 20e-12, 6e-15, ring_ps * 1e-12,
+                        liberty_ps * 1e-12, gated=gated)
+
+    buf = row("sg13g2_buf_8", 62.2, 60.0)
+    inner = row("sg13g2_inv_2", 31.4, 30.0)
+    for rows in ([buf, inner], [inner, buf]):
+        assert consistency.worst(rows) is buf
+        assert "worst gated stage 3 (sg13g2_buf_8 rise)" in consistency.verdict(rows)
+    first = row("sg13g2_buf_8", 45.0, 40.0, gated=False, position=1)
+    last = row("sg13g2_inv_2", 33.0, 30.0, gated=False, position=6)
+    for rows in ([first, last, buf], [buf, last, first]):
+        report = consistency.enable_verdict(rows)
+        print(report)
+        assert "worst stage 1 (sg13g2_buf_8 rise)" in report and "2 of 2 edges" in report
+        assert consistency.enable_figure_list(rows) == ["N=7 stage 1 rise +5.00 ps (+12.5%)",
+                                                        "N=7 stage 6 rise +3.00 ps (+10.0%)"]
 
 
 def test_library_slew_derate_scales_the_index(kit, deck, tmp_path):

@@ -215,19 +215,37 @@ class Cell:
         return self.pins[name]
 
     def timing(self, pin: str, side: dict[str, int]) -> Timing:
-        """Timing group of an input pin, the one for the side state where several are given."""
+        """Timing group of an input pin at the ring's side state.
+
+        Where the pin has groups with a when, the one whose when equals the side
+        state is taken, and a state without one fails instead of falling back to
+        the default group, which may hold another state's delays.
+        """
         found = [timing for timing in self.timings if timing.related_pin == pin]
         if not found:
             raise ConsistencyError(f"cell {self.name} has no timing group for pin {pin}")
         condition = "&".join(name if level else f"!{name}" for name, level in sorted(side.items()))
-        matching = [timing for timing in found if timing.when is not None
-                    and timing.when.replace(" ", "") == condition]
-        plain = [timing for timing in found if timing.when is None]
-        chosen = matching or plain
+        conditional = [timing for timing in found if timing.when is not None]
+        if conditional:
+            chosen = [timing for timing in conditional if when_state(timing.when, self.name) == side]
+        else:
+            chosen = found
         if len(chosen) != 1:
-            raise ConsistencyError(f"cell {self.name} has {len(chosen)} timing groups for pin {pin} "
-                                   f"with side state {condition or 'none'}")
+            kind = "timing groups with when" if conditional else "timing groups"
+            raise ConsistencyError(f"cell {self.name} has {len(chosen)} {kind} for pin {pin} "
+                                   f"at side state {condition or 'none'}")
         return chosen[0]
+
+
+def when_state(text: str, cell: str) -> dict[str, int]:
+    """Pin levels of a when that is a product of single pins, such as !A1&!S."""
+    state = {}
+    for term in text.replace(" ", "").split("&"):
+        match = re.fullmatch(r"(!?)([A-Za-z_]\w*)", term)
+        if not match or match.group(2) in state:
+            raise ConsistencyError(f"cell {cell}: cannot read when {text!r} as a product of pin levels")
+        state[match.group(2)] = 0 if match.group(1) else 1
+    return state
 
 
 @dataclass
