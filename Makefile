@@ -12,7 +12,7 @@ MC_LENGTHS ?= 7 19
 # Stages whose Monte Carlo make mc-check runs again; the others are checked by
 # rendering their decks and recomputing their statistics from results/
 MC_SIMULATED ?= inv
-CONSISTENCY_STAGES ?= inv nand
+CONSISTENCY_STAGES ?= inv nand nor xor mux buf
 CONSISTENCY_LENGTHS ?= 7 19
 ARRAY_STAGES ?= inv nand
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)

@@ -70,9 +70,11 @@ project's timed paths, the stage consistency of the inv and nand rings (its
 stages between test cells) and the
 NLDM midpoints at the specification's bound. A gate that runs and misses on a
 written part fails CI, and a part that misses is left out and stands on the
-list as its presence row. Gates that are not built yet (stage consistency of
-the other rings, statistical timed paths, the LVF unseen points) stand on the
-list as parts until they are built.
+list as its presence row. Gates that are not built yet (statistical timed
+paths, the LVF unseen points) stand on the list as parts until they are built.
+The stage consistency of the nor, xor, mux and buf rings runs but misses
+between test cells, and each of these rings stands on the list under
+opvar:consistency:KIT/STAGE with its worst figures until it is met.
 
 Three checks hold a row to the figures of its misses: the ring prediction, the
 stages next to the enable and the array checks. Each reads a row's reason with
@@ -487,11 +489,11 @@ file or report line counts as a failure).
        the Makefile's ``TIMED_STAGES`` (all six by default).
      - 10%
    * - Stage consistency
-     - nominal in-ring delay of every stage of the 7- and 19-stage inv and
-       nand rings, each output edge, against ``cell_rise`` or ``cell_fall`` of
-       the ring input pin in the written library; the stages between test
-       cells gate, and those that touch the enable are reported and listed
-       (see Stage consistency)
+     - nominal in-ring delay of every cell arc of the 7- and 19-stage rings
+       of every stage kind, each output edge, against ``cell_rise`` or
+       ``cell_fall`` of the arc's input pin in the written library; the arcs
+       between test cells gate, and those that touch the enable are reported
+       and listed (see Stage consistency)
      - 5% or 2 ps
    * - Committed cells
      - ``make lib`` replays the record of every committed cell: every deck
@@ -580,29 +582,52 @@ Stage consistency
 -----------------
 
 The stage-consistency check (``make consistency``) runs the nominal 7- and
-19-stage rings of the inv and nand stages, with no seed, and takes the mean of
-each arc's rise and fall delay over the two measured laps. Each delay is
-compared with the written library at the operating point that the stage saw in
-the ring. The table is the ``cell_rise`` or ``cell_fall`` group of the ring
-input pin (A, with B high on nand2_1). Its first index is the measured 20 to
-80% time of the input edge over the library's ``slew_derate_from_library``, and
-its second index is the ``rise_capacitance`` or ``fall_capacitance`` of the pin
-that the stage drives, for a rising or a falling output. Inside the grid the
-table is interpolated bilinearly, and outside it the edge interval of each axis
-is extended linearly. A stage passes when it is within 5% or within 2 ps, and
-the worst stage of a ring is the one nearest to failing, its error over the
-looser of the two bounds. The check reads the library with its own reader, so a
-missing cell, pin, table or number fails it. The ring decks are the ones of the
-Monte Carlo step and share its cache entries.
+19-stage rings of the stage kinds in the Makefile's ``CONSISTENCY_STAGES`` (all
+six), with no seed, and takes the mean of each arc's rise and fall delay over
+the two measured laps. Every cell arc of a ring is compared on its own. In a
+two-cell stage (buf_8 followed by inv_2 on both kits, mux2_1 followed by inv_2
+on IHP) the node between the cells is measured too, so a 7-stage ring of such
+stages has 13 arcs. Each ring runs with the error control chosen for its kind
+in ``[steps] ring_reltol`` of config/KIT.toml, and a kind without an entry
+there fails the check.
 
-The stages whose driver and receiver are both the ring's test cell (positions 2
-to N - 2) gate: a miss there fails ``make check``. The three arcs that touch the
-enable (the enable itself, the stage that it drives and the stage that drives
-it) are compared and printed the same way, marked "reported", but they do not
-gate. Each of their misses must stand in signoff/pending under
+Each delay is compared with the written library at the operating point that
+the arc saw in the ring. The table is the ``cell_rise`` or ``cell_fall`` group
+of the arc's input pin. Its first index is the measured 20 to 80% time of the
+input edge over the library's ``slew_derate_from_library``, and its second
+index is the ``rise_capacitance`` or ``fall_capacitance`` of the pin that the
+arc drives, for a rising or a falling output. In a buf stage, buf_8 is loaded
+by the A pin of its own inv_2, and the inv_2 by the A pin of the next buf_8 or
+of the enable. Inside the grid the table is interpolated bilinearly, and
+outside it the edge interval of each axis is extended linearly. An arc passes
+when it is within 5% or within 2 ps, and the worst arc of a ring is the one
+nearest to failing, its error over the looser of the two bounds. The check
+reads the library with its own reader, so a missing cell, pin, table or number
+fails it. The ring decks are the ones of the Monte Carlo step and share its
+cache entries.
+
+Most pins have one timing group. Where the library gives a pin one group per
+state of the other inputs (both inputs of xor2_1, and the data and select pins
+of the mux), the check reads the group whose ``when`` equals the levels at
+which the ring ties those inputs (``tied`` of the stage in config/KIT.toml).
+The mux rings are compared against A0 ``when "!A1&!S"``, and the xor rings
+against A ``when "B"``. A ``when`` must be a product of single pin levels. A
+side state without a group of its own fails the check. The default group
+without ``when`` is not read in its place, because it can hold the delays of
+another state.
+
+The arcs whose driver and receiver are both test cells gate: a miss there fails
+``make check``. The three arcs that touch the enable, counted in cell arcs, are
+the enable itself, the arc that it drives and the arc that drives it. They are
+compared and printed the same way, marked "reported", but they do not gate. In
+a ring of two-cell stages they are the enable, the first cell of stage 1 and
+the inv_2 of stage N - 1, while the inv_2 of stage 1 and the first cell of
+stage N - 1 gate. The check names an arc by its stage, so "stage 1" next to
+the enable is the first cell of that stage and "stage N-1" its inv_2. Each
+miss next to the enable must stand in signoff/pending under
 ``opvar:enable_stages:KIT/STAGE``, and the row must quote exactly the misses
-that the check prints, so ``--pending signoff/pending`` fails on a miss with no row, on a
-row whose figures are out of date and on a row with no miss under it.
+that the check prints, so ``--pending signoff/pending`` fails on a miss with no
+row, on a row whose figures are out of date and on a row with no miss under it.
 
 Next to the enable, the library misses the ring for two reasons that ngspice
 probes of the 7-stage inv rings separated. The ring's own input edge, cut from
@@ -621,33 +646,164 @@ with the first change. The capacitor that reproduces the ring delay with a
 straight ramp ranges from 3.7 to 4.9 fF over the sky130 stages and from 5.35 to
 7.07 fF over the IHP stages, so no single pin capacitance fits every stage.
 
-A clean build gave these worst stages (``make consistency`` on the libraries of
-``make lib`` with config/sky130.toml and config/ihp.toml).
+The tables below come from ``make consistency`` on the written libraries of
+the last landing, with config/sky130.toml and config/ihp.toml. No ring_reltol
+had been chosen for the nor, xor, mux and buf rings, so they ran at 1e-4 each.
+The 7- and 19-stage rings of those kinds took 380 CPU seconds on sky130 and
+410 on IHP, of which the 19-stage sky130 buf ring took 250 s and the 19-stage
+IHP mux ring 196 s. Run again at 1e-3, every worst gated arc moved by at most
+0.03 ps and every count of misses stayed the same. Errors are Liberty minus
+ring, and an edge misses when it is outside both 5% and 2 ps.
 
-.. list-table::
+.. list-table:: sky130
    :header-rows: 1
 
    * - Ring
-     - sky130
-     - ihp
-   * - inv, 7 stages, gated
-     - stage 2 rise, +0.88 ps, +2.68%
-     - stage 2 rise, +1.39 ps, +5.77%
-   * - inv, 7 stages, next to the enable
-     - stage 1 (inv_2) rise, -3.04 ps, -7.03%, miss
-     - stage 0 (nand2_1) fall, +5.58 ps, +12.12%, miss
-   * - inv, 19 stages, gated
-     - stage 2 rise, +0.88 ps, +2.67%
-     - stage 2 rise, +1.39 ps, +5.77%
-   * - inv, 19 stages, next to the enable
-     - stage 1 (inv_2) rise, -3.05 ps, -7.05%, miss
-     - stage 0 (nand2_1) fall, +5.57 ps, +12.08%, miss
-   * - nand, 7 stages, every stage
-     - stage 2 rise, -1.85 ps, -4.62%
-     - stage 5 fall, +1.75 ps, +4.10%
-   * - nand, 19 stages, every stage
-     - stage 11 rise, -1.85 ps, -4.63%
-     - stage 15 fall, +1.75 ps, +4.09%
+     - Worst gated arc
+     - Gated edges that miss
+     - Worst arc next to the enable
+     - Edges next to the enable that miss
+   * - inv, 7
+     - stage 2 inv_2 rise, +0.879 ps, +2.677%
+     - 0 of 8
+     - stage 1 inv_2 rise, -3.044 ps, -7.028%
+     - 2 of 6
+   * - inv, 19
+     - stage 2 inv_2 rise, +0.877 ps, +2.670%
+     - 0 of 32
+     - stage 1 inv_2 rise, -3.055 ps, -7.053%
+     - 2 of 6
+   * - nand, 7
+     - stage 2 nand2_1 rise, -1.848 ps, -4.624%
+     - 0 of 8
+     - stage 0 nand2_1 rise, -1.848 ps, -4.624%
+     - 0 of 6
+   * - nand, 19
+     - stage 11 nand2_1 rise, -1.852 ps, -4.633%
+     - 0 of 32
+     - stage 0 nand2_1 rise, -1.852 ps, -4.632%
+     - 0 of 6
+   * - nor, 7
+     - stage 4 nor3_1 rise, +11.958 ps, +9.659%
+     - 8 of 8
+     - stage 0 nand2_1 fall, +5.309 ps, +11.546%
+     - 4 of 6
+   * - nor, 19
+     - stage 16 nor3_1 rise, +9.302 ps, +7.356%
+     - 32 of 32
+     - stage 0 nand2_1 fall, +5.320 ps, +11.575%
+     - 4 of 6
+   * - xor, 7
+     - stage 5 xor2_1 fall, +4.426 ps, +6.232%
+     - 4 of 8
+     - stage 6 xor2_1 fall, +4.664 ps, +7.897%
+     - 2 of 6
+   * - xor, 19
+     - stage 17 xor2_1 fall, +4.236 ps, +5.945%
+     - 16 of 32
+     - stage 18 xor2_1 fall, +4.496 ps, +7.586%
+     - 2 of 6
+   * - mux, 7
+     - stage 4 mux2i_1 rise, +3.944 ps, +5.485%
+     - 3 of 8
+     - stage 0 nand2_1 fall, +4.927 ps, +11.374%
+     - 1 of 6
+   * - mux, 19
+     - stage 12 mux2i_1 rise, +3.569 ps, +4.931%
+     - 0 of 32
+     - stage 0 nand2_1 fall, +5.000 ps, +11.508%
+     - 1 of 6
+   * - buf, 7
+     - stage 3 buf_8 rise, -4.399 ps, -7.059%
+     - 5 of 20
+     - stage 0 nand2_1 fall, +4.069 ps, +8.964%
+     - 3 of 6
+   * - buf, 19
+     - stage 16 buf_8 rise, -4.398 ps, -7.058%
+     - 17 of 68
+     - stage 0 nand2_1 fall, +4.068 ps, +8.963%
+     - 3 of 6
+
+.. list-table:: ihp
+   :header-rows: 1
+
+   * - Ring
+     - Worst gated arc
+     - Gated edges that miss
+     - Worst arc next to the enable
+     - Edges next to the enable that miss
+   * - inv, 7
+     - stage 2 inv_2 rise, +1.394 ps, +5.773%
+     - 0 of 8
+     - stage 0 nand2_1 fall, +5.583 ps, +12.115%
+     - 3 of 6
+   * - inv, 19
+     - stage 2 inv_2 rise, +1.394 ps, +5.772%
+     - 0 of 32
+     - stage 0 nand2_1 fall, +5.570 ps, +12.081%
+     - 3 of 6
+   * - nand, 7
+     - stage 5 nand2_1 fall, +1.750 ps, +4.099%
+     - 0 of 8
+     - stage 6 nand2_1 fall, +1.748 ps, +4.093%
+     - 0 of 6
+   * - nand, 19
+     - stage 15 nand2_1 fall, +1.746 ps, +4.088%
+     - 0 of 32
+     - stage 0 nand2_1 fall, +1.746 ps, +4.088%
+     - 0 of 6
+   * - nor, 7
+     - stage 4 nor3_1 rise, +16.217 ps, +16.680%
+     - 4 of 8
+     - stage 6 nor3_1 rise, +17.776 ps, +18.396%
+     - 4 of 6
+   * - nor, 19
+     - stage 16 nor3_1 rise, +14.406 ps, +14.541%
+     - 16 of 32
+     - stage 18 nor3_1 rise, +15.977 ps, +16.225%
+     - 4 of 6
+   * - xor, 7
+     - stage 4 xor2_1 rise, +5.546 ps, +5.707%
+     - 3 of 8
+     - stage 6 xor2_1 rise, +7.935 ps, +9.610%
+     - 1 of 6
+   * - xor, 19
+     - stage 17 xor2_1 rise, +4.692 ps, +4.783%
+     - 0 of 32
+     - stage 18 xor2_1 rise, +7.107 ps, +8.518%
+     - 1 of 6
+   * - mux, 7
+     - stage 2 mux2_1 fall, +8.799 ps, +7.753%
+     - 15 of 20
+     - stage 0 nand2_1 fall, +3.212 ps, +8.627%
+     - 3 of 6
+   * - mux, 19
+     - stage 1 inv_2 rise, +3.070 ps, +11.205%
+     - 51 of 68
+     - stage 0 nand2_1 fall, +3.219 ps, +8.645%
+     - 3 of 6
+   * - buf, 7
+     - stage 4 buf_8 rise, -6.187 ps, -11.324%
+     - 15 of 20
+     - stage 0 nand2_1 fall, +8.757 ps, +15.983%
+     - 4 of 6
+   * - buf, 19
+     - stage 6 buf_8 rise, -6.187 ps, -11.325%
+     - 51 of 68
+     - stage 0 nand2_1 fall, +8.758 ps, +15.983%
+     - 4 of 6
+
+The inv and nand rings meet the gate on both kits. Every other kind misses
+between test cells on at least one kit. The errors repeat from one interior
+position to the next and differ little between the two lengths, so they come
+from the library at the ring's operating point and not from noise. The largest
+is the nor3_1 rise of the 7-stage rings (+12.0 ps on sky130, +16.2 ps on IHP).
+In the buf rings the library puts the buf_8 rise short (sky130 -4.4 ps, IHP
+-6.2 ps) and the IHP inv_2 that drives the next buf_8 long (+2.7 ps, +11%).
+Each of these rings
+stands on the unmet list under ``opvar:consistency:KIT/STAGE`` with its worst
+figures, and ``make consistency`` fails on it. The cause has not been probed
+for these kinds.
 
 The planted fault tests/faults/nmos_length_doubled.patch renders stage 3 of
 every ring as a copy of its cell, read from the kit netlist when the deck is

@@ -15,6 +15,8 @@ LIBRARY_CELLS = {
     "sky130": ("inv_2", "nand2_1", "nor3_1", "xor2_1", "mux2i_1", "buf_8"),
     "ihp": ("inv_2", "nand2_1", "nor3_1", "xor2_1", "mux2_1", "buf_8"),
 }
+# Ring kinds whose stage consistency is met on both kits. make consistency runs every kind,
+# and the others stand on the unmet list with their gated misses.
 CONSISTENCY_STAGES = ("inv", "nand")
 
 # Monte Carlo stages built on both kits, with their stage cell
@@ -87,8 +89,8 @@ BUILT = (
     Entry("opvar:timed_paths", "OpenSTA arrival through open chains against ngspice", gate=True,
           words=("timed_paths",)),
 
-    # Stage consistency is built for the inv and nand rings only, so it has no two-part key and no
-    # words. Either would also name the rows of the other stages, which wait on their cells.
+    # Stage consistency is met for the inv and nand rings only, so it has no two-part key and no
+    # words. Either would also name the rows of the other kinds, which miss between test cells.
     *_per_ring("opvar:consistency:{kit}/{stage}*",
                 "nominal in-ring delay of the {stage} ring stages between test cells on {kit} against the Liberty", gate=True),
     Entry("opvar:faults:nmos_length_doubled", "planted fault of one ring stage with twice the NMOS length, "
