@@ -7,14 +7,16 @@ RECORD_CELLS_sky130 ?= nor3_1 xor2_1 mux2i_1 buf_8
 RECORD_CELLS_ihp ?= nor3_1 xor2_1 mux2_1 buf_8
 # Ring stages whose first cell the timed-path check chains (mux is mux2i_1 on sky130 and mux2_1 on IHP)
 TIMED_STAGES ?= inv nand nor xor mux buf
-MC_STAGES ?= inv nand
+MC_STAGES ?= inv nand nor xor mux buf
 MC_LENGTHS ?= 7 19
 # Stages whose Monte Carlo make mc-check runs again; the others are checked by
 # rendering their decks and recomputing their statistics from results/
 MC_SIMULATED ?= inv
 CONSISTENCY_STAGES ?= inv nand nor xor mux buf
+# Ring kinds whose misses between test cells stand on the unmet list instead of failing the check
+CONSISTENCY_LISTED ?= nor xor mux buf
 CONSISTENCY_LENGTHS ?= 7 19
-ARRAY_STAGES ?= inv nand
+ARRAY_STAGES ?= inv nand nor xor mux buf
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -69,6 +71,7 @@ mc-check: venv
 	  $(PY) -m opvar.montecarlo --kit $$kit --stage $$stage --lengths $(MC_LENGTHS) --workers $(WORKERS) \
 	    --check $$only || exit 1; \
 	done; done
+	for kit in $(KITS); do $(PY) -m opvar.steps --kit $$kit --check-config || exit 1; done
 	$(PY) -m opvar.checks.prediction --kits $(KITS) --stages $(MC_STAGES)
 
 # Virtual arrays of every case and length, decomposed into results/KIT/decomposition.csv and .md
@@ -105,7 +108,8 @@ timed-paths: venv
 consistency: venv
 	status=0; for kit in $(KITS); do \
 	  $(PY) -m opvar.checks.consistency --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
-	    --stages $(CONSISTENCY_STAGES) --lengths $(CONSISTENCY_LENGTHS) --pending signoff/pending \
+	    --stages $(CONSISTENCY_STAGES) --listed $(CONSISTENCY_LISTED) --lengths $(CONSISTENCY_LENGTHS) \
+	    --pending signoff/pending \
 	    --workers $(WORKERS) || status=1; \
 	done; exit $$status
 

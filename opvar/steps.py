@@ -384,7 +384,10 @@ def ring_groups(kit, stage: str, half_step: float) -> list[tuple[str, list]]:
 
     seeds = montecarlo.direct_seeds(RING_STEP_LENGTH)
     process_seeds = range(montecarlo.PROCESS_FIRST_SEED, montecarlo.PROCESS_FIRST_SEED + montecarlo.PROCESS_SAMPLES)
+
+    # The nominal rings come first, because the widest spread grows with the arc count
     groups = [
+        ("nominal", montecarlo.nominal_decks(kit, stage)),
         (f"direct_{RING_STEP_LENGTH}", montecarlo.direct_decks(kit, stage, RING_STEP_LENGTH, seeds)),
         (f"direct_{RING_STEP_LENGTH}_half_step",
          [render.ring_deck(kit, stage, RING_STEP_LENGTH, "mismatch", seed=seed, step=half_step) for seed in seeds]),
@@ -393,7 +396,6 @@ def ring_groups(kit, stage: str, half_step: float) -> list[tuple[str, list]]:
     ]
     groups += [(f"direct_{length}", montecarlo.direct_decks(kit, stage, length, montecarlo.direct_seeds(length)))
                for length in montecarlo.DIRECT_LENGTHS if length != RING_STEP_LENGTH]
-    groups.append(("nominal", montecarlo.nominal_decks(kit, stage)))
     return groups
 
 
@@ -427,6 +429,7 @@ def ring_trial(kit, stage: str, reltol: float, workers, cache) -> tuple[Trial, l
              ps(RING_LAP_LIMIT), passed),
             (*prefix, f"runs_over_lap_limit ({group})", over, 0, passed),
             (*prefix, f"timepoints ({group})", points_of(records, label), "", ""),
+            (*prefix, f"cpu_s ({group})", cpu_seconds(decks, trial_kit, measure, cache, label), "", ""),
         ]
         print(f"{label}: {len(decks)} runs, widest lap spread {ps(spreads[worst]):.4f} ps ({decks[worst].name}), "
               f"{over} over {ps(RING_LAP_LIMIT):.2f} ps: {'pass' if passed else 'fail'}", flush=True)
@@ -460,6 +463,58 @@ def ring_trial(kit, stage: str, reltol: float, workers, cache) -> tuple[Trial, l
               f"mean {ps(at_step.mean()):.3f} ps against {ps(at_half.mean()):.3f} ps (change "
               f"{100 * mean_figure.value:.4f} %, limit 0.3 %): {'pass' if step_passed else 'fail'}", flush=True)
     return Trial(reltol, bool(step_passed), tuple(laps)), rows
+
+
+def cpu_seconds(decks, kit, measure, cache, label: str) -> float:
+    """CPU seconds that the cache recorded for a group of runs; without a cache the figure cannot be read."""
+    from opvar.spice.pool import deck_key
+
+    if cache is None:
+        return math.nan
+    total = 0.0
+    for deck in decks:
+        entry = cache.get(deck_key(deck, kit, measure))
+        spent = entry.get("seconds") if isinstance(entry, dict) else None
+        if isinstance(spent, bool) or not isinstance(spent, (int, float)) or not 0 < spent < math.inf:
+            raise StepError(f"{label}: the cached run of {deck.name} holds no CPU seconds ({spent!r})")
+        total += float(spent)
+    return total
+
+
+def chosen_reltols(rows) -> dict[str, float]:
+    """The reltol chosen for each ring kind in the rows of a steps.csv; a kind chosen twice fails."""
+    chosen = {}
+    for row in rows:
+        if row[0] != "ring" or not row[6].startswith("chosen_reltol"):
+            continue
+        stage = row[1]
+        if stage in chosen:
+            raise StepError(f"ring kind {stage} has two chosen_reltol rows")
+        if row[6] != "chosen_reltol" or row[9] != "yes":
+            chosen[stage] = None
+            continue
+        try:
+            chosen[stage] = float(row[7])
+        except ValueError:
+            raise StepError(f"ring kind {stage}: chosen reltol {row[7]!r} is not a number") from None
+    return chosen
+
+
+def config_problems(kit, rows) -> list[str]:
+    """Differences between the kit's [steps] ring_reltol and the choices that steps.csv records."""
+    chosen = chosen_reltols(rows)
+    problems = []
+    for stage in kit.stages:
+        recorded = chosen.get(stage.name, "missing")
+        configured = kit.ring_reltol.get(stage.name)
+        if recorded == "missing":
+            problems.append(f"{kit.name} {stage.name}: steps.csv records no choice of reltol")
+        elif recorded is None:
+            problems.append(f"{kit.name} {stage.name}: no reltol candidate passed, yet rings of this kind are run")
+        elif configured != recorded:
+            problems.append(f"{kit.name} {stage.name}: [steps] ring_reltol is {configured!r}, steps.csv chose "
+                            f"{recorded:g}")
+    return problems
 
 
 def choose_ring(kit, stage: str, workers, cache) -> tuple[float | None, list]:
@@ -540,12 +595,28 @@ def main(argv=None) -> int:
                         help="ring kinds whose error control is chosen (default: every stage of the kit)")
     parser.add_argument("--rings-only", action="store_true",
                         help="choose the error control of the ring kinds only, keeping the kit's method and step rows")
+    parser.add_argument("--check-config", action="store_true",
+                        help="compare the kit's [steps] ring_reltol with the choices in steps.csv, and run nothing")
     arguments = parser.parse_args(argv)
 
     from opvar.kits import KitError, load_kit
     from opvar.spice.cache import Cache
 
     kit = load_kit(arguments.kit)
+    if arguments.check_config:
+        path = RESULTS / kit.name / "steps.csv"
+        try:
+            rows = read_rows(path)
+            if not path.is_file() or not rows:
+                raise StepError(f"{path} holds no rows in its current layout; run make steps")
+            problems = config_problems(kit, rows)
+        except StepError as error:
+            problems = [str(error)]
+        for problem in problems:
+            print(f"FAIL {problem}", file=sys.stderr)
+        if not problems:
+            print(f"{kit.name}: [steps] ring_reltol equals the choice that {path} records for every ring kind")
+        return 1 if problems else 0
     cache = None if arguments.no_cache else Cache()
     path = RESULTS / kit.name / "steps.csv"
     RING_ERRORS = _ring_errors()

@@ -869,3 +869,86 @@ def test_fault_patch_doubles_the_nmos_length_of_stage_3(tmp_path):
     assert sum("nfet_01v8 w=650000u l=300000u" in line for line in lines) == 2
     assert sum("sg13_lv_nmos w=1.48u l=260n " in line for line in lines) == 1
     assert not any("pfet" in line and "l=300000u" in line for line in lines)
+
+
+# Ring kinds whose arcs between test cells are listed, not gated
+
+def listed_rows(first_ps=6.0, second_ps=3.0, length=7, name="nor"):
+    """Two gated arcs of one ring (both misses when over 2 ps and 5%) and one enable arc."""
+    rows = [stage(40e-12 + first_ps * 1e-12, 40e-12, position=3, name=name, length=length),
+            stage(40e-12 + second_ps * 1e-12, 40e-12, position=4, edge="fall", name=name, length=length),
+            stage(40e-12, 40e-12, position=0, gated=False, name=name, length=length)]
+    return rows
+
+
+def test_listed_figure_names_the_worst_gated_miss_in_both_orders():
+    first = consistency.listed_figure_list(listed_rows(6.0, 3.0))
+    second = consistency.listed_figure_list(listed_rows(3.0, 6.0))
+    print(first, second)
+    assert first == ["N=7 worst stage 3 arc 0 rise +6.00 ps (+15.0%), 2 of 2 edges miss"]
+    assert second == ["N=7 worst stage 4 arc 0 fall +6.00 ps (+15.0%), 2 of 2 edges miss"]
+
+    # Just inside the bound (2 ps floor on a 40 ps arc, 5% of 40 is 2 ps) is no miss
+    assert consistency.listed_figure_list(listed_rows(1.99, 1.99)) == []
+    assert consistency.listed_figure_list(listed_rows(2.01, 1.99)) == [
+        "N=7 worst stage 3 arc 0 rise +2.01 ps (+5.0%), 1 of 2 edges miss"]
+
+
+def test_listed_rows_of_the_unmet_list():
+    key = "opvar:consistency:ihp/nor"
+    rows = listed_rows() + listed_rows(1.0, 1.0, name="xor")
+    figures = "N=7 worst stage 3 arc 0 rise +6.00 ps (+15.0%), 2 of 2 edges miss"
+    assert consistency.listed_row_problems(rows, {"nor", "xor"}, {key: f"unmet; {figures}; reason"}) == []
+
+    # A miss without its row, with other figures, and a row without a miss all fail
+    missing = consistency.listed_row_problems(rows, {"nor", "xor"}, {})
+    stale = consistency.listed_row_problems(rows, {"nor", "xor"}, {key: figures.replace("+6.00", "+5.00")})
+    extra = consistency.listed_row_problems(rows, {"nor", "xor"}, {key: figures,
+                                                                    "opvar:consistency:ihp/xor": "unmet; none"})
+    print(missing, stale, extra, sep="\n")
+    assert len(missing) == 1 and "has no row" in missing[0]
+    assert len(stale) == 1 and "+6.00" in stale[0]
+    assert len(extra) == 1 and extra[0].startswith("opvar:consistency:ihp/xor") and "within the bound" in extra[0]
+
+    # A stage that is not listed is never held to a row here, because its misses fail the check
+    assert consistency.listed_row_problems(rows, {"xor"}, {}) == []
+
+
+def test_command_fails_a_gated_miss_and_holds_a_listed_one(tmp_path, capsys, monkeypatch):
+    header = (ROOT / "signoff" / "pending").read_text().splitlines()[0]
+    listed = tmp_path / "pending"
+    listed.write_text(header + "\n")
+    rows = listed_rows(name="nor") + [stage(40e-12, 40e-12, position=3, name="inv")]
+    monkeypatch.setattr(consistency, "check", lambda *args, **kwargs: rows)
+    arguments = ["--kit", "ihp", "--lib", "unused.lib", "--stages", "inv", "nor", "--lengths", "7",
+                 "--pending", str(listed)]
+
+    # Listed: the miss needs its row, and then passes
+    assert consistency.main(arguments + ["--listed", "nor"]) == 1
+    assert "opvar:consistency:ihp/nor: arcs between test cells miss" in capsys.readouterr().err
+    figures = "N=7 worst stage 3 arc 0 rise +6.00 ps (+15.0%), 2 of 2 edges miss"
+    listed.write_text(f"{header}\nopvar:consistency:ihp/nor  unmet; {figures}\n")
+    assert consistency.main(arguments + ["--listed", "nor"]) == 0
+    assert f"opvar:consistency:ihp/nor listed, not gated: {figures}" in capsys.readouterr().out
+
+    # Not listed: the same miss fails the gate whatever the list holds
+    assert consistency.main(arguments) == 1
+    assert "2 of 3 gated stage edges outside both 5% and 2 ps" in capsys.readouterr().out
+
+    # A listed stage that is not checked, or a list without the unmet file, is refused
+    with pytest.raises(SystemExit):
+        consistency.main(arguments + ["--listed", "xor"])
+    with pytest.raises(SystemExit):
+        consistency.main(arguments[:-2] + ["--listed", "nor"])
+
+
+def test_laps_are_judged_after_every_ring_is_printed(kit, monkeypatch):
+    print("IHP inv 7-stage ring whose arc 3 rise differs by 0.06 ps between laps")
+    deck = render.ring_deck(kit, "inv", 7, "nominal")
+    unsettled = ring_record(deck)
+    unsettled["arcs"][3]["rise"] = [30e-12, 30.06e-12]
+    monkeypatch.setattr(consistency, "run_rings", lambda kit, decks, **kwargs: [unsettled for _ in decks])
+    lines = []
+    with pytest.raises(ConsistencyError, match=r"1 of 1 runs .* 0\.0600 ps"):
+        consistency.check(kit, COMMITTED["ihp"], ["inv"], [7], out=lines.append)
+    assert any("gated stage" in line for line in lines) and len([line for line in lines if "MISS" in line]) > 0

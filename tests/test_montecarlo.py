@@ -741,3 +741,40 @@ def test_lap_rule_fails_on_a_missing_or_garbled_record(record):
     # One record for two decks
     with pytest.raises(MonteCarloError, match="1 results for 2 decks"):
         montecarlo.lap_spreads([SimpleNamespace(name="ring-a"), SimpleNamespace(name="ring-b")], [lap_record(3e-11, 3e-11)])
+
+
+# Two-cell stages
+
+def test_two_cell_pool_counts_cell_arcs():
+    print("7-stage buf ring: the enable and six stages of buf_8 then inv_2 give 13 cell arcs")
+    decks = fake_decks(3, cells=("buf_8", "inv_2"), length=7)
+    data = montecarlo.pool_data("sky130", "buf", decks, [fake_record(deck) for deck in decks], [KEY] * 3)
+    assert len(data.arcs) == 2 * (7 - 1) + 1
+    assert [(arc.position, arc.index, arc.cell) for arc in data.arcs[:5]] == [
+        (0, 0, "nand2_1"), (1, 0, "buf_8"), (1, 1, "inv_2"), (2, 0, "buf_8"), (2, 1, "inv_2")]
+    assert montecarlo.layout_problems(data, decks[0]) == []
+
+    # Each position's period contribution holds both of its cell arcs
+    per_arc = data.values["rise"] + data.values["fall"]
+    assert data.contributions()[:, 3] == pytest.approx(per_arc[:, 5] + per_arc[:, 6], abs=1e-24)
+
+
+def test_two_cell_pool_without_the_inner_node_fails(tmp_path):
+    print("a buf pool file with one arc per stage (no inner node) against the rendered two-cell deck")
+    decks = fake_decks(3, cells=("buf_8", "inv_2"), length=13)
+    one_arc = fake_decks(3, cells=("buf_8",), length=13)
+    data = montecarlo.pool_data("sky130", "buf", one_arc, [fake_record(deck) for deck in one_arc], [KEY] * 3)
+    path = tmp_path / "sky130" / "pool_buf.csv"
+    montecarlo.write_pool(data, path, montecarlo.banner("sky130", "buf"))
+    back = montecarlo.read_pool(path)
+    problems = montecarlo.layout_problems(back, decks[0])
+    assert len(problems) == 1 and "13 arcs" in problems[0] and "25 cell arcs" in problems[0]
+
+    # A file that drops the inner arc of one stage only fails on reading
+    lines = path.read_text().splitlines(keepends=True)
+    two = montecarlo.pool_data("sky130", "buf", decks, [fake_record(deck) for deck in decks], [KEY] * 3)
+    montecarlo.write_pool(two, path, montecarlo.banner("sky130", "buf"))
+    lines = [line for line in path.read_text().splitlines(keepends=True) if not line.startswith("1002,4,1,")]
+    path.write_text("".join(lines))
+    with pytest.raises(MonteCarloError, match=r"seed 1002 lacks \(position, arc\) \[\(4, 1\)\]"):
+        montecarlo.read_pool(path)

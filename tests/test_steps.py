@@ -258,3 +258,23 @@ def test_steps_rows_of_an_older_layout_or_a_garbled_file(tmp_path):
     with pytest.raises(StepError, match="header"):
         read_rows(path)
     assert read_rows(tmp_path / "missing.csv") == []
+
+
+def test_configured_reltol_must_equal_the_recorded_choice():
+    from opvar.steps import config_problems
+
+    kit = SimpleNamespace(name="nokit", stages=[SimpleNamespace(name="inv"), SimpleNamespace(name="nor")],
+                          ring_reltol={"inv": 1e-3, "nor": 3e-4})
+    row = lambda stage, value, figure="chosen_reltol", passed="yes": (  # noqa: E731
+        "ring", stage, value, "trap", "5", "2.5", figure, value, "", passed)
+    assert config_problems(kit, [row("inv", "0.001"), row("nor", "0.0003")]) == []
+    problems = config_problems(kit, [row("inv", "0.001"), row("nor", "0.0001")])
+    assert len(problems) == 1 and "ring_reltol is 0.0003, steps.csv chose 0.0001" in problems[0]
+    problems = config_problems(kit, [row("inv", "0.001")])
+    assert problems == ["nokit nor: steps.csv records no choice of reltol"]
+    problems = config_problems(kit, [row("inv", "0.001"), row("nor", "", "chosen_reltol (no candidate passes)", "no")])
+    assert len(problems) == 1 and "no reltol candidate passed" in problems[0]
+    with pytest.raises(StepError, match="two chosen_reltol rows"):
+        config_problems(kit, [row("inv", "0.001"), row("inv", "0.001"), row("nor", "0.0003")])
+    with pytest.raises(StepError, match="is not a number"):
+        config_problems(kit, [row("inv", "x"), row("nor", "0.0003")])

@@ -40,6 +40,9 @@ HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
 MISS_WORDS = "outside both 5% and 2 ps"
 ENABLE_KEY = "opvar:enable_stages:{kit}/{stage}"
 ENABLE_FIGURE = Figure("N={length} stage {position} {edge} {error:+.2f} ps ({percent:+.1f}%)", edge=EDGES)
+LISTED_KEY = "opvar:consistency:{kit}/{stage}"
+LISTED_FIGURE = Figure("N={length} worst stage {position} arc {arc} {edge} {error:+.2f} ps ({percent:+.1f}%), "
+                       "{misses} of {edges} edges miss", edge=EDGES)
 
 
 class ConsistencyError(Exception):
@@ -369,6 +372,7 @@ class StageRow:
     ring: float                        # s, mean over the measured laps
     liberty: float                     # s
     gated: bool = True                 # False for the arcs that touch the enable
+    arc: int = 0                       # cell arc within its stage, 0 for the first cell
 
     @property
     def error(self) -> float:
@@ -479,7 +483,8 @@ def compare(kit, library: Library, deck, record: dict) -> list[StageRow]:
             except model.NldmError as error:
                 raise ConsistencyError(f"{where}: {error}") from None
             rows.append(StageRow(kit.name, stage.name, int(deck.meta["length"]), int(expected["position"]),
-                                 cell.name, edge, slew, load, ring, liberty, gated=not touches_enable(index, layout)))
+                                 cell.name, edge, slew, load, ring, liberty, gated=not touches_enable(index, layout),
+                                 arc=sum(1 for other in layout[:index] if other["position"] == expected["position"])))
     return rows
 
 
@@ -502,14 +507,9 @@ def ring_decks(kit, stages, lengths) -> list:
 
 
 def run_rings(kit, decks, workers=None, cache=None, root=None) -> list[dict]:
-    """Nominal ring records, keyed as the Monte Carlo step keys them, each held to the lap rule."""
-    label = f"{kit.name} consistency"
-    records = spice_pool.run(decks, RingMeasure(kit), workers=workers, cache=cache, label=label, kit=kit, root=root)
-    try:
-        check_laps(decks, records, label)
-    except MonteCarloError as error:
-        raise ConsistencyError(str(error)) from None
-    return records
+    """Nominal ring records, keyed as the Monte Carlo step keys them; check() holds them to the lap rule."""
+    return spice_pool.run(decks, RingMeasure(kit), workers=workers, cache=cache, label=f"{kit.name} consistency",
+                          kit=kit, root=root)
 
 
 # Report
@@ -581,6 +581,39 @@ def enable_row_problems(rows: list[StageRow], listed: dict[str, str]) -> list[st
     return problems
 
 
+def listed_figure_list(rows: list[StageRow]) -> list[str]:
+    """Worst gated miss of every ring with one, in ring order, as the unmet list must give it."""
+    figures = []
+    for length in sorted({row.length for row in rows}):
+        gated = [row for row in rows if row.length == length and row.gated]
+        misses = [row for row in gated if not row.passed]
+        if not misses:
+            continue
+        bad = worst(misses)
+        figures.append(LISTED_FIGURE.format(length=length, position=bad.position, arc=bad.arc, edge=bad.edge,
+                                            error=bad.error * 1e12, percent=bad.relative * 100,
+                                            misses=len(misses), edges=len(gated)))
+    return figures
+
+
+def listed_row_problems(rows: list[StageRow], listed_stages, listed: dict[str, str]) -> list[str]:
+    """Hold the gated misses of the listed ring kinds to their rows, as the enable rows are held."""
+    problems = []
+    for kit, stage in sorted({(row.kit, row.stage) for row in rows if row.stage in listed_stages}):
+        key = LISTED_KEY.format(kit=kit, stage=stage)
+        figures = listed_figure_list([row for row in rows if (row.kit, row.stage) == (kit, stage)])
+        reason = listed.get(key.lower())
+        if figures and reason is None:
+            problems.append(f"{key}: arcs between test cells miss ({', '.join(figures)}) and the unmet list has no row")
+        elif figures:
+            wrong = mismatch(figures, reason, [LISTED_FIGURE])
+            if wrong:
+                problems.append(f"{key}: the unmet row {wrong}")
+        elif reason is not None:
+            problems.append(f"{key}: the unmet list has a row, but every arc between test cells is within the bound")
+    return problems
+
+
 def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, out=print) -> list[StageRow]:
     """Compare the stages of the nominal rings with the Liberty and print each ring as it is judged."""
     kit = load_kit(kit) if isinstance(kit, (str, Path)) else kit
@@ -591,9 +624,15 @@ def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, ou
     if min(int(length) for length in lengths) < 5:
         raise ConsistencyError(f"ring lengths {list(lengths)} leave no stage between the enable's neighbours")
     decks = ring_decks(kit, stages, lengths)
-    records = run_rings(kit, decks, workers=workers, cache=cache, root=root)
-    if len(records) != len(decks):
-        raise ConsistencyError(f"{len(records)} measurements for {len(decks)} rings")
+
+    # Start the longest rings first, so that none of them runs alone at the end
+    order = sorted(range(len(decks)), key=lambda index: -int(decks[index].meta["length"]))
+    found = run_rings(kit, [decks[index] for index in order], workers=workers, cache=cache, root=root)
+    if len(found) != len(decks):
+        raise ConsistencyError(f"{len(found)} measurements for {len(decks)} rings")
+    records = [None] * len(decks)
+    for index, record in zip(order, found):
+        records[index] = record
 
     rows = []
     for deck, record in zip(decks, records):
@@ -606,6 +645,12 @@ def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, ou
         out(verdict(found))
         out(enable_verdict(found))
         rows += found
+
+    # Judge the laps once every ring is printed, so a run that has not settled still shows its delays
+    try:
+        check_laps(decks, records, f"{kit.name} consistency")
+    except MonteCarloError as error:
+        raise ConsistencyError(str(error)) from None
     return rows
 
 
@@ -619,9 +664,17 @@ def main(argv=None) -> int:
     parser.add_argument("--lengths", nargs="+", type=int, default=list(LENGTHS), help="ring lengths")
     parser.add_argument("--pending", type=Path, default=None,
                         help="unmet list whose opvar:enable_stages rows must give the misses next to the enable")
+    parser.add_argument("--listed", nargs="*", default=[],
+                        help="stages whose misses between test cells stand on the unmet list under "
+                             "opvar:consistency:KIT/STAGE instead of failing the check")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
     parser.add_argument("--no-cache", action="store_true")
     args = parser.parse_args(argv)
+    unknown = sorted(set(args.listed) - set(args.stages))
+    if unknown:
+        parser.error(f"--listed names {', '.join(unknown)}, which --stages does not check")
+    if args.listed and args.pending is None:
+        parser.error("--listed needs --pending, which holds the rows of the listed stages")
 
     try:
         listed = None
@@ -633,15 +686,20 @@ def main(argv=None) -> int:
         cache = None if args.no_cache else spice_cache.Cache()
         rows = check(args.kit, args.lib, args.stages, args.lengths, workers=args.workers, cache=cache,
                      root=BUILD / "run", out=lambda line: print(line, flush=True))
-        gated = [row for row in rows if row.gated]
+        gated = [row for row in rows if row.gated and row.stage not in args.listed]
         bad = worst(gated)
 
-        # Hold the stages next to the enable to the unmet list
+        # Hold the stages next to the enable, and the listed stages, to the unmet list
         missed = sorted({(row.kit, row.stage) for row in rows if not row.gated and not row.passed})
         reported = {ENABLE_KEY.format(kit=kit, stage=stage):
                     enable_figures([row for row in rows if (row.kit, row.stage) == (kit, stage)])
                     for kit, stage in missed}
         problems = [] if listed is None else enable_row_problems(rows, listed)
+        if listed is not None:
+            problems += listed_row_problems(rows, set(args.listed), listed)
+        listed_figures = {LISTED_KEY.format(kit=kit, stage=stage):
+                          listed_figure_list([row for row in rows if (row.kit, row.stage) == (kit, stage)])
+                          for kit, stage in sorted({(row.kit, row.stage) for row in rows if row.stage in args.listed})}
     except (ConsistencyError, PendingError, KitError, RenderError, SubsetError, RunError, MeasureError, RawError,
             CacheError, FigureError, OSError) as error:
         print(f"consistency: FAILED to run: {error}", file=sys.stderr)
@@ -650,6 +708,8 @@ def main(argv=None) -> int:
     # Report the stages next to the enable
     for key, text in reported.items():
         print(f"consistency: {key} reported, not gated: {text}")
+    for key, figures in listed_figures.items():
+        print(f"consistency: {key} listed, not gated: {', '.join(figures) if figures else 'no miss'}")
     for problem in problems:
         print(f"consistency: {problem}", file=sys.stderr)
     status = 1 if problems else 0
