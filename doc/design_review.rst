@@ -84,6 +84,19 @@ state never sizes the windows of another. Finding 50 was confirmed before the
 design was changed, on sky130 nor3_1 (see its row), and its response, one
 input edge per copy from the operating point, is the deck that is built.
 
+Findings 61 to 69 came from a review of two changes of issue 15: the lap rule
+judged over each batch of ring runs after the batch ends, and the error control
+(reltol 1e-3, 3e-4 or 1e-4) chosen for each ring kind. A fresh reviewer who had
+only the requirements and the changed design ran about 45 short ngspice probes
+of sky130 and IHP rings at the three settings and lengths 7 to 59. Cases that
+held and are not findings: a seed draws the same sample at every reltol while
+the decks get distinct keys, the samples of one kind stay comparable on one
+setting (the period moves by 6.9e-5 relative from 1e-3 to 1e-4 and the sigma
+over mean by under 1e-5 pp), in-ring arcs move by at most 0.038 ps from 1e-3
+to 1e-4, one settling lap is enough on all twelve kinds (laps 2 and 3 differ by
+at most 0.033 ps at 1e-3), and the measured laps are bit-identical for any
+window length from 4.2 to 5.0 ns.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -774,6 +787,97 @@ input edge per copy from the operating point, is the deck that is built.
        hashes every file of the include chain, and the sky130 subset is one
        flattened file.
      - tests/test_cache.py (test_key_follows_included_file)
+
+   * - 61
+     - The widest lap spread of a batch grows with its arc count. sky130
+       nor3_1 at reltol 1e-3 stayed within 0.036 ps in fourteen 7-stage runs,
+       while the 29-stage nominal ring gave 0.061 ps and a 59-stage sample
+       0.067 ps, and the nominal rings were judged last.
+     - medium
+     - The nominal rings of all five lengths are judged first, then the
+       7-stage set at the step and at half the step, the pool, the process
+       samples and the 19-stage set. The 59-stage stretch run is judged by the
+       same rule whenever it runs, and a miss there stands on the unmet list
+       under its own row (opvar:ring:KIT/STAGE/direct_59) instead of changing
+       the choice.
+     - tests/test_steps.py (test_ring_groups_judge_the_nominal_rings_first)
+       and ``make steps`` (results/KIT/steps.csv)
+   * - 62
+     - The cost of the choice was not counted. 3e-4 takes 1.56 and 1e-4 2.25
+       times the timepoints of 1e-3, the half-step set adds 100 runs a kind,
+       and a candidate given up late costs nearly a second Monte Carlo of its
+       kind.
+     - medium
+     - steps.csv gives the CPU seconds of every group of every candidate
+       tried, and ``make bench`` sums the recorded CPU seconds of every
+       Monte Carlo deck by kit and stage (results/bench_mc_split.csv) beside
+       the bench's estimate.
+     - ``make steps`` (results/KIT/steps.csv, cpu_s rows) and
+       tests/test_bench.py (test_mc_split_counts_every_planned_deck)
+   * - 63
+     - The recorded choice could go stale. A hand edit of ring_reltol, or a
+       kit change that renews every deck, left nothing in CI that compares the
+       configuration with the choice.
+     - medium
+     - ``make mc-check`` fails when a kit's ring_reltol differs from the
+       chosen_reltol rows of its steps.csv, or when a kind has no such row. A
+       kit change renews the keys of the chosen runs, which are the Monte Carlo
+       runs, and CI already fails on every key that differs from results/.
+     - tests/test_steps.py
+       (test_configured_reltol_must_equal_the_recorded_choice) and
+       ``make mc-check``
+   * - 64
+     - The step rule cannot tell reltol candidates apart. At 1e-3, halving the
+       step moves the periods by at most 7.8e-5 relative, so the choice rests
+       on the lap rule alone.
+     - low
+     - The user guide says that the lap rule makes the choice and the step
+       rule is a check that every candidate passes, and steps.csv records the
+       step-rule figures of every candidate that reaches them.
+     - ``make steps`` (results/KIT/steps.csv) and the user guide's Steps
+       section
+   * - 65
+     - A kind whose every candidate fails had no defined outcome.
+     - low
+     - steps.csv records "chosen_reltol (no candidate passes)", ``make steps``
+       fails after it has tried every kind, and the kind's Monte Carlo rows stay
+       on the unmet list, because its rings cannot be rendered.
+     - tests/test_steps.py (test_reltol_needs_the_step_rule_too,
+       test_configured_reltol_must_equal_the_recorded_choice)
+   * - 66
+     - The timed-path chains, the derate chain and the LVF decks have no
+       stated reltol.
+     - low
+     - Every deck that is not a ring keeps the kit's own options line, so
+       only ring decks take the reltol of their kind.
+     - tests/test_spice_render.py
+       (test_ring_takes_the_error_control_of_its_kind)
+   * - 67
+     - The planted NMOS-length fault could fail on the lap rule, whose spread
+       is a fresh draw for the fault deck, before the check printed the delay
+       comparison that the fault entry looks for.
+     - low
+     - The stage-consistency check prints every ring's comparison and its
+       verdict first, and judges the laps after that.
+     - tests/test_consistency.py
+       (test_laps_are_judged_after_every_ring_is_printed) and signoff's
+       nmos_length_doubled fault entry
+   * - 68
+     - CI cannot apply the lap rule again to the kinds that it does not
+       simulate, because the spreads live only in the cache.
+     - low
+     - The rule is applied to every run when ``make mc`` or ``make steps``
+       runs, and CI simulates inv on both kits afresh. The committed results
+       do not carry the spreads yet.
+     - opvar:review:finding_68
+   * - 69
+     - The study's deck of the chosen candidate must equal the Monte Carlo
+       deck, or the chosen runs are simulated twice under other keys.
+     - low
+     - The study sets the candidate on a copy of the kit, so both paths render
+       reltol with one formatter, and the keys of the study's groups at the
+       chosen reltol are the keys that results/ stores.
+     - tests/test_steps.py (test_chosen_study_decks_are_the_monte_carlo_decks)
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the

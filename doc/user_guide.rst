@@ -1222,8 +1222,43 @@ kits and the same arc time points, so both kits use ``method = "trap"``,
 of any arc in the 100 rings at 5 ps was 0.036 ps on sky130 and 0.017 ps on IHP
 with trapezoidal integration, and 0.017 and 0.008 ps with gear.
 
-The ring decks pass at the coarsest candidate by a wide margin because
-ngspice's truncation-error control, not the maximum step, sets their time step.
+Error control of the ring kinds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lap spread of a ring run is integration noise that depends on the cell: at
+reltol 1e-3, nor3_1 rings gave samples whose two laps differ by more than
+0.05 ps, while the other kinds stay inside it. Each ring kind therefore gets
+its own reltol, recorded in ``[steps] ring_reltol`` of the kit configuration.
+Every ring of a kind runs with it (pool, direct, process and nominal rings, and
+the rings of the stage-consistency check), so the samples of one kind stay
+comparable. The arc decks, the timed-path chains and every other deck keep the
+reltol of the kit's options line.
+
+``make steps`` tries reltol 1e-3, 3e-4 and 1e-4 in that order and takes the
+first that passes. A candidate passes when every run of the kind at that
+setting keeps each arc's laps within 0.05 ps, judged group by group in this
+order: the five nominal rings, the 7-stage direct set at the step and at half
+the step, the pool, the process samples and the 19-stage direct set. The
+nominal rings come first because the widest spread of a run grows with its arc
+count. A candidate is given up at its first group with a run over the limit,
+and its later groups are not run. The step rule of the table above is checked
+on the 7-stage set too, but every candidate passes it by a wide margin, so the
+lap rule makes the choice. The runs of the chosen candidate are the Monte Carlo
+runs themselves, so ``make mc`` finds them in the cache. When no candidate
+passes, steps.csv says so, ``make steps`` fails after trying every kind, and
+the kind's rings cannot be rendered until a setting is recorded.
+``make mc-check`` compares ring_reltol with the choices that steps.csv records
+and fails on any difference.
+
+To choose again for some kinds only, run
+``python -m opvar.steps --kit KIT --rings-only --stages nor xor``, which keeps
+the other rows of steps.csv.
+
+RING_CHOICE_TABLE
+
+The ring decks pass the step rule at the coarsest candidate by a wide margin
+because ngspice's truncation-error control, not the maximum step, sets their
+time step.
 An arc deck spends most of its window waiting for the outputs to settle, where
 the maximum step does bind, so its cost is in proportion to 1/step and hardly
 depends on the method.

@@ -278,3 +278,42 @@ def test_configured_reltol_must_equal_the_recorded_choice():
         config_problems(kit, [row("inv", "0.001"), row("inv", "0.001"), row("nor", "0.0003")])
     with pytest.raises(StepError, match="is not a number"):
         config_problems(kit, [row("inv", "x"), row("nor", "0.0003")])
+
+
+def test_ring_groups_judge_the_nominal_rings_first():
+    from opvar.kits import load_kit
+    from opvar.steps import ring_groups
+
+    kit = load_kit("ihp")
+    groups = ring_groups(kit, "inv", 2.5e-12)
+    print([(name, len(decks)) for name, decks in groups])
+    assert [name for name, _ in groups] == ["nominal", "direct_7", "direct_7_half_step", "pool", "process",
+                                            "direct_19"]
+    assert [len(decks) for _, decks in groups] == [5, 101, 100, 100, 21, 101]
+    assert [deck.meta["length"] for deck in groups[0][1]] == [7, 13, 19, 29, 59]
+    assert all(deck.meta["step"] == 2.5e-12 and deck.name.endswith("-step2p5p") for deck in groups[2][1])
+
+
+def test_chosen_study_decks_are_the_monte_carlo_decks():
+    from dataclasses import replace
+
+    from opvar import montecarlo
+    from opvar.kits import load_kit
+    from opvar.ring_measure import RingMeasure
+    from opvar.spice.pool import deck_key
+    from opvar.steps import RELTOL_CANDIDATES, ring_groups
+
+    print("the study's decks at each kind's chosen reltol carry the keys of the Monte Carlo plan")
+    for name in ("sky130", "ihp"):
+        kit = load_kit(name)
+        for stage in kit.stages:
+            # Set the candidate as the study does, on a kit that has no choice for the stage
+            candidate = [value for value in RELTOL_CANDIDATES if value == kit.ring_reltol[stage.name]]
+            assert len(candidate) == 1, f"{name} {stage.name}: the configured reltol is not a candidate"
+            bare = replace(kit, ring_reltol={key: value for key, value in kit.ring_reltol.items() if key != stage.name})
+            chosen = replace(bare, ring_reltol={**bare.ring_reltol, stage.name: candidate[0]})
+            measure = RingMeasure(kit)
+            study = {deck_key(deck, chosen, measure) for group, decks in ring_groups(chosen, stage.name, 2.5e-12)
+                     if group != "direct_7_half_step" for deck in decks}
+            plan = {deck_key(deck, kit, measure) for _, _, deck in montecarlo.planned_decks(kit, stage.name)}
+            assert study == plan, f"{name} {stage.name}"
