@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opvar import kits, measure
+from opvar import bootstrap, kits, measure
 from opvar.ring_measure import RingMeasure
 from opvar.spice import cache as spice_cache
 from opvar.spice import pool as spice_pool
@@ -37,7 +37,9 @@ SUMMARY_COLUMNS = ["quantity", "cell", "arc", "edge", "lag", "value", "unit"]
 DIRECT_SUMMARY_COLUMNS = ["quantity", "value", "unit", "key"]
 NOMINAL_COLUMNS = ["length", "period_ps", "key"]
 PROCESS_COLUMNS = ["seed", "period_ps", "shift", "key"]
-PREDICTION_COLUMNS = ["length", "direct_pct", "predicted_pct", "independent_pct", "difference_pp", "limit_pp", "passed"]
+PREDICTION_COLUMNS = ["length", "direct_pct", "direct_standard_error_pp", "predicted_pct",
+                      "predicted_standard_error_pp", "independent_pct", "independent_standard_error_pp",
+                      "difference_pp", "limit_pp", "passed"]
 KEY_PATTERN = re.compile(r"[0-9a-f]{64}")
 
 
@@ -151,6 +153,7 @@ class DirectResult:
     nominal_key: str
     mean: float = field(init=False)
     sigma: float = field(init=False)
+    standard_error: float = field(init=False)     # of the sigma over mean, by bootstrap over the samples
 
     def __post_init__(self):
         self.periods = np.asarray(self.periods, dtype=float)
@@ -162,6 +165,8 @@ class DirectResult:
             raise MonteCarloError(f"direct {self.stage} {self.length}: a period is not positive")
         self.mean = float(self.periods.mean())
         self.sigma = float(self.periods.std(ddof=1))
+        self.standard_error = _standard_error(self.periods, bootstrap.relative_sigma,
+                                              f"direct {self.stage} {self.length}")
 
     @property
     def relative(self):
@@ -195,6 +200,7 @@ class ProcessResult:
     nominal_key: str
     shifts: np.ndarray = field(init=False)
     d2d_sigma: float = field(init=False)
+    d2d_standard_error: float = field(init=False)
 
     def __post_init__(self):
         self.periods = np.asarray(self.periods, dtype=float)
@@ -204,6 +210,7 @@ class ProcessResult:
             raise MonteCarloError(f"process {self.stage} {self.length}: a period is not positive and finite")
         self.shifts = self.periods / self.nominal_period
         self.d2d_sigma = d2d_sigma(self.shifts)
+        self.d2d_standard_error = _standard_error(self.shifts, bootstrap.sigma, f"process {self.stage} {self.length}")
 
 
 @dataclass
@@ -212,12 +219,19 @@ class Prediction:
     direct: float              # direct sigma over mean
     predicted: float           # sqrt of the sum of the ring covariance over the nominal period
     independent: float         # sqrt of its trace over the nominal period
+    direct_error: float        # bootstrap standard errors of the three figures above
+    predicted_error: float
+    independent_error: float
     limit_pp: float = PREDICTION_LIMIT_PP
     difference_pp: float = field(init=False)
     passed: bool = field(init=False)
 
     def __post_init__(self):
         self.difference_pp, self.passed = judge_prediction(100 * self.direct, 100 * self.predicted, self.limit_pp)
+        errors = (self.direct_error, self.predicted_error, self.independent_error)
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and 0 <= value < math.inf
+                   for value in errors):
+            raise PredictionError(f"N = {self.length}: standard errors {errors} are not finite and non-negative")
 
 
 @dataclass
@@ -269,15 +283,16 @@ def covariance(values):
 
 
 def lag_covariances(cov, members, lags=LAGS):
-    """Mean of cov[i, i + lag] over pairs whose both ends are members."""
+    """Mean of cov[i, i + lag] over pairs whose both ends are members, for one matrix or a stack of them."""
+    cov = np.asarray(cov, dtype=float)
     chosen = set(members)
     result = []
     for lag in lags:
         pairs = [(i, i + lag) for i in sorted(chosen) if i + lag in chosen]
         if not pairs:
             raise MonteCarloError(f"no member pairs at lag {lag}")
-        result.append(float(np.mean([cov[i, j] for i, j in pairs])))
-    return np.array(result)
+        result.append(np.mean([cov[..., i, j] for i, j in pairs], axis=0))
+    return np.stack(result, axis=-1)
 
 
 def worst_position(means, interior):
@@ -338,15 +353,52 @@ def circular_offset(start, end, length):
     return offset - length if offset > length // 2 else offset
 
 
-def ring_covariance(stage_cov, stage_lags, length):
-    """Covariance of the stage period contributions of an N-stage ring, built from a pool ring.
+def ring_layout(pool_length, length):
+    """Source of every entry of an N-stage ring covariance built from a pool ring.
 
-    The enable block (ring positions 0, 1, 2 and N - 1) takes the pool's own
-    entries at pool positions 0, 1, 2 and P - 1 for every pair inside it. Two
-    interior stages take the interior average at their lag, zero beyond the
-    last lag. A block stage and an interior stage within the last lag take the
-    pool entry at the same signed offset from the block stage's pool position.
+    Each entry is an index into the pool covariance flattened, followed by the
+    lag covariances and a zero. The enable block (ring positions 0, 1, 2 and
+    N - 1) takes the pool's own entries at pool positions 0, 1, 2 and P - 1 for
+    every pair inside it. Two interior stages take the interior average at
+    their lag, zero beyond the last lag. A block stage and an interior stage
+    within the last lag take the pool entry at the same signed offset from the
+    block stage's pool position.
     """
+    if pool_length < 7:
+        raise MonteCarloError(f"pool ring of {pool_length} stages; a pool ring of at least 7 stages is needed")
+    interior_positions(length)
+    block = {0: 0, 1: 1, 2: 2, length - 1: pool_length - 1}
+    reach = LAGS[-1]
+    lag_start = pool_length * pool_length
+    zero = lag_start + len(LAGS)
+
+    layout = np.full((length, length), zero, dtype=int)
+    for i in range(length):
+        for j in range(length):
+            offset = circular_offset(i, j, length)
+            if i in block and j in block:
+                layout[i, j] = block[i] * pool_length + block[j]
+            elif abs(offset) > reach:
+                continue
+            elif i in block:
+                layout[i, j] = block[i] * pool_length + (block[i] + offset) % pool_length
+            elif j in block:
+                layout[i, j] = ((block[j] - offset) % pool_length) * pool_length + block[j]
+            else:
+                layout[i, j] = lag_start + abs(offset)
+    return layout
+
+
+def _sources(stage_cov, stage_lags):
+    """Pool covariance entries, lag covariances and a zero, in the order of ring_layout, for one pool or a stack."""
+    cov = np.asarray(stage_cov, dtype=float)
+    lags = np.asarray(stage_lags, dtype=float)
+    flat = cov.reshape(cov.shape[:-2] + (-1,))
+    return np.concatenate([flat, lags, np.zeros(cov.shape[:-2] + (1,))], axis=-1)
+
+
+def ring_covariance(stage_cov, stage_lags, length):
+    """Covariance of the stage period contributions of an N-stage ring, built from a pool ring (see ring_layout)."""
     cov = np.asarray(stage_cov, dtype=float)
     lags = np.asarray(stage_lags, dtype=float)
     if cov.ndim != 2 or cov.shape[0] != cov.shape[1] or cov.shape[0] < 7:
@@ -355,26 +407,7 @@ def ring_covariance(stage_cov, stage_lags, length):
         raise MonteCarloError(f"{lags.size} lag covariances, expected {len(LAGS)}")
     if not np.all(np.isfinite(cov)) or not np.all(np.isfinite(lags)):
         raise MonteCarloError("non-finite pool covariance")
-    interior_positions(length)
-    pool_length = cov.shape[0]
-    block = {0: 0, 1: 1, 2: 2, length - 1: pool_length - 1}
-    reach = LAGS[-1]
-
-    result = np.zeros((length, length))
-    for i in range(length):
-        for j in range(length):
-            offset = circular_offset(i, j, length)
-            if i in block and j in block:
-                result[i, j] = cov[block[i], block[j]]
-            elif abs(offset) > reach:
-                continue
-            elif i in block:
-                result[i, j] = cov[block[i], (block[i] + offset) % pool_length]
-            elif j in block:
-                result[i, j] = cov[(block[j] - offset) % pool_length, block[j]]
-            else:
-                result[i, j] = lags[abs(offset)]
-    return result
+    return _sources(cov, lags)[ring_layout(cov.shape[0], length)]
 
 
 def predict(stats, length, nominal_period):
@@ -390,13 +423,63 @@ def predict(stats, length, nominal_period):
     return math.sqrt(total) / nominal_period, math.sqrt(trace) / nominal_period
 
 
+def resampled_predictions(stacks, interior, lengths, nominal_periods):
+    """Predictions with covariance and with independent stages from a stack of resampled pools.
+
+    `stacks` holds stage period contributions, (resamples, samples, positions).
+    Each resample gets its own stage covariance and interior lag covariances,
+    and the ring sums follow ring_layout. Both results are (resamples, lengths).
+    """
+    stacks = np.asarray(stacks, dtype=float)
+    if stacks.ndim != 3 or stacks.shape[1] < 2:
+        raise MonteCarloError(f"resampled pools of shape {stacks.shape}; need (resamples, samples, positions)")
+    if len(lengths) != len(nominal_periods):
+        raise MonteCarloError(f"{len(lengths)} ring lengths with {len(nominal_periods)} nominal periods")
+
+    # Find the stage covariance and lag covariances of every resample
+    centred = stacks - stacks.mean(axis=1, keepdims=True)
+    covs = np.einsum("rsi,rsj->rij", centred, centred) / (stacks.shape[1] - 1)
+    sources = _sources(covs, lag_covariances(covs, interior))
+
+    # Sum each ring covariance and its trace through the layout
+    predicted, independent = [], []
+    for length, nominal_period in zip(lengths, nominal_periods):
+        if not 0 < nominal_period < math.inf:
+            raise MonteCarloError(f"nominal period of the {length}-stage ring is {nominal_period!r}")
+        layout = ring_layout(stacks.shape[2], length)
+        every = np.bincount(layout.ravel(), minlength=sources.shape[-1])
+        diagonal = np.bincount(np.diag(layout), minlength=sources.shape[-1])
+        predicted.append(np.sqrt(sources @ every) / nominal_period)
+        independent.append(np.sqrt(sources @ diagonal) / nominal_period)
+    return np.stack(predicted, axis=-1), np.stack(independent, axis=-1)
+
+
 def predictions(pool_result, direct_results):
-    """Prediction against direct Monte Carlo at every direct length."""
+    """Prediction against direct Monte Carlo at every direct length, with bootstrap standard errors."""
+    lengths = [item.length for item in direct_results]
+    nominal_periods = [item.nominal_period for item in direct_results]
+    interior = pool_result.stats.interior
+
+    # Resample the pool samples once for every length, with and without covariance
+    def statistic(stacks):
+        return np.hstack(resampled_predictions(stacks, interior, lengths, nominal_periods))
+
+    errors = _standard_error(pool_result.data.contributions(), statistic,
+                             f"prediction {pool_result.data.stage}") if lengths else []
     result = []
-    for direct_result in direct_results:
+    for number, direct_result in enumerate(direct_results):
         predicted, independent = predict(pool_result.stats, direct_result.length, direct_result.nominal_period)
-        result.append(Prediction(direct_result.length, direct_result.relative, predicted, independent))
+        result.append(Prediction(direct_result.length, direct_result.relative, predicted, independent,
+                                 direct_result.standard_error, float(errors[number]),
+                                 float(errors[len(lengths) + number])))
     return result
+
+
+def _standard_error(samples, statistic, what):
+    try:
+        return bootstrap.standard_error(samples, statistic)
+    except bootstrap.BootstrapError as error:
+        raise MonteCarloError(f"{what}: no bootstrap standard error, {error}") from None
 
 
 def consistency(results):
@@ -515,6 +598,7 @@ def write_direct(result, path, summary_path, header):
                ["period_mean", _ps(result.mean), "ps", ""],
                ["period_sigma", _ps(result.sigma), "ps", ""],
                ["sigma_over_mean", f"{100 * result.relative:.4f}", "%", ""],
+               ["sigma_over_mean_standard_error", f"{100 * result.standard_error:.4f}", "pp", ""],
                ["nominal_period", _ps(result.nominal_period), "ps", result.nominal_key]]
     _write_rows(summary_path, header, DIRECT_SUMMARY_COLUMNS, summary)
 
@@ -533,12 +617,15 @@ def write_process(result, path, summary_path, header):
                ["nominal_period", _ps(result.nominal_period), "ps", result.nominal_key],
                ["period_mean", _ps(float(result.periods.mean())), "ps", ""],
                ["shift_mean", f"{float(result.shifts.mean()):.9f}", "ratio", ""],
-               ["d2d_sigma", f"{100 * result.d2d_sigma:.5f}", "%", ""]]
+               ["d2d_sigma", f"{100 * result.d2d_sigma:.5f}", "%", ""],
+               ["d2d_sigma_standard_error", f"{100 * result.d2d_standard_error:.5f}", "pp", ""]]
     _write_rows(summary_path, header, DIRECT_SUMMARY_COLUMNS, summary)
 
 
 def write_prediction(items, path, header):
-    rows = [[item.length, f"{100 * item.direct:.4f}", f"{100 * item.predicted:.4f}", f"{100 * item.independent:.4f}",
+    rows = [[item.length, f"{100 * item.direct:.4f}", f"{100 * item.direct_error:.4f}",
+             f"{100 * item.predicted:.4f}", f"{100 * item.predicted_error:.4f}",
+             f"{100 * item.independent:.4f}", f"{100 * item.independent_error:.4f}",
              f"{item.difference_pp:+.4f}", f"{item.limit_pp:.2f}", "yes" if item.passed else "no"]
             for item in items]
     _write_rows(path, header, PREDICTION_COLUMNS, rows)
@@ -666,6 +753,7 @@ def read_direct(path, summary_path):
     """Read a direct ring CSV and its summary back into a DirectResult."""
     path = Path(path)
     seeds, keys, periods = _seeded_rows(path, DIRECT_COLUMNS)
+    _standard_error_row(summary_path, "sigma_over_mean_standard_error")
     nominal = [row for _, row in _read_rows(summary_path, DIRECT_SUMMARY_COLUMNS) if row[0] == "nominal_period"]
     if len(nominal) != 1:
         raise MonteCarloError(f"{summary_path}: {len(nominal)} nominal_period rows")
@@ -683,6 +771,24 @@ def _summary_row(summary_path, quantity):
     if len(rows) != 1:
         raise MonteCarloError(f"{summary_path}: {len(rows)} {quantity} rows, expected one")
     return rows[0]
+
+
+def _standard_error_text(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MonteCarloError(f"{where}: standard error {text!r} is not a number") from None
+    if not 0 <= value < math.inf:
+        raise MonteCarloError(f"{where}: standard error {text!r} is not finite and non-negative")
+    return value
+
+
+def _standard_error_row(summary_path, quantity):
+    """Standard error in percentage points from its summary row."""
+    row = _summary_row(summary_path, quantity)
+    if row[2] != "pp":
+        raise MonteCarloError(f"{summary_path}: {quantity} in {row[2]!r}, expected pp")
+    return _standard_error_text(row[1], f"{summary_path} {quantity}")
 
 
 def read_nominal(path):
@@ -707,6 +813,7 @@ def read_process(path, summary_path):
     path = Path(path)
     seeds, keys, periods = _seeded_rows(path, PROCESS_COLUMNS, checked=(2,))
     nominal = _summary_row(summary_path, "nominal_period")
+    _standard_error_row(summary_path, "d2d_sigma_standard_error")
     length = _integer(_summary_row(summary_path, "ring_length")[1], summary_path)
     match = re.fullmatch(r"process_(.+)", path.stem)
     if not match:
@@ -721,17 +828,21 @@ def read_prediction(path):
     rows = []
     for number, row in _read_rows(path, PREDICTION_COLUMNS):
         where = f"{path}:{number}"
-        values = {"length": _integer(row[0], where)}
-        for name, text in zip(PREDICTION_COLUMNS[1:6], row[1:6]):
+        fields = dict(zip(PREDICTION_COLUMNS, row))
+        values = {"length": _integer(fields["length"], where)}
+        for name in PREDICTION_COLUMNS[1:-1]:
+            if name.endswith("_standard_error_pp"):
+                values[name] = _standard_error_text(fields[name], f"{where}: {name}")
+                continue
             try:
-                values[name] = float(text)
+                values[name] = float(fields[name])
             except ValueError:
-                raise MonteCarloError(f"{where}: {name} {text!r} is not a number") from None
+                raise MonteCarloError(f"{where}: {name} {fields[name]!r} is not a number") from None
             if not math.isfinite(values[name]):
-                raise MonteCarloError(f"{where}: {name} {text!r} is not finite")
-        if row[6] not in ("yes", "no"):
-            raise MonteCarloError(f"{where}: passed is {row[6]!r}, not yes or no")
-        values["passed"] = row[6] == "yes"
+                raise MonteCarloError(f"{where}: {name} {fields[name]!r} is not finite")
+        if fields["passed"] not in ("yes", "no"):
+            raise MonteCarloError(f"{where}: passed is {fields['passed']!r}, not yes or no")
+        values["passed"] = fields["passed"] == "yes"
         if any(item["length"] == values["length"] for item in rows):
             raise MonteCarloError(f"{where}: length {values['length']} repeated")
         rows.append(values)
@@ -1006,7 +1117,8 @@ def report(results, seconds_per_deck=None):
                  f"pool period {stats.period_mean * 1e12:.3f} ps, sigma {stats.period_sigma * 1e12:.3f} ps, "
                  f"{stats.covariance_ratio:.3f} times the root-sum-square of the stage sigmas")
     for result in results.direct:
-        lines.append(f"  direct {result.length}-stage: sigma/mean {100 * result.relative:.3f} %, "
+        lines.append(f"  direct {result.length}-stage: sigma/mean {100 * result.relative:.3f} % "
+                     f"+- {100 * result.standard_error:.3f} pp, "
                      f"mean period {result.mean * 1e12:.3f} ps, nominal {result.nominal_period * 1e12:.3f} ps "
                      f"({len(result.seeds)} samples)")
     periods = ", ".join(f"{length} stages {period * 1e12:.3f} ps" for length, period in sorted(results.nominal.periods.items()))
@@ -1014,12 +1126,17 @@ def report(results, seconds_per_deck=None):
     process_result = results.process
     lines.append(f"  process: {len(process_result.seeds)} chips of the {process_result.length}-stage ring, "
                  f"shifts {process_result.shifts.min():.5f} to {process_result.shifts.max():.5f}, "
-                 f"D2D sigma {100 * process_result.d2d_sigma:.4f} %")
+                 f"D2D sigma {100 * process_result.d2d_sigma:.4f} % "
+                 f"+- {100 * process_result.d2d_standard_error:.4f} pp")
     for item in results.predictions:
-        lines.append(f"  prediction {item.length}-stage: direct {100 * item.direct:.4f} %, predicted "
-                     f"{100 * item.predicted:.4f} % with covariance, {100 * item.independent:.4f} % independent, "
+        lines.append(f"  prediction {item.length}-stage: direct {100 * item.direct:.4f} % "
+                     f"+- {100 * item.direct_error:.4f} pp, predicted {100 * item.predicted:.4f} % "
+                     f"+- {100 * item.predicted_error:.4f} pp with covariance, "
+                     f"{100 * item.independent:.4f} % +- {100 * item.independent_error:.4f} pp independent, "
                      f"difference {item.difference_pp:+.4f} pp, limit {item.limit_pp} pp: "
                      f"{'pass' if item.passed else 'MISS (not a CI failure; it stands on the unmet list)'}")
+    lines.append(f"  +- is the bootstrap standard error ({bootstrap.RESAMPLES} resamples of the samples, of the pool "
+                 f"samples for a prediction, seed {bootstrap.SEED}); it is reported, not gated")
     if seconds_per_deck is not None:
         lines.append(f"  {seconds_per_deck:.2f} s wall time per deck, cached runs included")
     return "\n".join(lines)

@@ -697,3 +697,91 @@ def test_render_only_check_finds_a_changed_key(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "327 of 328 rendered deck keys equal" in captured.out
     assert "process_inv.csv seed 5003: committed key" in captured.err and "FAIL ihp inv" in captured.err
+
+
+# Standard errors
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+@pytest.mark.parametrize("stage", ["inv", "nand"])
+def test_committed_direct_standard_error_by_hand(kit, stage):
+    from opvar import bootstrap
+
+    print(f"{kit} {stage}: direct standard errors from the committed periods, one resample at a time")
+    rng = np.random.default_rng(bootstrap.SEED)
+    draws = rng.integers(100, size=(bootstrap.RESAMPLES, 100))
+    for length in (7, 19):
+        periods = np.array([float(row["period_ps"]) for row in committed_rows(RESULTS / kit / f"direct_{stage}_{length}.csv")])
+        ratios = [periods[rows].std(ddof=1) / periods[rows].mean() for rows in draws]
+        summary = RESULTS / kit / f"direct_{stage}_{length}_summary.csv"
+        assert summary_value(summary, "sigma_over_mean_standard_error") == pytest.approx(
+            100 * np.std(ratios, ddof=1), abs=1e-4)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("direct_inv_7_summary.csv", "sigma_over_mean_standard_error,", "sigma_over_mean_standard_eror,"),
+    ("direct_inv_19_summary.csv", "sigma_over_mean_standard_error,0.", "sigma_over_mean_standard_error,x0."),
+    ("direct_inv_19_summary.csv", "sigma_over_mean_standard_error,0.", "sigma_over_mean_standard_error,-0."),
+    ("direct_inv_7_summary.csv", ",pp,", ",%,"),
+    ("process_inv_summary.csv", "d2d_sigma_standard_error,", "d2d_sigma_standard,"),
+    ("process_inv_summary.csv", "d2d_sigma_standard_error,0.", "d2d_sigma_standard_error,nan"),
+    ("process_inv_summary.csv", "d2d_sigma_standard_error,0.", "d2d_sigma_standard_error,inf"),
+])
+def test_missing_or_garbled_standard_error_fails_to_read(tmp_path, name, old, new):
+    montecarlo.write_results(synthetic_results(), tmp_path / "sky130", montecarlo.banner("sky130", "inv"))
+    path = tmp_path / "sky130" / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    print(f"{name}: {old!r} made {new!r}")
+    with pytest.raises(MonteCarloError, match="standard"):
+        montecarlo.read_results(tmp_path / "sky130", "inv")
+
+
+def test_report_gives_every_standard_error():
+    results = synthetic_results()
+    text = montecarlo.report(results)
+    print(text)
+    for result in results.direct:
+        assert f"{100 * result.relative:.3f} % +- {100 * result.standard_error:.3f} pp" in text
+    assert f"D2D sigma {100 * results.process.d2d_sigma:.4f} % +- {100 * results.process.d2d_standard_error:.4f} pp" in text
+    for item in results.predictions:
+        assert f"predicted {100 * item.predicted:.4f} % +- {100 * item.predicted_error:.4f} pp" in text
+        assert f"{100 * item.independent:.4f} % +- {100 * item.independent_error:.4f} pp independent" in text
+    assert "reported, not gated" in text
+
+
+def test_direct_and_process_standard_errors_follow_the_spread():
+    results = synthetic_results(samples=100)
+    direct = results.direct[0]
+    wider = montecarlo.DirectResult("sky130", "inv", 7, direct.seeds, direct.keys,
+                                    direct.mean + 2 * (direct.periods - direct.mean), direct.nominal_period,
+                                    direct.nominal_key)
+    assert wider.standard_error == pytest.approx(2 * direct.standard_error, rel=0.01)
+    assert 0 < results.process.d2d_standard_error < results.process.d2d_sigma
+
+
+def test_changed_standard_error_is_found_by_the_render_only_check(tmp_path, capsys):
+    print("render every IHP inv deck and compare a copy of results/ with two standard errors changed")
+    folder = tmp_path / "ihp"
+    folder.mkdir()
+    for path in (RESULTS / "ihp").glob("*_inv*.csv"):
+        (folder / path.name).write_text(path.read_text())
+
+    # Change the last digit of one direct and one predicted standard error
+    summary = folder / "direct_inv_19_summary.csv"
+    lines = summary.read_text().splitlines(keepends=True)
+    number = next(i for i, line in enumerate(lines) if line.startswith("sigma_over_mean_standard_error,"))
+    name, value, rest = lines[number].split(",", 2)
+    lines[number] = f"{name},{float(value) + 0.0001:.4f},{rest}"
+    summary.write_text("".join(lines))
+    prediction = folder / "prediction_inv.csv"
+    lines = prediction.read_text().splitlines(keepends=True)
+    fields = lines[2].split(",")
+    fields[4] = f"{float(fields[4]) + 0.0001:.4f}"
+    lines[2] = ",".join(fields)
+    prediction.write_text("".join(lines))
+
+    assert montecarlo.main(["--kit", "ihp", "--stage", "inv", "--check", "--render-only", "--results", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "328 of 328 rendered deck keys equal" in captured.out
+    assert f"{summary}:{number + 1}: committed" in captured.err
+    assert f"{prediction}:3: committed" in captured.err and "FAIL ihp inv" in captured.err

@@ -91,6 +91,51 @@ def test_predicted_sigma_is_the_root_sum_over_the_nominal():
     assert matrix[5, 0] == stats.stage_cov[11, 0] and matrix[3, 4] == stats.stage_lags[1]
 
 
+@pytest.mark.parametrize("picks", [list(range(40)), [0, 0, 5, 7, 7, 7, 12, 39] * 5, [3, 9] * 20])
+def test_resampled_predictions_equal_the_prediction_of_each_resampled_pool(picks):
+    print(f"pool samples {picks[:8]}...: stacked prediction against summarise and predict at N = 7, 19 and 59")
+    data = synthetic_pool(samples=40, coupling=0.5, seed=4)
+    nominal = [350e-12, 950e-12, 2950e-12]
+    stacked = np.array([data.contributions()[picks]])
+    predicted, independent = montecarlo.resampled_predictions(stacked, list(range(3, 12)), [7, 19, 59], nominal)
+
+    # Build the resampled pool as a pool of its own
+    values = {name: array[picks] for name, array in data.values.items()}
+    resampled = montecarlo.PoolData("sky130", "inv", 13, [data.seeds[i] for i in picks], [KEY] * len(picks),
+                                    data.arcs, values)
+    stats = montecarlo.summarise(resampled)
+    for column, (length, period) in enumerate(zip([7, 19, 59], nominal)):
+        expected = montecarlo.predict(stats, length, period)
+        assert predicted[0, column] == pytest.approx(expected[0], rel=1e-12)
+        assert independent[0, column] == pytest.approx(expected[1], rel=1e-12)
+
+
+def test_prediction_standard_errors_from_the_pool_samples():
+    data = synthetic_pool(samples=100, coupling=0.5, seed=8)
+    pool_result = montecarlo.PoolResult(data, montecarlo.summarise(data))
+    periods = 350e-12 * (1 + 0.008 * np.random.default_rng(2).standard_normal(100))
+    direct = montecarlo.DirectResult("sky130", "inv", 7, list(range(2001, 2101)), [KEY] * 100, periods, 350e-12, KEY)
+    item, = montecarlo.predictions(pool_result, [direct])
+    print(f"predicted {100 * item.predicted:.4f} % +- {100 * item.predicted_error:.4f} pp, "
+          f"independent {100 * item.independent:.4f} % +- {100 * item.independent_error:.4f} pp")
+    assert item.direct_error == direct.standard_error
+    assert 0 < item.predicted_error < item.predicted and 0 < item.independent_error < item.independent
+    assert montecarlo.predictions(pool_result, [direct])[0] == item
+
+
+@pytest.mark.parametrize("error", [10.0, 0.0])
+def test_prediction_standard_error_is_no_gate(error):
+    for direct, predicted, passed in ((0.80, 1.0499, True), (0.80, 1.0501, False)):
+        item = montecarlo.Prediction(7, direct / 100, predicted / 100, 0.5, error, error, error)
+        assert item.passed is passed
+
+
+@pytest.mark.parametrize("errors", [(math.nan, 0.0, 0.0), (0.0, -0.001, 0.0), (0.0, 0.0, None), (0.0, math.inf, 0.0)])
+def test_garbled_prediction_standard_error_fails(errors):
+    with pytest.raises(prediction.PredictionError, match="standard errors"):
+        montecarlo.Prediction(7, 0.008, 0.008, 0.007, *errors)
+
+
 def test_bad_pool_or_ring_fails():
     with pytest.raises(MonteCarloError, match="lag"):
         montecarlo.ring_covariance(POOL, LAGS[:2], 7)
@@ -123,7 +168,7 @@ def test_limit_just_past_both_ways(direct, predicted, passed):
     assert difference == pytest.approx(predicted - direct)
 
     # The record written by make mc judges the same way
-    item = montecarlo.Prediction(7, direct / 100, predicted / 100, 0.5 * predicted / 100)
+    item = montecarlo.Prediction(7, direct / 100, predicted / 100, 0.5 * predicted / 100, 0.0006, 0.0004, 0.0002)
     assert item.passed is passed and item.limit_pp == 0.25
 
 
@@ -138,10 +183,12 @@ def test_non_finite_figure_fails(value):
 # Check of the committed files against the registry and the unmet list
 
 def rows(first=0.10, second=-0.05):
+    errors = {"direct_standard_error_pp": 0.06, "predicted_standard_error_pp": 0.04,
+              "independent_standard_error_pp": 0.02}
     return [{"length": 7, "direct_pct": 0.87, "predicted_pct": 0.87 + first, "independent_pct": 0.8,
-             "difference_pp": first, "limit_pp": 0.25, "passed": abs(first) <= 0.25},
+             "difference_pp": first, "limit_pp": 0.25, "passed": abs(first) <= 0.25, **errors},
             {"length": 19, "direct_pct": 0.50, "predicted_pct": 0.50 + second, "independent_pct": 0.45,
-             "difference_pp": second, "limit_pp": 0.25, "passed": abs(second) <= 0.25}]
+             "difference_pp": second, "limit_pp": 0.25, "passed": abs(second) <= 0.25, **errors}]
 
 
 def entries(*keys):
@@ -152,6 +199,8 @@ def test_passing_prediction_needs_its_entry_and_no_row():
     key = "opvar:ring:sky130/nand/prediction"
     lines, problems = prediction.verdict("sky130", "nand", rows(), [], entries(key))
     assert problems == [] and "passes" in lines[-1]
+    assert "direct 0.8700 % +- 0.0600 pp, predicted 0.9700 % +- 0.0400 pp" in lines[0]
+    assert "(0.8000 % +- 0.0200 pp independent)" in lines[0]
 
     # Without a registry entry, or with a row on the list, it fails
     _, problems = prediction.verdict("sky130", "nand", rows(), [], entries())
@@ -242,7 +291,8 @@ def test_prediction_file_that_disagrees_or_lacks_a_length_fails():
 
 
 def test_prediction_file_round_trip_and_garbled(tmp_path):
-    items = [montecarlo.Prediction(7, 0.0087, 0.0089, 0.0080), montecarlo.Prediction(19, 0.0050, 0.0080, 0.0045)]
+    items = [montecarlo.Prediction(7, 0.0087, 0.0089, 0.0080, 0.0006, 0.0004, 0.0002),
+             montecarlo.Prediction(19, 0.0050, 0.0080, 0.0045, 0.0003, 0.0002, 0.0001)]
     path = tmp_path / "sky130" / "prediction_inv.csv"
     montecarlo.write_prediction(items, path, montecarlo.banner("sky130", "inv"))
     back = montecarlo.read_prediction(path)
@@ -250,10 +300,21 @@ def test_prediction_file_round_trip_and_garbled(tmp_path):
     assert [row["passed"] for row in back] == [True, False]
     assert back[1]["difference_pp"] == pytest.approx(0.30)
 
+    assert [row["predicted_standard_error_pp"] for row in back] == [0.04, 0.02]
+
     # A garbled verdict, a garbled number or a repeated length fails
     text = path.read_text()
     for old, new in (("yes", "maybe"), ("0.8700", "0.87.0"), ("19,", "7,")):
         path.write_text(text.replace(old, new, 1) if old != "19," else text.replace("\n19,", "\n7,"))
+        with pytest.raises(MonteCarloError):
+            montecarlo.read_prediction(path)
+
+    # A standard error that is garbled, negative, not finite or missing fails
+    for old, new in ((",0.0400,", ",0.04x0,"), (",0.0400,", ",-0.0400,"), (",0.0400,", ",nan,"),
+                     ("predicted_standard_error_pp,", ""), (",0.0400,", ",")):
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+        print(f"{old!r} made {new!r}")
         with pytest.raises(MonteCarloError):
             montecarlo.read_prediction(path)
     path.unlink()

@@ -38,10 +38,12 @@ def verdict(kit, stage, rows, pending_rows, entries=registry.BUILT):
     # is checked here, away from the limit by more than the rounding
     for row in sorted(rows, key=lambda row: row["length"]):
         difference, passed = judge(row["direct_pct"], row["predicted_pct"], LIMIT_PP)
-        lines.append(f"{kit} {stage} N = {row['length']:2}: direct {row['direct_pct']:.4f} %, "
-                     f"predicted {row['predicted_pct']:.4f} % with covariance "
-                     f"({row['independent_pct']:.4f} % independent), difference {row['difference_pp']:+.4f} pp, "
-                     f"limit {LIMIT_PP} pp: {'pass' if row['passed'] else 'MISS'}")
+        lines.append(f"{kit} {stage} N = {row['length']:2}: direct {row['direct_pct']:.4f} % "
+                     f"+- {row['direct_standard_error_pp']:.4f} pp, predicted {row['predicted_pct']:.4f} % "
+                     f"+- {row['predicted_standard_error_pp']:.4f} pp with covariance "
+                     f"({row['independent_pct']:.4f} % +- {row['independent_standard_error_pp']:.4f} pp independent), "
+                     f"difference {row['difference_pp']:+.4f} pp, limit {LIMIT_PP} pp: "
+                     f"{'pass' if row['passed'] else 'MISS'}")
         if row["limit_pp"] != LIMIT_PP:
             problems.append(f"{kit} {stage} N = {row['length']}: file limit {row['limit_pp']} pp, the check's is {LIMIT_PP}")
         if abs(difference - row["difference_pp"]) > ROUNDING or (
@@ -88,6 +90,7 @@ def main(argv=None):
     except pending.PendingError as error:
         pending_rows, list_problems = [], [str(error)]
     problems += list_problems
+    print("+- is the bootstrap standard error of the figure before it, reported and not gated")
     for kit in args.kits:
         for stage in args.stages:
             path = args.results / kit / f"prediction_{stage}.csv"
