@@ -647,7 +647,8 @@ input edge per copy from the operating point, is the deck that is built.
      - The limit is kept, with its misses listed. The bootstrap standard error
        is printed beside the difference, so that a reader can tell noise from
        a fault.
-     - opvar:review:finding_48
+     - tests/test_array_checks.py (test_scaling_standard_error_is_printed_and_no_gate),
+       tests/test_arrays.py (test_predicted_slope_error_is_the_spread_of_resampled_slopes)
    * - 49
      - inv_2 is a stage of its own, and also the second cell of the buf stage
        (both kits) and of the IHP mux stage, each time with another driver and

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opvar import decompose, montecarlo
+from opvar import bootstrap, decompose, montecarlo
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "config" / "array.toml"
@@ -327,6 +327,7 @@ class Outcome:
     arrays: dict                  # (case, length) -> (VirtualArray, Decomposition) of the case's first lot
     det_means: dict               # (case, length) -> planted, plain and corrected det sigma, mean over every lot
     predicted: dict               # length -> ring prediction with covariance, sigma over mean of the pool
+    predicted_slope_error: float | None  # bootstrap standard error of the predicted log-log slope
 
     def items(self):
         return self.arrays.items()
@@ -353,7 +354,29 @@ def run(kit, stage, case_names, lengths, geometry, cases, results=RESULTS):
                 sums += (array.planted["det"], result.plain["det"], result.corrected["det"])
             det_means[(name, length)] = tuple(sums / cases[name].lots)
     predicted = {length: montecarlo.predict(inputs.stats, length, inputs.nominal[length])[0] for length in lengths}
-    return Outcome(arrays, det_means, predicted)
+    slope_error = predicted_slope_error(inputs, lengths) if len(lengths) > 1 else None
+    return Outcome(arrays, det_means, predicted, slope_error)
+
+
+def predicted_slope_error(inputs, lengths):
+    """Bootstrap standard error of the log-log slope of the ring prediction with covariance over the pool samples."""
+    missing = [length for length in lengths if length not in inputs.nominal]
+    if missing or len(set(lengths)) < 2:
+        raise ArrayError(f"{inputs.kit} {inputs.stage}: a slope over N = {list(lengths)} needs two or more lengths "
+                         f"with nominal periods, and {missing} have none")
+    logs = np.log(np.asarray(lengths, dtype=float))
+    centred = logs - logs.mean()
+    nominal = [inputs.nominal[length] for length in lengths]
+
+    # Fit the slope of every resample at once
+    def slope(stacks):
+        predicted, _ = montecarlo.resampled_predictions(stacks, inputs.interior, lengths, nominal)
+        return np.log(predicted) @ centred / (centred @ centred)
+
+    try:
+        return bootstrap.standard_error(inputs.residuals, slope)
+    except (bootstrap.BootstrapError, montecarlo.MonteCarloError) as error:
+        raise ArrayError(f"{inputs.kit} {inputs.stage}: no standard error of the predicted slope, {error}") from None
 
 
 def stage_fits(lengths, sigmas_pct):
@@ -477,7 +500,11 @@ def markdown(kit, header, stage_outcomes, lengths, cases):
     # Composed random term against the pool's own prediction
     lines += ["## Random term of the paper case against the ring prediction (%)", "",
               "The composed rings resample the pool's own samples, while the prediction smooths the pool's "
-              "covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark.",
+              "covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark. "
+              f"The predicted slope is given with its bootstrap standard error over the pool samples "
+              f"({bootstrap.RESAMPLES} resamples, seed {bootstrap.SEED}), which is also the standard error of the "
+              "composed slope minus the predicted one, because the composed slope is held fixed. It is reported, "
+              "not gated.",
               "", "| stage | " + " | ".join(f"N = {length}" for length in lengths) + " | slope |",
               "|---|" + "---|" * (len(lengths) + 1)]
     for stage, outcome in stage_outcomes.items():
@@ -486,7 +513,7 @@ def markdown(kit, header, stage_outcomes, lengths, cases):
         lines.append(f"| {stage} composed | " + " | ".join(f"{value:.3f}" for value in planted)
                      + f" | {decompose.log_slope(lengths, planted):+.3f} |")
         lines.append(f"| {stage} predicted | " + " | ".join(f"{value:.3f}" for value in predicted)
-                     + f" | {decompose.log_slope(lengths, predicted):+.3f} |")
+                     + f" | {decompose.log_slope(lengths, predicted):+.3f} +- {outcome.predicted_slope_error:.3f} |")
     lines.append("")
 
     # Table III recomputed

@@ -20,6 +20,7 @@ CASES = ROOT / "tests" / "cases" / "arrays"
 CONFIG = CASES / "array.toml"
 MISSES = CASES / "misses.toml"
 LENGTHS = (7, 13, 19, 29, 59)
+SLOPE_ERROR = 0.024
 
 
 def recovery(planted, corrected, term="det", plain=None):
@@ -78,7 +79,8 @@ def test_recovery_with_garbled_figures_fails(planted, plain, corrected, term):
 
 @pytest.mark.parametrize("difference, passed", [(0.0501, False), (0.0499, True), (-0.0501, False), (-0.0499, True)])
 def test_scaling_limit(difference, passed):
-    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5, 0.8), power(-0.5 + difference, 1.3), power(-0.5))
+    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5, 0.8), power(-0.5 + difference, 1.3), power(-0.5),
+                   SLOPE_ERROR)
     assert item.planted_slope == pytest.approx(-0.5, abs=1e-12)
     assert item.error == pytest.approx(difference, abs=1e-12)
     assert item.passed is passed
@@ -88,12 +90,29 @@ def test_scaling_limit(difference, passed):
 @pytest.mark.parametrize("difference, passed", [(0.0501, False), (0.0499, True), (-0.0501, False), (-0.0499, True)])
 def test_scaling_limit_against_the_ring_prediction(difference, passed):
     planted = power(-0.5 + difference, 0.8)
-    item = Scaling("sky130", "inv", "paper", LENGTHS, planted, planted, power(-0.5, 1.2))
+    item = Scaling("sky130", "inv", "paper", LENGTHS, planted, planted, power(-0.5, 1.2), SLOPE_ERROR)
     assert item.error == pytest.approx(0.0, abs=1e-12)
     assert item.composition_error == pytest.approx(difference, abs=1e-12)
     assert item.passed is passed
     assert ("planted slope" in item.figure) is not passed
     assert ("MISS" in item.line()) is not passed
+
+
+@pytest.mark.parametrize("difference, passed", [(0.0501, False), (0.0499, True), (-0.0501, False), (-0.0499, True)])
+@pytest.mark.parametrize("error", [0.0, 0.024, 5.0])
+def test_scaling_standard_error_is_printed_and_no_gate(difference, passed, error):
+    planted = power(-0.5 + difference, 0.8)
+    item = Scaling("sky130", "inv", "paper", LENGTHS, planted, planted, power(-0.5, 1.2), error)
+    print(item.line())
+    assert item.passed is passed
+    assert f"(planted minus predicted {difference:+.4f} +- {error:.4f})" in item.line()
+    assert "+-" not in item.figure
+
+
+@pytest.mark.parametrize("error", [math.nan, math.inf, -0.001, None, "0.02", True])
+def test_scaling_with_a_garbled_standard_error_fails(error):
+    with pytest.raises(ArrayCheckError):
+        Scaling("sky130", "inv", "paper", LENGTHS, power(-0.5), power(-0.5), power(-0.5), error)
 
 
 def test_log_slope_of_a_power_law():
@@ -125,7 +144,7 @@ def test_log_slope_with_garbled_inputs_fails(lengths, sigmas):
 def test_scaling_with_a_zero_sigma_fails():
     for values in ((power(-0.5), (1.0, 0.8, 0.0, 0.5, 0.4), power(-0.5)),
                    (power(-0.5), power(-0.5), (1.0, 0.8, 0.7, math.nan, 0.4))):
-        item = Scaling("sky130", "inv", "paper", LENGTHS, *values)
+        item = Scaling("sky130", "inv", "paper", LENGTHS, *values, SLOPE_ERROR)
         with pytest.raises(decompose.DecompositionError):
             item.passed
 
@@ -184,7 +203,7 @@ SCOPES = ["opvar:recovery:sky130/inv", "opvar:scaling:sky130/inv", "opvar:flatne
 
 def test_expected_rows_hold_every_miss_and_no_pass():
     items = [recovery(1.0, 1.2), recovery(1.0, 1.05, term="sys"), recovery(0.5, 0.3, term="rand")]
-    scalings = [Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.6), power(-0.5))]
+    scalings = [Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.6), power(-0.5), SLOPE_ERROR)]
     flatnesses = [flat(0.2, 0.3)]
     rows = checks.expected_rows(items, scalings, flatnesses)
     assert rows == {RECOVERY_KEY: ["N=7 det +0.200 pp", "N=7 rand -0.200 pp"],
@@ -222,7 +241,7 @@ def test_row_problems():
 def test_figures_exactly_at_their_limits_pass():
     assert recovery(1.0, 1.1).passed and recovery(1.1, 1.0).passed
     assert not recovery(1.0, 1.1001).passed
-    assert Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.55), power(-0.45)).passed
+    assert Scaling("sky130", "inv", "stress", LENGTHS, power(-0.5), power(-0.55), power(-0.45), SLOPE_ERROR).passed
     assert flat(0.1, 0.3).corrected_passed
 
 
@@ -237,7 +256,7 @@ def two_figure_misses():
     """Misses of each kind that print two figures, and a third figure of each kind that they do not print."""
     recoveries = [Recovery("sky130", "inv", "flatness", 7, "det", 1.0, 0.9, 0.899),
                   Recovery("sky130", "inv", "flatness", 13, "sys", 0.15, 0.0, 0.0, clipped=True)]
-    scalings = [Scaling("sky130", "inv", "paper", LENGTHS, power(-0.558), power(-0.658), power(-0.506))]
+    scalings = [Scaling("sky130", "inv", "paper", LENGTHS, power(-0.558), power(-0.658), power(-0.506), SLOPE_ERROR)]
     flatnesses = [flat(0.12, 0.095)]
     extra = {"opvar:recovery:sky130/inv/flatness": "N=19 det +0.120 pp",
              "opvar:scaling:sky130/inv/paper": "slope -0.600 against planted -0.500 (-0.100)",
@@ -308,7 +327,7 @@ def test_figure_in_another_form_fails(key, quoted):
 
 def test_row_of_a_gone_scaling_figure_fails():
     # The composition still misses, the recovered slope is now within its limit
-    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.558), power(-0.6), power(-0.506))
+    item = Scaling("sky130", "inv", "paper", LENGTHS, power(-0.558), power(-0.6), power(-0.506), SLOPE_ERROR)
     expected = checks.expected_rows([], [item], [])
     key = "opvar:scaling:sky130/inv/paper"
     reason = FREE_TEXT.format(figures="slope -0.658 against planted -0.558 (-0.100), " + item.figure)

@@ -558,3 +558,33 @@ def test_chip_shifts_are_the_stage_own_process_samples(config, stage):
     array = arrays.generate(cases["paper"], inputs, geometry, 7)
     np.testing.assert_allclose(array.mu / inputs.nominal[7], shifts, rtol=1e-9, atol=0)
     assert array.planted_d2d == pytest.approx(shifts.std(ddof=1) / shifts.mean(), rel=1e-6)
+
+
+def test_predicted_slope_error_is_the_spread_of_resampled_slopes(inputs):
+    from opvar import bootstrap
+
+    lengths = [7, 13, 19, 29, 59]
+    found = arrays.predicted_slope_error(inputs, lengths)
+    print(f"sky130 inv: predicted slope standard error {found:.4f}")
+    assert found == arrays.predicted_slope_error(inputs, lengths)
+
+    # Work out the first resamples one at a time with summarise, predict and log_slope
+    draws = np.random.default_rng(bootstrap.SEED).integers(100, size=(bootstrap.RESAMPLES, 100))[:20]
+    data = montecarlo.read_pool(POOL)
+    slopes = []
+    for rows in draws:
+        values = {name: array[rows] for name, array in data.values.items()}
+        stats = montecarlo.summarise(dataclasses.replace(data, seeds=[data.seeds[i] for i in rows], values=values))
+        predicted = [montecarlo.predict(stats, length, inputs.nominal[length])[0] for length in lengths]
+        slopes.append(decompose.log_slope(lengths, predicted))
+    stacked, _ = montecarlo.resampled_predictions(inputs.residuals[draws], inputs.interior, lengths,
+                                                  [inputs.nominal[length] for length in lengths])
+    logs = np.log(lengths) - np.log(lengths).mean()
+    assert list(np.log(stacked) @ logs / (logs @ logs)) == pytest.approx(slopes, rel=1e-9)
+
+
+def test_predicted_slope_error_needs_two_lengths_with_periods(inputs):
+    with pytest.raises(ArrayError, match="two or more lengths"):
+        arrays.predicted_slope_error(inputs, [7])
+    with pytest.raises(ArrayError, match="two or more lengths"):
+        arrays.predicted_slope_error(inputs, [7, 11])

@@ -93,6 +93,12 @@ class Scaling:
     planted_pct: tuple[float, ...]
     recovered_pct: tuple[float, ...]
     predicted_pct: tuple[float, ...]
+    predicted_slope_error: float   # bootstrap over the pool samples; reported, never judged
+
+    def __post_init__(self):
+        _finite(self.predicted_slope_error)
+        if self.predicted_slope_error < 0:
+            raise ArrayCheckError(f"standard error {self.predicted_slope_error} of the predicted slope is negative")
 
     @property
     def planted_slope(self):
@@ -145,7 +151,8 @@ class Scaling:
         return (f"{self.kit} {self.stage} {self.case}: random sigma slope over N = {', '.join(map(str, self.lengths))} "
                 f"recovered {self.recovered_slope:+.4f}, planted {self.planted_slope:+.4f} "
                 f"({self.error:+.4f}), ring prediction {self.predicted_slope:+.4f} (planted minus predicted "
-                f"{self.composition_error:+.4f}), limit {SLOPE_LIMIT} on each: {'pass' if self.passed else 'MISS'}")
+                f"{self.composition_error:+.4f} +- {self.predicted_slope_error:.4f}), limit {SLOPE_LIMIT} on each: "
+                f"{'pass' if self.passed else 'MISS'}")
 
 
 @dataclass(frozen=True)
@@ -283,6 +290,8 @@ def main(argv=None):
             listed = {row.key: row.reason for row in found}
 
         recoveries, scalings, flatnesses = [], [], []
+        print("In stage scaling, +- is the bootstrap standard error of the predicted slope over the pool samples, "
+              "with the planted slope held fixed. It is reported, not gated.")
         for stage in args.stages:
             lengths_text = ", ".join(map(str, chosen_lengths))
             print(f"{args.kit} {stage}: decomposing {len(chosen_cases)} cases at N = {lengths_text}", flush=True)
@@ -359,7 +368,8 @@ def judge(outcome, geometry):
         scalings.append(Scaling(kit, stage, case, tuple(lengths),
                                 tuple(100 * array.planted["rand"] for array, _ in chosen),
                                 tuple(100 * result.corrected["rand"] for _, result in chosen),
-                                tuple(100 * outcome.predicted[length] for length in lengths)))
+                                tuple(100 * outcome.predicted[length] for length in lengths),
+                                outcome.predicted_slope_error))
         if case == "flatness":
             means = [outcome.det_means[(case, length)] for length in lengths]
             flatnesses.append(Flatness(kit, stage, tuple(lengths), tuple(100 * mean[1] for mean in means),
