@@ -43,14 +43,14 @@ The error is the corrected sigma minus the planted one, and the plain estimators
 
 ## Random term of the paper case against the ring prediction (%)
 
-The composed rings resample the pool's own samples, while the prediction smooths the pool's covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark.
+The composed rings resample the pool's own samples, while the prediction smooths the pool's covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark. The predicted slope is given with its bootstrap standard error over the pool samples (2000 resamples, seed 1234), which is also the standard error of the composed slope minus the predicted one, because the composed slope is held fixed. It is reported, not gated.
 
 | stage | N = 7 | N = 13 | N = 19 | N = 29 | N = 59 | slope |
 |---|---|---|---|---|---|---|
 | inv composed | 0.821 | 0.575 | 0.471 | 0.364 | 0.250 | -0.558 |
-| inv predicted | 0.840 | 0.614 | 0.506 | 0.409 | 0.285 | -0.506 |
+| inv predicted | 0.840 | 0.614 | 0.506 | 0.409 | 0.285 | -0.506 +- 0.024 |
 | nand composed | 0.818 | 0.705 | 0.577 | 0.454 | 0.309 | -0.471 |
-| nand predicted | 0.876 | 0.655 | 0.546 | 0.444 | 0.313 | -0.483 |
+| nand predicted | 0.876 | 0.655 | 0.546 | 0.444 | 0.313 | -0.483 +- 0.020 |
 
 ## Single-stage random sigma of Table III, recomputed
 

@@ -43,14 +43,14 @@ The error is the corrected sigma minus the planted one, and the plain estimators
 
 ## Random term of the paper case against the ring prediction (%)
 
-The composed rings resample the pool's own samples, while the prediction smooths the pool's covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark.
+The composed rings resample the pool's own samples, while the prediction smooths the pool's covariance into lags 0 to 2, so the two differ by the pool's sampling noise. Neither is a pass mark. The predicted slope is given with its bootstrap standard error over the pool samples (2000 resamples, seed 1234), which is also the standard error of the composed slope minus the predicted one, because the composed slope is held fixed. It is reported, not gated.
 
 | stage | N = 7 | N = 13 | N = 19 | N = 29 | N = 59 | slope |
 |---|---|---|---|---|---|---|
 | inv composed | 0.774 | 0.556 | 0.455 | 0.376 | 0.254 | -0.518 |
-| inv predicted | 0.801 | 0.565 | 0.459 | 0.366 | 0.253 | -0.541 |
+| inv predicted | 0.801 | 0.565 | 0.459 | 0.366 | 0.253 | -0.541 +- 0.025 |
 | nand composed | 0.910 | 0.622 | 0.540 | 0.447 | 0.306 | -0.499 |
-| nand predicted | 0.948 | 0.700 | 0.580 | 0.470 | 0.330 | -0.495 |
+| nand predicted | 0.948 | 0.700 | 0.580 | 0.470 | 0.330 | -0.495 +- 0.027 |
 
 ## Single-stage random sigma of Table III, recomputed
 
