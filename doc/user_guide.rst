@@ -361,13 +361,36 @@ while one that passes is in the registry and has no row.
 ``python -m opvar.checks.prediction`` holds the committed prediction files, the
 registry and the unmet list to that.
 
+Every direct sigma over mean, every prediction and every D2D sigma is given with
+its standard error, which is found by bootstrap. The samples are drawn with
+replacement 2000 times from ``numpy.random.default_rng(1234)``, the figure is
+worked out again on every resample, and the standard error is the standard
+deviation (ddof=1) of those 2000 figures. The direct rings resample their 100
+periods and the D2D sigma its 20 chip shifts. A prediction resamples the 100
+pool samples, so each resample gets its own stage covariance and lag
+covariances, while the nominal period of the direct ring is kept. The
+independent-stage prediction is resampled the same way. The standard errors
+are reported, not gated, and the 0.25 pp limit does not change with them. On
+the sky130 inv ring at N = 19, for example, the prediction lies 0.079 pp above
+the direct figure, which is 2.6 times the 0.030 pp standard error of the direct
+figure alone. In results/ the direct and process summaries hold them in the
+rows ``sigma_over_mean_standard_error`` and ``d2d_sigma_standard_error``, and
+prediction_STAGE.csv in a column after each figure, all in percentage points.
+``python -m opvar.montecarlo`` and ``python -m opvar.checks.prediction`` print
+them after the figure (``0.3809 % +- 0.0299 pp``). A reader of these files fails
+on a standard error that is missing, is not a number or is negative, and
+``make mc-check`` recomputes them from the committed samples like every other
+figure, so a stale one fails CI.
+
 The table below comes from the committed files of ``make mc`` with
 config/sky130.toml and config/ihp.toml at the recorded Monte Carlo step and
 integration method, and with the Makefile's ``MC_STAGES`` (inv and nand) and
 ``MC_LENGTHS`` (7 and 19). Every figure is rounded from the full-precision value
 in the files. Because prediction_STAGE.csv keeps only four decimals, the
 predictions are rounded from the values that ``make mc-check`` recomputes from
-the committed samples. Sigma is over the interior mean of the same arc.
+the committed samples. Sigma is over the interior mean of the same arc. The
+standard error after +- comes from the same files and run, by the bootstrap
+above.
 The widest lap difference of any arc in any of these runs was 0.036 ps on
 sky130 and 0.021 ps on IHP. Lap differences are checked as each sample is
 measured and are not written to results/.
@@ -407,39 +430,41 @@ measured and are not written to results/.
      - 367.97, 639.08, 910.10, 1361.80, 2716.90
      - 557.15, 1034.77, 1512.35, 2308.31, 4696.19
    * - Direct 7-stage sigma over mean
-     - 0.869%
-     - 0.989%
-     - 0.794%
-     - 0.758%
+     - 0.869% +- 0.062 pp
+     - 0.989% +- 0.068 pp
+     - 0.794% +- 0.059 pp
+     - 0.758% +- 0.064 pp
    * - Predicted at N = 7 with covariance, independent, difference
-     - 0.801%, 0.755%, -0.068 pp
-     - 0.948%, 0.863%, -0.041 pp
-     - 0.840%, 0.620%, +0.045 pp
-     - 0.876%, 0.651%, +0.118 pp
+     - 0.801% +- 0.043 pp, 0.755% +- 0.020 pp, -0.068 pp
+     - 0.948% +- 0.046 pp, 0.863% +- 0.017 pp, -0.041 pp
+     - 0.840% +- 0.044 pp, 0.620% +- 0.017 pp, +0.045 pp
+     - 0.876% +- 0.039 pp, 0.651% +- 0.015 pp, +0.118 pp
    * - Direct 19-stage sigma over mean
-     - 0.381%
-     - 0.603%
-     - 0.568%
-     - 0.543%
+     - 0.381% +- 0.030 pp
+     - 0.603% +- 0.048 pp
+     - 0.568% +- 0.031 pp
+     - 0.543% +- 0.041 pp
    * - Predicted at N = 19 with covariance, independent, difference
-     - 0.459%, 0.434%, +0.079 pp
-     - 0.580%, 0.522%, -0.023 pp
-     - 0.506%, 0.376%, -0.061 pp
-     - 0.546%, 0.400%, +0.003 pp
+     - 0.459% +- 0.021 pp, 0.434% +- 0.008 pp, +0.079 pp
+     - 0.580% +- 0.023 pp, 0.522% +- 0.009 pp, -0.023 pp
+     - 0.506% +- 0.023 pp, 0.376% +- 0.009 pp, -0.061 pp
+     - 0.546% +- 0.026 pp, 0.400% +- 0.010 pp, +0.003 pp
    * - D2D sigma, mean shift (20 chips)
-     - 0.209%, 1.0008
-     - 0.275%, 1.0010
-     - 7.41%, 0.9822
-     - 8.21%, 0.9819
+     - 0.209% +- 0.027 pp, 1.0008
+     - 0.275% +- 0.034 pp, 1.0010
+     - 7.41% +- 0.97 pp, 0.9822
+     - 8.21% +- 1.11 pp, 0.9819
 
-Every prediction meets the 0.25 pp limit. On IHP the independent-stage figure
-falls 0.11 to 0.19 pp below the direct one, which is the covariance share that
-finding 2 of the design review named. The lag-1 covariance of sky130 is about a
-tenth of its lag-0 covariance, against a third on IHP, but its
-independent-stage figure still falls 0.08 to 0.13 pp below the direct one,
-except on the 19-stage inv ring, where it lies 0.05 pp above. On IHP the global
-section also moves the mean, and the chips run about 1.8% faster than the
-typical section.
+Every prediction meets the 0.25 pp limit. The direct standard errors are 0.059
+to 0.068 pp at N = 7 and 0.030 to 0.048 pp at N = 19, and those of the
+predictions with covariance 0.039 to 0.046 pp and 0.021 to 0.026 pp. On IHP the
+independent-stage figure falls 0.11 to 0.19 pp below the direct one, which is
+the covariance share that finding 2 of the design review named. The lag-1
+covariance of sky130 is about a tenth of its lag-0 covariance, against a third
+on IHP, but its independent-stage figure still falls 0.08 to 0.13 pp below the
+direct one, except on the 19-stage inv ring, where it lies 0.05 pp above. On
+IHP the global section also moves the mean, and the chips run about 1.8% faster
+than the typical section.
 
 The figures are in results/KIT/pool_STAGE_summary.csv,
 direct_STAGE_N_summary.csv, nominal_STAGE.csv, process_STAGE_summary.csv and
@@ -456,7 +481,9 @@ took 0.72 CPU hours (13.5 minutes) and wrote files equal to the committed ones.
 ``make mc-check`` with an empty cache, pinned to 2 cores, took 633 s against
 184 s for the inv pool and 7-stage ring that it ran before. A whole ``.ci/run``
 on a fresh clone with an empty HOME, pinned to 2 cores, took 1712 s with the
-six-cell libraries (the run below).
+six-cell libraries (the run below). The bootstrap standard errors add about
+0.6 s of CPU time to ``make mc-check`` and 1.5 s to ``make arrays-check``,
+measured on the committed inv and nand files of both kits.
 
 Checks
 ------
@@ -519,8 +546,9 @@ file or report line counts as a failure).
      - equal files and keys
    * - Ring prediction
      - pool prediction with covariance against the direct sigma over mean at
-       N = 7 and 19 (``python -m opvar.checks.prediction``); a miss stands on
-       the unmet list with its error instead of failing CI
+       N = 7 and 19 (``python -m opvar.checks.prediction``), printed with the
+       standard errors of both; a miss stands on the unmet list with its error
+       instead of failing CI
      - 0.25 pp
    * - D2D hand check
      - D2D sigma of three chip shifts against a hand calculation (part of the
@@ -914,7 +942,8 @@ for every stage, case and length.
        the five lengths, against the same slope of the planted random sigma,
        which includes the enable block, on the first lot of each case; and the
        planted slope against the slope of the ring prediction with covariance,
-       so that a fault in the composed rings is seen
+       so that a fault in the composed rings is seen, printed with the
+       standard error of that difference
      - 0.05 on each
    * - Det flatness
      - spread (largest minus smallest) over the five lengths of the det
@@ -957,15 +986,30 @@ config/array.toml as committed) gives the misses below.
    * - opvar:recovery:ihp/nand/flatness
      - N=7 det -0.114 pp
    * - opvar:scaling:ihp/inv/paper
-     - planted slope -0.558 against predicted -0.506 (-0.052)
+     - planted slope -0.558 against predicted -0.506 (-0.052), standard
+       error 0.024
    * - opvar:scaling:ihp/inv/stress
-     - planted slope -0.558 against predicted -0.506 (-0.051)
+     - planted slope -0.558 against predicted -0.506 (-0.051), standard
+       error 0.024
 
 The IHP inv misses are between the planted slope and the ring prediction,
 and the recovered slope follows the planted one within 0.002. The gap comes
 from the composed rings, which resample the 100 pool samples, whose covariance
 beyond lag 2 sums to -1.6 ps\ :sup:`2` over the interior window, while the
 prediction stops at lag 2 (design review finding 35).
+
+The check prints the difference of the planted and predicted slopes with the
+standard error of the predicted slope, found by the bootstrap of the ring
+prediction (see Monte Carlo). Each of the 2000 resamples of the 100 pool
+samples gives a prediction at each of the five lengths with the nominal
+period of that length, and a least-squares slope of their logarithms. The
+planted slope is held fixed, so this is also the standard error of the
+difference. The same figure follows the predicted slope in
+results/KIT/decomposition.md. ``make arrays`` on the committed results of
+``make mc`` gives 0.025 on sky130 inv, 0.027 on sky130 nand, 0.024 on IHP inv
+and 0.020 on IHP nand, so the IHP inv misses are about two standard errors.
+The standard error is reported, not gated, and a miss stays listed whatever
+its size.
 
 A run of fewer lengths than the five, as in the fault commands below, judges
 recovery alone and prints that stage scaling and det flatness were not
