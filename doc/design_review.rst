@@ -867,10 +867,14 @@ window length from 4.2 to 5.0 ns.
      - CI cannot apply the lap rule again to the kinds that it does not
        simulate, because the spreads live only in the cache.
      - low
-     - The rule is applied to every run when ``make mc`` or ``make steps``
-       runs, and CI simulates inv on both kits afresh. The committed results
-       do not carry the spreads yet.
-     - opvar:review:finding_68
+     - Every committed sample row carries its widest lap difference
+       (lap_spread_ps, per arc in the pool files and per run in the direct,
+       process and nominal files), and the reader of results/ fails on a
+       spread over 0.05 ps, so ``make mc-check`` applies the rule again to
+       every kind that it only renders.
+     - tests/test_montecarlo.py
+       (test_committed_lap_spread_is_held_to_the_limit) and
+       ``make mc-check``
    * - 69
      - The study's deck of the chosen candidate must equal the Monte Carlo
        deck, or the chosen runs are simulated twice under other keys.

@@ -393,9 +393,11 @@ predictions are rounded from the values that ``make mc-check`` recomputes from
 the committed samples. Sigma is over the interior mean of the same arc. The
 standard error after +- comes from the same files and run, by the bootstrap
 above.
-The widest lap difference of any arc in any of these runs was 0.036 ps on
-sky130 and 0.021 ps on IHP. Lap differences are checked as each sample is
-measured and are not written to results/.
+Every sample row of results/ carries its widest lap difference
+(``lap_spread_ps``, per arc in the pool files and per run in the direct,
+process and nominal files), and the reader of these files fails on one over
+0.05 ps, so ``make mc-check`` applies the lap rule again to the kinds that it
+does not simulate.
 
 .. list-table::
    :header-rows: 1

@@ -31,12 +31,12 @@ QUANTITIES = ("rise", "fall", "slew_in_rise", "slew_in_fall", "slew_out_rise", "
 LAGS = (0, 1, 2)
 RESULTS = Path(__file__).resolve().parents[1] / "results"
 
-POOL_COLUMNS = ["seed", "position", "arc", "cell"] + [f"{name}_ps" for name in QUANTITIES] + ["key"]
-DIRECT_COLUMNS = ["seed", "period_ps", "key"]
+POOL_COLUMNS = ["seed", "position", "arc", "cell"] + [f"{name}_ps" for name in QUANTITIES] + ["lap_spread_ps", "key"]
+DIRECT_COLUMNS = ["seed", "period_ps", "lap_spread_ps", "key"]
 SUMMARY_COLUMNS = ["quantity", "cell", "arc", "edge", "lag", "value", "unit"]
 DIRECT_SUMMARY_COLUMNS = ["quantity", "value", "unit", "key"]
-NOMINAL_COLUMNS = ["length", "period_ps", "key"]
-PROCESS_COLUMNS = ["seed", "period_ps", "shift", "key"]
+NOMINAL_COLUMNS = ["length", "period_ps", "lap_spread_ps", "key"]
+PROCESS_COLUMNS = ["seed", "period_ps", "shift", "lap_spread_ps", "key"]
 PREDICTION_COLUMNS = ["length", "direct_pct", "direct_standard_error_pp", "predicted_pct",
                       "predicted_standard_error_pp", "independent_pct", "independent_standard_error_pp",
                       "difference_pp", "limit_pp", "passed"]
@@ -83,6 +83,11 @@ class PoolData:
     keys: list[str]
     arcs: list[Arc]
     values: dict[str, np.ndarray]   # quantity -> (samples, arcs) in seconds
+    spreads: np.ndarray | None = None   # (samples, arcs), widest lap difference of each arc (s)
+
+    def __post_init__(self):
+        shape = (len(self.seeds), len(self.arcs))
+        self.spreads = held_spreads(self.spreads, shape, f"pool {self.stage}")
 
     def contributions(self):
         """Period contribution of every stage, (samples, positions)."""
@@ -151,6 +156,7 @@ class DirectResult:
     periods: np.ndarray        # seconds, one per sample
     nominal_period: float
     nominal_key: str
+    spreads: np.ndarray | None = None   # widest lap difference of each sample (s)
     mean: float = field(init=False)
     sigma: float = field(init=False)
     standard_error: float = field(init=False)     # of the sigma over mean, by bootstrap over the samples
@@ -163,6 +169,7 @@ class DirectResult:
             raise MonteCarloError(f"direct {self.stage} {self.length}: non-finite period")
         if not np.all(self.periods > 0) or not 0 < self.nominal_period < math.inf:
             raise MonteCarloError(f"direct {self.stage} {self.length}: a period is not positive")
+        self.spreads = held_spreads(self.spreads, self.periods.shape, f"direct {self.stage} {self.length}")
         self.mean = float(self.periods.mean())
         self.sigma = float(self.periods.std(ddof=1))
         self.standard_error = _standard_error(self.periods, bootstrap.relative_sigma,
@@ -179,8 +186,16 @@ class NominalResult:
     stage: str
     periods: dict[int, float]      # ring length -> period without mismatch (s)
     keys: dict[int, str]
+    spreads: dict[int, float] | None = None   # ring length -> widest lap difference (s)
 
     def __post_init__(self):
+        spreads = self.spreads if self.spreads is not None else dict.fromkeys(self.periods, 0.0)
+        if sorted(spreads) != sorted(self.periods):
+            raise MonteCarloError(f"nominal {self.stage}: lap spreads for {sorted(spreads)}, periods for "
+                                  f"{sorted(self.periods)}")
+        lengths = sorted(spreads)
+        held = held_spreads(np.array([spreads[length] for length in lengths]), (len(lengths),), f"nominal {self.stage}")
+        self.spreads = dict(zip(lengths, (float(value) for value in held)))
         if sorted(self.periods) != sorted(self.keys) or not self.periods:
             raise MonteCarloError(f"nominal {self.stage}: lengths {sorted(self.periods)} with keys for {sorted(self.keys)}")
         for length, period in self.periods.items():
@@ -198,6 +213,7 @@ class ProcessResult:
     periods: np.ndarray        # seconds, one per chip
     nominal_period: float
     nominal_key: str
+    spreads: np.ndarray | None = None   # widest lap difference of each chip (s)
     shifts: np.ndarray = field(init=False)
     d2d_sigma: float = field(init=False)
     d2d_standard_error: float = field(init=False)
@@ -208,6 +224,7 @@ class ProcessResult:
             raise MonteCarloError(f"process {self.stage} {self.length}: nominal period {self.nominal_period!r} is not positive")
         if not np.all(np.isfinite(self.periods)) or not np.all(self.periods > 0):
             raise MonteCarloError(f"process {self.stage} {self.length}: a period is not positive and finite")
+        self.spreads = held_spreads(self.spreads, self.periods.shape, f"process {self.stage} {self.length}")
         self.shifts = self.periods / self.nominal_period
         self.d2d_sigma = d2d_sigma(self.shifts)
         self.d2d_standard_error = _standard_error(self.shifts, bootstrap.sigma, f"process {self.stage} {self.length}")
@@ -244,6 +261,21 @@ class StageResults:
 
     def __post_init__(self):
         self.predictions = predictions(self.pool, self.direct)
+
+
+def held_spreads(spreads, shape, what, limit=measure.LAP_TOLERANCE):
+    """Lap spreads of committed or fresh runs, zero where none are given, each within the lap limit."""
+    values = np.zeros(shape) if spreads is None else np.asarray(spreads, dtype=float)
+    if values.shape != tuple(shape):
+        raise MonteCarloError(f"{what}: lap spreads of shape {values.shape}, expected {tuple(shape)}")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MonteCarloError(f"{what}: a lap spread is negative or not finite")
+    over = np.argwhere(values > limit + 5e-18)
+    if len(over):
+        worst = float(values.max())
+        raise MonteCarloError(f"{what}: {len(over)} lap spreads over {limit * 1e12:.2f} ps, the widest "
+                              f"{worst * 1e12:.5f} ps, so those runs had not settled")
+    return values
 
 
 # Statistics
@@ -532,6 +564,7 @@ def pool_data(kit_name, stage_name, decks, records, keys):
         raise MonteCarloError(f"deck arcs do not cover positions 0 to {length - 1}")
 
     values = {name: np.zeros((len(decks), len(arcs))) for name in QUANTITIES}
+    spreads = np.zeros((len(decks), len(arcs)))
     seeds = []
     for row, (deck, record) in enumerate(zip(decks, records)):
         if deck.meta["arcs"] != layout:
@@ -545,8 +578,17 @@ def pool_data(kit_name, stage_name, decks, records, keys):
                     raise MonteCarloError(f"{deck.name}: arc {column} {name} is {arc.get(name)!r}, deck has {expected[name]!r}")
             for name in QUANTITIES:
                 values[name][row, column] = fixed(_mean_of(arc.get(name), f"{deck.name} arc {column} {name}"))
+            spreads[row, column] = fixed(_spread_of(arc, f"{deck.name} arc {column}"))
         seeds.append(int(deck.meta["seed"]))
-    return PoolData(kit_name, stage_name, length, seeds, list(keys), arcs, values)
+    return PoolData(kit_name, stage_name, length, seeds, list(keys), arcs, values, spreads)
+
+
+def _spread_of(arc, what):
+    """Widest difference between the laps of one arc's rise and fall delays."""
+    try:
+        return measure.laps(what, [arc], math.inf)
+    except measure.MeasureError as error:
+        raise MonteCarloError(str(error)) from None
 
 
 # CSV files
@@ -562,7 +604,7 @@ def _ps(seconds):
 def write_pool(data, path, header):
     rows = ([seed, arc.position, arc.index, arc.cell]
             + [_ps(data.values[name][row, column]) for name in QUANTITIES]
-            + [data.keys[row]]
+            + [_ps(data.spreads[row, column]), data.keys[row]]
             for row, seed in enumerate(data.seeds)
             for column, arc in enumerate(data.arcs))
     _write_rows(path, header, POOL_COLUMNS, rows)
@@ -592,7 +634,8 @@ def write_pool_summary(data, stats, path, header):
 
 
 def write_direct(result, path, summary_path, header):
-    rows = [[seed, _ps(period), key] for seed, period, key in zip(result.seeds, result.periods, result.keys)]
+    rows = [[seed, _ps(period), _ps(spread), key]
+            for seed, period, spread, key in zip(result.seeds, result.periods, result.spreads, result.keys)]
     _write_rows(path, header, DIRECT_COLUMNS, rows)
     summary = [["samples", len(result.seeds), "count", ""],
                ["period_mean", _ps(result.mean), "ps", ""],
@@ -604,13 +647,15 @@ def write_direct(result, path, summary_path, header):
 
 
 def write_nominal(result, path, header):
-    rows = [[length, _ps(result.periods[length]), result.keys[length]] for length in sorted(result.periods)]
+    rows = [[length, _ps(result.periods[length]), _ps(result.spreads[length]), result.keys[length]]
+            for length in sorted(result.periods)]
     _write_rows(path, header, NOMINAL_COLUMNS, rows)
 
 
 def write_process(result, path, summary_path, header):
-    rows = [[seed, _ps(period), f"{shift:.9f}", key]
-            for seed, period, shift, key in zip(result.seeds, result.periods, result.shifts, result.keys)]
+    rows = [[seed, _ps(period), f"{shift:.9f}", _ps(spread), key]
+            for seed, period, shift, spread, key in zip(result.seeds, result.periods, result.shifts, result.spreads,
+                                                        result.keys)]
     _write_rows(path, header, PROCESS_COLUMNS, rows)
     summary = [["samples", len(result.seeds), "count", ""],
                ["ring_length", result.length, "stages", ""],
@@ -699,7 +744,7 @@ def read_pool(path):
         cell = row[3]
         if position < 0 or index < 0 or not cell:
             raise MonteCarloError(f"{where}: bad position, arc or cell")
-        measured = [_seconds(text, where) for text in row[4:4 + len(QUANTITIES)]]
+        measured = [_seconds(text, where) for text in row[4:4 + len(QUANTITIES) + 1]]
         key = _key(row[-1], where)
         if cells.setdefault((position, index), cell) != cell:
             raise MonteCarloError(f"{where}: position {position} arc {index} is {cell}, earlier {cells[(position, index)]}")
@@ -726,16 +771,19 @@ def read_pool(path):
     arcs = [Arc(position, index, cells[(position, index)]) for position, index in layout]
     values = {name: np.array([[samples[seed]["arcs"][(arc.position, arc.index)][q] for arc in arcs] for seed in seeds])
               for q, name in enumerate(QUANTITIES)}
+    spreads = np.array([[samples[seed]["arcs"][(arc.position, arc.index)][-1] for arc in arcs] for seed in seeds])
     stage = path.stem[len("pool_"):] if path.stem.startswith("pool_") else path.stem
-    return PoolData(path.parent.name, stage, length, seeds, [samples[seed]["key"] for seed in seeds], arcs, values)
+    return PoolData(path.parent.name, stage, length, seeds, [samples[seed]["key"] for seed in seeds], arcs, values,
+                    spreads)
 
 
 def _seeded_rows(path, columns, checked=()):
-    """Seeds, keys and periods of a file with one sample a row: seed first, period second, key last.
+    """Seeds, keys, periods and lap spreads of a file with one sample a row.
 
-    The columns named in `checked` must hold numbers too.
+    The seed comes first, the period second, the lap spread before the key and
+    the key last. The columns named in `checked` must hold numbers too.
     """
-    seeds, keys, periods = [], [], []
+    seeds, keys, periods, spreads = [], [], [], []
     for number, row in _read_rows(path, columns):
         where = f"{path}:{number}"
         seed = _integer(row[0], where)
@@ -745,14 +793,15 @@ def _seeded_rows(path, columns, checked=()):
         periods.append(_seconds(row[1], where))
         for column in checked:
             _seconds(row[column], where)
+        spreads.append(_seconds(row[-2], where))
         keys.append(_key(row[-1], where))
-    return seeds, keys, periods
+    return seeds, keys, periods, spreads
 
 
 def read_direct(path, summary_path):
     """Read a direct ring CSV and its summary back into a DirectResult."""
     path = Path(path)
-    seeds, keys, periods = _seeded_rows(path, DIRECT_COLUMNS)
+    seeds, keys, periods, spreads = _seeded_rows(path, DIRECT_COLUMNS)
     _standard_error_row(summary_path, "sigma_over_mean_standard_error")
     nominal = [row for _, row in _read_rows(summary_path, DIRECT_SUMMARY_COLUMNS) if row[0] == "nominal_period"]
     if len(nominal) != 1:
@@ -763,7 +812,7 @@ def read_direct(path, summary_path):
     if not match:
         raise MonteCarloError(f"{path}: name is not direct_<stage>_<length>.csv")
     return DirectResult(path.parent.name, match.group(1), int(match.group(2)), seeds, keys,
-                        np.array(periods), nominal_period, nominal_key)
+                        np.array(periods), nominal_period, nominal_key, np.array(spreads))
 
 
 def _summary_row(summary_path, quantity):
@@ -794,24 +843,25 @@ def _standard_error_row(summary_path, quantity):
 def read_nominal(path):
     """Read a nominal period file back into a NominalResult."""
     path = Path(path)
-    periods, keys = {}, {}
+    periods, keys, spreads = {}, {}, {}
     for number, row in _read_rows(path, NOMINAL_COLUMNS):
         where = f"{path}:{number}"
         length = _integer(row[0], where)
         if length in periods:
             raise MonteCarloError(f"{where}: length {length} repeated")
         periods[length] = _seconds(row[1], where)
-        keys[length] = _key(row[2], where)
+        spreads[length] = _seconds(row[2], where)
+        keys[length] = _key(row[3], where)
     match = re.fullmatch(r"nominal_(.+)", path.stem)
     if not match:
         raise MonteCarloError(f"{path}: name is not nominal_<stage>.csv")
-    return NominalResult(path.parent.name, match.group(1), periods, keys)
+    return NominalResult(path.parent.name, match.group(1), periods, keys, spreads)
 
 
 def read_process(path, summary_path):
     """Read a process sample file and its summary back into a ProcessResult."""
     path = Path(path)
-    seeds, keys, periods = _seeded_rows(path, PROCESS_COLUMNS, checked=(2,))
+    seeds, keys, periods, spreads = _seeded_rows(path, PROCESS_COLUMNS, checked=(2,))
     nominal = _summary_row(summary_path, "nominal_period")
     _standard_error_row(summary_path, "d2d_sigma_standard_error")
     length = _integer(_summary_row(summary_path, "ring_length")[1], summary_path)
@@ -819,7 +869,7 @@ def read_process(path, summary_path):
     if not match:
         raise MonteCarloError(f"{path}: name is not process_<stage>.csv")
     return ProcessResult(path.parent.name, match.group(1), length, seeds, keys, np.array(periods),
-                         _seconds(nominal[1], summary_path), _key(nominal[3], summary_path))
+                         _seconds(nominal[1], summary_path), _key(nominal[3], summary_path), np.array(spreads))
 
 
 def read_prediction(path):
@@ -909,6 +959,10 @@ def _run(kit, decks, workers, cache, label):
     return records, [spice_pool.deck_key(deck, kit, ring_measure) for deck in decks]
 
 
+def _spreads(decks, records):
+    return [fixed(spread) for spread in lap_spreads(decks, records)]
+
+
 def _stage_name(stage):
     return stage if isinstance(stage, str) else stage.name
 
@@ -969,7 +1023,8 @@ def direct(kit, stage, length=7, samples=100, first_seed=None, workers=None, cac
     records, keys = _run(kit, decks, workers, cache, f"{kit.name} direct {stage} {length}")
 
     periods = [fixed(_period(deck, record)) for deck, record in zip(decks, records)]
-    return DirectResult(kit.name, stage, length, seeds, keys[:-1], np.array(periods[:-1]), periods[-1], keys[-1])
+    return DirectResult(kit.name, stage, length, seeds, keys[:-1], np.array(periods[:-1]), periods[-1], keys[-1],
+                        np.array(_spreads(decks, records)[:-1]))
 
 
 def nominal(kit, stage, lengths=NOMINAL_LENGTHS, workers=None, cache=None, decks=None):
@@ -988,8 +1043,9 @@ def nominal(kit, stage, lengths=NOMINAL_LENGTHS, workers=None, cache=None, decks
     records, keys = _run(kit, decks, workers, cache, f"{kit.name} nominal {stage}")
     periods = {length: fixed(_period(deck, record)) for length, deck, record in zip(order, decks, records)}
     found = dict(zip(order, keys))
+    spreads = dict(zip(order, _spreads(decks, records)))
     return NominalResult(kit.name, stage, {length: periods[length] for length in lengths},
-                         {length: found[length] for length in lengths})
+                         {length: found[length] for length in lengths}, {length: spreads[length] for length in lengths})
 
 
 def process(kit, stage, samples=PROCESS_SAMPLES, first_seed=PROCESS_FIRST_SEED, workers=None, cache=None,
@@ -1004,7 +1060,7 @@ def process(kit, stage, samples=PROCESS_SAMPLES, first_seed=PROCESS_FIRST_SEED, 
     records, keys = _run(kit, decks, workers, cache, f"{kit.name} process {stage}")
     periods = [fixed(_period(deck, record)) for deck, record in zip(decks, records)]
     return ProcessResult(kit.name, stage, PROCESS_LENGTH, seeds, keys[:-1], np.array(periods[:-1]),
-                         periods[-1], keys[-1])
+                         periods[-1], keys[-1], np.array(_spreads(decks, records)[:-1]))
 
 
 def simulate(kit, stage, lengths=DIRECT_LENGTHS, samples=100, workers=None, cache=None, plan=None):

@@ -499,7 +499,7 @@ def test_pool_decks_with_other_arc_layouts_fail():
 def test_pool_averages_both_laps():
     decks = fake_decks(2)
     records = [fake_record(deck) for deck in decks]
-    records[0]["arcs"][7]["fall"] = [50.04e-12, 49.96e-12]
+    records[0]["arcs"][7]["fall"] = [50.02e-12, 49.98e-12]
     data = montecarlo.pool_data("sky130", "inv", decks, records, [KEY] * 2)
     assert data.values["fall"][0, 7] == pytest.approx(50e-12, abs=1e-20)
 
@@ -866,3 +866,55 @@ def test_changed_standard_error_is_found_by_the_render_only_check(tmp_path, caps
     assert "328 of 328 rendered deck keys equal" in captured.out
     assert f"{summary}:{number + 1}: committed" in captured.err
     assert f"{prediction}:3: committed" in captured.err and "FAIL ihp inv" in captured.err
+
+
+# Committed lap spreads
+
+@pytest.mark.parametrize("name, column", [("pool_inv.csv", "lap_spread_ps"), ("direct_inv_7.csv", "lap_spread_ps"),
+                                          ("nominal_inv.csv", "lap_spread_ps"), ("process_inv.csv", "lap_spread_ps")])
+@pytest.mark.parametrize("value, message", [("0.04900", None), ("0.05100", "over 0.05 ps"),
+                                            ("x", "is not a number"), ("-0.00100", "negative"), ("nan", "not finite")])
+def test_committed_lap_spread_is_held_to_the_limit(tmp_path, name, column, value, message):
+    print(f"{name}: one run's lap spread set to {value} ps")
+    folder = tmp_path / "ihp"
+    folder.mkdir()
+    for path in (RESULTS / "ihp").glob("*_inv*.csv"):
+        (folder / path.name).write_text(path.read_text())
+    path = folder / name
+    lines = path.read_text().splitlines(keepends=True)
+    header = lines[1].rstrip("\n").split(",")
+    index = header.index(column)
+    fields = lines[3].rstrip("\n").split(",")
+    fields[index] = value
+    lines[3] = ",".join(fields) + "\n"
+    path.write_text("".join(lines))
+    if message is None:
+        montecarlo.read_results(folder, "inv")
+    else:
+        with pytest.raises(MonteCarloError, match=message):
+            montecarlo.read_results(folder, "inv")
+
+
+def test_committed_files_without_lap_spreads_fail(tmp_path):
+    folder = tmp_path / "ihp"
+    folder.mkdir()
+    for path in (RESULTS / "ihp").glob("*_inv*.csv"):
+        text = path.read_text()
+        if path.name == "direct_inv_19.csv":
+            lines = text.splitlines(keepends=True)
+            text = "".join(lines[:1] + [",".join(line.split(",")[:2] + line.split(",")[3:]) for line in lines[1:]])
+        (folder / path.name).write_text(text)
+    with pytest.raises(MonteCarloError, match="columns"):
+        montecarlo.read_results(folder, "inv")
+
+
+def test_pool_spread_is_the_widest_lap_difference_of_each_arc():
+    decks = fake_decks(2)
+    records = [fake_record(deck) for deck in decks]
+    records[1]["arcs"][5]["rise"] = [50.00e-12, 50.03e-12]
+    records[1]["arcs"][5]["fall"] = [50.01e-12, 49.99e-12]
+    data = montecarlo.pool_data("sky130", "inv", decks, records, [KEY] * 2)
+    assert data.spreads[1, 5] == pytest.approx(0.03e-12, abs=1e-20)
+    records[1]["arcs"][5]["fall"] = [50.06e-12, 49.99e-12]
+    with pytest.raises(MonteCarloError, match="over 0.05 ps"):
+        montecarlo.pool_data("sky130", "inv", decks, records, [KEY] * 2)
