@@ -13,8 +13,11 @@ MC_LENGTHS ?= 7 19
 # rendering their decks and recomputing their statistics from results/
 MC_SIMULATED ?= inv
 CONSISTENCY_STAGES ?= inv nand nor xor mux buf
-# Ring kinds whose misses between test cells stand on the unmet list instead of failing the check
-CONSISTENCY_LISTED ?= nor xor mux buf
+# Ring kinds whose arcs between test cells are judged at the class bound (10% or 4 ps), and the
+# kinds of each kit whose misses of it stand on the unmet list instead of failing the check
+CONSISTENCY_CLASS ?= nor xor mux buf
+CONSISTENCY_LISTED_sky130 ?=
+CONSISTENCY_LISTED_ihp ?= nor buf
 CONSISTENCY_LENGTHS ?= 7 19
 ARRAY_STAGES ?= inv nand nor xor mux buf
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -106,12 +109,10 @@ timed-paths: venv
 # Nominal ring stages against each written library, with the enable's neighbours held to the unmet list.
 # Every kit is run before the target fails.
 consistency: venv
-	status=0; for kit in $(KITS); do \
-	  $(PY) -m opvar.checks.consistency --kit $$kit --lib "$$(ls build/lib/$$kit/opvar_$${kit}_tt_*.lib)" \
-	    --stages $(CONSISTENCY_STAGES) --listed $(CONSISTENCY_LISTED) --lengths $(CONSISTENCY_LENGTHS) \
-	    --pending signoff/pending \
-	    --workers $(WORKERS) || status=1; \
-	done; exit $$status
+	status=0; $(foreach kit,$(KITS),$(PY) -m opvar.checks.consistency --kit $(kit) \
+	  --lib "$$(ls build/lib/$(kit)/opvar_$(kit)_tt_*.lib)" --stages $(CONSISTENCY_STAGES) \
+	  --class-bound $(CONSISTENCY_CLASS) --listed $(CONSISTENCY_LISTED_$(kit)) --lengths $(CONSISTENCY_LENGTHS) \
+	  --pending signoff/pending --workers $(WORKERS) || status=1;) exit $$status
 
 # Every mapping design onto each written library. Every kit is run before the target fails.
 mapping: venv

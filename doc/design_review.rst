@@ -97,6 +97,21 @@ to 1e-4, one settling lap is enough on all twelve kinds (laps 2 and 3 differ by
 at most 0.033 ps at 1e-3), and the measured laps are bit-identical for any
 window length from 4.2 to 5.0 ns.
 
+Findings 70 to 76 came from a review of the changed stage-consistency check,
+after its first run on the nor, xor, mux and buf rings missed the bound between
+test cells (up to +16.7% on IHP nor3_1). The change under review listed those
+kinds' misses instead of gating them. A fresh reviewer who had only the
+requirements and the changed design ran about 45 ngspice probes, driving each
+cell by a straight ramp from the operating point into its whole-charge pin
+capacitance as a stand-in for the table, which reproduced every quoted miss
+within about one percentage point. Cases that held and are not findings: the
+ring history exists and cannot be put into a table that signoff re-simulates
+from the operating point, a pin capacitance counted only up to the input's
+50% crossing breaks the gated IHP inv ring (fall -11.9%), a swapped rise and
+fall table of nor3_1 is caught by signoff's re-simulation, a doubled pin
+capacitance of nor3_1 or buf_8 is caught by the IHP timed paths, and the
+planted fault of the sky130 inv ring is caught with 4.87 ps to spare.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -118,8 +133,7 @@ window length from 4.2 to 5.0 ns.
        each length.
      - tests/test_montecarlo.py (interior positions, per-position residuals)
        and the pool run ``make mc``, whose nominal runs of every length are in
-       results/KIT/nominal_STAGE.csv (inv and nand; the other stages wait on
-       the rows opvar:ring:KIT/STAGE/nominal).
+       results/KIT/nominal_STAGE.csv for all six stages.
    * - 2
      - A slow edge also slows the next stage, so adjacent stages are
        correlated. The period sigma was 1.26 times the root-sum-square of the
@@ -143,7 +157,10 @@ window length from 4.2 to 5.0 ns.
      - high
      - The node between the two cells is saved and every cell arc is measured
        on its own. Depth is counted in cell arcs, 2(N - 1) + 1 in one lap.
-     - tests/test_spice_render.py (inner node of two-cell stages)
+     - tests/test_spice_render.py (inner node of two-cell stages),
+       tests/test_montecarlo.py (test_two_cell_pool_counts_cell_arcs,
+       test_two_cell_pool_without_the_inner_node_fails) and the buf rings of
+       both kits and the IHP mux rings in ``make mc``
    * - 4
      - Costs were scaled from inv_2, but xor2_1, mux2i_1 and buf_8 with inv_2
        have 10 to 26 devices a stage and three to four times the delay. With an
@@ -153,7 +170,9 @@ window length from 4.2 to 5.0 ns.
      - CI re-simulates Monte Carlo for inv_2 on each kit only. For the other
        cells it reads the committed per-position residuals and checks their
        cache keys. Every cell is timed at the chosen steps.
-     - opvar:review:finding_4
+     - tests/test_montecarlo.py (test_render_only_check_finds_a_changed_key)
+       and ``make mc-check``, which simulates inv on both kits and renders
+       the decks of nand, nor, xor, mux and buf
    * - 5
      - For the sky130 inv_2 fall at a 1.5 ns input slew and 0.5 fF load, the
        table delay is negative, and LVF taken as coefficient times delay gave
@@ -883,6 +902,74 @@ window length from 4.2 to 5.0 ns.
        reltol with one formatter, and the keys of the study's groups at the
        chosen reltol are the keys that results/ stores.
      - tests/test_steps.py (test_chosen_study_decks_are_the_monte_carlo_decks)
+   * - 70
+     - Listing a kind's misses left its arcs without any bound, while the
+       specification allows a wider bound only as one measured figure for a
+       class of arcs, twice its own at most. IHP nor3_1 rise (+16.7% at
+       N = 7) and IHP buf_8 rise (-11.3%, -6.19 ps) miss even that.
+     - high
+     - The arcs between test cells of the nor, xor, mux and buf rings gate at
+       a class bound of 10% or 4 ps, with the measured reason in the user
+       guide. The IHP nor and buf rings miss it and stand on the unmet list
+       with their figures. The specification takes such cells out of the
+       written library, which is not built yet.
+     - opvar:review:finding_70
+   * - 71
+     - The ring history does not explain every miss. sky130 nor3_1 fall and
+       xor2_1 fall have no history (ring, open chain and the 19-stage ring
+       agree) and miss by +5.9% and +5.0% against a stand-in with the lumped
+       pin capacitance, but by +0.8% and +1.7% with a real receiver. IHP
+       nor3_1 rise misses its open chain by +7.5% on top of its history.
+     - medium
+     - The class reason names both terms, the ring history and the receiver
+       and edge shape against a lumped capacitance and a straight ramp, and the
+       class bound holds every arc of sky130 and of the IHP xor and mux rings.
+     - tests/test_consistency.py (test_class_bound_just_inside_and_outside)
+       and ``make consistency``
+   * - 72
+     - The history of a ring also reaches an NLDM deck that measures an output
+       edge after another edge: IHP nor3_1 rise would be off the
+       operating-point value by -5.8% in a 1 ns window.
+     - medium
+     - Every NLDM copy switches once from the operating point (finding 50), so
+       no measured edge follows another.
+     - tests/test_settle.py (test_doubled_window_moves_no_figure)
+   * - 73
+     - A listed row that quotes only the worst edge of a ring misses an error
+       on the other edge, and refreshing the row makes any error its new
+       baseline.
+     - medium
+     - The worst edge is ranked by its error over its bound, the row also
+       quotes the count of edges that miss, and only the IHP nor and buf rings
+       are listed. Every other ring gates each of its edges.
+     - tests/test_consistency.py
+       (test_listed_figure_names_the_worst_gated_miss_in_both_orders)
+   * - 74
+     - The changed design contradicted itself: its sign-off section still
+       called stage consistency a gate, the unmet-list reader refuses rows of
+       built checks, and the argument about inv_2 does not hold for cells
+       outside the buf and mux stages.
+     - medium
+     - The user guide states which rings gate at which bound and which are
+       listed, and the registry of built checks names the gated rings only,
+       so the reader refuses a row of a gated ring.
+     - tests/test_registry.py and ``make pending``
+   * - 75
+     - The planted NMOS-length fault is caught with margin on sky130 only.
+       On IHP it shows at the arc that drives the faulted stage, 0.29 ps past
+       the 2 ps floor.
+     - medium
+     - Both fault entries run the inv and nand rings at the specification's
+       bound, and both pass in signoff. The margin on IHP is small and is
+       named here.
+     - ``make signoff`` (the nmos_length_doubled fault entries of both kits)
+   * - 76
+     - "The timed-path chains hold" is true only for whole paths. On IHP
+       nor3_1 rise misses the chain by +4.4% and fall by -2.0%, and the path
+       comes out at +2.0%.
+     - low
+     - The user guide says that the timed paths hold whole paths.
+     - ``make timed-paths``, whose gate is the end arrival of each chain
 
 A finding whose fix waits on a part that is not built has a row of its own on
 the unmet list (signoff/pending), under opvar:review, beside the rows of the

@@ -952,3 +952,36 @@ def test_laps_are_judged_after_every_ring_is_printed(kit, monkeypatch):
     with pytest.raises(ConsistencyError, match=r"1 of 1 runs .* 0\.0600 ps"):
         consistency.check(kit, COMMITTED["ihp"], ["inv"], [7], out=lines.append)
     assert any("gated stage" in line for line in lines) and len([line for line in lines if "MISS" in line]) > 0
+
+
+@pytest.mark.parametrize("liberty_ps, ring_ps, passed", [
+    (43.99, 40.0, True),       # 10% of 40 ps is 4 ps, so the floor decides at 40 ps
+    (44.01, 40.0, False),
+    (35.99, 40.0, False),
+    (54.9, 50.0, True),        # 10% of 50 ps is 5 ps, over the 4 ps floor
+    (55.1, 50.0, False),
+    (45.1, 50.0, True),
+])
+def test_class_bound_just_inside_and_outside(liberty_ps, ring_ps, passed):
+    row = StageRow("ihp", "nor", 7, 3, "sg13g2_nor3_1", "rise", 20e-12, 6e-15, ring_ps * 1e-12, liberty_ps * 1e-12,
+                   limit=consistency.CLASS_LIMIT, floor=consistency.CLASS_FLOOR)
+    print(f"{liberty_ps} ps against {ring_ps} ps at the class bound: {'pass' if passed else 'miss'}")
+    assert row.passed is passed
+    assert row.outside == "outside both 10% and 4 ps" and row.within == "within 10% or 4 ps"
+    plain = dataclasses.replace(row, limit=consistency.LIMIT, floor=consistency.FLOOR)
+    assert plain.outside == consistency.MISS_WORDS
+    assert not plain.passed
+
+
+def test_class_bound_is_given_to_the_gated_arcs_only(kit):
+    from dataclasses import replace
+
+    chosen = replace(kit, ring_reltol={stage.name: 1e-3 for stage in kit.stages})
+    deck = render.ring_deck(chosen, "inv", 7, "nominal")
+    library = consistency.read_library(COMMITTED["ihp"])
+    record = ring_record(deck, default_ps=(30.0, 30.0))
+    plain = consistency.compare(chosen, library, deck, record)
+    wide = consistency.compare(chosen, library, deck, record, class_bound=True)
+    assert all(row.limit == consistency.LIMIT for row in plain)
+    assert {(row.gated, row.limit, row.floor) for row in wide} == {
+        (True, consistency.CLASS_LIMIT, consistency.CLASS_FLOOR), (False, consistency.LIMIT, consistency.FLOOR)}

@@ -9,8 +9,8 @@ from opvar.checks import pending, registry, review
 
 ROOT = Path(__file__).resolve().parents[1]
 
-COVERED = (1, 3, *range(6, 13), 15, 16, 17, 18, 19, 20, *range(22, 30), *range(32, 45), 48, *range(50, 61))
-OPEN = (2, 4, 5, 13, 14, 21, 30, 31, 45, 46, 47, 49)
+COVERED = (1, 3, 4, *range(6, 13), 15, 16, 17, 18, 19, 20, *range(22, 30), *range(32, 45), 48, *range(50, 70), *range(71, 77))
+OPEN = (2, 5, 13, 14, 21, 30, 31, 45, 46, 47, 49, 70)
 
 HEADER = """\
 Design review

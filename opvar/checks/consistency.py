@@ -30,6 +30,11 @@ from opvar.spice.subset import SubsetError
 
 LIMIT = 0.05
 FLOOR = 2e-12
+
+# Class bound of the arcs between test cells in the nor, xor, mux and buf rings, twice the
+# specification's, for the ring history and receiver terms that the user guide gives
+CLASS_LIMIT = 0.10
+CLASS_FLOOR = 4e-12
 LENGTHS = (7, 19)
 EDGES = ("rise", "fall")
 TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
@@ -373,6 +378,8 @@ class StageRow:
     liberty: float                     # s
     gated: bool = True                 # False for the arcs that touch the enable
     arc: int = 0                       # cell arc within its stage, 0 for the first cell
+    limit: float = LIMIT               # relative bound of this edge
+    floor: float = FLOOR               # absolute bound of this edge (s)
 
     @property
     def error(self) -> float:
@@ -384,11 +391,19 @@ class StageRow:
 
     @property
     def passed(self) -> bool:
-        return within_limit(self.liberty, self.ring)
+        return within_limit(self.liberty, self.ring, self.limit, self.floor)
 
     @property
     def score(self) -> float:
-        return limit_ratio(self.liberty, self.ring)
+        return limit_ratio(self.liberty, self.ring, self.limit, self.floor)
+
+    @property
+    def outside(self) -> str:
+        return f"outside both {self.limit:.0%} and {self.floor * 1e12:g} ps"
+
+    @property
+    def within(self) -> str:
+        return f"within {self.limit:.0%} or {self.floor * 1e12:g} ps"
 
 
 def relative_error(liberty: float, ring: float) -> float:
@@ -397,14 +412,14 @@ def relative_error(liberty: float, ring: float) -> float:
     return (liberty - ring) / ring
 
 
-def limit_ratio(liberty: float, ring: float) -> float:
+def limit_ratio(liberty: float, ring: float, limit: float = LIMIT, floor: float = FLOOR) -> float:
     """Error over the looser of the two bounds, so a stage passes at 1 or less."""
     relative = relative_error(liberty, ring)
-    return min(abs(liberty - ring) / FLOOR, abs(relative) / LIMIT)
+    return min(abs(liberty - ring) / floor, abs(relative) / limit)
 
 
-def within_limit(liberty: float, ring: float) -> bool:
-    return limit_ratio(liberty, ring) <= 1
+def within_limit(liberty: float, ring: float, limit: float = LIMIT, floor: float = FLOOR) -> bool:
+    return limit_ratio(liberty, ring, limit, floor) <= 1
 
 
 def worst(rows: list[StageRow]) -> StageRow:
@@ -442,8 +457,12 @@ def side_state(kit, stage, arc: dict) -> dict[str, int]:
     return found
 
 
-def compare(kit, library: Library, deck, record: dict) -> list[StageRow]:
-    """One row per stage arc and output edge of a measured nominal ring."""
+def compare(kit, library: Library, deck, record: dict, class_bound: bool = False) -> list[StageRow]:
+    """One row per stage arc and output edge of a measured nominal ring.
+
+    With class_bound the arcs between test cells are judged at the class bound,
+    while the arcs that touch the enable keep the specification's.
+    """
     stage = kit.stage(deck.meta["stage"])
     layout = deck.meta["arcs"]
     measured = record.get("arcs") if isinstance(record, dict) else None
@@ -482,9 +501,12 @@ def compare(kit, library: Library, deck, record: dict) -> list[StageRow]:
                 liberty = model.lookup(table.slews, table.loads, table.values, slew, load)
             except model.NldmError as error:
                 raise ConsistencyError(f"{where}: {error}") from None
+            gated = not touches_enable(index, layout)
+            wide = class_bound and gated
             rows.append(StageRow(kit.name, stage.name, int(deck.meta["length"]), int(expected["position"]),
-                                 cell.name, edge, slew, load, ring, liberty, gated=not touches_enable(index, layout),
-                                 arc=sum(1 for other in layout[:index] if other["position"] == expected["position"])))
+                                 cell.name, edge, slew, load, ring, liberty, gated=gated,
+                                 arc=sum(1 for other in layout[:index] if other["position"] == expected["position"]),
+                                 limit=CLASS_LIMIT if wide else LIMIT, floor=CLASS_FLOOR if wide else FLOOR))
     return rows
 
 
@@ -531,7 +553,8 @@ def verdict(rows: list[StageRow]) -> str:
     gated = [row for row in rows if row.gated]
     bad = worst(gated)
     misses = sum(1 for row in gated if not row.passed)
-    state = "pass" if misses == 0 else f"MISS, {misses} of {len(gated)} stage edges {MISS_WORDS}"
+    words = bad.outside
+    state = "pass" if misses == 0 else f"MISS, {misses} of {len(gated)} stage edges {words}"
     return (f"consistency: {bad.kit} {bad.stage} {bad.length}-stage ring: worst gated stage {bad.position} "
             f"({bad.cell} {bad.edge}) {bad.error * 1e12:+.3f} ps, {bad.relative * 100:+.3f} %: {state}")
 
@@ -614,7 +637,8 @@ def listed_row_problems(rows: list[StageRow], listed_stages, listed: dict[str, s
     return problems
 
 
-def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, out=print) -> list[StageRow]:
+def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, out=print,
+          class_stages=()) -> list[StageRow]:
     """Compare the stages of the nominal rings with the Liberty and print each ring as it is judged."""
     kit = load_kit(kit) if isinstance(kit, (str, Path)) else kit
     library = read_library(liberty)
@@ -636,7 +660,7 @@ def check(kit, liberty, stages, lengths, workers=None, cache=None, root=None, ou
 
     rows = []
     for deck, record in zip(decks, records):
-        found = compare(kit, library, deck, record)
+        found = compare(kit, library, deck, record, class_bound=deck.meta["stage"] in class_stages)
         out(f"consistency: {kit.name} {deck.meta['stage']} {deck.meta['length']}-stage nominal ring, "
             f"period {record['period'] * 1e12:.3f} ps, every stage against {library.path.name}")
         out(table_header())
@@ -664,15 +688,18 @@ def main(argv=None) -> int:
     parser.add_argument("--lengths", nargs="+", type=int, default=list(LENGTHS), help="ring lengths")
     parser.add_argument("--pending", type=Path, default=None,
                         help="unmet list whose opvar:enable_stages rows must give the misses next to the enable")
+    parser.add_argument("--class-bound", nargs="*", default=[],
+                        help="stages whose arcs between test cells are judged at the class bound of "
+                             f"{CLASS_LIMIT:.0%} or {CLASS_FLOOR * 1e12:g} ps")
     parser.add_argument("--listed", nargs="*", default=[],
                         help="stages whose misses between test cells stand on the unmet list under "
                              "opvar:consistency:KIT/STAGE instead of failing the check")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
     parser.add_argument("--no-cache", action="store_true")
     args = parser.parse_args(argv)
-    unknown = sorted(set(args.listed) - set(args.stages))
+    unknown = sorted((set(args.listed) | set(args.class_bound)) - set(args.stages))
     if unknown:
-        parser.error(f"--listed names {', '.join(unknown)}, which --stages does not check")
+        parser.error(f"--listed or --class-bound names {', '.join(unknown)}, which --stages does not check")
     if args.listed and args.pending is None:
         parser.error("--listed needs --pending, which holds the rows of the listed stages")
 
@@ -685,7 +712,7 @@ def main(argv=None) -> int:
             listed = {row.key.lower(): row.reason for row in found}
         cache = None if args.no_cache else spice_cache.Cache()
         rows = check(args.kit, args.lib, args.stages, args.lengths, workers=args.workers, cache=cache,
-                     root=BUILD / "run", out=lambda line: print(line, flush=True))
+                     root=BUILD / "run", out=lambda line: print(line, flush=True), class_stages=set(args.class_bound))
         gated = [row for row in rows if row.gated and row.stage not in args.listed]
         bad = worst(gated)
 
@@ -718,9 +745,10 @@ def main(argv=None) -> int:
     print(f"consistency: worst gated {bad.kit} {bad.stage} {bad.length}-stage ring stage {bad.position} "
           f"({bad.cell} {bad.edge}), {bad.error * 1e12:+.3f} ps, {bad.relative * 100:+.3f} %")
     if misses:
-        print(f"consistency: {len(misses)} of {len(gated)} gated stage edges {MISS_WORDS}")
+        print(f"consistency: {len(misses)} of {len(gated)} gated stage edges "
+              f"{' or '.join(sorted({row.outside for row in misses}))}")
         return 1
-    print(f"consistency: all {len(gated)} gated stage edges within {LIMIT:.0%} or {FLOOR * 1e12:g} ps")
+    print(f"consistency: all {len(gated)} gated stage edges {' or '.join(sorted({row.within for row in gated}))}")
     return status
 
 
