@@ -58,7 +58,7 @@ def test_committed_table_gives_the_covered_findings():
     print("open:", tuple(finding.number for finding in findings if not finding.covered))
     assert covered == COVERED
     assert registry.COVERED_FINDINGS == COVERED
-    assert tuple(finding.number for finding in findings) == tuple(range(1, 61))
+    assert tuple(finding.number for finding in findings) == tuple(range(1, 77))
 
     # Every covered finding is a built part of the registry, and no open one is
     review_keys = {entry.key for entry in registry.BUILT if entry.key.startswith("opvar:review:")}
