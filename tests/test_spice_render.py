@@ -293,7 +293,7 @@ def test_ramp_time_bad_derate_fails(derate):
         render.ramp_time(ramp_kit(derate=derate), 50e-12)
 
 
-def option_line(text):
+def options_of(text):
     return re.search(r"^\.option (?!seed).*$", text, re.M).group(0)
 
 
@@ -303,11 +303,11 @@ def test_ring_takes_the_error_control_of_its_kind(sky130):
     print("inv keeps the kit's reltol word; nor at 1e-4 replaces it; a kind without a choice fails")
     kit = replace(sky130, ring_reltol={"inv": 1e-3, "nor": 1e-4})
     inv = render.ring_deck(kit, "inv", 7, "nominal")
-    assert option_line(inv.text) == ".option " + sky130.options
+    assert options_of(inv.text) == ".option " + sky130.options
     assert inv.text == render.ring_deck(sky130, "inv", 7, "nominal").text
     nor = render.ring_deck(kit, "nor", 7, "nominal")
-    assert "reltol=0.0001" in option_line(nor.text).split()
-    assert option_line(nor.text).replace("reltol=0.0001", "reltol=1e-3") == option_line(inv.text)
+    assert "reltol=0.0001" in options_of(nor.text).split()
+    assert options_of(nor.text).replace("reltol=0.0001", "reltol=1e-3") == options_of(inv.text)
     assert nor.meta["reltol"] == 1e-4 and nor.name == "sky130-ring-nor-7-nom"
 
     # An explicit reltol names the deck, so a trial never shares a name with another setting
