@@ -93,10 +93,12 @@ steps: venv
 	for kit in $(KITS); do $(PY) -m opvar.steps --kit $$kit --workers $(WORKERS) || exit 1; done
 
 # Time one sample of every ring and arc deck, then split the NLDM time of the last make lib and
-# of the committed cells by share
+# of the committed cells by share, and sum the Monte Carlo time of every stage from the runs of
+# the last make mc
 bench: venv
 	$(PY) -m opvar.bench --kits $(KITS)
 	$(PY) -m opvar.bench --split --kits $(KITS)
+	$(PY) -m opvar.bench --mc-split --kits $(KITS)
 
 # Chains of every stage cell and the mixed chains against each written library.
 # Every kit is run before the target fails.

@@ -320,11 +320,18 @@ enable, run with the kit's mismatch section for 100 samples (seeds 1001 to
 1100). Every arc gives its rise and fall delay and its slews in every sample.
 A run holds the enable edge, one settling period and two measured laps, where a
 lap is one period in which every stage switches once each way. Each arc's rise
-and fall delay must agree between the two laps within 0.05 ps, or the sample
-fails, and each lap's rise and fall delays must add up to its period within
-0.1 ps. The value kept is the mean of the two laps. Stages near the enable see
-other slews, so each value is taken as a residual from the mean of its own
-position, and a cell's statistics come from the interior positions 3 to 11.
+and fall delay must agree between the two laps within 0.05 ps, and each lap's
+rise and fall delays must add up to its period within 0.1 ps. The lap rule is
+applied to every run of a batch once the batch has finished, and a batch with
+a run over the limit fails and names every such run with its spread, so no
+sample is dropped. The value kept is the mean of the two laps. Stages near the
+enable see other slews, so each value is taken as a residual from the mean of
+its own position, and a cell's statistics come from the interior positions 3 to
+11. In a two-cell stage (buf_8 then inv_2 on both kits, mux2_1 then inv_2 on
+IHP) the node between the two cells is saved, so each cell arc has its own rise
+and fall delay and sigma, and depth is counted in cell arcs: a 13-stage ring of
+such stages passes 25 arcs in one lap. A stage's period contribution is the sum
+of its arcs.
 The direct rings of 7 and 19 stages have their own seeds (2001 to 2100 and
 3001 to 3100), and their period sigma over mean is measured directly. A
 nominal run (mismatch off) of every ring length, 7, 13, 19, 29 and 59 stages,
