@@ -1275,26 +1275,28 @@ of it.
    * - sky130
      - gear
      - 0.020 %, 0.0003 %
-     - 0.077 ps
-     - 194190, 66638
+     - 0.064 ps
+     - 194190, 23464
    * - sky130
      - trap
      - 0.019 %, 0.0011 %
-     - 0.061 ps
-     - 137330, 66392
+     - 0.063 ps
+     - 137330, 23275
    * - ihp
      - gear
      - 0.031 %, 0.0001 %
-     - 0.083 ps
-     - 150237, 59598
+     - 0.081 ps
+     - 150237, 21607
    * - ihp
      - trap
      - 0.010 %, 0.0010 %
-     - 0.079 ps
-     - 107320, 59505
+     - 0.052 ps
+     - 107320, 21561
 
-Trapezoidal integration needs 0.71 times the ring time points of gear on both
-kits and the same arc time points, so both kits use ``method = "trap"``,
+The arc figures come from the one-edge decks with windows by load group, which
+need about a third of the time points of the first decks. Trapezoidal
+integration needs 0.71 times the ring time points of gear on both kits and the
+same arc time points, so both kits use ``method = "trap"``,
 ``mc_ps = 5`` and ``nldm_ps = 2``. The worst difference between the two laps
 of any arc in the 100 rings at 5 ps was 0.036 ps on sky130 and 0.017 ps on IHP
 with trapezoidal integration, and 0.017 and 0.008 ps with gear.

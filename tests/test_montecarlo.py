@@ -667,13 +667,21 @@ def test_committed_pool_without_a_position_fails(tmp_path, drop):
     ("process_inv_summary.csv", "ring_length,13,stages,\n", ""),
     ("process_inv_summary.csv", "ring_length,13,", "ring_length,7,"),
     ("process_inv.csv", ",1.", ",x1."),
+    ("direct_inv_7_summary.csv", "sigma_over_mean_standard_error,", "sigma_over_mean_standard_eror,"),
+    ("direct_inv_19_summary.csv", "sigma_over_mean_standard_error,0.", "sigma_over_mean_standard_error,x0."),
+    ("direct_inv_19_summary.csv", "sigma_over_mean_standard_error,0.", "sigma_over_mean_standard_error,-0."),
+    ("direct_inv_7_summary.csv", ",pp,", ",%,"),
+    ("process_inv_summary.csv", "d2d_sigma_standard_error,", "d2d_sigma_standard,"),
+    ("process_inv_summary.csv", "d2d_sigma_standard_error,0.", "d2d_sigma_standard_error,nan"),
+    ("process_inv_summary.csv", "d2d_sigma_standard_error,0.", "d2d_sigma_standard_error,inf"),
 ])
 def test_garbled_nominal_or_process_file_fails(tmp_path, name, old, new):
     montecarlo.write_results(synthetic_results(), tmp_path / "sky130", montecarlo.banner("sky130", "inv"))
     path = tmp_path / "sky130" / name
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new, 1))
-    with pytest.raises(MonteCarloError):
+    print(f"{name}: {old!r} made {new!r}")
+    with pytest.raises(MonteCarloError, match="standard" if "standard_error" in old else ""):
         montecarlo.read_results(tmp_path / "sky130", "inv")
 
 
@@ -796,25 +804,6 @@ def test_committed_direct_standard_error_by_hand(kit, stage):
         summary = RESULTS / kit / f"direct_{stage}_{length}_summary.csv"
         assert summary_value(summary, "sigma_over_mean_standard_error") == pytest.approx(
             100 * np.std(ratios, ddof=1), abs=1e-4)
-
-
-@pytest.mark.parametrize("name, old, new", [
-    ("direct_inv_7_summary.csv", "sigma_over_mean_standard_error,", "sigma_over_mean_standard_eror,"),
-    ("direct_inv_19_summary.csv", "sigma_over_mean_standard_error,0.", "sigma_over_mean_standard_error,x0."),
-    ("direct_inv_19_summary.csv", "sigma_over_mean_standard_error,0.", "sigma_over_mean_standard_error,-0."),
-    ("direct_inv_7_summary.csv", ",pp,", ",%,"),
-    ("process_inv_summary.csv", "d2d_sigma_standard_error,", "d2d_sigma_standard,"),
-    ("process_inv_summary.csv", "d2d_sigma_standard_error,0.", "d2d_sigma_standard_error,nan"),
-    ("process_inv_summary.csv", "d2d_sigma_standard_error,0.", "d2d_sigma_standard_error,inf"),
-])
-def test_missing_or_garbled_standard_error_fails_to_read(tmp_path, name, old, new):
-    montecarlo.write_results(synthetic_results(), tmp_path / "sky130", montecarlo.banner("sky130", "inv"))
-    path = tmp_path / "sky130" / name
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new, 1))
-    print(f"{name}: {old!r} made {new!r}")
-    with pytest.raises(MonteCarloError, match="standard"):
-        montecarlo.read_results(tmp_path / "sky130", "inv")
 
 
 def test_report_gives_every_standard_error():

@@ -591,17 +591,21 @@ def enable_row_problems(rows: list[StageRow], listed: dict[str, str]) -> list[st
     for kit, stage in sorted({(row.kit, row.stage) for row in rows}):
         key = ENABLE_KEY.format(kit=kit, stage=stage)
         figures = enable_figure_list([row for row in rows if (row.kit, row.stage) == (kit, stage)])
-        reason = listed.get(key.lower())
-        if figures and reason is None:
-            problems.append(f"{key}: the stages next to the enable miss ({', '.join(figures)}) and the unmet list "
-                            f"has no row")
-        elif figures:
-            wrong = mismatch(figures, reason, [ENABLE_FIGURE])
-            if wrong:
-                problems.append(f"{key}: the unmet row {wrong}")
-        elif reason is not None:
-            problems.append(f"{key}: the unmet list has a row, but no stage next to the enable misses")
+        problems += held_row(key, figures, listed.get(key.lower()), ENABLE_FIGURE, "the stages next to the enable miss",
+                             "no stage next to the enable misses")
     return problems
+
+
+def held_row(key: str, figures: list[str], reason: str | None, form: Figure, missed: str, met: str) -> list[str]:
+    """What is wrong with one row of the unmet list against the figures that the check printed."""
+    if figures and reason is None:
+        return [f"{key}: {missed} ({', '.join(figures)}) and the unmet list has no row"]
+    if figures:
+        wrong = mismatch(figures, reason, [form])
+        return [f"{key}: the unmet row {wrong}"] if wrong else []
+    if reason is not None:
+        return [f"{key}: the unmet list has a row, but {met}"]
+    return []
 
 
 def listed_figure_list(rows: list[StageRow]) -> list[str]:
@@ -625,15 +629,8 @@ def listed_row_problems(rows: list[StageRow], listed_stages, listed: dict[str, s
     for kit, stage in sorted({(row.kit, row.stage) for row in rows if row.stage in listed_stages}):
         key = LISTED_KEY.format(kit=kit, stage=stage)
         figures = listed_figure_list([row for row in rows if (row.kit, row.stage) == (kit, stage)])
-        reason = listed.get(key.lower())
-        if figures and reason is None:
-            problems.append(f"{key}: arcs between test cells miss ({', '.join(figures)}) and the unmet list has no row")
-        elif figures:
-            wrong = mismatch(figures, reason, [LISTED_FIGURE])
-            if wrong:
-                problems.append(f"{key}: the unmet row {wrong}")
-        elif reason is not None:
-            problems.append(f"{key}: the unmet list has a row, but every arc between test cells is within the bound")
+        problems += held_row(key, figures, listed.get(key.lower()), LISTED_FIGURE, "arcs between test cells miss",
+                             "every arc between test cells is within the bound")
     return problems
 
 
