@@ -681,8 +681,9 @@ def test_garbled_nominal_or_process_file_fails(tmp_path, name, old, new):
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new, 1))
     print(f"{name}: {old!r} made {new!r}")
-    with pytest.raises(MonteCarloError, match="standard" if "standard_error" in old else ""):
+    with pytest.raises(MonteCarloError) as failure:
         montecarlo.read_results(tmp_path / "sky130", "inv")
+    assert "standard_error" not in old or "standard" in str(failure.value)
 
 
 def test_render_only_check_finds_a_changed_key(tmp_path, capsys):
