@@ -477,6 +477,139 @@ direct one, except on the 19-stage inv ring, where it lies 0.05 pp above. On
 IHP the global section also moves the mean, and the chips run about 1.8% faster
 than the typical section.
 
+The four other stage kinds were run the same way, each at the reltol chosen
+for its kind (nor3_1 at 3e-4, the others at 1e-3, see Steps). The tables below
+come from the same ``make mc`` run. For the two-cell stages both cell arcs are
+given, the first cell first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13
+
+   * - Figure
+     - sky130 nor3_1
+     - sky130 xor2_1
+     - sky130 mux2i_1
+     - sky130 buf_8, inv_2
+   * - Interior rise delay, sigma, sigma over mean
+     - 125.91 ps, 1.597 ps, 1.27%
+     - 136.74 ps, 2.345 ps, 1.71%
+     - 72.41 ps, 1.341 ps, 1.85%
+     - 62.32 ps, 1.293 ps, 2.07%; 38.58 ps, 0.576 ps, 1.49%
+   * - Interior fall delay, sigma, sigma over mean
+     - 51.35 ps, 3.895 ps, 7.58%
+     - 71.23 ps, 4.329 ps, 6.08%
+     - 61.46 ps, 3.775 ps, 6.14%
+     - 77.36 ps, 0.942 ps, 1.22%; 20.62 ps, 0.627 ps, 3.04%
+   * - Stage (rise plus fall) sigma over mean
+     - 2.28%
+     - 2.33%
+     - 2.98%
+     - 0.92%
+   * - Stage covariance at lag 0, 1 and 2
+     - 16.319, 0.661, 0.177 ps\ :sup:`2`
+     - 23.498, -0.229, 0.202 ps\ :sup:`2`
+     - 15.948, 0.035, 0.922 ps\ :sup:`2`
+     - 3.373, 0.134, -0.200 ps\ :sup:`2`
+   * - Nominal period, 7, 13, 19, 29 and 59 stages (ps)
+     - 1118.06, 2190.45, 3265.86, 5062.80, 10470.73
+     - 1294.82, 2546.43, 3799.89, 5891.42, 12175.85
+     - 866.05, 1672.40, 2478.31, 3822.63, 7859.62
+     - 1311.21, 2504.57, 3697.92, 5686.85, 11653.61
+   * - Direct 7-stage sigma over mean
+     - 0.910% +- 0.065 pp
+     - 0.720% +- 0.049 pp
+     - 0.936% +- 0.060 pp
+     - 0.393% +- 0.025 pp
+   * - Predicted at N = 7 with covariance, independent, difference
+     - 0.882% +- 0.048 pp, 0.919% +- 0.019 pp, -0.027 pp
+     - 0.867% +- 0.051 pp, 0.907% +- 0.019 pp, +0.147 pp
+     - 1.220% +- 0.061 pp, 1.144% +- 0.026 pp, +0.284 pp
+     - 0.427% +- 0.021 pp, 0.396% +- 0.009 pp, +0.034 pp
+   * - Direct 19-stage sigma over mean
+     - 0.540% +- 0.034 pp
+     - 0.527% +- 0.040 pp
+     - 0.622% +- 0.052 pp
+     - 0.218% +- 0.016 pp
+   * - Predicted at N = 19 with covariance, independent, difference
+     - 0.542% +- 0.026 pp, 0.532% +- 0.011 pp, +0.002 pp
+     - 0.531% +- 0.028 pp, 0.539% +- 0.011 pp, +0.005 pp
+     - 0.729% +- 0.032 pp, 0.687% +- 0.014 pp, +0.107 pp
+     - 0.227% +- 0.011 pp, 0.222% +- 0.004 pp, +0.008 pp
+   * - D2D sigma, mean shift (20 chips)
+     - 0.253% +- 0.044 pp, 1.0002
+     - 0.306% +- 0.038 pp, 1.0007
+     - 0.315% +- 0.055 pp, 1.0002
+     - 0.145% +- 0.020 pp, 1.0007
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13
+
+   * - Figure
+     - ihp nor3_1
+     - ihp xor2_1
+     - ihp mux2_1, inv_2
+     - ihp buf_8, inv_2
+   * - Interior rise delay, sigma, sigma over mean
+     - 98.65 ps, 1.481 ps, 1.50%
+     - 97.93 ps, 1.667 ps, 1.70%
+     - 92.82 ps, 1.804 ps, 1.94%; 27.28 ps, 0.551 ps, 2.02%
+     - 54.64 ps, 0.833 ps, 1.52%; 24.84 ps, 0.538 ps, 2.17%
+   * - Interior fall delay, sigma, sigma over mean
+     - 64.23 ps, 2.090 ps, 3.25%
+     - 86.93 ps, 2.214 ps, 2.55%
+     - 113.72 ps, 2.424 ps, 2.13%; 25.77 ps, 0.615 ps, 2.39%
+     - 56.92 ps, 1.062 ps, 1.87%; 22.58 ps, 0.444 ps, 1.97%
+   * - Stage (rise plus fall) sigma over mean
+     - 1.61%
+     - 1.51%
+     - 1.33%
+     - 1.12%
+   * - Stage covariance at lag 0, 1 and 2
+     - 6.838, 1.708, 0.398 ps\ :sup:`2`
+     - 7.760, 1.556, -0.006 ps\ :sup:`2`
+     - 11.885, 0.197, -0.025 ps\ :sup:`2`
+     - 3.149, 0.291, -0.005 ps\ :sup:`2`
+   * - Nominal period, 7, 13, 19, 29 and 59 stages (ps)
+     - 1043.79, 2027.04, 3012.77, 4659.45, 9615.90
+     - 1171.69, 2284.25, 3399.43, 5261.79, 10864.99
+     - 1632.57, 3192.56, 4753.82, 7357.71, 15176.72
+     - 1071.77, 2025.16, 2978.54, 4567.51, 9334.44
+   * - Direct 7-stage sigma over mean
+     - 0.679% +- 0.048 pp
+     - 0.706% +- 0.050 pp
+     - 0.600% +- 0.043 pp
+     - 0.457% +- 0.028 pp
+   * - Predicted at N = 7 with covariance, independent, difference
+     - 0.771% +- 0.034 pp, 0.637% +- 0.014 pp, +0.092 pp
+     - 0.689% +- 0.035 pp, 0.579% +- 0.015 pp, -0.017 pp
+     - 0.528% +- 0.045 pp, 0.527% +- 0.014 pp, -0.073 pp
+     - 0.502% +- 0.029 pp, 0.446% +- 0.011 pp, +0.045 pp
+   * - Direct 19-stage sigma over mean
+     - 0.464% +- 0.033 pp
+     - 0.439% +- 0.032 pp
+     - 0.323% +- 0.026 pp
+     - 0.353% +- 0.024 pp
+   * - Predicted at N = 19 with covariance, independent, difference
+     - 0.466% +- 0.020 pp, 0.373% +- 0.008 pp, +0.002 pp
+     - 0.411% +- 0.018 pp, 0.347% +- 0.008 pp, -0.028 pp
+     - 0.313% +- 0.016 pp, 0.310% +- 0.007 pp, -0.010 pp
+     - 0.288% +- 0.013 pp, 0.261% +- 0.005 pp, -0.065 pp
+   * - D2D sigma, mean shift (20 chips)
+     - 6.899% +- 0.892 pp, 0.9839
+     - 7.233% +- 0.930 pp, 0.9838
+     - 7.898% +- 1.031 pp, 0.9817
+     - 7.314% +- 0.959 pp, 0.9819
+
+Every prediction of these kinds meets the 0.25 pp limit except sky130 mux at
+N = 7, where the prediction with covariance lies 0.284 pp above the direct
+figure (standard errors 0.061 and 0.060 pp). It stands on the unmet list as
+opvar:ring:sky130/mux/prediction. The falling arcs of sky130 nor3_1,
+mux2i_1 and xor2_1 have the largest sigma over mean of any arc (7.6%, 6.1% and
+6.1%), and the D2D sigma of these kinds lies between 0.15% and 0.32% on sky130
+and between 6.9% and 7.9% on IHP.
+
 The figures are in results/KIT/pool_STAGE_summary.csv,
 direct_STAGE_N_summary.csv, nominal_STAGE.csv, process_STAGE_summary.csv and
 prediction_STAGE.csv, and every sample row carries the cache key of its deck.
@@ -489,6 +622,18 @@ summaries. ``MC_SIMULATED`` names the stages that are run again.
 
 A fresh ``make mc WORKERS=4`` of both kits and both stages, with an empty cache,
 took 0.72 CPU hours (13.5 minutes) and wrote files equal to the committed ones.
+The six stages of both kits were run by ``make steps``, whose chosen runs are
+the Monte Carlo runs, and ``make mc`` then found every deck in the cache.
+``python -m opvar.bench --mc-split --kits sky130 ihp`` (part of ``make bench``)
+sums the ngspice CPU time that the cache recorded for every deck of the plan
+into results/bench_mc_split.csv. It gives 18.56 CPU hours for all six stages
+and 17.35 for the nor, xor, mux and buf rings, against the bench's estimate of
+6.8 and 6.3 hours. The runs shared the 8 cores with 8 to 16 other runs the whole
+time, which put each stage's recorded time without its nominal rings at 2.0 to
+2.9 times the bench's estimate (3.1 and 3.2 on nor, which also runs at the
+tighter reltol), so the 13-hour budget is missed as measured here and stands on
+the unmet list as opvar:budget:mc_measured until a run at one ngspice per core
+is measured. sky130 buf took 6.13 of the 18.56 hours and IHP mux 4.57.
 ``make mc-check`` with an empty cache, pinned to 2 cores, took 633 s against
 184 s for the inv pool and 7-stage ring that it ran before. A whole ``.ci/run``
 on a fresh clone with an empty HOME, pinned to 2 cores, took 1712 s with the
@@ -1168,7 +1313,7 @@ its sys by 0.085 to 0.102 pp (standard deviation over the 32 lots that
 first flatness lot misses 0.1 pp at a few lengths (design review finding 27).
 In the committed run (``make arrays`` with config/array.toml as committed) the
 32-lot det spread is
-0.008 to 0.021 pp corrected and 0.215 to 0.264 pp plain. A 2% random term at
+0.008 to 0.023 pp corrected and 0.215 to 0.298 pp plain. A 2% random term at
 N = 7 gives a plain spread of only 0.103 to 0.131 pp, so on IHP nand the plain
 estimators would clear the limit by just 0.003 pp, and 3% is used. Those 2%
 figures come from ``make arrays`` with ``random_at_7_pct = 2.0`` in the
@@ -1191,16 +1336,23 @@ config/array.toml as committed) gives the misses below.
    * - opvar:recovery:sky130/inv/flatness
      - N=7 det -0.101 pp
    * - opvar:recovery:sky130/nand/flatness
-     - N=7 sys +0.102 pp, N=13 sys -0.150 pp (corrected variance clipped at
-       zero)
+     - N=7 sys +0.102 pp, N=13 sys -0.150 pp (corrected variance clipped at zero)
+   * - opvar:recovery:sky130/nor/flatness
+     - N=7 det -0.114 pp, N=7 sys -0.150 pp, N=13 sys +0.133 pp
+   * - opvar:recovery:sky130/xor/flatness
+     - N=7 sys +0.147 pp
+   * - opvar:recovery:sky130/mux/flatness
+     - N=7 sys +0.120 pp
    * - opvar:recovery:ihp/nand/flatness
      - N=7 det -0.114 pp
+   * - opvar:recovery:ihp/mux/flatness
+     - N=13 sys -0.150 pp
    * - opvar:scaling:ihp/inv/paper
-     - planted slope -0.558 against predicted -0.506 (-0.052), standard
-       error 0.024
+     - planted slope -0.558 against predicted -0.506 (-0.052), standard error 0.024
    * - opvar:scaling:ihp/inv/stress
-     - planted slope -0.558 against predicted -0.506 (-0.051), standard
-       error 0.024
+     - planted slope -0.558 against predicted -0.506 (-0.051), standard error 0.024
+   * - opvar:scaling:ihp/buf/flatness
+     - planted slope -0.594 against predicted -0.536 (-0.058), standard error 0.025
 
 The IHP inv misses are between the planted slope and the ring prediction,
 and the recovered slope follows the planted one within 0.002. The gap comes
@@ -1354,7 +1506,107 @@ To choose again for some kinds only, run
 ``python -m opvar.steps --kit KIT --rings-only --stages nor xor``, which keeps
 the other rows of steps.csv.
 
-RING_CHOICE_TABLE
+The table below comes from ``make steps`` (``python -m opvar.steps --kit KIT
+--rings-only`` for every ring kind) with config/sky130.toml and
+config/ihp.toml. A candidate that was given up shows the widest spread of the
+group where it stopped. The CPU hours were recorded while 8 to 16 runs shared
+the machine's 8 cores (see Run budget).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 26 22 14 12
+
+   * - Kit
+     - Kind
+     - Chosen reltol
+     - Given up (widest spread, group)
+     - Widest spread at the choice
+     - Step rule (sigma over mean, mean)
+     - CPU hours of every run tried, the Monte Carlo runs included
+   * - sky130
+     - inv
+     - 0.001
+     - none
+     - 0.0361 ps (direct 7)
+     - 0.019 %, 0.0011 %
+     - 0.33
+   * - sky130
+     - nand
+     - 0.001
+     - none
+     - 0.0230 ps (direct 19)
+     - 0.052 %, 0.0038 %
+     - 0.25
+   * - sky130
+     - nor
+     - 0.0003
+     - 0.001: 0.0582 ps in nominal
+     - 0.0350 ps (direct 19)
+     - 0.004 %, 0.0035 %
+     - 0.76
+   * - sky130
+     - xor
+     - 0.001
+     - none
+     - 0.0338 ps (direct 19)
+     - 0.002 %, 0.0054 %
+     - 0.93
+   * - sky130
+     - mux
+     - 0.001
+     - none
+     - 0.0315 ps (nominal)
+     - 0.039 %, 0.0016 %
+     - 0.65
+   * - sky130
+     - buf
+     - 0.001
+     - none
+     - 0.0418 ps (direct 19)
+     - 0.007 %, 0.0001 %
+     - 6.36
+   * - ihp
+     - inv
+     - 0.001
+     - none
+     - 0.0167 ps (direct 7 half step)
+     - 0.010 %, 0.0010 %
+     - 0.30
+   * - ihp
+     - nand
+     - 0.001
+     - none
+     - 0.0211 ps (process)
+     - 0.027 %, 0.0035 %
+     - 0.47
+   * - ihp
+     - nor
+     - 0.0003
+     - 0.001: 0.0559 ps in pool
+     - 0.0292 ps (direct 19)
+     - 0.002 %, 0.0012 %
+     - 1.64
+   * - ihp
+     - xor
+     - 0.001
+     - none
+     - 0.0223 ps (process)
+     - 0.014 %, 0.0115 %
+     - 1.64
+   * - ihp
+     - mux
+     - 0.001
+     - none
+     - 0.0216 ps (direct 19)
+     - 0.003 %, 0.0032 %
+     - 4.80
+   * - ihp
+     - buf
+     - 0.001
+     - none
+     - 0.0205 ps (direct 7)
+     - 0.021 %, 0.0016 %
+     - 2.02
 
 The ring decks pass the step rule at the coarsest candidate by a wide margin
 because ngspice's truncation-error control, not the maximum step, sets their

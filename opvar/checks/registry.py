@@ -17,15 +17,26 @@ LIBRARY_CELLS = {
 }
 # Ring kinds whose stage consistency is met on both kits. make consistency runs every kind,
 # and the others stand on the unmet list with their gated misses.
-CONSISTENCY_STAGES = ("inv", "nand")
+# Ring kinds whose arcs between test cells gate, at the specification's bound (inv, nand) or the class
+# bound; the IHP nor and buf rings miss the class bound and stand on the unmet list
+CONSISTENCY_STAGES = {
+    "sky130": ("inv", "nand", "nor", "xor", "mux", "buf"),
+    "ihp": ("inv", "nand", "xor", "mux"),
+}
 
 # Monte Carlo stages built on both kits, with their stage cell
-MC_STAGES = {"inv": "inv_2", "nand": "nand2_1"}
+MC_STAGES = {
+    "sky130": {"inv": "inv_2", "nand": "nand2_1", "nor": "nor3_1", "xor": "xor2_1", "mux": "mux2i_1",
+               "buf": "buf_8 and inv_2"},
+    "ihp": {"inv": "inv_2", "nand": "nand2_1", "nor": "nor3_1", "xor": "xor2_1", "mux": "mux2_1 and inv_2",
+            "buf": "buf_8 and inv_2"},
+}
 
 # Kit and stage of every ring prediction that meets its limit at N = 7 and 19.
 # A prediction that misses stays on the unmet list with its measured error, and
 # python -m opvar.checks.prediction holds this list to results/KIT/prediction_STAGE.csv.
-PREDICTIONS_MET = (("sky130", "inv"), ("sky130", "nand"), ("ihp", "inv"), ("ihp", "nand"))
+PREDICTIONS_MET = (("sky130", "inv"), ("sky130", "nand"), ("sky130", "nor"), ("sky130", "xor"), ("sky130", "buf"),
+                   ("ihp", "inv"), ("ihp", "nand"), ("ihp", "nor"), ("ihp", "xor"), ("ihp", "mux"), ("ihp", "buf"))
 
 ARRAY_CASES = ("paper", "stress", "flatness")
 
@@ -53,7 +64,7 @@ def _per_kit(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
 
 def _per_stage(key: str, what: str) -> tuple[Entry, ...]:
     return tuple(Entry(key.format(kit=kit, stage=stage), what.format(kit=kit, stage=stage, cell=cell))
-                 for kit in KITS for stage, cell in MC_STAGES.items())
+                 for kit in KITS for stage, cell in MC_STAGES[kit].items())
 
 
 def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
@@ -63,7 +74,7 @@ def _per_cell(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
 
 def _per_ring(key: str, what: str, gate: bool = False) -> tuple[Entry, ...]:
     return tuple(Entry(key.format(kit=kit, stage=stage), what.format(kit=kit, stage=stage), gate)
-                 for kit in KITS for stage in CONSISTENCY_STAGES)
+                 for kit in KITS for stage in CONSISTENCY_STAGES[kit])
 
 
 # A key of two parts covers every item of its check, and * stands for any text.
