@@ -484,6 +484,10 @@ def test_csv_rows_of_one_case(config):
 
 # Command line
 
+# Stages of the committed decomposition files, as make arrays writes them
+STAGES = ("inv", "nand", "nor", "xor", "mux", "buf")
+
+
 def results_copy(tmp_path):
     folder = tmp_path / "results"
     shutil.copytree(POOL.parent, folder / "sky130")
@@ -491,12 +495,12 @@ def results_copy(tmp_path):
 
 
 def check_command(results):
-    return subprocess.run([sys.executable, "-m", "opvar.arrays", "--kit", "sky130", "--stages", "inv", "nand",
+    return subprocess.run([sys.executable, "-m", "opvar.arrays", "--kit", "sky130", "--stages", *STAGES,
                            "--check", "--results", str(results)], cwd=ROOT, capture_output=True, text=True)
 
 
 def check(results, capsys):
-    code = arrays.main(["--kit", "sky130", "--stages", "inv", "nand", "--check", "--results", str(results)])
+    code = arrays.main(["--kit", "sky130", "--stages", *STAGES, "--check", "--results", str(results)])
     return code, capsys.readouterr()
 
 

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VALID = """\
 # Parts, cells, cases and faults that are not built yet
-opvar:process:sky130/nor    not built yet; 20 chips of the 13-stage nor ring
-opvar:mc:ihp/xor\tnot built yet; 13-stage pool and direct 7-stage ring
+opvar:ring:sky130/xor/direct_59    not built yet; 20 chips of the 13-stage nor ring
+opvar:ring:ihp/xor/direct_59\tnot built yet; 13-stage pool and direct 7-stage ring
 sky130:liberty:sky130_fd_sc_hd__xor2_1/tt/present  left out of the library
 ihp:faults  the faults check has no entry yet
 """
@@ -32,7 +32,7 @@ def test_valid_file_passes_and_prints_rows(tmp_path, capsys):
     code, out, err = run(tmp_path, VALID, capsys)
     assert code == 0, err
     assert "4 rows" in out
-    for key in ("opvar:process:sky130/nor", "opvar:mc:ihp/xor",
+    for key in ("opvar:ring:sky130/xor/direct_59", "opvar:ring:ihp/xor/direct_59",
                 "sky130:liberty:sky130_fd_sc_hd__xor2_1/tt/present", "ihp:faults"):
         assert key in out
     assert "13-stage pool and direct 7-stage ring" in out
@@ -42,7 +42,7 @@ def test_valid_file_passes_and_prints_rows(tmp_path, capsys):
 def test_parse_keeps_reason_and_line(tmp_path):
     rows, problems = pending.parse(VALID)
     assert problems == []
-    assert rows[1] == pending.Row("opvar:mc:ihp/xor",
+    assert rows[1] == pending.Row("opvar:ring:ihp/xor/direct_59",
                                   "not built yet; 13-stage pool and direct 7-stage ring", 3)
 
 
@@ -65,8 +65,8 @@ def test_wildcards_pass(tmp_path, capsys):
 
 # Unparsed lines
 @pytest.mark.parametrize("line, words", [
-    ("opvar:process:sky130/nor", "no reason"),
-    ("opvar:process:sky130/nor   ", "no reason"),
+    ("opvar:ring:sky130/xor/direct_59", "no reason"),
+    ("opvar:ring:sky130/xor/direct_59   ", "no reason"),
     ("   not built yet", "blank key"),
     ("\tnot built yet", "blank key"),
     ("opvar  not built yet", "not NAME:CHECK"),
@@ -103,14 +103,14 @@ def test_second_comment_line_fails(tmp_path, capsys):
 
 
 def test_repeated_key_fails(tmp_path, capsys):
-    text = VALID + "opvar:mc:ihp/xor  again\n"
+    text = VALID + "opvar:ring:ihp/xor/direct_59  again\n"
     code, out, err = run(tmp_path, text, capsys)
     assert code == 1
-    assert "opvar:mc:ihp/xor repeats line 3" in err
+    assert "opvar:ring:ihp/xor/direct_59 repeats line 3" in err
 
 
 def test_keys_differing_in_item_pass(tmp_path, capsys):
-    text = "opvar:mc:ihp/xor  a\nopvar:mc:ihp/nor  b\n"
+    text = "opvar:ring:ihp/xor/direct_59  a\nopvar:ring:ihp/nor/direct_59  b\n"
     code, _, err = run(tmp_path, text, capsys)
     assert code == 0, err
 
@@ -185,12 +185,12 @@ def test_not_built_yet_row_of_a_built_part_fails(tmp_path, capsys, key):
     "other:sta:timed_paths",
     "opvar:nldm:sky130/nor3_2",
     "opvar:nldm:ihp/inv_22",
-    "opvar:ring:sky130/nor/nominal",
+    "opvar:ring:ihp/mux/direct_59",
     "opvar:ring:sky130/inv/direct_59",
-    "opvar:mc:sky130/nor",
-    "opvar:process:sky130/buf",
+    "opvar:ring:sky130/nor/direct_59",
+    "opvar:ring:sky130/buf/direct_59",
     "opvar:refine:ihp/inv_2",
-    "opvar:consistency:sky130/nor",
+    "opvar:consistency:ihp/nor",
     "opvar:consistency:ihp/buf",
     "opvar:faults:sdf_early_late_swap",
     "opvar:statistical_paths:sky130",
@@ -202,9 +202,9 @@ def test_near_gate_row_passes(tmp_path, capsys, key):
 
 
 def test_consistency_rows_of_built_stages_fail_and_the_others_pass():
-    for stage, built in (("inv", True), ("nand", True), ("nor", False), ("xor", False), ("mux", False),
-                         ("buf", False)):
+    for stage in ("inv", "nand", "nor", "xor", "mux", "buf"):
         for kit in registry.KITS:
+            built = stage in registry.CONSISTENCY_STAGES[kit]
             _, problems = pending.parse(f"opvar:consistency:{kit}/{stage}  not built yet\n")
             print(kit, stage, problems)
             assert len(problems) == (1 if built else 0)
@@ -219,7 +219,7 @@ def test_reason_text_does_not_matter():
 
 
 def test_repeated_key_in_other_case_fails(tmp_path, capsys):
-    code, _, err = run(tmp_path, VALID + "OPVAR:MC:IHP/XOR  again\n", capsys)
+    code, _, err = run(tmp_path, VALID + "OPVAR:RING:IHP/XOR/DIRECT_59  again\n", capsys)
     assert code == 1
     assert "repeats line 3" in err
 
@@ -268,11 +268,11 @@ def test_cells_belong_to_their_kits():
 # Merging the build's rows
 LIST = """\
 # Unmet list
-opvar:process:sky130/nor  not built yet
+opvar:ring:sky130/xor/direct_59  not built yet
 sky130:liberty:sky130_fd_sc_hd__nand2_1/tt/present  old presence row
 OPVAR:REFINE:sky130/inv_2  old refinement row
 opvar:refine:ihp/inv_2  IHP refinement row
-opvar:mc:ihp/xor  not built yet
+opvar:ring:ihp/xor/direct_59  not built yet
 """
 
 SKY130_ROWS = """\
@@ -304,11 +304,11 @@ def test_merge_replaces_the_rows_of_the_listed_cells(tmp_path):
     assert (len(cells), dropped, added, changed) == (2, 2, 2, True)
     assert text.splitlines() == [
         "# Unmet list",
-        "opvar:refine:ihp/inv_2    IHP refinement row",
-        "opvar:refine:sky130/nand2_1  centre target missed in B cell_fall (-1.2 ps at a 1.0 ps bound)",
+        "opvar:refine:ihp/inv_2           IHP refinement row",
+        "opvar:refine:sky130/nand2_1      centre target missed in B cell_fall (-1.2 ps at a 1.0 ps bound)",
         "sky130:liberty:sky130_fd_sc_hd__inv_2/tt/present  cell_rise midpoint 5.4% off, over the specification's 5%",
-        "opvar:process:sky130/nor  not built yet",
-        "opvar:mc:ihp/xor          not built yet",
+        "opvar:ring:sky130/xor/direct_59  not built yet",
+        "opvar:ring:ihp/xor/direct_59     not built yet",
     ]
 
 
@@ -421,7 +421,7 @@ def test_command_exit_codes(tmp_path):
         result = subprocess.run([sys.executable, "-m", "opvar.checks.pending", str(path)],
                                 cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == expected, result.stderr
-        assert "opvar:process:sky130/nor" in result.stdout
+        assert "opvar:ring:sky130/xor/direct_59" in result.stdout
 
 
 def test_committed_list_passes(capsys):
