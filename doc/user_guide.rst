@@ -174,8 +174,16 @@ data pin of the mux has one sense in both states of the other data input, and
 it gets one arc for each, whose ``when`` holds the select level that passes the
 pin and the other input's level (A0 when !A1&!S and when A1&!S). One slowest
 table for both would pair the rise of one state with the fall of the other,
-which no state gives, and OpenSTA takes the worst of every arc whose ``when``
-holds. On sky130 such a table timed the 7-stage mux2i_1 chain 15% to 20% slow.
+which no state gives. On sky130 such a table timed the 7-stage mux2i_1 chain 15%
+to 20% slow. OpenSTA times a pin with ``when`` arcs by the worst of its arcs
+whose ``when`` holds and of its arc without ``when``, and it takes the output
+transition of every arc of the pin, also of those that a constant side input
+disables. A path through a xor2_1 or mux stage whose side input is tied is
+therefore timed with the slowest state, and the whole path can miss the
+specification's 10% although the tables of the tied state are right. To time
+the tied state alone, you disable the arc without ``when`` and each arc whose
+``when`` the tie makes false, with ``set_disable_timing`` on the edges that
+``get_timing_edges`` returns for that instance.
 The table below gives the arcs written and the worst midpoint of each cell
 after its last pass, as a share of the specification's bound. Every table of
 every cell met the 2.5% or 1 ps target, so the build wrote no row. The figures
